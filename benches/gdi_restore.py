@@ -1,0 +1,277 @@
+#!/usr/bin/env python3
+# GDI restore corner runner
+
+import argparse
+import concurrent.futures
+import dataclasses
+import math
+import os
+import pathlib
+import re
+import shutil
+import subprocess
+import sys
+import tempfile
+import time
+
+BENCH_DIR = pathlib.Path(__file__).resolve().parent
+DEFAULT_DECK = BENCH_DIR / "gdi_restore.sp"
+NOT_REACHED = 1e9
+
+
+@dataclasses.dataclass(frozen=True)
+class Corner:
+    name: str
+    model: str
+    temp: float
+    vdd: float
+
+
+CORNERS = [
+    Corner("tt", "tt", 25, 1.80),
+    Corner("ss", "ss", -40, 1.60),
+    Corner("ss_hot", "ss", 100, 1.60),
+    Corner("sf_cold", "sf", -40, 1.60),
+    Corner("fs_cold", "fs", -40, 1.60),
+    Corner("ff", "ff", -40, 1.95),
+]
+
+# figure tables: (title, [(figure, heading, unit)])
+TABLES = [
+    ("Restorer DC transfer", [
+        ("vil", "vil", "V"),
+        ("vih", "vih", "V"),
+        ("trip", "trip", "V"),
+    ]),
+    ("B driven by a 0.1 ns ramp", [
+        ("weak0_1ns", "weak0_1ns", "V"),
+        ("weak0_6ns", "weak0_6ns", "V"),
+        ("strong1_1ns", "strong1_1ns", "V"),
+        ("y_6ns", "y_6ns", "V"),
+        ("t_restore", "t_restore", "ns"),
+    ]),
+    ("B driven by ixora__inv_1", [
+        ("weak0_1ns_inv", "weak0_1ns", "V"),
+        ("weak0_6ns_inv", "weak0_6ns", "V"),
+        ("strong1_1ns_inv", "strong1_1ns", "V"),
+        ("y_6ns_inv", "y_6ns", "V"),
+        ("t_restore_inv", "t_restore", "ns"),
+    ]),
+]
+
+FIGURES = ["vdd"] + [figure for _, columns in TABLES for figure, _, _ in columns]
+
+FIGURE_LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
+
+
+@dataclasses.dataclass
+class Result:
+    corner: Corner
+    figures: dict
+    errors: list
+    seconds: float
+    folder: pathlib.Path
+
+
+def run_deck(corner, deck, spinit, lib, folder, timeout):
+    started = time.monotonic()
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copyfile(spinit, folder / ".spiceinit")
+
+    # Place the vdd override after the include because ngspice keeps the
+    # last .param definition of a name.
+    wrapper = folder / "run.sp"
+    wrapper.write_text(
+        f"* gdi_restore at {corner.name}\n"
+        f".lib {lib} {corner.model}\n"
+        f".temp {corner.temp}\n"
+        f".include {deck}\n"
+        f".param vdd={corner.vdd}\n"
+        ".end\n"
+    )
+
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    log = folder / "ngspice.log"
+    errors = []
+    with log.open("w") as stream:
+        try:
+            completed = subprocess.run(
+                ["ngspice", "-b", wrapper.name],
+                cwd=folder,
+                env=environment,
+                stdout=stream,
+                stderr=subprocess.STDOUT,
+                timeout=timeout,
+            )
+            if completed.returncode != 0:
+                errors.append(f"ngspice exited with {completed.returncode}")
+        except subprocess.TimeoutExpired:
+            errors.append(f"ngspice ran longer than {timeout} s")
+
+    # collect figures
+    # Take the last line of each name, because meas echoes its own result
+    # before the deck prints the final figure.
+    found = {}
+    for line in log.read_text(errors="replace").splitlines():
+        match = FIGURE_LINE.match(line)
+        if match and match.group(1) in FIGURES:
+            found[match.group(1)] = match.group(2)
+
+    figures = {}
+    for name in FIGURES:
+        if name not in found:
+            errors.append(f"{name} missing")
+            continue
+        try:
+            value = float(found[name])
+        except ValueError:
+            errors.append(f"{name} does not parse: {found[name]!r}")
+            continue
+        if not math.isfinite(value):
+            errors.append(f"{name} is not finite: {found[name]!r}")
+            continue
+        figures[name] = value
+
+    # check the supply override
+    if "vdd" in figures and abs(figures["vdd"] - corner.vdd) > 1e-6:
+        errors.append(f"vdd is {figures['vdd']} V, expected {corner.vdd} V")
+
+    return Result(corner, figures, errors, time.monotonic() - started, folder)
+
+
+def format_value(value, unit):
+    if unit == "ns":
+        if value >= NOT_REACHED:
+            return "not reached"
+        return f"{value * 1e9:.2f}"
+    return f"{value:.3f}"
+
+
+def corner_cells(corner):
+    return [corner.name, corner.model, f"{corner.temp:g}", f"{corner.vdd:.2f}"]
+
+
+def text_tables(results):
+    lines = []
+    for title, columns in TABLES:
+        headings = ["corner", "model", "temp", "vdd"]
+        headings += [f"{heading} ({unit})" for _, heading, unit in columns]
+        rows = []
+        for result in results:
+            row = corner_cells(result.corner)
+            row += [format_value(result.figures[figure], unit)
+                    for figure, _, unit in columns]
+            rows.append(row)
+        widths = [max(len(cell) for cell in column)
+                  for column in zip(headings, *rows)]
+        lines.append(title)
+        lines.append("  ".join(h.ljust(w) for h, w in zip(headings, widths)))
+        for row in rows:
+            lines.append("  ".join(c.ljust(w) for c, w in zip(row, widths)))
+        lines.append("")
+    return "\n".join(lines)
+
+
+def markdown_tables(results):
+    lines = []
+    for title, columns in TABLES:
+        headings = ["Corner", "Model", "Temp (C)", "VDD (V)"]
+        headings += [f"{heading} ({unit})" for _, heading, unit in columns]
+        lines.append(f"**{title}**")
+        lines.append("")
+        lines.append("| " + " | ".join(headings) + " |")
+        lines.append("|" + "|".join(["---"] * len(headings)) + "|")
+        for result in results:
+            row = corner_cells(result.corner)
+            row += [format_value(result.figures[figure], unit)
+                    for figure, _, unit in columns]
+            lines.append("| " + " | ".join(row) + " |")
+        lines.append("")
+    return "\n".join(lines)
+
+
+def parse_arguments():
+    parser = argparse.ArgumentParser(description="Run the GDI restore bench at its corners.")
+    parser.add_argument("--deck", type=pathlib.Path, default=DEFAULT_DECK,
+                        help="bench deck (default: gdi_restore.sp next to this script)")
+    parser.add_argument("--pdk-root", type=pathlib.Path, default=os.environ.get("PDK_ROOT"),
+                        help="PDK root holding sky130A (default: $PDK_ROOT)")
+    parser.add_argument("--corner", action="append", choices=[c.name for c in CORNERS],
+                        help="run only this corner (repeatable)")
+    parser.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1,
+                        help="corners run at once (default: number of CPUs)")
+    parser.add_argument("--work", type=pathlib.Path,
+                        help="folder for run folders (default: a new temporary folder)")
+    parser.add_argument("--keep", action="store_true",
+                        help="keep the temporary run folders after a clean run")
+    parser.add_argument("--timeout", type=float, default=600,
+                        help="seconds allowed per ngspice run (default: 600)")
+    parser.add_argument("--out", type=pathlib.Path,
+                        help="write the markdown tables to this file")
+    return parser.parse_args()
+
+
+def main():
+    arguments = parse_arguments()
+
+    # check inputs
+    if arguments.pdk_root is None:
+        sys.exit("error: set PDK_ROOT or pass --pdk-root")
+    combined = arguments.pdk_root / "sky130A" / "libs.tech" / "combined"
+    lib = combined / "sky130.lib.spice"
+    spinit = combined / "spinit"
+    deck = arguments.deck.resolve()
+    for path in (lib, spinit, deck):
+        if not path.is_file():
+            sys.exit(f"error: {path} not found")
+    if shutil.which("ngspice") is None:
+        sys.exit("error: ngspice not on PATH")
+    if arguments.jobs < 1:
+        sys.exit("error: --jobs must be at least 1")
+
+    corners = [c for c in CORNERS if not arguments.corner or c.name in arguments.corner]
+    temporary = arguments.work is None
+    work = pathlib.Path(tempfile.mkdtemp(prefix="gdi_restore.")) if temporary else arguments.work
+    work.mkdir(parents=True, exist_ok=True)
+    print(f"deck {deck}")
+    print(f"run folders under {work}, {len(corners)} corners, {arguments.jobs} at once")
+
+    # run corners
+    results = {}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
+        futures = {
+            pool.submit(run_deck, corner, deck, spinit, lib, work / corner.name,
+                        arguments.timeout): corner
+            for corner in corners
+        }
+        for done, future in enumerate(concurrent.futures.as_completed(futures), 1):
+            result = future.result()
+            results[result.corner.name] = result
+            status = "ok" if not result.errors else "FAILED: " + "; ".join(result.errors)
+            print(f"[{done}/{len(corners)}] {result.corner.name:8s} "
+                  f"{result.seconds:5.1f} s  {status}", flush=True)
+
+    ordered = [results[c.name] for c in corners]
+    failed = [r for r in ordered if r.errors]
+    if failed:
+        for result in failed:
+            print(f"{result.corner.name}: see {result.folder / 'ngspice.log'}", file=sys.stderr)
+        return 1
+
+    # report
+    print()
+    print(text_tables(ordered), end="")
+    print(f"t_restore is from B's 50% point to Y at 0.9*VDD; "
+          f"'not reached' means beyond the 200 ns window (deck prints {NOT_REACHED:g}).")
+    if arguments.out:
+        arguments.out.parent.mkdir(parents=True, exist_ok=True)
+        arguments.out.write_text(markdown_tables(ordered))
+        print(f"wrote {arguments.out}")
+
+    if temporary and not arguments.keep:
+        shutil.rmtree(work)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

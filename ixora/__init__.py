@@ -1,0 +1,1 @@
+"""ixora: SKY130 standard cells and their layout retargeter."""

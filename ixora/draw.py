@@ -1,0 +1,570 @@
+"""Draw stage"""
+
+import argparse
+import math
+import os
+import sys
+import tempfile
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import gdstk
+
+from . import lef
+from . import rules as rule_table
+from . import stick as stick_format
+from . import template as template_format
+
+# kit layer and datatype numbers
+LAYER = {
+    "nwell": (64, 20), "diff": (65, 20), "poly": (66, 20), "licon1": (66, 44),
+    "li1": (67, 20), "mcon": (67, 44), "met1": (68, 20), "nsdm": (93, 44),
+    "psdm": (94, 20), "npc": (95, 20), "hvtp": (78, 44), "lvtn": (125, 44),
+    "areaid.sc": (81, 4), "prBoundary": (235, 4), "pwell.pin": (122, 16),
+}
+LABEL = {"li1": (67, 5), "met1": (68, 5), "nwell": (64, 5), "pwell": (64, 59)}
+LVT = ("sky130_fd_pr__pfet_01v8_lvt", "sky130_fd_pr__nfet_01v8_lvt")
+
+
+class DrawError(Exception):
+    """A cell that cannot be drawn."""
+
+
+@dataclass
+class Feature:
+    layer: str
+    net: str
+    left: int                     # slot of the left edge
+    left_offset: float
+    right: int                    # slot of the right edge
+    right_offset: float
+    bottom: float
+    top: float
+    kind: str = ""
+    island: str = ""
+
+
+@dataclass
+class Plan:
+    """Heights of a row cell, from the template and the rule table."""
+    pad_licon: tuple
+    pad_li: tuple
+    pad_poly: tuple
+    npc: tuple
+    n_top: float
+    p_bottom: float
+    n_li: tuple
+    p_li: tuple
+    levels: dict
+
+
+@dataclass
+class Drawn:
+    cell: str
+    width: float
+    height: float
+    shapes: dict = field(default_factory=dict)      # layer -> [(net, x0, y0, x1, y1)]
+    labels: list = field(default_factory=list)      # (text, layer, x, y)
+    devices: list = field(default_factory=list)     # (model, W, L)
+    ports: list = field(default_factory=list)
+
+    def add(self, layer, net, x0, y0, x1, y1):
+        self.shapes.setdefault(layer, []).append((net, x0, y0, x1, y1))
+
+
+def plan_row(rules, tpl):
+    licon = rules.value("licon.1")
+    wire = rules.value("li.1")
+    li_space = rules.space("li1")
+    track = tpl.track_y(tpl.pad_track)
+    mcon_half = rules.value("ct.1") / 2
+
+    # gate contacts sit on the pad track, as high as licon.9 lets them
+    licon_top = tpl.psdm[0] - rules.space("licon1", "psdm")
+    licon_bottom = licon_top - licon
+    if licon_bottom > track - mcon_half or licon_top + 0 < track - mcon_half:
+        raise DrawError("gate contact cannot reach the pad track")
+    pad_li = (licon_bottom, max(licon_top, track + mcon_half))
+    poly_y = rules.enclosure("poly", "licon1")
+    pad_poly = (licon_bottom - max(poly_y, rules.value("licon.8a")), licon_top + max(poly_y, rules.value("licon.8a")))
+    npc_enclosure = rules.enclosure("npc", "licon1")
+    npc = (licon_bottom - npc_enclosure, licon_top + npc_enclosure)
+
+    # diffusion bands
+    n_top = min(licon_bottom - rules.space("licon1", "diff"), tpl.nsdm[1] - rules.enclosure("nsdm", "diff"),
+                pad_poly[0] - rules.space("poly", "diff"))
+    p_bottom = max(tpl.psdm[0] + rules.enclosure("psdm", "diff"), tpl.nwell[0] + rules.enclosure("nwell", "diff"),
+                   pad_poly[1] + rules.space("poly", "diff"))
+    n_top, p_bottom = tpl.snap_down(n_top), tpl.snap_up(p_bottom)
+
+    # li1 between the rails and the pads
+    rail_li = tpl.rail_li_width / 2
+    n_li = (rail_li + li_space, pad_li[0] - li_space)
+    p_li = (pad_li[1] + li_space, tpl.height - rail_li - li_space)
+    half = wire / 2
+    levels = {
+        "n_low": n_li[0] + half, "n": (n_li[0] + n_li[1]) / 2, "n_high": n_li[1] - half,
+        "pad": (pad_li[0] + pad_li[1]) / 2,
+        "p_low": p_li[0] + half, "p": (p_li[0] + p_li[1]) / 2, "p_high": p_li[1] - half,
+    }
+    levels = {name: tpl.snap(value) for name, value in levels.items()}
+    return Plan((licon_bottom, licon_top), pad_li, pad_poly, npc, n_top, p_bottom, n_li, p_li, levels)
+
+
+def contact_window(rules, tpl, plan, row, net, option, bottom, top):
+    """Heights of the licon stack of a diffusion contact, or None."""
+    licon = rules.value("licon.1")
+    end = max(rules.value("licon.5c"), rules.value("licon.5a"))
+    li_end = rules.enclosure("li1", "licon1")
+    half = rules.value("li.1") / 2
+    li_space = rules.space("li1")
+    low, high = bottom + end, top - end
+    rail = stick_format.RAILS[row]
+    if row == "n":
+        high = min(high, plan.n_li[1] - li_end)
+        if net != rail:
+            low = max(low, plan.n_li[0] + li_end)
+    else:
+        low = max(low, plan.p_li[0] + li_end)
+        if net != rail:
+            high = min(high, plan.p_li[1] - li_end)
+    levels = plan.levels
+    if option == "low":
+        high = min(high, levels[f"{row}_high"] - half - li_space - li_end)
+    if option == "high":
+        low = max(low, levels[f"{row}_low"] + half + li_space + li_end)
+    low, high = tpl.snap_up(low), tpl.snap_down(high)
+    if high - low < licon - 1e-9:
+        return None, (low, high)
+    pitch = licon + rules.space("licon1")
+    count = int(math.floor((high - low - licon) / pitch + 1e-9)) + 1
+    span = licon + pitch * (count - 1)
+    start = tpl.snap_down(low + (high - low - span) / 2)
+    stack = [(round(start + pitch * k, 6), round(start + pitch * k + licon, 6)) for k in range(count)]
+    return stack, (low, high)
+
+
+class Layout:
+    def __init__(self, stick, rules, tpl):
+        self.stick, self.rules, self.tpl = stick, rules, tpl
+        self.plan = plan_row(rules, tpl)
+        self.features = []
+        self.islands = {}        # (row, id) -> dict
+        self.contacts = {}       # (slot, row) -> (licon stack, li y range)
+        self.gate_slots = {}     # gate net -> [slot index]
+
+    def feature(self, *args, **kwargs):
+        self.features.append(Feature(*args, **kwargs))
+
+    # diffusion islands and devices
+    def find_islands(self):
+        stick = self.stick
+        for row in stick_format.ROWS:
+            current = None
+            count = 0
+            for slot in stick.slots:
+                if slot.kind == "diffusion":
+                    if row in slot.nets:
+                        if current is None:
+                            current = {"row": row, "slots": [], "gates": [], "id": f"{row}{count}"}
+                            count += 1
+                        current["slots"].append(slot.index)
+                    elif current is not None:
+                        self.close_island(current)
+                        current = None
+                elif slot.kind == "gate" and row in slot.rows:
+                    if current is None:
+                        raise DrawError(f"{stick.path}: gate {slot.name} in row {row} has no diffusion on its left")
+                    current["gates"].append(slot.index)
+            if current is not None:
+                self.close_island(current)
+
+    def close_island(self, island):
+        stick = self.stick
+        slots = island["slots"]
+        row = island["row"]
+        first, last = stick.slots[slots[0]], stick.slots[slots[-1]]
+        if island["gates"] and max(island["gates"]) > slots[-1]:
+            raise DrawError(f"{stick.path}: a gate in row {row} has no diffusion on its right")
+        for end in (first, last):
+            if end.contacts[row] == "none":
+                raise DrawError(f"{stick.path}: island in row {row} ends on uncontacted slot {end.name}")
+        widths = {stick.slots[g].width[row] for g in island["gates"]} or {stick.row_width[row]}
+        if len(widths) != 1:
+            raise DrawError(f"{stick.path}: gates of one island in row {row} differ in width")
+        width = widths.pop()
+        if row == "n":
+            island["y"] = (round(self.plan.n_top - width, 6), self.plan.n_top)
+        else:
+            island["y"] = (self.plan.p_bottom, round(self.plan.p_bottom + width, 6))
+        self.islands[(row, island["id"])] = island
+
+    def build_features(self):
+        rules, plan, stick = self.rules, self.plan, self.stick
+        licon = rules.value("licon.1")
+        half_licon = licon / 2
+        wire_half = rules.value("li.1") / 2
+        diff_end = half_licon + rules.value("licon.5a")
+        poly_end = rules.value("poly.8")
+        pad_half = half_licon + rules.enclosure("poly", "licon1")
+        pad_li_half = half_licon + rules.enclosure("li1", "licon1")
+
+        for (row, name), island in self.islands.items():
+            bottom, top = island["y"]
+            self.feature("diff", f"island:{name}", island["slots"][0], -diff_end, island["slots"][-1], diff_end,
+                         bottom, top, kind="diff", island=name)
+            for index in island["gates"]:
+                slot = stick.slots[index]
+                half = slot.length[row] / 2
+                self.feature("poly", slot.gate, index, -half, index, half, bottom - poly_end, top + poly_end,
+                             kind="gate", island=name)
+                self.feature("gate", f"gate:{index}:{row}", index, -half, index, half, bottom, top,
+                             kind=slot.model[row], island=name)
+                if slot.model[row] in LVT:
+                    enclosure = rules.enclosure("lvtn", "gate")
+                    self.feature("lvtn", "lvtn", index, -half - enclosure, index, half + enclosure,
+                                 bottom - enclosure, top + enclosure, kind="lvtn")
+                elif row == "p":
+                    enclosure = rules.enclosure("hvtp", "gate")
+                    self.feature("hvtp", "hvtp", index, -half - enclosure, index, half + enclosure,
+                                 bottom - enclosure, top + enclosure, kind="hvtp")
+            for index in island["slots"]:
+                slot = stick.slots[index]
+                net = slot.nets[row]
+                option = slot.contacts[row]
+                if option == "none":
+                    continue
+                stack, window = contact_window(rules, self.tpl, plan, row, net, option, bottom, top)
+                if not stack:
+                    raise DrawError(f"{stick.path}: no licon fits in slot {slot.name}, row {row}, contact {option}")
+                li_end = rules.enclosure("li1", "licon1")
+                li_bottom, li_top = window[0] - li_end, window[1] + li_end
+                if net == stick_format.RAILS[row]:
+                    if row == "n":
+                        li_bottom = -self.tpl.rail_li_width / 2
+                    else:
+                        li_top = self.tpl.height + self.tpl.rail_li_width / 2
+                self.contacts[(index, row)] = (stack, (li_bottom, li_top))
+                self.feature("licon1", f"contact:{index}:{row}", index, -half_licon, index, half_licon,
+                             stack[0][0], stack[-1][1], kind="contact")
+                self.feature("li1", net, index, -half_licon, index, half_licon, li_bottom, li_top, kind="contact")
+
+        # gate strips through the channel
+        for slot in stick.slots:
+            if slot.kind != "gate":
+                continue
+            self.gate_slots.setdefault(slot.gate, []).append(slot.index)
+            if len(slot.rows) == 2:
+                half = min(slot.length.values()) / 2
+                bottom = plan.n_top + poly_end
+                top = plan.p_bottom - poly_end
+                self.feature("poly", slot.gate, slot.index, -half, slot.index, half, bottom, top, kind="strip")
+
+        # gate contacts
+        for slot in stick.slots:
+            if not (slot.kind == "pad" or (slot.kind == "gate" and slot.own_pad)):
+                continue
+            gates = self.gate_slots.get(slot.gate, [])
+            target = min(gates, key=lambda g: abs(g - slot.index))
+            gate = stick.slots[target]
+            left, right = min(slot.index, target), max(slot.index, target)
+            gate_half = min(gate.length.values()) / 2
+            left_offset = -pad_half if left == slot.index else -gate_half
+            right_offset = pad_half if right == slot.index else gate_half
+            self.feature("poly", slot.gate, left, left_offset, right, right_offset, *plan.pad_poly, kind="pad")
+            self.feature("licon1", f"pad:{slot.index}", slot.index, -half_licon, slot.index, half_licon,
+                         *plan.pad_licon, kind="pad")
+            self.feature("li1", slot.gate, slot.index, -pad_li_half, slot.index, pad_li_half, *plan.pad_li,
+                         kind="pad")
+
+        # wires
+        for wire in stick.wires:
+            for (a_slot, a_level), (b_slot, b_level) in zip(wire.points, wire.points[1:]):
+                ya, yb = plan.levels[a_level], plan.levels[b_level]
+                left, right = min(a_slot, b_slot), max(a_slot, b_slot)
+                self.feature("li1", wire.net, left, -wire_half, right, wire_half,
+                             min(ya, yb) - wire_half, max(ya, yb) + wire_half, kind="wire")
+
+    # constraints between features
+    def spacing(self, first, second):
+        """Least spacing that the rule table asks between two features, or None."""
+        rules = self.rules
+        a, b = first, second
+        if a.layer == b.layer:
+            if a.net == b.net:
+                return None
+            if a.layer in ("lvtn", "hvtp"):
+                return None
+            if a.layer == "gate":
+                return None
+            return rules.space(a.layer)
+        pair = {a.layer, b.layer}
+        if pair == {"licon1", "poly"}:
+            contact = a if a.layer == "licon1" else b
+            return rules.space("licon1", "poly") if contact.kind == "contact" else None
+        if pair == {"licon1", "diff"}:
+            contact = a if a.layer == "licon1" else b
+            return rules.space("licon1", "diff") if contact.kind == "pad" else None
+        if pair == {"poly", "diff"}:
+            poly = a if a.layer == "poly" else b
+            diff = b if poly is a else a
+            if poly.kind == "gate" and poly.island == diff.island:
+                return None
+            return rules.space("poly", "diff")
+        if pair == {"lvtn", "hvtp"}:
+            return rules.space("lvtn", "hvtp")
+        if pair == {"lvtn", "gate"}:
+            gate = a if a.layer == "gate" else b
+            return None if gate.kind in LVT else rules.space("lvtn", "gate")
+        return None
+
+    def constraints(self):
+        edges = []
+        features = self.features
+        for i, a in enumerate(features):
+            for b in features[i + 1:]:
+                space = self.spacing(a, b)
+                if space is None:
+                    continue
+                gap = max(b.bottom - a.top, a.bottom - b.top)
+                if gap >= space - 1e-9:
+                    continue
+                if a.right < b.left:
+                    edges.append((a.right, b.left, a.right_offset - b.left_offset + space))
+                elif b.right < a.left:
+                    edges.append((b.right, a.left, b.right_offset - a.left_offset + space))
+                elif a.left == a.right == b.left == b.right:
+                    overlap = min(a.right_offset, b.right_offset) - max(a.left_offset, b.left_offset)
+                    if overlap > -space + 1e-9:
+                        raise DrawError(f"{self.stick.path}: {a.layer} of {a.net} and {b.layer} of {b.net} "
+                                        f"collide in slot {self.stick.slots[a.left].name}")
+                else:
+                    names = self.stick.slots
+                    raise DrawError(f"{self.stick.path}: {a.layer} of {a.net} ({names[a.left].name} to "
+                                    f"{names[a.right].name}) crosses {b.layer} of {b.net} ({names[b.left].name} "
+                                    f"to {names[b.right].name})")
+        # a floor of one grid step keeps distinct slots apart
+        for index in range(len(self.stick.slots) - 1):
+            edges.append((index, index + 1, self.tpl.grid))
+        return edges
+
+    def edge_margin(self, feature):
+        rules = self.rules
+        if feature.layer == "lvtn":
+            return rules.space("lvtn", "hvtp")
+        if feature.layer in ("hvtp", "gate"):
+            return 0.0
+        return rules.space(feature.layer) / 2
+
+    def solve(self):
+        count = len(self.stick.slots)
+        edges = self.constraints()
+        position = [-math.inf] * count
+        for feature in self.features:
+            need = self.edge_margin(feature) - feature.left_offset
+            position[feature.left] = max(position[feature.left], need)
+        position = [0.0 if p == -math.inf else p for p in position]
+        for _ in range(count + 1):
+            changed = False
+            for source, target, distance in edges:
+                if position[source] + distance > position[target] + 1e-9:
+                    position[target] = position[source] + distance
+                    changed = True
+            if not changed:
+                break
+        else:
+            raise DrawError(f"{self.stick.path}: constraints cannot be met together")
+        position = [self.tpl.snap_up(p) for p in position]
+        right = max(position[f.right] + f.right_offset + self.edge_margin(f) for f in self.features)
+        quantum = self.tpl.site_width
+        sites = int(math.ceil(round(right / quantum, 6)))
+        if self.stick.sites:
+            if sites > self.stick.sites:
+                raise DrawError(f"{self.stick.path}: needs {sites} sites ({right:.3f} um), "
+                                f"the description allows {self.stick.sites}")
+            sites = self.stick.sites
+        width = round(sites * quantum, 6)
+        shift = self.tpl.snap_down((width - right) / 2)
+        self.position = [round(p + shift, 6) for p in position]
+        self.width = width
+
+    def x(self, slot, offset):
+        return round(self.position[slot] + offset, 6)
+
+    # polygons
+    def draw(self):
+        tpl, rules, plan, stick = self.tpl, self.rules, self.plan, self.stick
+        drawn = Drawn(stick.cell, self.width, tpl.height, ports=list(stick.ports))
+        width, height = self.width, tpl.height
+
+        for feature in self.features:
+            if feature.layer in ("gate", "lvtn", "hvtp"):
+                continue
+            drawn.add(feature.layer, feature.net, self.x(feature.left, feature.left_offset), feature.bottom,
+                      self.x(feature.right, feature.right_offset), feature.top)
+
+        # licon stacks
+        for (index, row), (stack, _) in self.contacts.items():
+            for bottom, top in stack:
+                drawn.add("licon1", stick.slots[index].nets[row], self.x(index, -rules.value("licon.1") / 2), bottom,
+                          self.x(index, rules.value("licon.1") / 2), top)
+        drawn.shapes["licon1"] = [s for s in drawn.shapes["licon1"] if not s[0].startswith("contact:")]
+
+        # devices
+        for (row, _), island in self.islands.items():
+            for index in island["gates"]:
+                slot = stick.slots[index]
+                drawn.devices.append((slot.model[row], slot.width[row], slot.length[row]))
+
+        # rails
+        rail = tpl.rail_width / 2
+        li_rail = tpl.rail_li_width / 2
+        for net, y in (("VGND", 0.0), ("VPWR", height)):
+            drawn.add("met1", net, 0.0, y - rail, width, y + rail)
+            drawn.add("li1", net, 0.0, y - li_rail, width, y + li_rail)
+            mcon = rules.value("ct.1") / 2
+            x = tpl.rail_mcon_offset
+            while x + mcon <= width - rules.space("mcon") / 2 + 1e-9:
+                drawn.add("mcon", net, round(x - mcon, 6), y - mcon, round(x + mcon, 6), y + mcon)
+                x = round(x + tpl.rail_mcon_pitch, 6)
+
+        # wells, implants and markers
+        overhang = tpl.nwell_overhang
+        drawn.add("nwell", "VPB", -overhang, tpl.nwell[0], width + overhang, tpl.nwell[1])
+        drawn.add("nsdm", "", 0.0, tpl.nsdm[0], width, tpl.nsdm[1])
+        drawn.add("psdm", "", 0.0, tpl.psdm[0], width, tpl.psdm[1])
+        if any((layer == "licon1" and net.startswith("pad:")) for layer, items in drawn.shapes.items()
+               for net, *_ in items):
+            drawn.add("npc", "", 0.0, plan.npc[0], width, plan.npc[1])
+        self.draw_threshold_implants(drawn)
+        drawn.add("areaid.sc", "", 0.0, 0.0, width, height)
+        drawn.add("prBoundary", "", 0.0, 0.0, width, height)
+
+        # pwell pin under the VGND rail, as the kit marks its cells
+        mcon = rules.value("ct.1") / 2
+        drawn.add("pwell.pin", "VNB", tpl.rail_mcon_offset - mcon, -mcon, tpl.rail_mcon_offset + mcon, mcon)
+
+        # labels
+        drawn.labels.append(("VGND", "met1", tpl.rail_mcon_offset, 0.0))
+        drawn.labels.append(("VPWR", "met1", tpl.rail_mcon_offset, height))
+        drawn.labels.append(("VPB", "nwell", tpl.rail_mcon_offset, height))
+        drawn.labels.append(("VNB", "pwell", tpl.rail_mcon_offset, 0.0))
+        for port in stick.ports:
+            if port in ("VGND", "VPWR", "VPB", "VNB"):
+                continue
+            shapes = [s for s in drawn.shapes.get("li1", []) if s[0] == port]
+            if not shapes:
+                raise DrawError(f"{stick.path}: port {port} has no li1 shape to carry its label")
+            _, x0, y0, x1, y1 = max(shapes, key=lambda s: (s[3] - s[1]) * (s[4] - s[2]))
+            drawn.labels.append((port, "li1", tpl.snap((x0 + x1) / 2), tpl.snap((y0 + y1) / 2)))
+        return drawn
+
+    def draw_threshold_implants(self, drawn):
+        tpl, rules = self.tpl, self.rules
+        lvtn = [f for f in self.features if f.layer == "lvtn"]
+        band = tpl.hvtp
+        if not lvtn:
+            drawn.add("hvtp", "", 0.0, band[0], self.width, band[1])
+            return
+        keep_out = []
+        for feature in lvtn:
+            x0, x1 = self.x(feature.left, feature.left_offset), self.x(feature.right, feature.right_offset)
+            if feature.top > tpl.height - rules.space("lvtn", "hvtp") + 1e-9:
+                raise DrawError(f"{self.stick.path}: lvtn reaches {feature.top:.3f} um, closer than lvtn.9 "
+                                f"to the hvtp of a mirrored row")
+            if feature.bottom < tpl.nwell[0] - 1e-9:
+                raise DrawError(f"{self.stick.path}: lvtn reaches below the nwell")
+            drawn.add("lvtn", "", x0, feature.bottom, x1, feature.top)
+            space = rules.space("lvtn", "hvtp")
+            keep_out.append((x0 - space, x1 + space))
+        keep_out.sort()
+        pieces, start = [], 0.0
+        for x0, x1 in keep_out:
+            if x0 > start:
+                pieces.append((start, x0))
+            start = max(start, x1)
+        if start < self.width:
+            pieces.append((start, self.width))
+        hvt_gates = [f for f in self.features if f.layer == "hvtp"]
+        for x0, x1 in pieces:
+            covers = [g for g in hvt_gates if x0 - 1e-9 <= self.x(g.left, g.left_offset)
+                      and self.x(g.right, g.right_offset) <= x1 + 1e-9]
+            if x1 - x0 < rules.width("hvtp") - 1e-9:
+                if covers:
+                    raise DrawError(f"{self.stick.path}: hvtp beside the lvtn is narrower than hvtp.1")
+                continue
+            drawn.add("hvtp", "", tpl.snap(x0), band[0], tpl.snap(x1), band[1])
+        for gate in hvt_gates:
+            gx0, gx1 = self.x(gate.left, gate.left_offset), self.x(gate.right, gate.right_offset)
+            if not any(x0 - 1e-9 <= gx0 and gx1 <= x1 + 1e-9 for x0, x1 in pieces):
+                raise DrawError(f"{self.stick.path}: an hvt pFET lies within lvtn.9 of the lvtn")
+
+
+def layout(stick, rules, tpl):
+    cell = Layout(stick, rules, tpl)
+    cell.find_islands()
+    cell.build_features()
+    cell.solve()
+    return cell.draw()
+
+
+def write_gds(drawn, path):
+    library = gdstk.Library(unit=1e-6, precision=5e-9)
+    cell = library.new_cell(drawn.cell)
+    for layer, items in drawn.shapes.items():
+        number, datatype = LAYER[layer]
+        for _, x0, y0, x1, y1 in items:
+            cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=number, datatype=datatype))
+    for text, layer, x, y in drawn.labels:
+        number, texttype = LABEL[layer]
+        cell.add(gdstk.Label(text, (x, y), layer=number, texttype=texttype))
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    handle, temporary = tempfile.mkstemp(prefix=f".{path.name}.", dir=path.parent)
+    os.close(handle)
+    try:
+        library.write_gds(temporary)
+        os.replace(temporary, path)
+    except BaseException:
+        os.unlink(temporary)
+        raise
+
+
+def build(stick_path, template_path, rules_path, out):
+    tpl = template_format.load(template_path)
+    rules = rule_table.load(rules_path)
+    stick = stick_format.load(stick_path, tpl)
+    drawn = layout(stick, rules, tpl)
+    out = Path(out)
+    write_gds(drawn, out / "gds" / f"{drawn.cell}.gds")
+    gate_area = {}
+    for slot in stick.slots:
+        if slot.kind == "gate":
+            for row in slot.rows:
+                gate_area[slot.gate] = gate_area.get(slot.gate, 0.0) + slot.width[row] * slot.length[row]
+    lef.write(drawn, tpl, out / "lef" / f"{drawn.cell}.lef", source=f"cells/{Path(stick_path).name}",
+              outputs=stick.outputs, gate_area=gate_area)
+    return drawn
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m ixora.draw", description="Draw row cells from stick descriptions.")
+    parser.add_argument("sticks", nargs="+", help="cells/NAME.stick.toml")
+    parser.add_argument("--template", default="templates/hd.toml")
+    parser.add_argument("--rules", default="rules/sky130.tsv")
+    parser.add_argument("--out", default="build/hd")
+    options = parser.parse_args(argv)
+    failed = 0
+    for path in options.sticks:
+        try:
+            drawn = build(path, options.template, options.rules, options.out)
+        except (DrawError, stick_format.StickError, rule_table.RuleError, template_format.TemplateError) as error:
+            print(f"draw: {error}", file=sys.stderr)
+            failed += 1
+            continue
+        print(f"draw: {drawn.cell} {drawn.width:.3f} x {drawn.height:.3f} um, {len(drawn.devices)} devices")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

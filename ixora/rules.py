@@ -1,0 +1,136 @@
+"""Design-rule table"""
+
+from dataclasses import dataclass
+from decimal import Decimal, InvalidOperation
+from pathlib import Path
+
+KINDS = ("width", "space", "enclosure", "extension", "area")
+
+# kit layer names; gate is poly over diff, as the periphery rules use it
+LAYERS = (
+    "diff", "tap", "poly", "gate", "licon1", "li1", "mcon", "met1", "via", "met2",
+    "nwell", "pwell", "nsdm", "psdm", "npc", "hvtp", "lvtn",
+)
+
+# layers a rule of each kind names
+LAYER_COUNTS = {
+    "width": (1,),
+    "space": (1, 2),
+    "enclosure": (2,),
+    "extension": (2,),
+    "area": (1,),
+}
+
+COLUMNS = 5
+
+
+class RuleError(Exception):
+    """A rule table that cannot be read."""
+
+
+@dataclass(frozen=True)
+class Rule:
+    name: str
+    kind: str
+    layers: tuple
+    value: float
+    section: str
+    line: int
+
+
+class RuleTable:
+    def __init__(self, rules, path="<table>"):
+        self.path = str(path)
+        self.rules = {rule.name: rule for rule in rules}
+
+    def __contains__(self, name):
+        return name in self.rules
+
+    def __len__(self):
+        return len(self.rules)
+
+    def value(self, name):
+        """Value of a named rule that a drawing cannot do without."""
+        if name not in self.rules:
+            raise RuleError(f"{self.path}: rule {name} is not in the table")
+        return self.rules[name].value
+
+    def find(self, kind, *layers):
+        """Rules of one kind on these layers, in table order."""
+        wanted = tuple(layers)
+        found = []
+        for rule in self.rules.values():
+            if rule.kind != kind:
+                continue
+            same = rule.layers == wanted
+            if kind == "space" and len(wanted) == 2:
+                same = same or rule.layers == wanted[::-1]
+            if kind == "space" and len(wanted) == 1:
+                same = rule.layers in (wanted, wanted * 2)
+            if same:
+                found.append(rule)
+        return found
+
+    def constraint(self, kind, *layers):
+        """The largest value of a constraint, or 0.0 where the table has none."""
+        return max((rule.value for rule in self.find(kind, *layers)), default=0.0)
+
+    def space(self, first, second=None):
+        layers = (first,) if second is None or second == first else (first, second)
+        return self.constraint("space", *layers)
+
+    def width(self, layer):
+        return self.constraint("width", layer)
+
+    def enclosure(self, outer, inner):
+        return self.constraint("enclosure", outer, inner)
+
+
+def parse(text, path="<table>"):
+    rules = []
+    names = {}
+    for number, raw in enumerate(text.splitlines(), start=1):
+        line = raw.rstrip("\n")
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        where = f"{path}:{number}"
+        fields = line.split("\t")
+        if len(fields) != COLUMNS:
+            raise RuleError(f"{where}: expected {COLUMNS} tab-separated columns, found {len(fields)}")
+        name, kind, layer_text, value_text, section = (field.strip() for field in fields)
+        if not name:
+            raise RuleError(f"{where}: rule name is empty")
+        if name in names:
+            raise RuleError(f"{where}: duplicate rule {name} (first on line {names[name]})")
+        if kind not in KINDS:
+            raise RuleError(f"{where}: unknown kind {kind!r} for rule {name}")
+        layers = tuple(layer_text.split())
+        for layer in layers:
+            if layer not in LAYERS:
+                raise RuleError(f"{where}: unknown layer {layer!r} in rule {name}")
+        if len(layers) not in LAYER_COUNTS[kind]:
+            raise RuleError(f"{where}: a {kind} rule names {LAYER_COUNTS[kind]} layers, {name} names {len(layers)}")
+        try:
+            exact = Decimal(value_text)
+        except InvalidOperation:
+            raise RuleError(f"{where}: value {value_text!r} of rule {name} is not a number") from None
+        if not exact.is_finite() or exact < 0:
+            raise RuleError(f"{where}: value {value_text!r} of rule {name} is not a finite length")
+        if not section:
+            raise RuleError(f"{where}: rule {name} has no section")
+        names[name] = number
+        rules.append(Rule(name, kind, layers, float(exact), section, number))
+    if not rules:
+        raise RuleError(f"{path}: the table holds no rule")
+    return RuleTable(rules, path)
+
+
+def load(path):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise RuleError(f"{path}: rule table not found") from None
+    except UnicodeDecodeError:
+        raise RuleError(f"{path}: rule table is not text") from None
+    return parse(text, path)

@@ -1,0 +1,201 @@
+"""Stick descriptions"""
+
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+ROWS = ("n", "p")
+CONTACTS = ("full", "low", "high", "none")
+LEVELS = ("n_low", "n", "n_high", "pad", "p_low", "p", "p_high")
+RAILS = {"n": "VGND", "p": "VPWR"}
+WELLS = ("VNB", "VPB")
+
+
+class StickError(Exception):
+    """A stick description that cannot be drawn."""
+
+
+@dataclass
+class Slot:
+    index: int
+    name: str
+    kind: str                      # diffusion, gate, pad or route
+    nets: dict = field(default_factory=dict)       # row -> net (diffusion)
+    contacts: dict = field(default_factory=dict)   # row -> contact option (diffusion)
+    gate: str = ""                 # gate net (gate and pad)
+    length: dict = field(default_factory=dict)     # row -> L
+    width: dict = field(default_factory=dict)      # row -> W
+    model: dict = field(default_factory=dict)      # row -> device name
+    rows: tuple = ROWS             # rows a gate crosses
+    own_pad: bool = False          # gate contact over the gate itself
+
+
+@dataclass
+class Wire:
+    net: str
+    points: list                   # [(slot index, level)]
+
+
+@dataclass
+class Stick:
+    cell: str
+    path: str
+    sites: int
+    ports: list
+    outputs: list
+    slots: list
+    wires: list
+    row_width: dict
+    row_length: dict
+    row_model: dict
+
+    def slot(self, name):
+        for slot in self.slots:
+            if slot.name == name:
+                return slot
+        raise StickError(f"{self.path}: no slot named {name!r}")
+
+
+def _expect(condition, message):
+    if not condition:
+        raise StickError(message)
+
+
+def _number(value, where, key):
+    _expect(isinstance(value, (int, float)) and not isinstance(value, bool) and value > 0,
+            f"{where}: {key} must be a positive number")
+    return float(value)
+
+
+def parse(text, path="<stick>", template=None):
+    try:
+        data = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise StickError(f"{path}: {error}") from None
+
+    known = {"cell", "sites", "ports", "outputs", "n", "p", "slot", "wire"}
+    unknown = set(data) - known
+    _expect(not unknown, f"{path}: unknown keys {sorted(unknown)}")
+    for key in ("cell", "ports", "n", "p", "slot"):
+        _expect(key in data, f"{path}: missing {key}")
+    cell = data["cell"]
+    _expect(isinstance(cell, str) and cell, f"{path}: cell must be a name")
+    sites = data.get("sites", 0)
+    _expect(isinstance(sites, int) and sites >= 0, f"{path}: sites must be a whole number")
+    ports = data["ports"]
+    _expect(isinstance(ports, list) and all(isinstance(p, str) for p in ports), f"{path}: ports must be a list of names")
+    for rail in (*RAILS.values(), *WELLS):
+        _expect(rail in ports, f"{path}: ports must include {rail}")
+
+    outputs = data.get("outputs", [])
+    _expect(isinstance(outputs, list) and all(name in ports for name in outputs),
+            f"{path}: outputs must be a list of ports")
+
+    # row defaults
+    row_width, row_length, row_model = {}, {}, {}
+    for row in ROWS:
+        table = data[row]
+        _expect(isinstance(table, dict), f"{path}: [{row}] must be a table")
+        unknown = set(table) - {"w", "l", "model"}
+        _expect(not unknown, f"{path}: [{row}] has unknown keys {sorted(unknown)}")
+        row_width[row] = _number(table.get("w"), f"{path} [{row}]", "w")
+        row_length[row] = _number(table.get("l"), f"{path} [{row}]", "l")
+        default = None
+        if template is not None:
+            default = template.pull_down if row == "n" else template.pull_up
+        row_model[row] = table.get("model", default)
+        _expect(isinstance(row_model[row], str), f"{path}: [{row}] needs a model")
+
+    # slots
+    slots = []
+    names = set()
+    for index, entry in enumerate(data["slot"]):
+        where = f"{path}: slot {index}"
+        _expect(isinstance(entry, dict), f"{where} must be a table")
+        name = entry.get("name", f"s{index}")
+        _expect(name not in names, f"{where}: duplicate slot name {name!r}")
+        names.add(name)
+        kinds = [key for key in ("gate", "pad", "route") if key in entry]
+        if "gate" in entry and "pad" in entry:
+            kinds.remove("pad")
+        if any(row in entry for row in ROWS):
+            kinds.append("diffusion")
+        _expect(len(kinds) == 1, f"{where}: a slot is exactly one of diffusion, gate, pad or route")
+        kind = kinds[0]
+        slot = Slot(index=index, name=name, kind=kind)
+        if kind == "diffusion":
+            allowed = {"name", "n", "p", "n_contact", "p_contact"}
+            for row in ROWS:
+                net = entry.get(row, "")
+                _expect(isinstance(net, str), f"{where}: {row} must be a net name")
+                contact = entry.get(f"{row}_contact", "full" if net else "none")
+                _expect(contact in CONTACTS, f"{where}: {row}_contact must be one of {CONTACTS}")
+                _expect(net or contact == "none", f"{where}: row {row} has no diffusion to contact")
+                if net:
+                    slot.nets[row] = net
+                    slot.contacts[row] = contact
+        elif kind == "gate":
+            allowed = {"name", "gate", "rows", "pad"}
+            slot.own_pad = entry.get("pad", False)
+            _expect(isinstance(slot.own_pad, bool), f"{where}: pad on a gate slot is true or false")
+            for row in ROWS:
+                allowed |= {f"{row}_l", f"{row}_w", f"{row}_model"}
+            slot.gate = entry["gate"]
+            _expect(isinstance(slot.gate, str) and slot.gate, f"{where}: gate must be a net name")
+            rows = tuple(entry.get("rows", list(ROWS)))
+            _expect(rows and all(row in ROWS for row in rows), f"{where}: rows must name n and/or p")
+            slot.rows = rows
+            for row in rows:
+                slot.length[row] = _number(entry.get(f"{row}_l", row_length[row]), where, f"{row}_l")
+                slot.width[row] = _number(entry.get(f"{row}_w", row_width[row]), where, f"{row}_w")
+                slot.model[row] = entry.get(f"{row}_model", row_model[row])
+                _expect(isinstance(slot.model[row], str), f"{where}: {row}_model must be a device name")
+        elif kind == "pad":
+            allowed = {"name", "pad"}
+            slot.gate = entry["pad"]
+            _expect(isinstance(slot.gate, str) and slot.gate, f"{where}: pad must name a gate net")
+        else:
+            allowed = {"name", "route"}
+            _expect(isinstance(entry["route"], str), f"{where}: route must be a net name")
+            slot.gate = entry["route"]
+        unknown = set(entry) - allowed
+        _expect(not unknown, f"{where}: unknown keys {sorted(unknown)}")
+        slots.append(slot)
+    _expect(slots, f"{path}: no slots")
+
+    # wires
+    by_name = {slot.name: slot for slot in slots}
+    wires = []
+    for index, entry in enumerate(data.get("wire", [])):
+        where = f"{path}: wire {index}"
+        _expect(isinstance(entry, dict) and set(entry) == {"net", "path"}, f"{where} needs exactly net and path")
+        points = []
+        for point in entry["path"]:
+            _expect(isinstance(point, list) and len(point) == 2, f"{where}: a point is [slot, level]")
+            name, level = point
+            _expect(name in by_name, f"{where}: unknown slot {name!r}")
+            _expect(level in LEVELS, f"{where}: unknown level {level!r}")
+            points.append((by_name[name].index, level))
+        _expect(len(points) >= 2, f"{where}: a wire needs two points")
+        for (a_slot, a_level), (b_slot, b_level) in zip(points, points[1:]):
+            _expect((a_slot == b_slot) != (a_level == b_level), f"{where}: each segment is horizontal or vertical")
+        wires.append(Wire(entry["net"], points))
+
+    # pads name a gate of the cell
+    gates = {slot.gate for slot in slots if slot.kind == "gate"}
+    for slot in slots:
+        if slot.kind == "pad":
+            _expect(slot.gate in gates, f"{path}: pad {slot.name} names no gate of the cell")
+
+    return Stick(cell, str(path), sites, ports, outputs, slots, wires, row_width, row_length, row_model)
+
+
+def load(path, template=None):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise StickError(f"{path}: stick description not found") from None
+    except UnicodeDecodeError:
+        raise StickError(f"{path}: stick description is not text") from None
+    return parse(text, path, template)

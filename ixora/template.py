@@ -1,0 +1,96 @@
+"""Cell templates"""
+
+import math
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+
+class TemplateError(Exception):
+    """A template that cannot be read."""
+
+
+@dataclass(frozen=True)
+class Template:
+    name: str
+    height: float
+    site: str
+    site_width: float
+    grid: float
+    pull_up: str
+    pull_down: str
+    rail_width: float
+    rail_li_width: float
+    rail_mcon_offset: float
+    rail_mcon_pitch: float
+    track_offset: float
+    track_pitch: float
+    pin_tracks: tuple
+    pad_track: int
+    vertical_offset: float
+    vertical_pitch: float
+    nwell: tuple
+    nwell_overhang: float
+    nsdm: tuple
+    psdm: tuple
+    hvtp: tuple
+
+    def track_y(self, index):
+        return self.track_offset + self.track_pitch * index
+
+    def snap_up(self, value):
+        return round(math.ceil(round(value / self.grid, 6)) * self.grid, 6)
+
+    def snap_down(self, value):
+        return round(math.floor(round(value / self.grid, 6)) * self.grid, 6)
+
+    def snap(self, value):
+        return round(round(value / self.grid) * self.grid, 6)
+
+
+def _pair(table, key, where):
+    value = table[key]
+    if not (isinstance(value, list) and len(value) == 2 and all(isinstance(v, (int, float)) for v in value)):
+        raise TemplateError(f"{where}: {key} must be a pair of numbers")
+    return (float(value[0]), float(value[1]))
+
+
+def load(path):
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise TemplateError(f"{path}: template not found") from None
+    except tomllib.TOMLDecodeError as error:
+        raise TemplateError(f"{path}: {error}") from None
+    try:
+        rails, tracks = data["rails"], data["tracks"]
+        vertical, wells = data["vertical_tracks"], data["wells"]
+        return Template(
+            name=str(data["name"]),
+            height=float(data["height"]),
+            site=str(data["site"]),
+            site_width=float(data["site_width"]),
+            grid=float(data["grid"]),
+            pull_up=str(data["pull_up"]),
+            pull_down=str(data["pull_down"]),
+            rail_width=float(rails["width"]),
+            rail_li_width=float(rails["li_width"]),
+            rail_mcon_offset=float(rails["mcon_offset"]),
+            rail_mcon_pitch=float(rails["mcon_pitch"]),
+            track_offset=float(tracks["offset"]),
+            track_pitch=float(tracks["pitch"]),
+            pin_tracks=tuple(int(k) for k in tracks["pins"]),
+            pad_track=int(tracks["pad"]),
+            vertical_offset=float(vertical["offset"]),
+            vertical_pitch=float(vertical["pitch"]),
+            nwell=_pair(wells, "nwell", path),
+            nwell_overhang=float(wells["nwell_overhang"]),
+            nsdm=_pair(wells, "nsdm", path),
+            psdm=_pair(wells, "psdm", path),
+            hvtp=_pair(wells, "hvtp", path),
+        )
+    except KeyError as error:
+        raise TemplateError(f"{path}: missing key {error.args[0]}") from None
+    except (TypeError, ValueError) as error:
+        raise TemplateError(f"{path}: {error}") from None
