@@ -85,8 +85,8 @@ def plan_row(rules, tpl):
     if licon_bottom > track - mcon_half or licon_top + 0 < track - mcon_half:
         raise DrawError("gate contact cannot reach the pad track")
     pad_li = (licon_bottom, max(licon_top, track + mcon_half))
-    poly_y = rules.enclosure("poly", "licon1")
-    pad_poly = (licon_bottom - max(poly_y, rules.value("licon.8a")), licon_top + max(poly_y, rules.value("licon.8a")))
+    poly_y = rules.value("licon.8a")
+    pad_poly = (licon_bottom - poly_y, licon_top + poly_y)
     npc_enclosure = rules.enclosure("npc", "licon1")
     npc = (licon_bottom - npc_enclosure, licon_top + npc_enclosure)
 
@@ -206,7 +206,7 @@ class Layout:
         wire_half = rules.value("li.1") / 2
         diff_end = half_licon + rules.value("licon.5a")
         poly_end = rules.value("poly.8")
-        pad_half = half_licon + rules.enclosure("poly", "licon1")
+        pad_half = half_licon + rules.value("licon.8")
         pad_li_half = half_licon + rules.enclosure("li1", "licon1")
 
         for (row, name), island in self.islands.items():
