@@ -165,10 +165,17 @@ class Layout:
             for slot in stick.slots:
                 if slot.kind == "diffusion":
                     if row in slot.nets:
+                        # adjacent contacts of different nets start a new island
+                        if current is not None and current["last"] == "diffusion":
+                            previous = stick.slots[current["slots"][-1]].nets[row]
+                            if previous != slot.nets[row]:
+                                self.close_island(current)
+                                current = None
                         if current is None:
                             current = {"row": row, "slots": [], "gates": [], "id": f"{row}{count}"}
                             count += 1
                         current["slots"].append(slot.index)
+                        current["last"] = "diffusion"
                     elif current is not None:
                         self.close_island(current)
                         current = None
@@ -176,6 +183,7 @@ class Layout:
                     if current is None:
                         raise DrawError(f"{stick.path}: gate {slot.name} in row {row} has no diffusion on its left")
                     current["gates"].append(slot.index)
+                    current["last"] = "gate"
             if current is not None:
                 self.close_island(current)
 
@@ -255,7 +263,8 @@ class Layout:
                 continue
             self.gate_slots.setdefault(slot.gate, []).append(slot.index)
             if len(slot.rows) == 2:
-                half = min(slot.length.values()) / 2
+                # keep the channel strip as wide as the widest gate, to leave no notch
+                half = max(slot.length.values()) / 2
                 bottom = plan.n_top + poly_end
                 top = plan.p_bottom - poly_end
                 self.feature("poly", slot.gate, slot.index, -half, slot.index, half, bottom, top, kind="strip")
@@ -268,7 +277,7 @@ class Layout:
             target = min(gates, key=lambda g: abs(g - slot.index))
             gate = stick.slots[target]
             left, right = min(slot.index, target), max(slot.index, target)
-            gate_half = min(gate.length.values()) / 2
+            gate_half = max(gate.length.values()) / 2
             left_offset = -pad_half if left == slot.index else -gate_half
             right_offset = pad_half if right == slot.index else gate_half
             self.feature("poly", slot.gate, left, left_offset, right, right_offset, *plan.pad_poly, kind="pad")
