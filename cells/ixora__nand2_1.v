@@ -1,0 +1,12 @@
+// ixora__nand2_1 functional model
+`timescale 1ns / 1ps
+`default_nettype none
+
+module ixora__nand2_1 (Y, A, B);
+  output Y;
+  input A, B;
+
+  assign Y = !(A & B);
+endmodule
+
+`default_nettype wire

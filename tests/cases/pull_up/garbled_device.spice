@@ -1,0 +1,5 @@
+* no_bulk: a pMOS line that has lost its bulk terminal
+.subckt no_bulk A VGND VNB VPB VPWR Y
+XMN Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMP Y A VPWR sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
+.ends

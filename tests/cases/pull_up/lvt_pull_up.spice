@@ -1,0 +1,5 @@
+* lvt_inv: an inverter whose pull-up is an lvt pMOS on VPWR
+.subckt lvt_inv A VGND VNB VPB VPWR Y
+XMN Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMP Y A VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.35
+.ends
