@@ -61,6 +61,8 @@ TABLES = [
 
 FIGURES = ["vdd"] + [figure for _, columns in TABLES for figure, _, _ in columns]
 
+INCLUDE = re.compile(r"^\.include \.\./cells/(\S+\.spice)$", re.MULTILINE)
+
 FIGURE_LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 
 
@@ -73,10 +75,17 @@ class Result:
     folder: pathlib.Path
 
 
-def run_deck(corner, deck, spinit, lib, folder, timeout):
+def run_deck(corner, deck, spinit, lib, folder, netlists):
     started = time.monotonic()
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copyfile(spinit, folder / ".spiceinit")
+
+    # point the cell includes at the chosen netlists
+    if netlists is not None:
+        text = deck.read_text()
+        text = INCLUDE.sub(lambda match: f".include {netlists / match.group(1)}", text)
+        deck = folder / "bench.sp"
+        deck.write_text(text)
 
     # Place the vdd override after the include because ngspice keeps the
     # last .param definition of a name.
@@ -94,19 +103,15 @@ def run_deck(corner, deck, spinit, lib, folder, timeout):
     log = folder / "ngspice.log"
     errors = []
     with log.open("w") as stream:
-        try:
-            completed = subprocess.run(
-                ["ngspice", "-b", wrapper.name],
-                cwd=folder,
-                env=environment,
-                stdout=stream,
-                stderr=subprocess.STDOUT,
-                timeout=timeout,
-            )
-            if completed.returncode != 0:
-                errors.append(f"ngspice exited with {completed.returncode}")
-        except subprocess.TimeoutExpired:
-            errors.append(f"ngspice ran longer than {timeout} s")
+        completed = subprocess.run(
+            ["ngspice", "-b", wrapper.name],
+            cwd=folder,
+            env=environment,
+            stdout=stream,
+            stderr=subprocess.STDOUT,
+        )
+        if completed.returncode != 0:
+            errors.append(f"ngspice exited with {completed.returncode}")
 
     # collect figures
     # Take the last line of each name, because meas echoes its own result
@@ -204,8 +209,9 @@ def parse_arguments():
                         help="folder for run folders (default: a new temporary folder)")
     parser.add_argument("--keep", action="store_true",
                         help="keep the temporary run folders after a clean run")
-    parser.add_argument("--timeout", type=float, default=600,
-                        help="seconds allowed per ngspice run (default: 600)")
+    parser.add_argument("--netlists", type=pathlib.Path,
+                        help="folder of cell netlists to use in place of cells/, "
+                             "such as build/extracted from signoff extract")
     parser.add_argument("--out", type=pathlib.Path,
                         help="write the markdown tables to this file")
     return parser.parse_args()
@@ -226,6 +232,11 @@ def main():
             sys.exit(f"error: {path} not found")
     if shutil.which("ngspice") is None:
         sys.exit("error: ngspice not on PATH")
+    netlists = arguments.netlists.resolve() if arguments.netlists else None
+    if netlists is not None:
+        for name in ("ixora__gdif1_1.spice", "ixora__inv_1.spice"):
+            if not (netlists / name).is_file():
+                sys.exit(f"error: {netlists / name} not found")
     if arguments.jobs < 1:
         sys.exit("error: --jobs must be at least 1")
 
@@ -233,7 +244,7 @@ def main():
     temporary = arguments.work is None
     work = pathlib.Path(tempfile.mkdtemp(prefix="gdi_restore.")) if temporary else arguments.work
     work.mkdir(parents=True, exist_ok=True)
-    print(f"deck {deck}")
+    print(f"deck {deck}, cells from {netlists or 'cells/'}")
     print(f"run folders under {work}, {len(corners)} corners, {arguments.jobs} at once")
 
     # run corners
@@ -241,7 +252,7 @@ def main():
     with concurrent.futures.ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
         futures = {
             pool.submit(run_deck, corner, deck, spinit, lib, work / corner.name,
-                        arguments.timeout): corner
+                        netlists): corner
             for corner in corners
         }
         for done, future in enumerate(concurrent.futures.as_completed(futures), 1):

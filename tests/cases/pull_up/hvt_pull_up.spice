@@ -5,6 +5,6 @@ XMP N A B VPB sky130_fd_pr__pfet_01v8_lvt w=0.65 l=0.35
 XMN N A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 * restorer, its pull-up written over two lines
 XRP VPWR N Y VPB
-+ sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15 $ drain and source swapped on purpose
++ sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15 $ VPWR on the drain terminal
 XRN Y N VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 .ends
