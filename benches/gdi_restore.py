@@ -80,10 +80,16 @@ def run_deck(corner, deck, spinit, lib, folder, netlists):
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copyfile(spinit, folder / ".spiceinit")
 
-    # point the cell includes at the chosen netlists
+    # take each cell from the chosen netlists where they hold it
     if netlists is not None:
         text = deck.read_text()
-        text = INCLUDE.sub(lambda match: f".include {netlists / match.group(1)}", text)
+        cells = (deck.parent / ".." / "cells").resolve()
+
+        def include(match):
+            chosen = netlists / match.group(1)
+            return f".include {chosen if chosen.is_file() else cells / match.group(1)}"
+
+        text = INCLUDE.sub(include, text)
         deck = folder / "bench.sp"
         deck.write_text(text)
 
@@ -210,7 +216,7 @@ def parse_arguments():
     parser.add_argument("--keep", action="store_true",
                         help="keep the temporary run folders after a clean run")
     parser.add_argument("--netlists", type=pathlib.Path,
-                        help="folder of cell netlists to use in place of cells/, "
+                        help="folder of cell netlists that replace those in cells/, "
                              "such as build/extracted from signoff extract")
     parser.add_argument("--out", type=pathlib.Path,
                         help="write the markdown tables to this file")
@@ -233,10 +239,8 @@ def main():
     if shutil.which("ngspice") is None:
         sys.exit("error: ngspice not on PATH")
     netlists = arguments.netlists.resolve() if arguments.netlists else None
-    if netlists is not None:
-        for name in ("ixora__gdif1_1.spice", "ixora__inv_1.spice"):
-            if not (netlists / name).is_file():
-                sys.exit(f"error: {netlists / name} not found")
+    if netlists is not None and not (netlists / "ixora__gdif1_1.spice").is_file():
+        sys.exit(f"error: {netlists / 'ixora__gdif1_1.spice'} not found")
     if arguments.jobs < 1:
         sys.exit("error: --jobs must be at least 1")
 

@@ -1,7 +1,8 @@
 """Design-rule table"""
 
+import math
+import re
 from dataclasses import dataclass
-from decimal import Decimal, InvalidOperation
 from pathlib import Path
 
 KINDS = ("width", "space", "enclosure", "extension", "area")
@@ -22,6 +23,9 @@ LAYER_COUNTS = {
 }
 
 COLUMNS = 5
+
+# a length in um as the kit writes it: digits, an optional fraction, no exponent
+NUMBER = re.compile(r"[0-9]+(\.[0-9]+)?")
 
 
 class RuleError(Exception):
@@ -110,16 +114,15 @@ def parse(text, path="<table>"):
                 raise RuleError(f"{where}: unknown layer {layer!r} in rule {name}")
         if len(layers) not in LAYER_COUNTS[kind]:
             raise RuleError(f"{where}: a {kind} rule names {LAYER_COUNTS[kind]} layers, {name} names {len(layers)}")
-        try:
-            exact = Decimal(value_text)
-        except InvalidOperation:
-            raise RuleError(f"{where}: value {value_text!r} of rule {name} is not a number") from None
-        if not exact.is_finite() or exact < 0:
-            raise RuleError(f"{where}: value {value_text!r} of rule {name} is not a finite length")
+        if not NUMBER.fullmatch(value_text):
+            raise RuleError(f"{where}: value {value_text!r} of rule {name} is not a length in um")
+        value = float(value_text)
+        if not math.isfinite(value):
+            raise RuleError(f"{where}: value of rule {name} is out of range")
         if not section:
             raise RuleError(f"{where}: rule {name} has no section")
         names[name] = number
-        rules.append(Rule(name, kind, layers, float(exact), section, number))
+        rules.append(Rule(name, kind, layers, value, section, number))
     if not rules:
         raise RuleError(f"{path}: the table holds no rule")
     return RuleTable(rules, path)

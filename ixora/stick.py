@@ -142,8 +142,10 @@ def parse(text, path="<stick>", template=None):
                 allowed |= {f"{row}_l", f"{row}_w", f"{row}_model"}
             slot.gate = entry["gate"]
             _expect(isinstance(slot.gate, str) and slot.gate, f"{where}: gate must be a net name")
-            rows = tuple(entry.get("rows", list(ROWS)))
-            _expect(rows and all(row in ROWS for row in rows), f"{where}: rows must name n and/or p")
+            rows = entry.get("rows", list(ROWS))
+            _expect(isinstance(rows, list) and rows and all(isinstance(row, str) and row in ROWS for row in rows),
+                    f"{where}: rows must be a list naming n and/or p")
+            rows = tuple(rows)
             slot.rows = rows
             for row in rows:
                 slot.length[row] = _number(entry.get(f"{row}_l", row_length[row]), where, f"{row}_l")
@@ -173,8 +175,8 @@ def parse(text, path="<stick>", template=None):
         for point in entry["path"]:
             _expect(isinstance(point, list) and len(point) == 2, f"{where}: a point is [slot, level]")
             name, level = point
-            _expect(name in by_name, f"{where}: unknown slot {name!r}")
-            _expect(level in LEVELS, f"{where}: unknown level {level!r}")
+            _expect(isinstance(name, str) and name in by_name, f"{where}: unknown slot {name!r}")
+            _expect(isinstance(level, str) and level in LEVELS, f"{where}: unknown level {level!r}")
             points.append((by_name[name].index, level))
         _expect(len(points) >= 2, f"{where}: a wire needs two points")
         for (a_slot, a_level), (b_slot, b_level) in zip(points, points[1:]):

@@ -147,9 +147,6 @@ def test_garbled_stick_fails_without_output(tmp_path, capsys, name):
     print(f"draw: {name}: {caught.value}")
 
 
-@pytest.mark.xfail(strict=True, raises=TypeError,
-                   reason="stick.parse lets a TypeError out for a non-list rows or a list slot name in a "
-                          "wire, so main raises instead of returning 1")
 @pytest.mark.parametrize("name", ["gate_rows_number.stick.toml", "wire_slot_list.stick.toml"])
 def test_wrong_value_type_fails_without_output(tmp_path, name):
     print(f"draw: {name}")

@@ -40,11 +40,6 @@ GARBLED = {
     "width_two_layers.tsv": 3,
 }
 
-# garbled values the reader lets through
-UNREFUSED = pytest.mark.xfail(strict=True, reason="rules.parse reads values with Decimal, which takes '0_21' "
-                              "as 21 and turns '1e400' into an infinite float after its finiteness check")
-
-
 def deck_values():
     """Values the kit's KLayout deck gives in its rule messages"""
     pdk_root = os.environ.get("PDK_ROOT")
@@ -94,10 +89,7 @@ def test_garbled_table_is_refused_at_its_line(name, line):
     assert message.startswith(f"{path}:{line}:")
 
 
-@pytest.mark.parametrize("name", [
-    pytest.param("value_underscore.tsv", marks=UNREFUSED),
-    pytest.param("value_overflow.tsv", marks=UNREFUSED),
-])
+@pytest.mark.parametrize("name", ["value_underscore.tsv", "value_overflow.tsv", "value_long.tsv"])
 def test_unreadable_value_is_refused(name):
     path = CASES / name
     print(f"rules: {name}")

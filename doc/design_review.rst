@@ -1,0 +1,160 @@
+Design review
+=============
+
+ixora-shift draws every cell once on the sky130_fd_sc_hd row, signs it off there and retargets it into a
+pitch-matched datapath slice, as the plan (ixora-shift architecture) describes. The table lists the findings
+against that plan from Design review of the architecture (DR1 to DR10) and from a second reading of the plan
+(R2-1 to R2-3), each with its fix, the test or run that covers it and its status in this repository. When the
+covering test belongs to a later step of the plan (ixora-shift architecture, section Order of work), you will
+find the item in signoff/pending until that step is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 7 24 19 18
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+     - Status in this repository
+   * - DR1
+     - The routed block puts every kit logic cell in DONT_USE. With no buffer left, repair_design, buffer_ports and
+       clock-tree synthesis stop with RSZ-0022, and the routed check cannot pass.
+     - high
+     - Only the kit combinational cells that the library replaces go in DONT_USE. The kit's buf, clkbuf, conb
+       and diode cells stay usable.
+     - ``make block`` reaching 6_final.odb, and a test that the mapped netlist holds no kit logic cell beyond
+       buffers, ties and diodes.
+     - The routed block is a later step and is not built. The item stands in signoff/pending.
+   * - DR2
+     - The lvt pass pMOS of gdif1, drawn to the top of the p band (y 2.485 um), comes within 0.47 um of the hvt
+       pull-ups of a mirrored kit row, where the full Magic rules need 0.74 um between an lvt FET and an hvt
+       pFET. An hvtp drawn per device leaves 0.235 um to the band of a neighbour, under hvtp.2.
+     - high
+     - hvtp is a full-width band from y 1.25 to 2.72 um. The lvt p diffusion ends at y 2.215 um or lower, and
+       lvtn keeps 0.38 um (lvtn.9 in the rule table) from every edge that the hvtp of a neighbour can reach. The
+       same holds across the shared rails of the slice.
+     - The signoff abutment check of gdif1 against the kit cells in every flip. A pytest case in
+       tests/test_draw.py on the top of the lvt diffusion and the lvtn margins. The signoff drc on the
+       mirrored bits of the slice.
+     - Built in gdif1 (pfet_01v8_lvt, L 0.35 um, W 0.65 um, diffusion from y 1.485 to 2.135 um, lvtn 0.18 um
+       around the gate). The lvtn keeps lvtn.9 from both side edges, the top edge and the hvtp of the
+       restorer, and the hvtp band is left out only within lvtn.9 of the lvtn. drc, lvs, lef, abutment
+       and original pass on all five row cells (``signoff run signoff/ixora.toml --only
+       drc,lvs,lef,abutment,original``), and the pytest case passes. The slice part is a later step and
+       stands in signoff/pending.
+   * - DR3
+     - At sf_cold the weak 0 through the lvt pass pMOS stays above the trip point of the restorer, so Y is far
+       from VDD after a 6 ns step. The plan had called this a sizing task.
+     - high
+     - The trip table is corrected per corner. Every GDI cell and the GDI slice stand in signoff/pending at
+       sf_cold with the measured levels. ``[[spec]]`` rows state swing and restore time per corner, with
+       ``out_of_reach`` after three recorded attempts. The ``step_ns`` of a GDI cell comes from its measured ss
+       restore time, with the reason written.
+     - The restorer bench (benches/gdi_restore.py), which prints weak 0 at 1 and 6 ns, strong 1, VIL, VIH,
+       trip point and time to 0.9 VDD at all six corners. The signoff logic check of gdif1 (and later
+       gdimuxi) at sf_cold.
+     - The bench exists. At schematic level (``python3 benches/gdi_restore.py --out gdi_restore.md``) it
+       gave a weak 0 of 0.624 V at 6 ns against a trip point of 0.595 V, Y at 0.065 V after 6 ns and 141 ns
+       to 0.9 VDD (GDI swing and restore time of ixora__gdif1_1, section Restore at sf_cold). gdif1 at
+       sf_cold stands in signoff/pending. On the extracted netlist (``make bench``) ss needs 18.9 ns, so
+       gdif1 has ``step_ns = 40`` in signoff/ixora.toml with that reason. The ``[[spec]]`` rows come with
+       characterisation and are pending.
+   * - DR4
+     - The GDI slice at ss with the default signoff vector step of 6 ns leaves 358 of 512 vectors away from a
+       rail. The worst case settles in 53 ns through four weak-0 carry stages. The static-carry fallback
+       keeps GDI multiplexers for X and Sum.
+     - high
+     - The ``step_ns`` of the slice comes from the worst case measured on the extracted slice at ss, with margin.
+       A ``[[spec]]`` row holds the all-propagate settle time. The fallback is a whole static bit (a22oi for
+       X and Sum, o22ai for the carry) tiled as its own slice. Corners that do not fit CI are pending with
+       the reason.
+     - ``signoff run --only logic`` on the slice with and without ``step_ns``, and the all-propagate bench
+       at ss and sf_cold.
+     - The slice is a later step and is not built. The item stands in signoff/pending.
+   * - DR5
+     - The dropped-rule fault removes poly.2. The series gates of the dp10 nand2 are then placed at zero
+       distance and merge. The kit deck reports a gap below the rule but not shapes that touch, so drc
+       passes and only lvs sees the short.
+     - medium
+     - Every constraint edge between two distinct columns has a floor of one grid step (0.005 um). A missing
+       spacing row then leaves a gap that drc reports.
+     - A case in tests/cases with a two-gate stack and no poly.2 that must come out 0.005 um apart, and the
+       fault run failing drc on the dp10 nand2.
+     - The row Draw stage (ixora/draw.py) already keeps this floor between distinct slots. The compactor,
+       the case and the fault come with the retargeter and stand in signoff/pending.
+   * - DR6
+     - The pin-shift fault moves a dp10 pin by half a track (0.17 um). The pin still overlaps a strap on its
+       nominal track, so lvs of the slice stays clean. A tiler that refuses the pin stops the build, which
+       signoff counts as a crash, not a catch.
+     - medium
+     - The fault is a command fault that redraws only the dp10 cells and runs the pin-track test, whose
+       message names the pin and its offset. The tiler refuses off-track pins in its own test case.
+     - The fault run, clean and patched, and a tiler case with a pin 0.17 um off its track that must be
+       refused.
+     - The tiler and the dp10 cells are later steps. The item stands in signoff/pending.
+   * - DR7
+     - The GDI pMOS of gdif2 is a pull-up from VPWR to the unrestored node, but the plan made every GDI pass pMOS
+       lvt, against the hvt pull-up rule and with no gain.
+     - medium
+     - lvt is used only where a device passes a signal. A pMOS with a terminal on VPWR is pfet_01v8_hvt.
+     - tests/test_pull_up.py over cells/\*.spice, and the signoff lvs, which compares device kinds.
+     - Covered now. The pytest file passes on the five row cells, and lvs passes on them.
+   * - DR8
+     - The dp10 minimum pin (0.14 x 0.26 um) is under the area of m1.6 and cannot enclose the mcon (m1.4,
+       m1.5). Two pads of legal size on adjacent tracks at the same x break m1.2.
+     - medium
+     - A pin is 0.23 um across its track and at least 0.37 um along it. Pins on adjacent tracks keep 0.14 um
+       of metal apart in x. m1.4, m1.5 and m1.6 are rows of the rule table.
+     - The signoff drc on every dp10 cell, and a pin-track case with a pin too tall for its track that must
+       fail.
+     - m1.4, m1.5 and m1.6 are rows of rules/sky130.tsv. The dp10 pins are a later step and stand in
+       signoff/pending.
+   * - DR9
+     - The plan's hand count of pin access for sky130_fd_sc_hd__nand2_1 gave Y 5, but the stated definition
+       gives 6, so a correct tool would fail the cross-check.
+     - medium
+     - The definition is stated exactly (merged li1 shape, mcon centred on the track, any x), with the count
+       A 1, B 1, Y 6.
+     - The pin-access unit test on the LEF of the kit nand2_1, kept as a fixture.
+     - The pin-access figure comes with the report, a later step. The item stands in signoff/pending.
+   * - DR10
+     - Loading the combined models of the PDK takes 9 to 11 s per ngspice process. One process per cell, corner
+       and arc adds 9 to 17 minutes of loading that the characterisation budget left out.
+     - medium
+     - One process per cell and corner loops over every arc, side state and point (about 20 loads). The
+       budget line is replaced by a timed 2-core run.
+     - ``make lib`` timed under ``taskset -c 0,1``, printing the count of ngspice starts.
+     - Characterisation is a later step and stands in signoff/pending. The restorer bench already runs one
+       ngspice process per corner.
+   * - R2-1
+     - The GDI pass stage cannot restore at the locked sf_cold corner, and no step of the plan changes the
+       circuit.
+     - high
+     - None within the plan. A full-swing pass stage is a change to the architecture and needs its own
+       design review before any GDI layout beyond gdif1.
+     - The restorer bench at sf_cold, and a sizing study with restorer widths (pMOS/nMOS) of 1.0/0.65,
+       1.5/0.65, 1.5/0.42 and 1.0/0.42 um, each run as ``python3 benches/gdi_restore.py --corner sf_cold
+       --deck FILE`` on copies of the deck and of the gdif1 netlist with those widths.
+     - Confirmed at schematic level by the DR3 figures. In the study the trip point moved by at most
+       0.010 V and no sizing restored within 6 ns (Y at 6 ns 0.065 to 0.121 V, 99 to 141 ns to 0.9 VDD).
+       A transmission-gate candidate (``python3 benches/gdi_restore.py --netlists
+       benches/candidates/gdif1_tg``) restored in 0.14 ns at sf_cold but has 7 transistors, one more than
+       the kit's static nand2b_1. Still open, and listed in signoff/pending.
+   * - R2-2
+     - The sense of the carry-in of the slice is not stated, so a settle-time bench can drive the fast edge
+       instead of the slow one.
+     - medium
+     - Name the carry ports of the array by sense (for example cin_n and cout_n), and define the settle row as
+       true carry C falling from 1 to 0 through four weak-0 stages.
+     - The all-propagate settle bench on the slice.
+     - The slice is not built yet. The item stands in signoff/pending.
+   * - R2-3
+     - The dp10 configuration has no abutment check, so half of the dp10 cells are never placed beside
+       another cell, because the slice uses only some of them.
+     - medium
+     - A tiled test array with ``row = false`` that places every dp10 cell beside, and across each shared
+       rail from, every other cell.
+     - The signoff drc on that array.
+     - The dp10 cells are not built yet. The item stands in signoff/pending.

@@ -44,7 +44,7 @@ Every corner runs as a separate `ngspice -b` process in a separate run folder, w
 | `--keep` | Keep the temporary run folders after a clean run |
 | `--deck FILE` | Run another copy of the deck, for example one with changed sizes |
 | `--pdk-root DIR` | PDK root holding sky130A (default is `$PDK_ROOT`) |
-| `--timeout S` | Seconds allowed per ngspice run (default 600) |
+| `--netlists DIR` | Take the cell netlists found in DIR in place of those in cells/ |
 
 | Corner | Model | Temperature | VDD |
 |---|---|---|---|
@@ -110,3 +110,22 @@ At tt the trip point and the restored output agree with the plan, and the weak 0
 ## Restore at sf_cold
 
 gdif1 does not restore within 6 ns at sf_cold. The weak 0 on N is still 0.624 V after 6 ns, above the restorer's trip point of 0.595 V, so Y is only 0.065 V where 1.60 V is due. Y reaches 0.9 VDD 141 ns after the edge, as subthreshold leakage through the pass pMOS slowly lowers N. This is longer than the 40 to 75 ns that the plan states. Both drivers of B give the same result.
+
+## Extracted netlists
+
+`make bench` extracts ixora__gdif1_1 and ixora__inv_1 with `signoff extract` and runs the same testbench on the netlists in build/extracted (`python3 benches/gdi_restore.py --netlists build/extracted`). The run on 2026-12-20 gave these ramp-driven figures:
+
+| Corner | weak0_1ns (V) | weak0_6ns (V) | y_6ns (V) | t_restore (ns) |
+|---|---|---|---|---|
+| tt | 0.533 | 0.403 | 1.800 | 0.49 |
+| ss | 0.671 | 0.605 | 0.407 | 18.94 |
+| ss_hot | 0.555 | 0.383 | 1.600 | 0.86 |
+| sf_cold | 0.715 | 0.635 | 0.029 | 184.26 |
+| fs_cold | 0.454 | 0.325 | 1.600 | 0.65 |
+| ff | 0.509 | 0.407 | 1.950 | 0.30 |
+
+The extracted cell is slower than the schematic at every corner, because the wiring adds capacitance to N. The logic step of gdif1 in signoff/ixora.toml (`step_ns = 40`) is about twice the extracted ss restore time of 18.9 ns.
+
+## A full-swing candidate
+
+The netlist in benches/candidates/gdif1_tg adds a pass nMOS (nfet_01v8, 0.42 um) beside the lvt pass pMOS and an inverter that drives it from A, so B reaches N through a transmission gate. It is a study netlist, not a library cell. `python3 benches/gdi_restore.py --netlists benches/candidates/gdif1_tg` at schematic level gave a weak 0 of 0.000 V at 1 ns and a restore time of 0.14 ns at sf_cold, and no corner took longer than 0.15 ns. The stage has 7 transistors, one more than the kit's static sky130_fd_sc_hd__nand2b_1, so it gives up the transistor count that is the reason for a GDI cell. No layout of it was drawn.
