@@ -42,6 +42,7 @@ class Feature:
     top: float
     kind: str = ""
     island: str = ""
+    model: str = ""
 
 
 @dataclass
@@ -49,6 +50,7 @@ class Plan:
     """Heights of a row cell, from the template and the rule table."""
     pad_licon: tuple
     pad_li: tuple
+    tall_li: tuple
     pad_poly: tuple
     npc: tuple
     n_top: float
@@ -85,6 +87,8 @@ def plan_row(rules, tpl):
     if licon_bottom > track - mcon_half or licon_top + 0 < track - mcon_half:
         raise DrawError("gate contact cannot reach the pad track")
     pad_li = (licon_bottom, max(licon_top, track + mcon_half))
+    li_end = rules.enclosure("li1", "licon1")
+    tall_li = (licon_bottom - li_end, licon_top + li_end)
     poly_y = rules.value("licon.8a")
     pad_poly = (licon_bottom - poly_y, licon_top + poly_y)
     npc_enclosure = rules.enclosure("npc", "licon1")
@@ -100,15 +104,16 @@ def plan_row(rules, tpl):
     # li1 between the rails and the pads
     rail_li = tpl.rail_li_width / 2
     n_li = (rail_li + li_space, pad_li[0] - li_space)
-    p_li = (pad_li[1] + li_space, tpl.height - rail_li - li_space)
+    p_li = (max(pad_li[1], tall_li[1]) + li_space, tpl.height - rail_li - li_space)
     half = wire / 2
     levels = {
         "n_low": n_li[0] + half, "n": (n_li[0] + n_li[1]) / 2, "n_high": n_li[1] - half,
         "pad": (pad_li[0] + pad_li[1]) / 2,
-        "p_low": p_li[0] + half, "p": (p_li[0] + p_li[1]) / 2, "p_high": p_li[1] - half,
+        "p_low": p_li[0] + half, "p_mid": p_li[0] + 3 * half + li_space, "p": (p_li[0] + p_li[1]) / 2,
+        "p_high": p_li[1] - half,
     }
     levels = {name: tpl.snap(value) for name, value in levels.items()}
-    return Plan((licon_bottom, licon_top), pad_li, pad_poly, npc, n_top, p_bottom, n_li, p_li, levels)
+    return Plan((licon_bottom, licon_top), pad_li, tall_li, pad_poly, npc, n_top, p_bottom, n_li, p_li, levels)
 
 
 def contact_window(rules, tpl, plan, row, net, option, bottom, top):
@@ -129,10 +134,18 @@ def contact_window(rules, tpl, plan, row, net, option, bottom, top):
         if net != rail:
             high = min(high, plan.p_li[1] - li_end)
     levels = plan.levels
+    # keep clear of the wire or pad that the option names
     if option == "low":
         high = min(high, levels[f"{row}_high"] - half - li_space - li_end)
+    if option == "short":
+        high = min(high, plan.tall_li[0] - li_space - li_end) if row == "n" else high
+        low = max(low, plan.tall_li[1] + li_space + li_end) if row == "p" else low
     if option == "high":
         low = max(low, levels[f"{row}_low"] + half + li_space + li_end)
+    if option == "top" and row == "p":
+        low = max(low, levels["p_mid"] + half + li_space + li_end)
+    if option == "top" and row == "n":
+        raise DrawError("contact option top is for the p row")
     low, high = tpl.snap_up(low), tpl.snap_down(high)
     if high - low < licon - 1e-9:
         return None, (low, high)
@@ -225,7 +238,7 @@ class Layout:
                 slot = stick.slots[index]
                 half = slot.length[row] / 2
                 self.feature("poly", slot.gate, index, -half, index, half, bottom - poly_end, top + poly_end,
-                             kind="gate", island=name)
+                             kind="gate", island=name, model=slot.model[row])
                 self.feature("gate", f"gate:{index}:{row}", index, -half, index, half, bottom, top,
                              kind=slot.model[row], island=name)
                 if slot.model[row] in LVT:
@@ -276,15 +289,20 @@ class Layout:
             gates = self.gate_slots.get(slot.gate, [])
             target = min(gates, key=lambda g: abs(g - slot.index))
             gate = stick.slots[target]
-            left, right = min(slot.index, target), max(slot.index, target)
-            gate_half = max(gate.length.values()) / 2
-            left_offset = -pad_half if left == slot.index else -gate_half
-            right_offset = pad_half if right == slot.index else gate_half
-            self.feature("poly", slot.gate, left, left_offset, right, right_offset, *plan.pad_poly, kind="pad")
+            self.feature("poly", slot.gate, slot.index, -pad_half, slot.index, pad_half, *plan.pad_poly, kind="pad")
+            if target != slot.index:
+                left, right = min(slot.index, target), max(slot.index, target)
+                gate_half = max(gate.length.values()) / 2
+                self.feature("poly", slot.gate, left, 0.0 if left == slot.index else -gate_half,
+                             right, 0.0 if right == slot.index else gate_half, *plan.pad_poly, kind="pad")
             self.feature("licon1", f"pad:{slot.index}", slot.index, -half_licon, slot.index, half_licon,
                          *plan.pad_licon, kind="pad")
-            self.feature("li1", slot.gate, slot.index, -pad_li_half, slot.index, pad_li_half, *plan.pad_li,
-                         kind="pad")
+            if slot.style == "tall":
+                self.feature("li1", slot.gate, slot.index, -half_licon, slot.index, half_licon, *plan.tall_li,
+                             kind="pad")
+            else:
+                self.feature("li1", slot.gate, slot.index, -pad_li_half, slot.index, pad_li_half, *plan.pad_li,
+                             kind="pad")
 
         # wires
         for wire in stick.wires:
@@ -309,8 +327,13 @@ class Layout:
             return rules.space(a.layer)
         pair = {a.layer, b.layer}
         if pair == {"licon1", "poly"}:
-            contact = a if a.layer == "licon1" else b
-            return rules.space("licon1", "poly") if contact.kind == "contact" else None
+            contact, poly = (a, b) if a.layer == "licon1" else (b, a)
+            if contact.kind != "contact":
+                return None
+            # standard-cell FETs inside areaid.sc take licon.11a, lvt ones licon.11
+            if poly.kind == "gate" and poly.model not in LVT:
+                return rules.value("licon.11a")
+            return rules.value("licon.11")
         if pair == {"licon1", "diff"}:
             contact = a if a.layer == "licon1" else b
             return rules.space("licon1", "diff") if contact.kind == "pad" else None

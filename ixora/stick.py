@@ -5,8 +5,9 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 ROWS = ("n", "p")
-CONTACTS = ("full", "low", "high", "none")
-LEVELS = ("n_low", "n", "n_high", "pad", "p_low", "p", "p_high")
+CONTACTS = ("full", "low", "short", "high", "top", "none")
+LEVELS = ("n_low", "n", "n_high", "pad", "p_low", "p_mid", "p", "p_high")
+PAD_STYLES = ("wide", "tall")
 RAILS = {"n": "VGND", "p": "VPWR"}
 WELLS = ("VNB", "VPB")
 
@@ -28,6 +29,7 @@ class Slot:
     model: dict = field(default_factory=dict)      # row -> device name
     rows: tuple = ROWS             # rows a gate crosses
     own_pad: bool = False          # gate contact over the gate itself
+    style: str = "wide"            # li1 of a gate contact: wide in x or tall in y
 
 
 @dataclass
@@ -135,9 +137,11 @@ def parse(text, path="<stick>", template=None):
                     slot.nets[row] = net
                     slot.contacts[row] = contact
         elif kind == "gate":
-            allowed = {"name", "gate", "rows", "pad"}
+            allowed = {"name", "gate", "rows", "pad", "style"}
             slot.own_pad = entry.get("pad", False)
             _expect(isinstance(slot.own_pad, bool), f"{where}: pad on a gate slot is true or false")
+            slot.style = entry.get("style", "wide")
+            _expect(slot.style in PAD_STYLES, f"{where}: style must be one of {PAD_STYLES}")
             for row in ROWS:
                 allowed |= {f"{row}_l", f"{row}_w", f"{row}_model"}
             slot.gate = entry["gate"]
@@ -153,8 +157,10 @@ def parse(text, path="<stick>", template=None):
                 slot.model[row] = entry.get(f"{row}_model", row_model[row])
                 _expect(isinstance(slot.model[row], str), f"{where}: {row}_model must be a device name")
         elif kind == "pad":
-            allowed = {"name", "pad"}
+            allowed = {"name", "pad", "style"}
             slot.gate = entry["pad"]
+            slot.style = entry.get("style", "wide")
+            _expect(slot.style in PAD_STYLES, f"{where}: style must be one of {PAD_STYLES}")
             _expect(isinstance(slot.gate, str) and slot.gate, f"{where}: pad must name a gate net")
         else:
             allowed = {"name", "route"}

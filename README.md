@@ -9,7 +9,7 @@ This release holds the five central row cells:
 | ixora__inv_1 | Y = !A | 2 | 3 | sky130_fd_sc_hd__inv_1 |
 | ixora__nand2_1 | Y = !(A & B) | 4 | 3 | sky130_fd_sc_hd__nand2_1 |
 | ixora__nor2_1 | Y = !(A \| B) | 4 | 3 | sky130_fd_sc_hd__nor2_1 |
-| ixora__a21oi_1 | Y = !((A1 & A2) \| B1) | 6 | 5 | sky130_fd_sc_hd__a21oi_1 |
+| ixora__a21oi_1 | Y = !((A1 & A2) \| B1) | 6 | 4 | sky130_fd_sc_hd__a21oi_1 |
 | ixora__gdif1_1 | Y = !(!A & B), a GDI stage with a restoring inverter | 4 | 5 | sky130_fd_sc_hd__nand2b_1 |
 
 The widths are those of `make cells`. Every port is on li1, the rails are met1 with li1 under them, and each cell has the ports VGND, VNB, VPB and VPWR as the kit's cells do. The cells have no well taps, so you place the kit's `sky130_fd_sc_hd__tapvpwrvgnd_1` in every row.
