@@ -147,6 +147,6 @@ def test_space_is_symmetric():
     assert table.space("poly", "diff") == table.space("diff", "poly") == 0.1
 
     project = rules.load(TABLE)
-    for first, second in (("licon1", "poly"), ("licon1", "diff"), ("licon1", "psdm"), ("lvtn", "hvtp")):
+    for first, second in (("licon1", "gate"), ("licon1", "diff"), ("licon1", "psdm"), ("lvtn", "hvtp")):
         assert project.space(first, second) == project.space(second, first) > 0.0
     print("rules: space(a, b) equals space(b, a)")
