@@ -5,6 +5,8 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
+from .files import read_text
+
 KINDS = ("width", "space", "enclosure", "extension", "area")
 
 # kit layer names; gate is poly over diff, as the periphery rules use it
@@ -129,11 +131,4 @@ def parse(text, path="<table>"):
 
 
 def load(path):
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise RuleError(f"{path}: rule table not found") from None
-    except UnicodeDecodeError:
-        raise RuleError(f"{path}: rule table is not text") from None
-    return parse(text, path)
+    return parse(read_text(path, "rule table", RuleError), Path(path))

@@ -4,6 +4,8 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from .files import read_text
+
 ROWS = ("n", "p")
 CONTACTS = ("full", "low", "short", "high", "top", "none")
 LEVELS = ("n_low", "n", "n_high", "pad", "p_low", "p_mid", "p", "p_high")
@@ -199,11 +201,4 @@ def parse(text, path="<stick>", template=None):
 
 
 def load(path, template=None):
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise StickError(f"{path}: stick description not found") from None
-    except UnicodeDecodeError:
-        raise StickError(f"{path}: stick description is not text") from None
-    return parse(text, path, template)
+    return parse(read_text(path, "stick description", StickError), Path(path), template)

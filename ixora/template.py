@@ -5,6 +5,8 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from .files import read_text
+
 
 class TemplateError(Exception):
     """A template that cannot be read."""
@@ -58,9 +60,7 @@ def _pair(table, key, where):
 def load(path):
     path = Path(path)
     try:
-        data = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise TemplateError(f"{path}: template not found") from None
+        data = tomllib.loads(read_text(path, "template", TemplateError))
     except tomllib.TOMLDecodeError as error:
         raise TemplateError(f"{path}: {error}") from None
     try:
