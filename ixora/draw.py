@@ -84,8 +84,8 @@ def plan_row(rules, tpl):
     # gate contacts sit on the pad track, as high as licon.9 lets them
     licon_top = tpl.psdm[0] - rules.space("licon1", "psdm")
     licon_bottom = licon_top - licon
-    if licon_bottom > track - mcon_half or licon_top + 0 < track - mcon_half:
-        raise DrawError("gate contact cannot reach the pad track")
+    if licon_bottom > track - mcon_half:
+        raise DrawError("gate contact lies above the pad track")
     pad_li = (licon_bottom, max(licon_top, track + mcon_half))
     li_end = rules.enclosure("li1", "licon1")
     tall_li = (licon_bottom - li_end, licon_top + li_end)
@@ -117,7 +117,7 @@ def plan_row(rules, tpl):
 
 
 def contact_window(rules, tpl, plan, row, net, option, bottom, top):
-    """Heights of the licon stack of a diffusion contact, or None."""
+    """Licon stack of a diffusion contact, empty where none fits, and its window."""
     licon = rules.value("licon.1")
     end = max(rules.value("licon.5c"), rules.value("licon.5a"))
     li_end = rules.enclosure("li1", "licon1")
@@ -148,7 +148,7 @@ def contact_window(rules, tpl, plan, row, net, option, bottom, top):
         raise DrawError("contact option top is for the p row")
     low, high = tpl.snap_up(low), tpl.snap_down(high)
     if high - low < licon - 1e-9:
-        return None, (low, high)
+        return [], (low, high)
     pitch = licon + rules.space("licon1")
     count = int(math.floor((high - low - licon) / pitch + 1e-9)) + 1
     span = licon + pitch * (count - 1)
