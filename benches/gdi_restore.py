@@ -154,7 +154,7 @@ def format_value(value, unit):
     if unit == "ns":
         if value >= NOT_REACHED:
             return "not reached"
-        return f"{value * 1e9:.2f}"
+        return f"{value:.2f}"
     return f"{value:.3f}"
 
 

@@ -66,8 +66,8 @@ meas tran strong1_1ns find v(x1.n) at=$&tr1
 * corner shows plainly in the table instead of failing the run.
 let ty = 1e9
 meas tran ty when v(y)=$&y90 rise=1
-let t_restore = ty - tb_fall
-if t_restore > 200n
+let t_restore = (ty - tb_fall) * 1e9
+if t_restore > 200
   let t_restore = 1e9
 end
 
@@ -83,8 +83,8 @@ meas tran y_6ns_inv find v(yi) at=$&ti6
 meas tran strong1_1ns_inv find v(x2.n) at=$&tir1
 let tyi = 1e9
 meas tran tyi when v(yi)=$&y90 rise=1
-let t_restore_inv = tyi - tbi_fall
-if t_restore_inv > 200n
+let t_restore_inv = (tyi - tbi_fall) * 1e9
+if t_restore_inv > 200
   let t_restore_inv = 1e9
 end
 

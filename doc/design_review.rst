@@ -59,8 +59,10 @@ find the item in signoff/pending until that step is built.
        gave a weak 0 of 0.624 V at 6 ns against a trip point of 0.595 V, Y at 0.065 V after 6 ns and 141 ns
        to 0.9 VDD (GDI swing and restore time of ixora__gdif1_1, section Restore at sf_cold). gdif1 at
        sf_cold stands in signoff/pending. On the extracted netlist (``make bench``) ss needs 18.9 ns, so
-       gdif1 has ``step_ns = 40`` in signoff/ixora.toml with that reason. The ``[[spec]]`` rows come with
-       characterisation and are pending.
+       gdif1 has ``step_ns = 40`` in signoff/ixora.toml with that reason. The same bench runs in signoff's
+       spec check on the extracted gdif1 at all six corners, with a binding row (gdif1_restore, at most
+       40 ns) and stretch rows for the highest 0 and lowest 1. The binding row fails at sf_cold (184.6 ns)
+       and stands in signoff/pending.
    * - DR4
      - The GDI slice at ss with the default signoff vector step of 6 ns leaves 358 of 512 vectors away from a
        rail. The worst case settles in 53 ns through four weak-0 carry stages. The static-carry fallback

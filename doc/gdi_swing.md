@@ -126,6 +126,10 @@ gdif1 does not restore within 6 ns at sf_cold. The weak 0 on N is still 0.624 V 
 
 The extracted cell is slower than the schematic at every corner, because the wiring adds capacitance to N. The logic step of gdif1 in signoff/ixora.toml (`step_ns = 40`) is about twice the extracted ss restore time of 18.9 ns.
 
+## In sign-off
+
+signoff/ixora.toml lists the deck as the bench gdi_restore, so `signoff run` simulates it on the extracted gdif1 at all six corners. Its binding row gdif1_restore holds t_restore to the 40 ns logic step of gdif1. Two stretch rows print the highest 0 (weak0_6ns, against the restorer's lowest VIL of 0.53 V) and the lowest 1 (strong1_1ns, against 1.44 V) and gate nothing. The run on 2026-12-20 met the binding row at every corner but sf_cold, where it measured 184.6 ns. That item stands in signoff/pending.
+
 ## A full-swing candidate
 
 The netlist in benches/candidates/gdif1_tg adds a pass nMOS (nfet_01v8, 0.42 um) beside the lvt pass pMOS and an inverter that drives it from A, so B reaches N through a transmission gate. It is a study netlist, not a library cell. `python3 benches/gdi_restore.py --netlists benches/candidates/gdif1_tg` at schematic level gave a weak 0 of 0.000 V at 1 ns and a restore time of 0.14 ns at sf_cold, and no corner took longer than 0.15 ns. The stage has 7 transistors, one more than the kit's static sky130_fd_sc_hd__nand2b_1, so it gives up the transistor count that is the reason for a GDI cell. No layout of it was drawn.
