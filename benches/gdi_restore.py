@@ -119,16 +119,22 @@ def run_deck(corner, deck, spinit, lib, folder, netlists):
         if completed.returncode != 0:
             errors.append(f"ngspice exited with {completed.returncode}")
 
-    # collect figures
+    figures, problems = read_figures(log.read_text(errors="replace"), corner.vdd)
+    errors += problems
+    return Result(corner, figures, errors, time.monotonic() - started, folder)
+
+
+def read_figures(text, vdd):
+    """Figures that a run printed, and what is wrong with them."""
     # Take the last line of each name, because meas echoes its own result
     # before the deck prints the final figure.
     found = {}
-    for line in log.read_text(errors="replace").splitlines():
+    for line in text.splitlines():
         match = FIGURE_LINE.match(line)
         if match and match.group(1) in FIGURES:
             found[match.group(1)] = match.group(2)
 
-    figures = {}
+    figures, errors = {}, []
     for name in FIGURES:
         if name not in found:
             errors.append(f"{name} missing")
@@ -144,10 +150,9 @@ def run_deck(corner, deck, spinit, lib, folder, netlists):
         figures[name] = value
 
     # check the supply override
-    if "vdd" in figures and abs(figures["vdd"] - corner.vdd) > 1e-6:
-        errors.append(f"vdd is {figures['vdd']} V, expected {corner.vdd} V")
-
-    return Result(corner, figures, errors, time.monotonic() - started, folder)
+    if "vdd" in figures and abs(figures["vdd"] - vdd) > 1e-6:
+        errors.append(f"vdd is {figures['vdd']} V, expected {vdd} V")
+    return figures, errors
 
 
 def format_value(value, unit):
