@@ -137,15 +137,14 @@ def contact_window(rules, tpl, plan, row, net, option, bottom, top):
     # keep clear of the wire or pad that the option names
     if option == "low":
         high = min(high, levels[f"{row}_high"] - half - li_space - li_end)
-    if option == "short":
-        high = min(high, plan.tall_li[0] - li_space - li_end) if row == "n" else high
-        low = max(low, plan.tall_li[1] + li_space + li_end) if row == "p" else low
+    if option == "short" and row == "n":
+        high = min(high, plan.tall_li[0] - li_space - li_end)
+    if option == "short" and row == "p":
+        low = max(low, plan.tall_li[1] + li_space + li_end)
     if option == "high":
         low = max(low, levels[f"{row}_low"] + half + li_space + li_end)
-    if option == "top" and row == "p":
+    if option == "top":
         low = max(low, levels["p_mid"] + half + li_space + li_end)
-    if option == "top" and row == "n":
-        raise DrawError("contact option top is for the p row")
     low, high = tpl.snap_up(low), tpl.snap_down(high)
     if high - low < licon - 1e-9:
         return [], (low, high)

@@ -134,6 +134,7 @@ def parse(text, path="<stick>", template=None):
                 _expect(isinstance(net, str), f"{where}: {row} must be a net name")
                 contact = entry.get(f"{row}_contact", "full" if net else "none")
                 _expect(contact in CONTACTS, f"{where}: {row}_contact must be one of {CONTACTS}")
+                _expect(contact != "top" or row == "p", f"{where}: contact top is for the p row")
                 _expect(net or contact == "none", f"{where}: row {row} has no diffusion to contact")
                 if net:
                     slot.nets[row] = net

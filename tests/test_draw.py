@@ -30,6 +30,7 @@ GARBLED = {
     "gate_without_right_diffusion.stick.toml": (DrawError, "no diffusion on its right"),
     "gate_and_diffusion.stick.toml": (StickError, "exactly one of"),
     "inv_one_site.stick.toml": (DrawError, "allows 1"),
+    "top_contact_n_row.stick.toml": (StickError, "contact top is for the p row"),
 }
 
 

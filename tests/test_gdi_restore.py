@@ -36,6 +36,20 @@ def kit_paths():
     return combined / "sky130.lib.spice", combined / "spinit"
 
 
+def run_figure(folder, lib, spinit, case, control, name):
+    """One figure that a case deck prints at tt."""
+    folder.mkdir()
+    shutil.copyfile(spinit, folder / ".spiceinit")
+    deck = folder / "run.sp"
+    deck.write_text(f"* {case.stem}\n.lib {lib} tt\n.temp 25\n.include {case}\n{control}.end\n")
+    completed = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
+                               env=dict(os.environ, OMP_NUM_THREADS="1"))
+    assert completed.returncode == 0, completed.stdout[-2000:]
+    match = re.search(rf"^{name}\s*=\s*(\S+)", completed.stdout, re.MULTILINE)
+    assert match, f"{case.name} printed no {name}"
+    return float(match.group(1))
+
+
 # reading the figures a run printed
 def test_complete_log_reads_clean():
     figures, errors = bench.read_figures(log_text(), TT.vdd)
@@ -87,33 +101,13 @@ def test_trip_and_vil_agree_with_a_second_simulation(tmp_path):
     trip, vil = result.figures["trip"], result.figures["vil"]
 
     # tie the restorer's output to its input, which settles at the trip point
-    folder = tmp_path / "loop"
-    folder.mkdir()
-    shutil.copyfile(spinit, folder / ".spiceinit")
-    deck = folder / "run.sp"
-    deck.write_text(f"* loop\n.lib {lib} tt\n.temp 25\n.include {CASES / 'restorer_loop.sp'}\n.end\n")
-    completed = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                               env=dict(os.environ, OMP_NUM_THREADS="1"))
-    assert completed.returncode == 0, completed.stdout[-2000:]
-    match = re.search(r"^trip_loop\s*=\s*(\S+)", completed.stdout, re.MULTILINE)
-    assert match, "the loop deck printed no trip point"
-    loop = float(match.group(1))
+    loop = run_figure(tmp_path / "loop", lib, spinit, CASES / "restorer_loop.sp", "", "trip_loop")
     print(f"gdi_restore: trip {trip:.4f} V from the sweep, {loop:.4f} V from the loop")
     assert abs(loop - trip) < 0.005
 
     # the restorer's gain is -1 at VIL, read from two operating points 10 mV apart
-    folder = tmp_path / "slope"
-    folder.mkdir()
-    shutil.copyfile(spinit, folder / ".spiceinit")
-    deck = folder / "run.sp"
-    deck.write_text(f"* slope\n.lib {lib} tt\n.temp 25\n.include {CASES / 'restorer_slope.sp'}\n"
-                    f".control\ndc VIN {vil - 0.005:.4f} {vil + 0.005:.4f} 0.01\n"
-                    "let gain = (v(out)[1] - v(out)[0]) / 0.01\nprint gain\n.endc\n.end\n")
-    completed = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                               env=dict(os.environ, OMP_NUM_THREADS="1"))
-    assert completed.returncode == 0, completed.stdout[-2000:]
-    match = re.search(r"^gain\s*=\s*(\S+)", completed.stdout, re.MULTILINE)
-    assert match, "the slope deck printed no gain"
-    gain = float(match.group(1))
+    control = (f".control\ndc VIN {vil - 0.005:.4f} {vil + 0.005:.4f} 0.01\n"
+               "let gain = (v(out)[1] - v(out)[0]) / 0.01\nprint gain\n.endc\n")
+    gain = run_figure(tmp_path / "slope", lib, spinit, CASES / "restorer_slope.sp", control, "gain")
     print(f"gdi_restore: gain {gain:.3f} at VIL {vil:.4f} V")
     assert -1.1 < gain < -0.9
