@@ -1,4 +1,4 @@
-* ixora__gdif1_1: N = !A & B (GDI Function1), Y = !N
+* ixora__gdif1_1: N = !A & B (GDI Function1), Y = !N, with a swing assist on Y
 .subckt ixora__gdif1_1 A B VGND VNB VPB VPWR Y
 * GDI stage: G = A, P = B, nMOS outer node on VGND, bulks on the rails
 XMP N A B VPB sky130_fd_pr__pfet_01v8_lvt w=0.65 l=0.35
@@ -6,4 +6,6 @@ XMN N A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 * restoring inverter
 XRP Y N VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
 XRN Y N VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+* swing assist: pulls Y up whenever B is low, when N holds only a weak 0
+XAP Y B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
 .ends

@@ -282,6 +282,7 @@ class Layout:
                 self.feature("poly", slot.gate, slot.index, -half, slot.index, half, bottom, top, kind="strip")
 
         # gate contacts
+        reached = set()
         for slot in stick.slots:
             if not (slot.kind == "pad" or (slot.kind == "gate" and slot.own_pad)):
                 continue
@@ -289,6 +290,9 @@ class Layout:
             target = min(gates, key=lambda g: abs(g - slot.index))
             gate = stick.slots[target]
             self.feature("poly", slot.gate, slot.index, -pad_half, slot.index, pad_half, *plan.pad_poly, kind="pad")
+            if len(gate.rows) == 1 and target not in reached:
+                reached.add(target)
+                self.reach_pad(gate, poly_end)
             if target != slot.index:
                 left, right = min(slot.index, target), max(slot.index, target)
                 gate_half = max(gate.length.values()) / 2
@@ -310,6 +314,17 @@ class Layout:
                 left, right = min(a_slot, b_slot), max(a_slot, b_slot)
                 self.feature("li1", wire.net, left, -wire_half, right, wire_half,
                              min(ya, yb) - wire_half, max(ya, yb) + wire_half, kind="wire")
+
+    def reach_pad(self, gate, poly_end):
+        """Poly from the pad level to a gate that crosses one row only."""
+        plan = self.plan
+        row = gate.rows[0]
+        half = gate.length[row] / 2
+        if row == "p":
+            bottom, top = plan.pad_poly[0], plan.p_bottom - poly_end
+        else:
+            bottom, top = plan.n_top + poly_end, plan.pad_poly[1]
+        self.feature("poly", gate.gate, gate.index, -half, gate.index, half, bottom, top, kind="strip")
 
     # constraints between features
     def spacing(self, first, second):

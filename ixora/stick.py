@@ -77,7 +77,7 @@ def parse(text, path="<stick>", template=None):
     except tomllib.TOMLDecodeError as error:
         raise StickError(f"{path}: {error}") from None
 
-    known = {"cell", "sites", "ports", "outputs", "n", "p", "slot", "wire"}
+    known = {"cell", "sites", "ports", "outputs", "internal", "n", "p", "slot", "wire"}
     unknown = set(data) - known
     _expect(not unknown, f"{path}: unknown keys {sorted(unknown)}")
     for key in ("cell", "ports", "n", "p", "slot"):
@@ -94,6 +94,11 @@ def parse(text, path="<stick>", template=None):
     outputs = data.get("outputs", [])
     _expect(isinstance(outputs, list) and all(name in ports for name in outputs),
             f"{path}: outputs must be a list of ports")
+    internal = data.get("internal", [])
+    _expect(isinstance(internal, list) and all(isinstance(name, str) and name for name in internal),
+            f"{path}: internal must be a list of net names")
+    both = sorted(set(internal) & set(ports))
+    _expect(not both, f"{path}: {both} listed as both ports and internal nets")
 
     # row defaults
     row_width, row_length, row_model = {}, {}, {}
@@ -197,6 +202,18 @@ def parse(text, path="<stick>", template=None):
     for slot in slots:
         if slot.kind == "pad":
             _expect(slot.gate in gates, f"{path}: pad {slot.name} names no gate of the cell")
+
+    # every net is a port or an internal net, and every port is drawn
+    named = set()
+    for slot in slots:
+        named |= set(slot.nets.values())
+        if slot.gate:
+            named.add(slot.gate)
+    named |= {wire.net for wire in wires}
+    unknown = sorted(named - set(ports) - set(internal))
+    _expect(not unknown, f"{path}: nets {unknown} are neither ports nor internal nets")
+    unused = sorted((set(ports) - set(RAILS.values()) - set(WELLS) - named) | (set(internal) - named))
+    _expect(not unused, f"{path}: nets {unused} are listed but never drawn")
 
     return Stick(cell, str(path), sites, ports, outputs, slots, wires, row_width, row_length, row_model)
 

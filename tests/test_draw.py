@@ -7,6 +7,7 @@ import gdstk
 import pytest
 
 from ixora import draw, stick, template
+from ixora import rules as rule_table
 from ixora.draw import DrawError
 from ixora.stick import StickError
 
@@ -19,6 +20,7 @@ STICKS = sorted((ROOT / "cells").glob("*.stick.toml"))
 SITE = 0.46
 HEIGHT = 2.72
 PR_BOUNDARY, DIFF, HVTP, LVTN = (235, 4), (65, 20), (78, 44), (125, 44)
+POLY, LICON = (66, 20), (66, 44)
 
 # garbled descriptions, the error each raises and a piece of its message
 GARBLED = {
@@ -31,6 +33,11 @@ GARBLED = {
     "gate_and_diffusion.stick.toml": (StickError, "exactly one of"),
     "inv_one_site.stick.toml": (DrawError, "allows 1"),
     "top_contact_n_row.stick.toml": (StickError, "contact top is for the p row"),
+    "output_not_port.stick.toml": (StickError, "nets ['Y'] are neither ports nor internal nets"),
+    "input_not_port.stick.toml": (StickError, "nets ['A'] are neither ports nor internal nets"),
+    "port_and_internal.stick.toml": (StickError, "['Y'] listed as both ports and internal nets"),
+    "internal_never_drawn.stick.toml": (StickError, "nets ['sna'] are listed but never drawn"),
+    "port_never_drawn.stick.toml": (StickError, "nets ['B'] are listed but never drawn"),
 }
 
 
@@ -111,6 +118,25 @@ def test_lvt_pass_device_keeps_off_edges(built):
         assert under, "no diffusion under the lvtn"
         print(f"draw: gdif1 lvt diffusion top {max(box[1][1] for box in under):.3f}")
         assert max(box[1][1] for box in under) <= 2.215 + 1e-6
+
+
+@pytest.mark.parametrize("path", [CASES / "p_gate_pad.stick.toml", ROOT / "cells" / "ixora__gdif1_1.stick.toml"],
+                         ids=lambda p: p.name)
+def test_one_row_gate_joins_its_pad(path):
+    described = describe(path)
+    drawn = draw.layout(described, rule_table.load(RULES), template.load(TEMPLATE))
+
+    # merge the poly of B and find the gate contact that lands on it
+    shapes = [gdstk.rectangle((x0, y0), (x1, y1)) for net, x0, y0, x1, y1 in drawn.shapes["poly"] if net == "B"]
+    merged = gdstk.boolean(shapes, [], "or")
+    pads = [((x0 + x1) / 2, (y0 + y1) / 2) for net, x0, y0, x1, y1 in drawn.shapes["licon1"]
+            if net.startswith("pad:") and any(shape.contain(((x0 + x1) / 2, (y0 + y1) / 2)) for shape in shapes)]
+    print(f"draw: {described.cell}: B poly in {len(merged)} piece(s), {len(pads)} contact(s) on it")
+    assert len(merged) == 1 and len(pads) == 1
+
+    # the one piece reaches over the p diffusion
+    top = merged[0].bounding_box()[1][1]
+    assert top > 2.0
 
 
 @pytest.mark.parametrize("path", [p for p in STICKS if lvt_free(p)], ids=lambda p: p.name)

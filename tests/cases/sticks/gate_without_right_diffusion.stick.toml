@@ -1,8 +1,7 @@
 # an inverter whose gate is the last slot
 cell = "ixora__inv_1"
 sites = 3
-ports = ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
-outputs = ["Y"]
+ports = ["A", "VGND", "VNB", "VPB", "VPWR"]
 
 [n]
 w = 0.65

@@ -1,0 +1,34 @@
+# an inverter whose input A is drawn but not listed as a port
+cell = "ixora__inv_1"
+sites = 3
+ports = ["VGND", "VNB", "VPB", "VPWR", "Y"]
+outputs = ["Y"]
+
+[n]
+w = 0.65
+l = 0.15
+
+[p]
+w = 1.0
+l = 0.15
+
+[[slot]]
+name = "a_pad"
+pad = "A"
+
+[[slot]]
+name = "rails"
+n = "VGND"
+p = "VPWR"
+
+[[slot]]
+gate = "A"
+
+[[slot]]
+name = "out"
+n = "Y"
+p = "Y"
+
+[[wire]]
+net = "Y"
+path = [["out", "n_high"], ["out", "p_low"]]
