@@ -5,6 +5,8 @@ SIGNOFF ?= signoff
 STICKS := $(wildcard cells/*.stick.toml)
 CELLS := $(patsubst cells/%.stick.toml,%,$(STICKS))
 
+SETUP_STAMP := build/setup.stamp
+
 .PHONY: all setup cells views bench test signoff check clean
 
 # run a recipe and print its wall time
@@ -16,22 +18,26 @@ endef
 
 all: cells
 
-setup:
-	$(call timed,setup,$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]")
+# install gdstk and pytest from the registry once per pyproject.toml
+setup: $(SETUP_STAMP)
 
-cells: $(STICKS) ixora/*.py rules/sky130.tsv templates/hd.toml
+$(SETUP_STAMP): pyproject.toml
+	$(call timed,setup,$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]")
+	@mkdir -p $(dir $@) && touch $@
+
+cells: $(SETUP_STAMP) $(STICKS) ixora/*.py rules/sky130.tsv templates/hd.toml
 	$(call timed,cells,$(PYTHON) -m ixora.draw $(STICKS) --template templates/hd.toml --rules rules/sky130.tsv --out build/hd)
 
 # refresh the committed LEF from a fresh drawing
 views: cells
 	cp $(patsubst %,build/hd/lef/%.lef,$(CELLS)) lef/
 
-# restorer bench on the extracted gdif1 and inv
+# GDI bench on the extracted gdif1, every corner
 bench: cells
-	$(SIGNOFF) extract signoff/ixora.toml ixora__gdif1_1 ixora__inv_1
-	$(PYTHON) benches/gdi_restore.py --netlists build/extracted --out build/bench/gdi_restore_extracted.md
+	$(SIGNOFF) extract signoff/ixora.toml ixora__gdif1_1 --to build/bench/extracted --out build/bench/extract
+	$(PYTHON) benches/gdi_bench.py --netlists build/bench/extracted --out build/bench/gdi_bench_extracted.md
 
-test:
+test: $(SETUP_STAMP)
 	$(call timed,pytest,$(PYTHON) -m pytest -q -rxs tests)
 
 signoff: cells

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-# GDI restore corner runner
+# GDI bench corner runner
 
 import argparse
 import concurrent.futures
@@ -15,8 +15,7 @@ import tempfile
 import time
 
 BENCH_DIR = pathlib.Path(__file__).resolve().parent
-DEFAULT_DECK = BENCH_DIR / "gdi_restore.sp"
-NOT_REACHED = 1e9
+DEFAULT_DECK = BENCH_DIR / "gdi_bench.sp"
 
 
 @dataclasses.dataclass(frozen=True)
@@ -43,19 +42,23 @@ TABLES = [
         ("vih", "vih", "V"),
         ("trip", "trip", "V"),
     ]),
-    ("B driven by a 0.1 ns ramp", [
+    ("Swing on the unrestored node", [
         ("weak0_1ns", "weak0_1ns", "V"),
         ("weak0_6ns", "weak0_6ns", "V"),
         ("strong1_1ns", "strong1_1ns", "V"),
-        ("y_6ns", "y_6ns", "V"),
-        ("t_restore", "t_restore", "ns"),
+        ("vil_margin", "vil_margin", "V"),
     ]),
-    ("B driven by ixora__inv_1", [
-        ("weak0_1ns_inv", "weak0_1ns", "V"),
-        ("weak0_6ns_inv", "weak0_6ns", "V"),
-        ("strong1_1ns_inv", "strong1_1ns", "V"),
-        ("y_6ns_inv", "y_6ns", "V"),
-        ("t_restore_inv", "t_restore", "ns"),
+    ("Restore times", [
+        ("t_bfall_y90", "t_bfall_y90", "ns"),
+        ("t_brise_y10", "t_brise_y10", "ns"),
+        ("yhigh_1ns", "yhigh_1ns", "V"),
+        ("ylow_1ns", "ylow_1ns", "V"),
+    ]),
+    ("Supply after the weak-0 edge", [
+        ("i_vpwr_10ns", "i_vpwr_10ns", "nA"),
+        ("i_vpwr_100ns", "i_vpwr_100ns", "nA"),
+        ("i_vpwr_1us", "i_vpwr_1us", "nA"),
+        ("e_tail", "e_tail", "fJ"),
     ]),
 ]
 
@@ -64,6 +67,10 @@ FIGURES = ["vdd"] + [figure for _, columns in TABLES for figure, _, _ in columns
 INCLUDE = re.compile(r"^\.include \.\./cells/(\S+\.spice)$", re.MULTILINE)
 
 FIGURE_LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
+
+FAILED_MEASURE = re.compile(r"^\s*meas\S*\s+\w+\s+(\w+)\s.*failed!?\s*$", re.MULTILINE)
+
+NGSPICE_ERROR = re.compile(r"^\s*(Error\b.*?)\s*$", re.MULTILINE)
 
 
 @dataclasses.dataclass
@@ -75,8 +82,9 @@ class Result:
     folder: pathlib.Path
 
 
-def run_deck(corner, deck, spinit, lib, folder, netlists):
+def run_deck(corner, deck, spinit, lib, folder, netlists, figures=None):
     started = time.monotonic()
+    folder = pathlib.Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copyfile(spinit, folder / ".spiceinit")
 
@@ -97,7 +105,7 @@ def run_deck(corner, deck, spinit, lib, folder, netlists):
     # last .param definition of a name.
     wrapper = folder / "run.sp"
     wrapper.write_text(
-        f"* gdi_restore at {corner.name}\n"
+        f"* gdi bench at {corner.name}\n"
         f".lib {lib} {corner.model}\n"
         f".temp {corner.temp}\n"
         f".include {deck}\n"
@@ -119,23 +127,34 @@ def run_deck(corner, deck, spinit, lib, folder, netlists):
         if completed.returncode != 0:
             errors.append(f"ngspice exited with {completed.returncode}")
 
-    figures, problems = read_figures(log.read_text(errors="replace"), corner.vdd)
+    values, problems = read_figures(log.read_text(errors="replace"), corner.vdd,
+                                    FIGURES if figures is None else figures)
     errors += problems
-    return Result(corner, figures, errors, time.monotonic() - started, folder)
+    return Result(corner, values, errors, time.monotonic() - started, folder)
 
 
-def read_figures(text, vdd):
-    """Figures that a run printed, and what is wrong with them."""
+def read_figures(text, vdd, names):
+    """Figures that a run printed, and what is wrong with them.
+
+    vdd is always read and checked against the corner's supply, whether or not
+    names holds it.
+    """
+    names = ["vdd"] + [name for name in names if name != "vdd"]
+
     # Take the last line of each name, because meas echoes its own result
     # before the deck prints the final figure.
     found = {}
     for line in text.splitlines():
         match = FIGURE_LINE.match(line)
-        if match and match.group(1) in FIGURES:
+        if match and match.group(1) in names:
             found[match.group(1)] = match.group(2)
 
-    figures, errors = {}, []
-    for name in FIGURES:
+    # void the run on any failed measure or ngspice error
+    errors = [f"measure {name} failed" for name in FAILED_MEASURE.findall(text)]
+    errors += [f"ngspice: {line}" for line in NGSPICE_ERROR.findall(text)]
+
+    figures = {}
+    for name in names:
         if name not in found:
             errors.append(f"{name} missing")
             continue
@@ -156,10 +175,8 @@ def read_figures(text, vdd):
 
 
 def format_value(value, unit):
-    if unit == "ns":
-        if value >= NOT_REACHED:
-            return "not reached"
-        return f"{value:.2f}"
+    if unit in ("nA", "fJ"):
+        return f"{value:.3g}"
     return f"{value:.3f}"
 
 
@@ -207,9 +224,9 @@ def markdown_tables(results):
 
 
 def parse_arguments():
-    parser = argparse.ArgumentParser(description="Run the GDI restore bench at its corners.")
+    parser = argparse.ArgumentParser(description="Run the GDI bench at its corners.")
     parser.add_argument("--deck", type=pathlib.Path, default=DEFAULT_DECK,
-                        help="bench deck (default: gdi_restore.sp next to this script)")
+                        help="bench deck (default: gdi_bench.sp next to this script)")
     parser.add_argument("--pdk-root", type=pathlib.Path, default=os.environ.get("PDK_ROOT"),
                         help="PDK root holding sky130A (default: $PDK_ROOT)")
     parser.add_argument("--corner", action="append", choices=[c.name for c in CORNERS],
@@ -222,7 +239,7 @@ def parse_arguments():
                         help="keep the temporary run folders after a clean run")
     parser.add_argument("--netlists", type=pathlib.Path,
                         help="folder of cell netlists that replace those in cells/, "
-                             "such as build/extracted from signoff extract")
+                             "such as extracted netlists or benches/candidates/gdif1_tg")
     parser.add_argument("--out", type=pathlib.Path,
                         help="write the markdown tables to this file")
     return parser.parse_args()
@@ -251,7 +268,7 @@ def main():
 
     corners = [c for c in CORNERS if not arguments.corner or c.name in arguments.corner]
     temporary = arguments.work is None
-    work = pathlib.Path(tempfile.mkdtemp(prefix="gdi_restore.")) if temporary else arguments.work
+    work = pathlib.Path(tempfile.mkdtemp(prefix="gdi_bench.")) if temporary else arguments.work
     work.mkdir(parents=True, exist_ok=True)
     print(f"deck {deck}, cells from {netlists or 'cells/'}")
     print(f"run folders under {work}, {len(corners)} corners, {arguments.jobs} at once")
@@ -281,8 +298,9 @@ def main():
     # report
     print()
     print(text_tables(ordered), end="")
-    print(f"t_restore is from B's 50% point to Y at 0.9*VDD; "
-          f"'not reached' means beyond the 200 ns window (deck prints {NOT_REACHED:g}).")
+    print("t_bfall_y90 runs from B's falling 50% point to Y at 0.9 VDD, t_brise_y10 from "
+          "B's rising 50% point to Y at 0.1 VDD; e_tail is drawn from VPWR between 1 ns "
+          "and 2 us after B's falling 50% point.")
     if arguments.out:
         arguments.out.parent.mkdir(parents=True, exist_ok=True)
         arguments.out.write_text(markdown_tables(ordered))
