@@ -10,27 +10,32 @@ This release holds the five central row cells:
 | ixora__nand2_1 | Y = !(A & B) | 4 | 3 | sky130_fd_sc_hd__nand2_1 |
 | ixora__nor2_1 | Y = !(A \| B) | 4 | 3 | sky130_fd_sc_hd__nor2_1 |
 | ixora__a21oi_1 | Y = !((A1 & A2) \| B1) | 6 | 4 | sky130_fd_sc_hd__a21oi_1 |
-| ixora__gdif1_1 | Y = !(!A & B), a GDI stage with a restoring inverter | 4 | 5 | sky130_fd_sc_hd__nand2b_1 |
+| ixora__gdif1_1 | Y = !(!A & B), a GDI stage with a restoring inverter and a swing assist | 5 | 6 | sky130_fd_sc_hd__nand2b_1 |
 
-The widths are those of `make cells`. Every port is on li1, the rails are met1 with li1 under them, and each cell has the ports VGND, VNB, VPB and VPWR as the kit's cells do. The cells have no well taps, so you place the kit's `sky130_fd_sc_hd__tapvpwrvgnd_1` in every row.
+The widths are those of `make cells`. Every cell but gdif1 meets the area of the kit cell it is compared with. gdif1 needs 6 sites where its locked goal allows 5, because the swing assist adds a poly column, and that goal stands open in signoff/pending. Every port is on li1, the rails are met1 with li1 under them, and each cell has the ports VGND, VNB, VPB and VPWR as the kit's cells do. The cells have no well taps, so you place the kit's `sky130_fd_sc_hd__tapvpwrvgnd_1` in every row.
 
 ## Building
 
-You need Python 3.11, GNU Make, the SKY130 PDK under `$PDK_ROOT` (sky130A), and the `signoff` command, which is the project's sign-off tool. ngspice is needed for the GDI restorer bench.
+You need Python 3.11 with pip and access to PyPI, GNU Make, ngspice, the SKY130 PDK under `$PDK_ROOT` (sky130A), and the `signoff` command, which is the project's sign-off tool. Two commands do all the work on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make setup` | installs the `ixora` package with gdstk and pytest |
-| `make` | draws the row cells into build/hd/gds and their LEF into build/hd/lef |
-| `make check` | draws the cells, runs the tests and runs `signoff run signoff/ixora.toml` |
+| `make` | installs the `ixora` package with gdstk and pytest from PyPI (once, and again whenever pyproject.toml changes), then draws the row cells into build/hd/gds and their LEF into build/hd/lef |
+| `make check` | does the same, then runs the tests and `signoff run signoff/ixora.toml` |
+
+These targets are also useful on their own:
+
+| Command | What it does |
+|---|---|
+| `make setup` | installs the Python packages only |
 | `make views` | copies the freshly drawn LEF into lef/, the committed views |
-| `make bench` | extracts gdif1 and inv with `signoff extract` and runs the GDI restorer bench on them at six corners |
+| `make bench` | extracts gdif1 with `signoff extract` into build/bench and runs the GDI bench on it at the six corners |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. While work is still open, the run ends with `SIGNOFF OPEN` and lists every open item, each of which stands with its reason in signoff/pending.
 
 ## How a cell is drawn
 
-A stick description (`cells/NAME.stick.toml`) lists the cell's slots from left to right. A slot is a diffusion column with a net in the n and p rows, a gate, a gate contact or a routing position. Wires name the slots and the levels (n_low, n, n_high, pad, p_low, p, p_high) that they join. The Draw stage (`python3 -m ixora.draw`) takes every height from the template and the rule table, builds the spacing constraints between the shapes of different slots, and places the slots by the longest path through them. It then writes the GDS with the kit's layers and the LEF. No module but the rule reader holds a design-rule value.
+A stick description (`cells/NAME.stick.toml`) lists the cell's slots from left to right. A slot is a diffusion column with a net in the n and p rows, a gate (across both rows or one), a gate contact or a routing position. Every net that the description draws must be one of its `ports` or be listed in `internal`, and every port must be drawn, so a description that leaves an input or an output out of `ports` is refused when it is read. Wires name the slots and the levels (n_low, n, n_high, pad, p_low, p, p_high) that they join. The Draw stage (`python3 -m ixora.draw`) takes every height from the template and the rule table, builds the spacing constraints between the shapes of different slots, and places the slots by the longest path through them. It then writes the GDS with the kit's layers and the LEF. No module but the rule reader holds a design-rule value.
 
 | File | Contents |
 |---|---|
@@ -44,8 +49,10 @@ A stick description (`cells/NAME.stick.toml`) lists the cell's slots from left t
 
 ## GDI cells
 
-ixora__gdif1_1 passes B through an lvt pMOS (pfet_01v8_lvt, L 0.35 um) while A is low and pulls the unrestored node to ground while A is high. A low B reaches that node only as a weak 0, which the restoring inverter must turn into a full-swing Y. At ss the cell needs a longer logic step than the static cells, and at sf, -40 C, 1.60 V it does not restore within a usable time. The figures are in doc/gdi_swing.md and the open item is in signoff/pending.
+ixora__gdif1_1 passes B through an lvt pMOS (pfet_01v8_lvt, L 0.35 um) while A is low and pulls the unrestored node N to ground while A is high. A restoring inverter drives Y = !N. A low B reaches N only as a weak 0, which at sf, -40 C, 1.60 V stays above the restorer's trip point, so the cell also carries a swing assist: a pfet_01v8_hvt from VPWR to Y with its gate on B. It is on whenever B is low, which covers every state in which N can hold only a weak 0, and in every such state Y must be 1, the level that the restorer would reach. It never touches N, and its gate is a cell input, so it cannot latch.
+
+With the assist, gdif1 passes signoff's logic check at all six corners with the default logic step, and the GDI bench (bench `gdi` in signoff/ixora.toml) holds the swing on N and both restore times at every corner. The bench's figures, the candidates without the assist and the current tail after a weak-0 edge are in the GDI datasheet of ixora__gdif1_1 in doc/.
 
 ## Tests
 
-`make test` runs the project's own tests with pytest: the rule-table reader, the rule that every pMOS with a terminal on VPWR is pfet_01v8_hvt, and the Draw stage on good and broken stick descriptions. Checks that `signoff` makes (DRC, LVS, abutment, LEF, extraction) are not repeated there.
+`make test` runs the project's own tests with pytest: the rule-table reader, the rule that every pMOS with a terminal on VPWR is pfet_01v8_hvt, the Draw stage on good and broken stick descriptions, the GDI bench's reader and its cross-checks (the restorer's trip point and VIL against a second simulation, and the B-falling restore time at tt against a hand estimate from the assist's current), and the GDI study's transistor count, lead-in spread and leakage reader. Checks that `signoff` makes (DRC, LVS, abutment, LEF, extraction, logic) are not repeated there.
