@@ -3,8 +3,9 @@ Design review
 
 ixora-shift draws every cell once on the sky130_fd_sc_hd row, signs it off there and retargets it into a
 pitch-matched datapath slice, as the plan (ixora-shift architecture) describes. The table lists the findings
-against that plan from Design review of the architecture (DR1 to DR10) and from a second reading of the plan
-(R2-1 to R2-3), each with its fix, the test or run that covers it and its status in this repository. When the
+against that plan from Design review of the architecture (DR1 to DR10), from a second reading of the plan
+(R2-1 to R2-3) and from the review of the swing assist (DR11 to DR13), each with its fix, the test or run that
+covers it and its status in this repository. When the
 covering test belongs to a later step of the plan (ixora-shift architecture, section Order of work), you will
 find the item in signoff/pending until that step is built.
 
@@ -48,21 +49,17 @@ find the item in signoff/pending until that step is built.
      - At sf_cold the weak 0 through the lvt pass pMOS stays above the trip point of the restorer, so Y is far
        from VDD after a 6 ns step. The plan had called this a sizing task.
      - high
-     - The trip table is corrected per corner. Every GDI cell and the GDI slice stand in signoff/pending at
-       sf_cold with the measured levels. ``[[spec]]`` rows state swing and restore time per corner, with
-       ``out_of_reach`` after three recorded attempts. The ``step_ns`` of a GDI cell comes from its measured ss
-       restore time, with the reason written.
-     - The restorer bench (benches/gdi_restore.py), which prints weak 0 at 1 and 6 ns, strong 1, VIL, VIH,
-       trip point and time to 0.9 VDD at all six corners. The signoff logic check of gdif1 (and later
-       gdimuxi) at sf_cold.
-     - The bench exists. At schematic level (``python3 benches/gdi_restore.py --out gdi_restore.md``) it
-       gave a weak 0 of 0.624 V at 6 ns against a trip point of 0.595 V, Y at 0.065 V after 6 ns and 141 ns
-       to 0.9 VDD (GDI swing and restore time of ixora__gdif1_1, section Restore at sf_cold). gdif1 at
-       sf_cold stands in signoff/pending. On the extracted netlist (``make bench``) ss needs 18.9 ns, so
-       gdif1 has ``step_ns = 40`` in signoff/ixora.toml with that reason. The same bench runs in signoff's
-       spec check on the extracted gdif1 at all six corners, with a binding row (gdif1_restore, at most
-       40 ns) and stretch rows for the highest 0 and lowest 1. The binding row fails at sf_cold (184.6 ns)
-       and stands in signoff/pending.
+     - The trip table is corrected per corner, and the swing assist of R2-1 replaces any ``step_ns``. The GDI
+       bench states the swing and both restore times of every GDI cell per corner in ``[[spec]]`` rows.
+     - The GDI bench (bench ``gdi`` in signoff/ixora.toml), which prints the weak 0 at 1 and 6 ns, the
+       strong 1, the restorer's VIL and both restore times at all six corners. The signoff logic check of
+       gdif1 (and later gdif2 and gdimuxi) at every corner.
+     - Covered for gdif1. Before the assist the restorer bench gave, at schematic level, a weak 0 of 0.624 V
+       at 6 ns against a trip point of 0.595 V and 141 ns to 0.9 VDD at sf_cold, and the extracted cell took
+       184.6 ns (spec check of ``signoff run``). With the assist the weak 0 on the extracted cell is still
+       0.640 V at 6 ns at sf_cold, as the plan expects, but Y needs only 0.533 ns, and the logic check passes
+       at all six corners without ``step_ns`` (``signoff run signoff/ixora.toml``). gdif2 and gdimuxi stand
+       in signoff/pending until they are drawn.
    * - DR4
      - The GDI slice at ss with the default signoff vector step of 6 ns leaves 358 of 512 vectors away from a
        rail. The worst case settles in 53 ns through four weak-0 carry stages. The static-carry fallback
@@ -128,28 +125,29 @@ find the item in signoff/pending until that step is built.
      - One process per cell and corner loops over every arc, side state and point (about 20 loads). The
        budget line is replaced by a timed 2-core run.
      - ``make lib`` timed under ``taskset -c 0,1``, printing the count of ngspice starts.
-     - Characterisation is a later step and stands in signoff/pending. The restorer bench already runs one
+     - Characterisation is a later step and stands in signoff/pending. The GDI bench already runs one
        ngspice process per corner.
    * - R2-1
      - The GDI pass stage cannot restore at the locked sf_cold corner, and no step of the plan changes the
        circuit.
      - high
-     - None within the plan. A full-swing pass stage is a change to the architecture and needs its own
-       design review before any GDI layout beyond gdif1.
-     - The restorer bench at sf_cold, and a sizing study with restorer widths (pMOS/nMOS) of 1.0/0.65,
-       1.5/0.65, 1.5/0.42 and 1.0/0.42 um, each run as ``python3 benches/gdi_restore.py --corner sf_cold
-       --deck FILE`` on copies of the deck and of the gdif1 netlist with those widths.
-     - Confirmed at schematic level by the DR3 figures. In the study the trip point moved by at most
-       0.010 V and no sizing restored within 6 ns (Y at 6 ns 0.065 to 0.121 V, 99 to 141 ns to 0.9 VDD).
-       A transmission-gate candidate (``python3 benches/gdi_restore.py --netlists
-       benches/candidates/gdif1_tg``) restored in 0.14 ns at sf_cold but has 7 transistors, one more than
-       the kit's static nand2b_1. Still open, and listed in signoff/pending.
+     - The swing assist, a change to the architecture with its own review (DR11 to DR13): a pfet_01v8_hvt from
+       VPWR to Y with its gate on B, on whenever B is low, which covers every state in which N holds only a
+       weak 0. It drives Y to the restorer's own level and never touches N. Restorer sizing had been tried
+       first and moved the trip point by at most 0.010 V.
+     - The signoff logic check of gdif1 at all six corners with the default logic step, and the GDI bench's
+       binding rows gdif1_restore_fall and gdif1_restore_rise on the extracted cell at every corner.
+     - Fixed in gdif1. ``signoff run signoff/ixora.toml`` passes logic for gdif1 at all six corners with no
+       ``step_ns``, and the extracted cell restores after B falls in 0.533 ns at sf_cold, against 184.6 ns
+       without the assist. The study candidates (the 4-transistor stage, the transmission-gate variant and a
+       static nand2b-like reference) are compared at every corner in the GDI datasheet of ixora__gdif1_1.
+       gdif2 and gdimuxi carry the same assist when drawn and stand in signoff/pending.
    * - R2-2
      - The sense of the carry-in of the slice is not stated, so a settle-time bench can drive the fast edge
        instead of the slow one.
      - medium
-     - Name the carry ports of the array by sense (for example cin_n and cout_n), and define the settle row as
-       true carry C falling from 1 to 0 through four weak-0 stages.
+     - Name the carry ports of the array by sense (``cin``, the true carry into bit 0, and ``cout``, the true
+       carry out of bit 3), and define the settle row on the true carry falling from 1 to 0.
      - The all-propagate settle bench on the slice.
      - The slice is not built yet. The item stands in signoff/pending.
    * - R2-3
@@ -160,3 +158,38 @@ find the item in signoff/pending until that step is built.
        rail from, every other cell.
      - The signoff drc on that array.
      - The dp10 cells are not built yet. The item stands in signoff/pending.
+   * - DR11
+     - The assist adds a poly column to gdif1, so the cell needs more than the locked goal of 5 sites
+       (6.256 um2, the kit's nand2b_1).
+     - high
+     - None that keeps the assist. The goal stands, the layout aims at it, and the miss stands in
+       signoff/pending with the measured width.
+     - signoff's goals check on ixora__gdif1_1.area_um2.
+     - gdif1 is drawn in 6 sites (7.5072 um2). The Draw stage needs at least 2.710 um for it (the stick
+       description drawn with ``sites = 5``), over the 2.300 um of 5 sites. The B input reaches the p-row-only
+       assist gate through a gate contact under the assist's drain, and N reaches its restorer gate over the
+       assist's VPWR column, so no second metal is used. The goals row stands in signoff/pending.
+   * - DR12
+     - gdif1's B-rising delay depends on how long the cell sat with A = 0 and B = 0, because N's starting
+       level does, so a characteriser with another lead-in disagrees with signoff's arcs check.
+     - medium
+     - Every arc of the characteriser starts from the DC operating point of its initial input state. A test
+       measures the spread against a short lead-in, and the datasheet states it.
+     - The study runner's B-arc bench at tt and ss (lead-in of 2 ns against the DC point), and later a
+       characteriser test with two lead-ins and signoff's arcs check on gdif1 at tt and ss.
+     - Measured by the study (``python3 benches/gdi_study.py --extract``, ixora__gdif1_1 GDI datasheet,
+       section B-arc delay and the level of N): on the extracted cell 95.8 against 107.9 ps at tt (12.6 %)
+       and 113.8 against 131.7 ps at ss (15.7 %), the DC point being the slower start. The characteriser and
+       its test come with ``make lib`` and stand in signoff/pending with the Liberty rows.
+   * - DR13
+     - After a weak-0 edge the weak 0 on N holds the restorer nMOS partly on against the assist, so the cell
+       draws far more than its DC leakage for a microsecond or more, which a Liberty leakage value hides.
+     - medium
+     - The DC value is quoted only as the settled figure. The GDI bench reports the supply current 10 ns,
+       100 ns and 1 us after the weak-0 edge and the tail energy, per corner.
+     - The GDI bench's stretch rows gdif1_supply_10ns, gdif1_supply_100ns, gdif1_supply_1us and
+       gdif1_tail_energy on the extracted cell at all six corners, printed by signoff's spec check.
+     - Measured. On the extracted cell at sf_cold the cell draws 1180 nA 10 ns after the edge, 186 nA at
+       100 ns and 34.4 nA at 1 us, and 228 fJ from 1 ns to 2 us after it (``signoff sim signoff/ixora.toml
+       gdi``). At the other five corners the tail is at most 20.1 nA at 10 ns and 2.63 fJ. The stretch rows
+       miss at sf_cold and gate nothing, and the weak 0 there stays 0.110 V above the restorer's VIL.

@@ -1,4 +1,4 @@
-* gdif1 candidate with a complementary pass nMOS (study only, 7 transistors)
+* gdif1 study netlist with a complementary pass nMOS (7 transistors)
 .subckt ixora__gdif1_1 A B VGND VNB VPB VPWR Y
 * A inverted for the pass nMOS
 XIP AN A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15

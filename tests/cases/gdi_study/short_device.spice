@@ -1,0 +1,7 @@
+* gdif1 with a transistor that lost its bulk
+.subckt ixora__gdif1_1 A B VGND VNB VPB VPWR Y
+XMP N A B sky130_fd_pr__pfet_01v8_lvt w=0.65 l=0.35
+XMN N A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XRP Y N VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
+XRN Y N VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+.ends
