@@ -35,24 +35,16 @@ def kit_paths():
 
 
 # transistor count
-@pytest.mark.parametrize("case, count", [
-    ("folded.spice", 5),
-    ("m_and_x_lines.spice", 4),
-    ("nested_cell.spice", 4),
-])
-def test_count(case, count):
-    found = study.count_transistors(CASES / case)
-    print(f"gdi_study: {case} holds {found} transistors")
-    assert found == count
-
-
 @pytest.mark.parametrize("netlist, count", [
+    ("tests/cases/gdi_study/folded.spice", 5),
+    ("tests/cases/gdi_study/m_and_x_lines.spice", 4),
+    ("tests/cases/gdi_study/nested_cell.spice", 4),
     ("cells/ixora__gdif1_1.spice", 5),
     ("benches/candidates/gdif1_plain/ixora__gdif1_1.spice", 4),
     ("benches/candidates/gdif1_tg/ixora__gdif1_1.spice", 7),
     ("benches/candidates/nand2b_ref/ixora__gdif1_1.spice", 6),
 ])
-def test_count_of_each_candidate(netlist, count):
+def test_count(netlist, count):
     found = study.count_transistors(ROOT / netlist)
     print(f"gdi_study: {netlist} holds {found} transistors")
     assert found == count
