@@ -263,19 +263,18 @@ def areas(pdk_root, work):
 
 # extraction
 def extract(work):
-    """Extract the library cell with signoff and copy the netlists into work."""
+    """Extract the library cell with signoff into work."""
     if library_lef() is None:
         raise StudyError(f"build/hd/lef/{CELL}.lef is missing or older than the schematic")
-    command = ["signoff", "extract", "signoff/ixora.toml", CELL, "ixora__inv_1"]
+    target = work / "extracted"
+    command = ["signoff", "extract", "signoff/ixora.toml", CELL, "ixora__inv_1",
+               "--to", str(target), "--out", str(work / "extract")]
     completed = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     if completed.returncode != 0:
         raise StudyError(f"signoff extract failed: {(completed.stdout + completed.stderr).strip()[-2000:]}")
-
-    # Copy at once, because any later extract call overwrites build/extracted.
-    target = work / "extracted"
-    target.mkdir(parents=True, exist_ok=True)
     for name in (CELL, "ixora__inv_1"):
-        shutil.copyfile(ROOT / "build" / "extracted" / f"{name}.spice", target / f"{name}.spice")
+        if not (target / f"{name}.spice").is_file():
+            raise StudyError(f"signoff extract wrote no {target / f'{name}.spice'}")
     return target
 
 

@@ -2,13 +2,12 @@
 
 import importlib.util
 import math
-import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+
+from spice_cases import kit_paths, run_case
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "gdi_bench"
@@ -32,29 +31,10 @@ def log_text(**overrides):
     return "\n".join(f"{name} = {value}" for name, value in values.items() if value is not None)
 
 
-def kit_paths():
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        pytest.fail("PDK_ROOT is not set")
-    combined = Path(pdk_root) / "sky130A" / "libs.tech" / "combined"
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    return combined / "sky130.lib.spice", combined / "spinit"
-
-
 def run_figure(folder, lib, spinit, case, control, name, includes=()):
     """One figure that a case deck prints at tt."""
-    folder.mkdir()
-    shutil.copyfile(spinit, folder / ".spiceinit")
-    deck = folder / "run.sp"
-    lines = [f"* {case.stem}", f".lib {lib} tt", ".temp 25"]
-    lines += [f".include {path}" for path in includes]
-    lines += [f".include {case}", f"{control}.end", ""]
-    deck.write_text("\n".join(lines))
-    completed = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                               env=dict(os.environ, OMP_NUM_THREADS="1"))
-    assert completed.returncode == 0, completed.stdout[-2000:]
-    match = re.search(rf"^{name}\s*=\s*(\S+)", completed.stdout, re.MULTILINE)
+    stdout = run_case(folder, lib, spinit, [*includes, case], control)
+    match = re.search(rf"^{name}\s*=\s*(\S+)", stdout, re.MULTILINE)
     assert match, f"{case.name} printed no {name}"
     return float(match.group(1))
 

@@ -3,11 +3,11 @@
 import importlib.util
 import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+
+from spice_cases import kit_paths, run_case
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "gdi_study"
@@ -22,16 +22,6 @@ def bench():
         return study.load_bench()
     except study.StudyError as error:
         pytest.fail(str(error))
-
-
-def kit_paths():
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        pytest.fail("PDK_ROOT is not set")
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    combined = Path(pdk_root) / "sky130A" / "libs.tech" / "combined"
-    return combined / "sky130.lib.spice", combined / "spinit"
 
 
 # transistor count
@@ -179,15 +169,8 @@ def test_leakage_of_a_state_equals_its_off_devices(tmp_path):
     leakage = run.figures["leak_11"]
 
     # A = 1, B = 1: the pass pMOS leaks from B into N, the restorer nMOS from VPWR into VGND
-    folder = tmp_path / "alone"
-    folder.mkdir()
-    shutil.copyfile(spinit, folder / ".spiceinit")
-    deck = folder / "run.sp"
-    deck.write_text(f"* off devices alone\n.lib {lib} tt\n.temp 25\n.include {CASES / 'off_devices.sp'}\n.end\n")
-    completed = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                               env=dict(os.environ, OMP_NUM_THREADS="1"))
-    assert completed.returncode == 0, completed.stdout[-2000:]
-    match = re.search(r"^off_sum\s*=\s*(\S+)", completed.stdout, re.MULTILINE)
+    stdout = run_case(tmp_path / "alone", lib, spinit, [CASES / "off_devices.sp"])
+    match = re.search(r"^off_sum\s*=\s*(\S+)", stdout, re.MULTILINE)
     assert match, "the off-device deck printed no off_sum"
     alone = float(match.group(1))
     print(f"gdi_study: leakage with A = 1, B = 1 is {leakage:.4e} A, off devices alone {alone:.4e} A")
@@ -218,15 +201,7 @@ def test_b_arc_delay_agrees_with_a_second_simulation(tmp_path):
 
     # the library cell alone, B rising from the DC point, crossings read from the written waveform
     folder = tmp_path / "alone"
-    folder.mkdir()
-    shutil.copyfile(spinit, folder / ".spiceinit")
-    deck = folder / "run.sp"
-    deck.write_text(f"* B arc alone\n.lib {lib} tt\n.temp 25\n"
-                    f".include {ROOT / 'cells' / 'ixora__gdif1_1.spice'}\n"
-                    f".include {CASES / 'b_arc_alone.sp'}\n.end\n")
-    completed = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                               env=dict(os.environ, OMP_NUM_THREADS="1"))
-    assert completed.returncode == 0, completed.stdout[-2000:]
+    run_case(folder, lib, spinit, [ROOT / "cells" / "ixora__gdif1_1.spice", CASES / "b_arc_alone.sp"])
     rows = [[float(word) for word in line.split()]
             for line in (folder / "b_arc_alone.txt").read_text().splitlines() if line.strip()]
     times, b, y = [row[0] for row in rows], [row[1] for row in rows], [row[3] for row in rows]

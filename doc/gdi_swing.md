@@ -65,7 +65,7 @@ python3 benches/gdi_study.py --extract --out build/work/study/tables.md
 
 | Option | Use |
 |---|---|
-| `--extract` | extract the library cell with `signoff extract signoff/ixora.toml ixora__gdif1_1 ixora__inv_1`, copy the netlists to build/work/study/extracted and add the extracted cell as a column |
+| `--extract` | extract the library cell with `signoff extract signoff/ixora.toml ixora__gdif1_1 ixora__inv_1` into the extracted folder under the work folder and add the extracted cell as a column |
 | `--candidate NAME` | run only this netlist (library, extracted, gdif1_plain, gdif1_tg, nand2b_ref), can be repeated |
 | `--corner NAME` | run only this corner, can be repeated |
 | `-j N` | run N simulations at once (default is the number of CPUs) |
