@@ -7,7 +7,7 @@ CELLS := $(patsubst cells/%.stick.toml,%,$(STICKS))
 
 SETUP_STAMP := build/setup.stamp
 
-.PHONY: all setup cells views bench test signoff check clean
+.PHONY: all setup cells lib views bench test signoff check clean
 
 # run a recipe and print its wall time
 define timed
@@ -28,9 +28,16 @@ $(SETUP_STAMP): pyproject.toml
 cells: $(SETUP_STAMP) $(STICKS) ixora/*.py rules/sky130.tsv templates/hd.toml
 	$(call timed,cells,$(PYTHON) -m ixora.draw $(STICKS) --template templates/hd.toml --rules rules/sky130.tsv --out build/hd)
 
-# refresh the committed LEF from a fresh drawing
-views: cells
+# Liberty at tt and ss from the extracted cells, and Verilog models from the tt Liberty
+lib: cells cells/library.toml
+	$(call timed,lib,$(PYTHON) -m ixora.characterize --config signoff/ixora.toml --cells cells/library.toml --out build/lib \
+	  && $(PYTHON) -m ixora.verilog build/lib/ixora__tt_025C_1v80.lib --out build/lib/verilog)
+
+# refresh the committed LEF, Liberty and Verilog from a fresh build
+views: cells lib
 	cp $(patsubst %,build/hd/lef/%.lef,$(CELLS)) lef/
+	cp build/lib/*.lib lib/
+	cp build/lib/verilog/*.v verilog/
 
 # GDI bench on the extracted gdif1, every corner
 bench: cells
@@ -40,10 +47,10 @@ bench: cells
 test: $(SETUP_STAMP)
 	$(call timed,pytest,$(PYTHON) -m pytest -q -rxs tests)
 
-signoff: cells
+signoff: cells lib
 	$(call timed,signoff,$(SIGNOFF) run signoff/ixora.toml)
 
-check: cells test signoff
+check: cells lib test signoff
 
 clean:
 	rm -rf build

@@ -1,0 +1,658 @@
+# Row-cell characteriser
+
+import argparse
+import concurrent.futures
+import dataclasses
+import itertools
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+import tomllib
+from pathlib import Path
+
+from ixora import liberty
+
+SUPPLIES = ["VGND", "VNB", "VPB", "VPWR"]
+
+KNOWN_DEVICES = {
+    "sky130_fd_pr__nfet_01v8",
+    "sky130_fd_pr__nfet_01v8_lvt",
+    "sky130_fd_pr__pfet_01v8",
+    "sky130_fd_pr__pfet_01v8_hvt",
+    "sky130_fd_pr__pfet_01v8_lvt",
+}
+
+# corners of the locked specification that get Liberty
+LIBERTY_CORNERS = ["tt", "ss"]
+
+# window control: first guess, growth on a retry, tries by count
+FIRST_GUESS = 0.2e-9
+START_DELAY = 10e-12
+WINDOW_FACTOR = 3.0
+WINDOW_MARGIN = 20e-12
+RETRY_GROWTH = 3.0
+TRIES = 4
+STEPS_PER_WINDOW = 500
+
+# table point for pin capacitance: slew and load index
+CAPACITANCE_POINT = (3, 3)
+
+# settled output: within this share of the supply of its rail
+SETTLED = 0.02
+
+FUNCTION_TOKENS = re.compile(r"\s*(?:([A-Za-z_]\w*)|([!&|()]))")
+
+
+class CharacterizeError(Exception):
+    pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    temp: float
+    vdd: float
+
+    @property
+    def label(self):
+        """Kit-style corner name, as in tt_025C_1v80."""
+        temp = f"n{abs(round(self.temp)):02d}" if self.temp < 0 else f"{round(self.temp):03d}"
+        volts = f"{self.vdd:.2f}".replace(".", "v")
+        return f"{self.process}_{temp}C_{volts}"
+
+
+@dataclasses.dataclass
+class CellSpec:
+    name: str
+    function: str
+    kit: str
+    inputs: list
+    output: str = "Y"
+    diffusion_inputs: list = dataclasses.field(default_factory=list)
+
+
+@dataclasses.dataclass
+class Arc:
+    pin: str
+    edge: str            # input edge: rise or fall
+    out_edge: str        # output edge
+    sense: str           # positive_unate or negative_unate
+    states: list         # side states: dicts of the other inputs
+
+
+@dataclasses.dataclass
+class Point:
+    delay: float
+    slew: float
+    energy: float
+    charge: float
+    window: float
+    tries: int
+
+
+# boolean function
+
+def compile_function(text, inputs):
+    """Evaluator of a function written with ! & | and parentheses."""
+    pieces = []
+    position = 0
+    while position < len(text):
+        match = FUNCTION_TOKENS.match(text, position)
+        if not match or match.end() == position:
+            if text[position:].strip() == "":
+                break
+            raise CharacterizeError(f"function '{text}' has an unknown symbol at '{text[position:]}'")
+        name, symbol = match.groups()
+        if name:
+            if name not in inputs:
+                raise CharacterizeError(f"function '{text}' names {name}, which is not an input")
+            pieces.append(f"values['{name}']")
+        else:
+            pieces.append({"!": " not ", "&": " and ", "|": " or "}.get(symbol, symbol))
+        position = match.end()
+    expression = "".join(pieces).strip()
+    try:
+        code = compile(expression, "<function>", "eval")
+    except SyntaxError as error:
+        raise CharacterizeError(f"function '{text}' does not parse") from error
+    return lambda values: bool(eval(code, {"__builtins__": {}}, {"values": values}))
+
+
+def find_arcs(spec):
+    """Every input edge that moves the output, with the side states that let it."""
+    evaluate = compile_function(spec.function, spec.inputs)
+    arcs = []
+    for pin in spec.inputs:
+        others = [name for name in spec.inputs if name != pin]
+        sensitizing = []
+        senses = set()
+        for bits in itertools.product([0, 1], repeat=len(others)):
+            state = dict(zip(others, bits))
+            low = evaluate({**state, pin: 0})
+            high = evaluate({**state, pin: 1})
+            if low != high:
+                sensitizing.append(state)
+                senses.add("positive_unate" if high else "negative_unate")
+        if not sensitizing:
+            continue
+        if len(senses) != 1:
+            raise CharacterizeError(f"{spec.name}: {pin} is not unate")
+        sense = senses.pop()
+        for edge in ("rise", "fall"):
+            out_edge = edge if sense == "positive_unate" else ("fall" if edge == "rise" else "rise")
+            arcs.append(Arc(pin, edge, out_edge, sense, sensitizing))
+    return arcs
+
+
+# side-state choice
+
+def slowest(values_by_state):
+    """Greatest value at each table point over the side states, and the state that gave it."""
+    if not values_by_state:
+        raise CharacterizeError("no side state to pick from")
+    rows = len(values_by_state[0])
+    columns = len(values_by_state[0][0])
+    picked = [[None] * columns for _ in range(rows)]
+    which = [[None] * columns for _ in range(rows)]
+    for i in range(rows):
+        for j in range(columns):
+            best = None
+            for state, table in enumerate(values_by_state):
+                if best is None or table[i][j] > best:
+                    best = table[i][j]
+                    which[i][j] = state
+            picked[i][j] = best
+    return picked, which
+
+
+# inputs of the run
+
+def read_cells(path, schematic_pattern="cells/{cell}.spice"):
+    data = tomllib.loads(Path(path).read_text())
+    specs = []
+    for entry in data.get("cell", []):
+        ports = subckt_ports(Path(schematic_pattern.format(cell=entry["name"])), entry["name"])
+        output = entry.get("output", "Y")
+        inputs = [port for port in ports if port not in SUPPLIES and port != output]
+        specs.append(CellSpec(entry["name"], entry["function"], entry["kit"], inputs, output,
+                              entry.get("diffusion_inputs", [])))
+    return specs
+
+
+def read_spice_options(config):
+    """The [spice] options of the configuration, which its checks simulate with too."""
+    data = tomllib.loads(Path(config).read_text())
+    return data.get("spice", {}).get("options", "")
+
+
+def read_corners(config):
+    """tt and ss of the configuration, from its locked limits."""
+    config = Path(config)
+    data = tomllib.loads(config.read_text())
+    corners = list(data.get("corner", []))
+    include = data.get("include")
+    if include:
+        corners = tomllib.loads((Path(include)).read_text()).get("corner", []) + corners
+    found = {}
+    for entry in corners:
+        if "process" in entry:
+            found[entry["name"]] = Corner(entry["name"], entry["process"], float(entry["temp"]), float(entry["vdd"]))
+    missing = [name for name in LIBERTY_CORNERS if name not in found]
+    if missing:
+        raise CharacterizeError(f"{config}: no corner {', '.join(missing)}")
+    return [found[name] for name in LIBERTY_CORNERS]
+
+
+def subckt_ports(path, cell):
+    if not path.is_file():
+        raise CharacterizeError(f"{cell}: netlist {path} not found")
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
+            return words[2:]
+    raise CharacterizeError(f"{cell}: {path} has no subcircuit {cell}")
+
+
+def check_netlist(path, cell, expected_ports):
+    """Ports of an extracted netlist, after checking its lines and devices."""
+    path = Path(path)
+    if not path.is_file():
+        raise CharacterizeError(f"{cell}: extracted netlist {path} not found")
+    ports = None
+    ended = False
+    devices = 0
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        head = words[0].lower()
+        where = f"{cell}: {path} line {number}"
+        if head == ".subckt":
+            if ports is not None or len(words) < 2 or words[1] != cell:
+                raise CharacterizeError(f"{where}: unexpected subcircuit '{' '.join(words[:2])}'")
+            ports = words[2:]
+        elif head == ".ends":
+            ended = True
+        elif ports is None or ended:
+            raise CharacterizeError(f"{where}: line outside the subcircuit")
+        elif head.startswith("x"):
+            model = next((word for word in words[1:] if "=" not in word and word.startswith("sky130")), None)
+            if model is None or model not in KNOWN_DEVICES:
+                raise CharacterizeError(f"{where}: unknown device {model or words[0]}")
+            devices += 1
+        elif head.startswith("c") and len(words) == 4:
+            try:
+                float(words[3])
+            except ValueError as error:
+                raise CharacterizeError(f"{where}: garbled capacitor value '{words[3]}'") from error
+        else:
+            raise CharacterizeError(f"{where}: garbled line '{line.strip()}'")
+    if ports is None or not ended:
+        raise CharacterizeError(f"{cell}: {path} has no complete subcircuit {cell}")
+    missing = [port for port in expected_ports if port not in ports]
+    if missing:
+        raise CharacterizeError(f"{cell}: extracted netlist lacks port {', '.join(missing)}")
+    extra = [port for port in ports if port not in expected_ports]
+    if extra:
+        raise CharacterizeError(f"{cell}: extracted netlist has unknown port {', '.join(extra)}")
+    if devices == 0:
+        raise CharacterizeError(f"{cell}: extracted netlist has no device")
+    return ports
+
+
+# deck
+
+def node(port):
+    if port in ("VPWR", "VPB"):
+        return "vpwr"
+    if port in ("VGND", "VNB"):
+        return "0"
+    return port.lower()
+
+
+def full_ramp(slew, header, edge):
+    """0 to 100 % time in seconds of a straight ramp whose thresholds span slew (ns)."""
+    return slew * 1e-9 * header.derate / (header.slew_high(edge) - header.slew_low(edge))
+
+
+def source_line(pin, level, vdd):
+    value = vdd if level else 0.0
+    return f"v{pin.lower()} {pin.lower()} 0 pulse({value:g} {value:g} 0 1e-12 1e-12 1 2)"
+
+
+def pulse(start, end, delay, ramp, width=1.0, period=2.0):
+    return f"[ {start:.6g} {end:.6g} {delay:.6g} {ramp:.6g} {ramp:.6g} {width:.6g} {period:.6g} ]"
+
+
+def write_deck(spec, corner, ports, netlist, lib, arcs, index_1, index_2, header, lead_in=None, points=None,
+               options=""):
+    """ngspice deck with one control loop over arcs, side states and table points."""
+    vdd = corner.vdd
+    lines = [f"* {spec.name} characterisation at {corner.name}",
+             f".lib {lib} {corner.process}",
+             f".include {netlist}",
+             f".temp {corner.temp:g}",
+             f"vpwr vpwr 0 {vdd:g}"]
+    if options:
+        lines.append(f".options {options}")
+    lines += [source_line(pin, 0, vdd) for pin in spec.inputs]
+    lines.append(f"xdut {' '.join(node(port) for port in ports)} {spec.name}")
+    lines.append(f"cload {spec.output.lower()} 0 1e-15")
+    lines += [".control", "set noaskquit"]
+
+    out = spec.output.lower()
+    for a, arc in enumerate(arcs):
+        pin = arc.pin.lower()
+        for s, state in enumerate(arc.states):
+            lines.append(f"* arc {a}: {arc.pin} {arc.edge}, side state {s}")
+            for name, level in state.items():
+                value = vdd if level else 0.0
+                lines.append(f"alter @v{name.lower()}[pulse] = {pulse(value, value, 0, 1e-12)}")
+            for j in range(len(index_2)):
+                lines.append(f"set est{j} = {FIRST_GUESS:g}")
+            for i, slew in enumerate(index_1):
+                ramp = full_ramp(slew, header, arc.edge)
+                start, end = (0.0, vdd) if arc.edge == "rise" else (vdd, 0.0)
+                if lead_in is None:
+                    wave = pulse(start, end, START_DELAY, ramp)
+                    edge_start = START_DELAY
+                else:
+                    # hold the opposite level first, then the initial one for lead_in
+                    wave = pulse(end, start, START_DELAY, ramp, width=lead_in, period=1.0)
+                    edge_start = START_DELAY + ramp + lead_in
+                lines.append(f"alter @v{pin}[pulse] = {wave}")
+                for j, load in enumerate(index_2):
+                    if points is not None and (i, j) not in points:
+                        continue
+                    lines += point_commands(a, s, i, j, arc, pin, out, load, index_2, vdd, header, ramp, edge_start)
+    lines += leakage_commands(spec, vdd)
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def point_commands(a, s, i, j, arc, pin, out, load, index_2, vdd, header, ramp, edge_start):
+    # size the window from the point one slew lower, or in the first row from the point one load lower
+    if i == 0 and j > 0:
+        scale, previous = load / index_2[j - 1], f"$est{j - 1}"
+    else:
+        scale, previous = 1.0, f"$est{j}"
+    trig = "rise" if arc.edge == "rise" else "fall"
+    targ = "rise" if arc.out_edge == "rise" else "fall"
+    in_level = vdd * header.input_threshold(arc.edge)
+    out_level = vdd * header.output_threshold(arc.out_edge)
+    low = vdd * header.slew_low(arc.out_edge)
+    high = vdd * header.slew_high(arc.out_edge)
+    first, second = (low, high) if arc.out_edge == "rise" else (high, low)
+    rail = vdd if arc.out_edge == "rise" else 0.0
+    return [
+        f"alter @cload[capacitance] = {load * 1e-12:.6g}",
+        f"let tstop = {edge_start + ramp + WINDOW_MARGIN:.6g} + {WINDOW_FACTOR * scale:.6g} * {previous}",
+        "let tries = 0",
+        "let ok = 0",
+        "while ok = 0",
+        f"  let tmax = tstop / {STEPS_PER_WINDOW}",
+        "  tran $&tmax $&tstop 0 $&tmax",
+        "  let tdel = 1e30",
+        "  let tslew = 1e30",
+        f"  meas tran tdel trig v({pin}) val={in_level:.6g} {trig}=1 targ v({out}) val={out_level:.6g} {targ}=1",
+        f"  meas tran tslew trig v({out}) val={first:.6g} {targ}=1 targ v({out}) val={second:.6g} {targ}=1",
+        "  meas tran qsupply integ i(vpwr)",
+        f"  meas tran qinput integ i(v{pin})",
+        f"  let vstart = v({out})[0]",
+        f"  let vend = v({out})[length(v({out})) - 1]",
+        "  let istart = i(vpwr)[0]",
+        f"  let jstart = i(v{pin})[0]",
+        f"  if tdel < 1e29 & tslew < 1e29 & abs(vend - {rail:.6g}) < {SETTLED * vdd:.6g}",
+        "    let ok = 1",
+        "  else",
+        "    let tries = tries + 1",
+        f"    let tstop = tstop * {RETRY_GROWTH:g}",
+        f"    if tries >= {TRIES}",
+        "      break",
+        "    end",
+        "  end",
+        "end",
+        f'echo "R {a} {s} {i} {j} $&ok $&tdel $&tslew $&qsupply $&qinput $&istart $&jstart $&vstart $&vend $&tstop $&tries"',
+        "if ok = 1",
+        "  let next = abs(tdel) + tslew",
+        f'  set est{j} = "$&next"',
+        "else",
+        "  quit",
+        "end",
+        "destroy all",
+    ]
+
+
+def leakage_commands(spec, vdd):
+    lines = []
+    for bits in itertools.product([0, 1], repeat=len(spec.inputs)):
+        label = "".join(str(bit) for bit in bits)
+        for pin, bit in zip(spec.inputs, bits):
+            value = vdd if bit else 0.0
+            lines.append(f"alter @v{pin.lower()}[pulse] = {pulse(value, value, 0, 1e-12)}")
+        lines.append("op")
+        lines.append("let isupply = i(vpwr)")
+        names = []
+        for pin in spec.inputs:
+            lines.append(f"let i{pin.lower()} = i(v{pin.lower()})")
+            names.append(f"$&i{pin.lower()}")
+        lines.append(f'echo "L {label} $&isupply {" ".join(names)}"')
+        lines.append("destroy all")
+    return lines
+
+
+# results
+
+def parse_output(text, spec, corner, arcs, index_1, index_2, header, points=None, lead_in=None):
+    """Per-state point tables and leakage from the standard output of one run."""
+    vdd = corner.vdd
+    found = {}
+    leakage = {}
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0] == "R" and len(words) == 16:
+            a, s, i, j = (int(word) for word in words[1:5])
+            found[(a, s, i, j)] = words[5:]
+        elif words[0] == "L" and len(words) == 3 + len(spec.inputs):
+            try:
+                leakage[words[1]] = [float(word) for word in words[2:]]
+            except ValueError as error:
+                raise CharacterizeError(f"{spec.name} at {corner.name}: unparsed leakage line '{line}'") from error
+
+    states = list(itertools.product([0, 1], repeat=len(spec.inputs)))
+    for bits in states:
+        label = "".join(str(bit) for bit in bits)
+        if label not in leakage:
+            raise CharacterizeError(f"{spec.name} at {corner.name}: no leakage for inputs {label}")
+
+    tables = []
+    for a, arc in enumerate(arcs):
+        per_state = []
+        for s, state in enumerate(arc.states):
+            # static currents after the edge, from the operating point of the final inputs
+            final = {**state, arc.pin: 1 if arc.edge == "rise" else 0}
+            currents = leakage["".join(str(final[pin]) for pin in spec.inputs)]
+            static = (currents[0], currents[1 + spec.inputs.index(arc.pin)])
+            table = [[None] * len(index_2) for _ in index_1]
+            for i, slew in enumerate(index_1):
+                for j, load in enumerate(index_2):
+                    if points is not None and (i, j) not in points:
+                        continue
+                    where = (f"{spec.name} at {corner.name}: arc {arc.pin} {arc.edge} "
+                             f"(side state {state_text(state)}) at slew {slew:g} ns, load {load:g} pF")
+                    words = found.get((a, s, i, j))
+                    if words is None:
+                        raise CharacterizeError(f"{where}: ngspice gave no result")
+                    table[i][j] = point_of(words, where, arc, slew, load, vdd, header, lead_in, static)
+            per_state.append(table)
+        tables.append(per_state)
+    return tables, leakage
+
+
+def point_of(words, where, arc, slew, load, vdd, header, lead_in, static):
+    try:
+        ok, delay, slew_out, q_supply, q_input, i_start, j_start, v_start, v_end, window, tries = (
+            float(word) for word in words)
+    except ValueError as error:
+        raise CharacterizeError(f"{where}: unparsed result '{' '.join(words)}'") from error
+    if ok != 1:
+        if delay >= 1e29 or slew_out >= 1e29:
+            raise CharacterizeError(f"{where}: the output never crossed its thresholds in {int(tries)} windows "
+                                    f"up to {window * 1e9:.3g} ns")
+        raise CharacterizeError(f"{where}: the output did not settle at its rail in {int(tries)} windows "
+                                f"up to {window * 1e9:.3g} ns")
+
+    # take leakage out: the start current up to the input's midpoint, the final state's after it
+    # (the current at the window's last time point is not used: it carries the solver's step noise)
+    ramp = full_ramp(slew, header, arc.edge)
+    middle = START_DELAY + ramp / 2 + (ramp + lead_in if lead_in else 0.0)
+    static_supply = i_start * middle + static[0] * (window - middle)
+    static_input = j_start * middle + static[1] * (window - middle)
+    energy = -vdd * (q_supply - static_supply)
+    # take out the charge that the supply put on the load
+    if arc.out_edge == "rise":
+        energy -= load * 1e-12 * vdd * (v_end - v_start)
+    charge = -(q_input - static_input)
+    return Point(delay, slew_out, energy, charge, window, int(tries))
+
+
+def state_text(state):
+    return " ".join(f"{name}={level}" for name, level in state.items()) or "none"
+
+
+# one cell at one corner
+
+@dataclasses.dataclass
+class CellResult:
+    spec: CellSpec
+    corner: Corner
+    arcs: list
+    tables: list
+    leakage: dict
+    index_1: list
+    index_2: list
+    seconds: float
+
+
+def run_ngspice(folder, deck_text, spinit):
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copyfile(spinit, folder / ".spiceinit")
+    (folder / "deck.sp").write_text(deck_text)
+    completed = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                               env=dict(os.environ, OMP_NUM_THREADS="1"))
+    (folder / "run.out").write_text(completed.stdout + completed.stderr)
+    return completed
+
+
+def characterize_cell(spec, corner, netlist, ports, lib, spinit, kit_liberty, header, folder,
+                      lead_in=None, points=None, arc_filter=None, options=""):
+    started = time.monotonic()
+    index_1, index_2 = liberty.read_kit_indices(kit_liberty, spec.kit)
+    arcs = find_arcs(spec)
+    if arc_filter is not None:
+        arcs = [arc for arc in arcs if arc_filter(arc)]
+    deck = write_deck(spec, corner, ports, Path(netlist).resolve(), lib, arcs, index_1, index_2, header,
+                      lead_in=lead_in, points=points, options=options)
+    completed = run_ngspice(folder, deck, spinit)
+
+    # a failed point ends the run, and parsing names it
+    tail = "\n".join(completed.stdout.splitlines()[-20:])
+    try:
+        tables, leakage = parse_output(completed.stdout, spec, corner, arcs, index_1, index_2, header,
+                                       points=points, lead_in=lead_in)
+    except CharacterizeError as error:
+        if completed.returncode != 0 and "\nR " not in completed.stdout:
+            raise CharacterizeError(f"{spec.name} at {corner.name}: ngspice exited with {completed.returncode}"
+                                    f"\n{tail}") from error
+        raise
+    if completed.returncode != 0:
+        raise CharacterizeError(f"{spec.name} at {corner.name}: ngspice exited with {completed.returncode}\n{tail}")
+    return CellResult(spec, corner, arcs, tables, leakage, index_1, index_2, time.monotonic() - started)
+
+
+# the whole library
+
+def kit_paths():
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise CharacterizeError("PDK_ROOT is not set")
+    root = Path(pdk_root) / "sky130A"
+    combined = root / "libs.tech" / "combined"
+    return combined / "sky130.lib.spice", combined / "spinit", root / "libs.ref" / "sky130_fd_sc_hd" / "lib"
+
+
+def extract(config, cells, folder, signoff="signoff"):
+    folder = Path(folder)
+    command = [signoff, "extract", str(config), *cells, "--to", str(folder / "extracted"),
+               "--out", str(folder / "extract")]
+    completed = subprocess.run(command, capture_output=True, text=True)
+    if completed.returncode != 0:
+        raise CharacterizeError(f"signoff extract failed:\n{completed.stdout[-2000:]}{completed.stderr[-2000:]}")
+    return folder / "extracted"
+
+
+def library_name(corner):
+    return f"ixora__{corner.label}"
+
+
+def characterize(specs, corners, netlists, out, jobs, lef_pattern="lef/{cell}.lef", options=""):
+    """Liberty for every corner, written only when every cell and corner has run."""
+    from ixora import liberty_writer
+
+    out = Path(out)
+    lib, spinit, kit_folder = kit_paths()
+    targets = [out / f"{library_name(corner)}.lib" for corner in corners]
+    for target in targets:
+        target.unlink(missing_ok=True)
+
+    # check every netlist before any simulation
+    ports = {}
+    for spec in specs:
+        expected = subckt_ports(Path(f"cells/{spec.name}.spice"), spec.name)
+        ports[spec.name] = check_netlist(Path(netlists) / f"{spec.name}.spice", spec.name, expected)
+
+    headers = {}
+    for corner in corners:
+        kit_liberty = kit_folder / f"sky130_fd_sc_hd__{corner.label}.lib"
+        headers[corner.name] = (kit_liberty, liberty.read_kit_header(kit_liberty))
+
+    started = time.monotonic()
+    results = {}
+    failures = []
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = {}
+        for corner in corners:
+            kit_liberty, header = headers[corner.name]
+            for spec in specs:
+                folder = out / "work" / corner.name / spec.name
+                future = pool.submit(characterize_cell, spec, corner, Path(netlists) / f"{spec.name}.spice",
+                                     ports[spec.name], lib, spinit, kit_liberty, header, folder,
+                                     options=options)
+                futures[future] = (spec, corner)
+        for future in concurrent.futures.as_completed(futures):
+            spec, corner = futures[future]
+            try:
+                result = future.result()
+            except (CharacterizeError, liberty.LibertyError) as error:
+                failures.append(str(error))
+                print(f"characterize: {spec.name} at {corner.name}: FAILED", flush=True)
+                continue
+            results[(spec.name, corner.name)] = result
+            points = sum(len(arc.states) for arc in result.arcs) * len(result.index_1) * len(result.index_2)
+            print(f"characterize: {spec.name} at {corner.name}: {len(result.arcs)} arcs, {points} points, "
+                  f"{result.seconds:.1f} s", flush=True)
+    wall = time.monotonic() - started
+    starts = len(futures)
+    if failures:
+        raise CharacterizeError("\n".join(failures))
+
+    # write each library whole, then move it into place
+    for corner, target in zip(corners, targets):
+        kit_liberty, header = headers[corner.name]
+        cells = [results[(spec.name, corner.name)] for spec in specs]
+        text = liberty_writer.library_text(library_name(corner), corner, header, cells, lef_pattern)
+        partial = target.with_suffix(".lib.partial")
+        partial.write_text(text)
+        partial.replace(target)
+        print(f"characterize: wrote {target}", flush=True)
+    print(f"characterize: {starts} ngspice starts, wall time {wall:.1f} s", flush=True)
+    return targets
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Characterise the row cells into Liberty at tt and ss.")
+    parser.add_argument("--config", default="signoff/ixora.toml")
+    parser.add_argument("--cells", default="cells/library.toml")
+    parser.add_argument("--out", default="build/lib")
+    parser.add_argument("--netlists", help="folder of extracted netlists; without it, signoff extract runs")
+    parser.add_argument("--only", nargs="*", help="cells to characterise")
+    parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
+    parser.add_argument("--signoff", default="signoff")
+    args = parser.parse_args(argv)
+
+    try:
+        specs = read_cells(args.cells)
+        if args.only:
+            specs = [spec for spec in specs if spec.name in args.only]
+        corners = read_corners(args.config)
+        out = Path(args.out)
+        out.mkdir(parents=True, exist_ok=True)
+        netlists = args.netlists
+        if netlists is None:
+            print(f"characterize: extracting {len(specs)} cells", flush=True)
+            netlists = extract(args.config, [spec.name for spec in specs], out, args.signoff)
+        characterize(specs, corners, netlists, out, args.jobs, options=read_spice_options(args.config))
+    except (CharacterizeError, liberty.LibertyError) as error:
+        print(f"characterize: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
