@@ -14,6 +14,8 @@ import sys
 import tempfile
 import time
 
+from ixora.ngspice import write_spiceinit
+
 BENCH_DIR = pathlib.Path(__file__).resolve().parent
 DEFAULT_DECK = BENCH_DIR / "gdi_bench.sp"
 
@@ -86,7 +88,7 @@ def run_deck(corner, deck, spinit, lib, folder, netlists, figures=None):
     started = time.monotonic()
     folder = pathlib.Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    shutil.copyfile(spinit, folder / ".spiceinit")
+    write_spiceinit(spinit, folder)
 
     # take each cell from the chosen netlists where they hold it
     if netlists is not None:

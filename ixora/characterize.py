@@ -6,7 +6,6 @@ import dataclasses
 import itertools
 import os
 import re
-import shutil
 import subprocess
 import sys
 import time
@@ -14,6 +13,7 @@ import tomllib
 from pathlib import Path
 
 from ixora import liberty
+from ixora.ngspice import write_spiceinit
 
 SUPPLIES = ["VGND", "VNB", "VPB", "VPWR"]
 
@@ -319,22 +319,26 @@ def write_deck(spec, corner, ports, netlist, lib, arcs, index_1, index_2, header
                 start, end = (0.0, vdd) if arc.edge == "rise" else (vdd, 0.0)
                 if lead_in is None:
                     wave = pulse(start, end, START_DELAY, ramp)
-                    edge_start = START_DELAY
                 else:
                     # hold the opposite level first, then the initial one for lead_in
                     wave = pulse(end, start, START_DELAY, ramp, width=lead_in, period=1.0)
-                    edge_start = START_DELAY + ramp + lead_in
                 lines.append(f"alter @v{pin}[pulse] = {wave}")
                 for j, load in enumerate(index_2):
                     if points is not None and (i, j) not in points:
                         continue
-                    lines += point_commands(a, s, i, j, arc, pin, out, load, index_2, vdd, header, ramp, edge_start)
+                    lines += point_commands(a, s, i, j, arc, pin, out, load, index_2, vdd, header, ramp,
+                                            edge_start(ramp, lead_in))
     lines += leakage_commands(spec, vdd)
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def point_commands(a, s, i, j, arc, pin, out, load, index_2, vdd, header, ramp, edge_start):
+def edge_start(ramp, lead_in):
+    """Time at which the measured input edge begins."""
+    return START_DELAY if lead_in is None else START_DELAY + ramp + lead_in
+
+
+def point_commands(a, s, i, j, arc, pin, out, load, index_2, vdd, header, ramp, begin):
     # size the window from the point one slew lower, or in the first row from the point one load lower
     if i == 0 and j > 0:
         scale, previous = load / index_2[j - 1], f"$est{j - 1}"
@@ -350,7 +354,7 @@ def point_commands(a, s, i, j, arc, pin, out, load, index_2, vdd, header, ramp, 
     rail = vdd if arc.out_edge == "rise" else 0.0
     return [
         f"alter @cload[capacitance] = {load * 1e-12:.6g}",
-        f"let tstop = {edge_start + ramp + WINDOW_MARGIN:.6g} + {WINDOW_FACTOR * scale:.6g} * {previous}",
+        f"let tstop = {begin + ramp + WINDOW_MARGIN:.6g} + {WINDOW_FACTOR * scale:.6g} * {previous}",
         "let tries = 0",
         "let ok = 0",
         "while ok = 0",
@@ -360,20 +364,20 @@ def point_commands(a, s, i, j, arc, pin, out, load, index_2, vdd, header, ramp, 
         "  let tslew = 1e30",
         f"  meas tran tdel trig v({pin}) val={in_level:.6g} {trig}=1 targ v({out}) val={out_level:.6g} {targ}=1",
         f"  meas tran tslew trig v({out}) val={first:.6g} {targ}=1 targ v({out}) val={second:.6g} {targ}=1",
-        "  meas tran qsupply integ i(vpwr)",
-        f"  meas tran qinput integ i(v{pin})",
-        f"  let vstart = v({out})[0]",
+        f"  meas tran qsupply integ i(vpwr) from={begin:.6g}",
+        f"  meas tran qinput integ i(v{pin}) from={begin:.6g}",
+        f"  meas tran vstart find v({out}) at={begin:.6g}",
         f"  let vend = v({out})[length(v({out})) - 1]",
-        "  let istart = i(vpwr)[0]",
-        f"  let jstart = i(v{pin})[0]",
+        f"  meas tran istart find i(vpwr) at={begin:.6g}",
+        f"  meas tran jstart find i(v{pin}) at={begin:.6g}",
         f"  if tdel < 1e29 & tslew < 1e29 & abs(vend - {rail:.6g}) < {SETTLED * vdd:.6g}",
         "    let ok = 1",
         "  else",
         "    let tries = tries + 1",
-        f"    let tstop = tstop * {RETRY_GROWTH:g}",
         f"    if tries >= {TRIES}",
         "      break",
         "    end",
+        f"    let tstop = tstop * {RETRY_GROWTH:g}",
         "  end",
         "end",
         f'echo "R {a} {s} {i} {j} $&ok $&tdel $&tslew $&qsupply $&qinput $&istart $&jstart $&vstart $&vend $&tstop $&tries"',
@@ -425,20 +429,14 @@ def parse_output(text, spec, corner, arcs, index_1, index_2, header, points=None
             except ValueError as error:
                 raise CharacterizeError(f"{spec.name} at {corner.name}: unparsed leakage line '{line}'") from error
 
-    states = list(itertools.product([0, 1], repeat=len(spec.inputs)))
-    for bits in states:
-        label = "".join(str(bit) for bit in bits)
-        if label not in leakage:
-            raise CharacterizeError(f"{spec.name} at {corner.name}: no leakage for inputs {label}")
-
     tables = []
     for a, arc in enumerate(arcs):
         per_state = []
         for s, state in enumerate(arc.states):
             # static currents after the edge, from the operating point of the final inputs
             final = {**state, arc.pin: 1 if arc.edge == "rise" else 0}
-            currents = leakage["".join(str(final[pin]) for pin in spec.inputs)]
-            static = (currents[0], currents[1 + spec.inputs.index(arc.pin)])
+            currents = leakage.get("".join(str(final[pin]) for pin in spec.inputs))
+            static = None if currents is None else (currents[0], currents[1 + spec.inputs.index(arc.pin)])
             table = [[None] * len(index_2) for _ in index_1]
             for i, slew in enumerate(index_1):
                 for j, load in enumerate(index_2):
@@ -452,6 +450,11 @@ def parse_output(text, spec, corner, arcs, index_1, index_2, header, points=None
                     table[i][j] = point_of(words, where, arc, slew, load, vdd, header, lead_in, static)
             per_state.append(table)
         tables.append(per_state)
+
+    for bits in itertools.product([0, 1], repeat=len(spec.inputs)):
+        label = "".join(str(bit) for bit in bits)
+        if label not in leakage:
+            raise CharacterizeError(f"{spec.name} at {corner.name}: no leakage for inputs {label}")
     return tables, leakage
 
 
@@ -468,12 +471,16 @@ def point_of(words, where, arc, slew, load, vdd, header, lead_in, static):
         raise CharacterizeError(f"{where}: the output did not settle at its rail in {int(tries)} windows "
                                 f"up to {window * 1e9:.3g} ns")
 
+    if static is None:
+        raise CharacterizeError(f"{where}: ngspice gave no operating point for the final inputs")
+
     # take leakage out: the start current up to the input's midpoint, the final state's after it
     # (the current at the window's last time point is not used: it carries the solver's step noise)
     ramp = full_ramp(slew, header, arc.edge)
-    middle = START_DELAY + ramp / 2 + (ramp + lead_in if lead_in else 0.0)
-    static_supply = i_start * middle + static[0] * (window - middle)
-    static_input = j_start * middle + static[1] * (window - middle)
+    begin = edge_start(ramp, lead_in)
+    middle = begin + ramp / 2
+    static_supply = i_start * (middle - begin) + static[0] * (window - middle)
+    static_input = j_start * (middle - begin) + static[1] * (window - middle)
     energy = -vdd * (q_supply - static_supply)
     # take out the charge that the supply put on the load
     if arc.out_edge == "rise":
@@ -502,9 +509,10 @@ class CellResult:
 
 def run_ngspice(folder, deck_text, spinit):
     folder.mkdir(parents=True, exist_ok=True)
-    shutil.copyfile(spinit, folder / ".spiceinit")
+    write_spiceinit(spinit, folder)
     (folder / "deck.sp").write_text(deck_text)
     completed = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                               stdin=subprocess.DEVNULL,
                                env=dict(os.environ, OMP_NUM_THREADS="1"))
     (folder / "run.out").write_text(completed.stdout + completed.stderr)
     return completed
@@ -570,6 +578,7 @@ def characterize(specs, corners, netlists, out, jobs, lef_pattern="lef/{cell}.le
     targets = [out / f"{library_name(corner)}.lib" for corner in corners]
     for target in targets:
         target.unlink(missing_ok=True)
+        target.with_suffix(".lib.partial").unlink(missing_ok=True)
 
     # check every netlist before any simulation
     ports = {}
@@ -639,6 +648,9 @@ def main(argv=None):
     try:
         specs = read_cells(args.cells)
         if args.only:
+            unknown = [name for name in args.only if name not in {spec.name for spec in specs}]
+            if unknown:
+                raise CharacterizeError(f"{args.cells} has no cell {', '.join(unknown)}")
             specs = [spec for spec in specs if spec.name in args.only]
         corners = read_corners(args.config)
         out = Path(args.out)

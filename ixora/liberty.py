@@ -165,11 +165,14 @@ def parse(text, source="Liberty"):
     tokens = [token for token in TOKEN.findall(text) if not token.startswith("/*") and token != "\\"]
     position = 0
 
-    def take(expected=None):
-        nonlocal position
+    def peek():
         if position >= len(tokens):
             raise LibertyError(f"{source}: ends early")
-        token = tokens[position]
+        return tokens[position]
+
+    def take(expected=None):
+        nonlocal position
+        token = peek()
         if expected is not None and token != expected:
             raise LibertyError(f"{source}: expected '{expected}' but found '{token}' at token {position}")
         position += 1
@@ -178,7 +181,7 @@ def parse(text, source="Liberty"):
     def arguments():
         take("(")
         values = []
-        while tokens[position] != ")":
+        while peek() != ")":
             token = take()
             if token != ",":
                 values.append(token.strip('"'))
@@ -187,26 +190,24 @@ def parse(text, source="Liberty"):
 
     def body(group):
         take("{")
-        while tokens[position] != "}":
+        while peek() != "}":
             word = take()
-            if tokens[position] == ":":
+            if peek() == ":":
                 take(":")
                 value = take()
-                if tokens[position] == ";":
-                    take(";")
+                take(";")
                 group.attributes[word] = value.strip('"')
-            elif tokens[position] == "(":
+            elif peek() == "(":
                 values = arguments()
-                if position < len(tokens) and tokens[position] == "{":
+                if peek() == "{":
                     child = Group(word, values[0] if values else "")
                     body(child)
                     group.groups.append(child)
                 else:
-                    if position < len(tokens) and tokens[position] == ";":
-                        take(";")
+                    take(";")
                     group.complex.setdefault(word, []).append(values)
             else:
-                raise LibertyError(f"{source}: unexpected '{tokens[position]}' after '{word}'")
+                raise LibertyError(f"{source}: unexpected '{peek()}' after '{word}'")
         take("}")
 
     word = take()

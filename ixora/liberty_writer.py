@@ -115,8 +115,8 @@ def cell_lines(result, area):
         for a, arc in enumerate(result.arcs):
             if arc.pin != pin:
                 continue
-            charge = max(table[i][j].charge for table in result.tables[a])
-            capacitance = abs(charge) / vdd * 1e12
+            charge = max(abs(table[i][j].charge) for table in result.tables[a])
+            capacitance = charge / vdd * 1e12
             if arc.edge == "rise":
                 rise = capacitance
             else:

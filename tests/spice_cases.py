@@ -7,6 +7,8 @@ from pathlib import Path
 
 import pytest
 
+from ixora.ngspice import write_spiceinit
+
 
 def kit_paths():
     pdk_root = os.environ.get("PDK_ROOT")
@@ -21,7 +23,7 @@ def kit_paths():
 def run_case(folder, lib, spinit, includes, control=""):
     """Standard output of one deck at tt, in its own folder on one thread."""
     folder.mkdir()
-    shutil.copyfile(spinit, folder / ".spiceinit")
+    write_spiceinit(spinit, folder)
     deck = folder / "run.sp"
     lines = [f"* {Path(includes[-1]).stem}", f".lib {lib} tt", ".temp 25"]
     lines += [f".include {path}" for path in includes]
