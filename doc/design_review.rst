@@ -4,8 +4,8 @@ Design review
 ixora-shift draws every cell once on the sky130_fd_sc_hd row, signs it off there and retargets it into a
 pitch-matched datapath slice, as the plan (ixora-shift architecture) describes. The table lists the findings
 against that plan from Design review of the architecture (DR1 to DR10), from a second reading of the plan
-(R2-1 to R2-3) and from the review of the swing assist (DR11 to DR13), each with its fix, the test or run that
-covers it and its status in this repository. When the
+(R2-1 to R2-3), from the review of the swing assist (DR11 to DR13) and from the review of the characteriser
+(R3-1 to R3-4), each with its fix, the test or run that covers it and its status in this repository. When the
 covering test belongs to a later step of the plan (ixora-shift architecture, section Order of work), you will
 find the item in signoff/pending until that step is built.
 
@@ -125,8 +125,8 @@ find the item in signoff/pending until that step is built.
      - One process per cell and corner loops over every arc, side state and point (about 20 loads). The
        budget line is replaced by a timed 2-core run.
      - ``make lib`` timed under ``taskset -c 0,1``, printing the count of ngspice starts.
-     - Characterisation is a later step and stands in signoff/pending. The GDI bench already runs one
-       ngspice process per corner.
+     - Fixed. ``make lib`` starts 10 ngspice processes for the five row cells at tt and ss and took 76.8 s on
+       2 cores in the clean-clone CI run that doc/ci_budget.md names.
    * - R2-1
      - The GDI pass stage cannot restore at the locked sf_cold corner, and no step of the plan changes the
        circuit.
@@ -177,10 +177,11 @@ find the item in signoff/pending until that step is built.
        measures the spread against a short lead-in, and the datasheet states it.
      - The study runner's B-arc bench at tt and ss (lead-in of 2 ns against the DC point), and later a
        characteriser test with two lead-ins and signoff's arcs check on gdif1 at tt and ss.
-     - Measured by the study (``python3 benches/gdi_study.py --extract``, ixora__gdif1_1 GDI datasheet,
-       section B-arc delay and the level of N): on the extracted cell 95.8 against 107.9 ps at tt (12.6 %)
-       and 113.8 against 131.7 ps at ss (15.7 %), the DC point being the slower start. The characteriser and
-       its test come with ``make lib`` and stand in signoff/pending with the Liberty rows.
+     - Fixed. Every arc of ``make lib`` starts from the DC point, and signoff's arcs check passes on gdif1 at
+       tt and ss. The characteriser's test (tests/test_characterize_figures.py) runs the B-rising arc at tt at
+       the third slew and load of the table and prints 106.2 ps from the DC point against 90.1 ps after a
+       2 ns lead-in (15.2 %). The study (ixora__gdif1_1 GDI datasheet, section B-arc delay and the level of N)
+       gives 12.6 % at tt and 15.7 % at ss on its own bench.
    * - DR13
      - After a weak-0 edge the weak 0 on N holds the restorer nMOS partly on against the assist, so the cell
        draws far more than its DC leakage for a microsecond or more, which a Liberty leakage value hides.
@@ -193,3 +194,42 @@ find the item in signoff/pending until that step is built.
        100 ns and 34.4 nA at 1 us, and 228 fJ from 1 ns to 2 us after it (``signoff sim signoff/ixora.toml
        gdi``). At the other five corners the tail is at most 20.1 nA at 10 ns and 2.63 fJ. The stretch rows
        miss at sf_cold and gate nothing, and the weak 0 there stays 0.110 V above the restorer's VIL.
+   * - R3-1
+     - Leakage at ngspice's default gmin of 1e-12 S is set by gmin, not by the devices: the inverter's
+       state with A low gave 3.445 pW at that gmin and 0.208 pW at 1e-15 S (signoff's arcs check prints both),
+       so a Liberty leakage figure would be up to 17 times the devices' own.
+     - medium
+     - ``[spice] options = "gmin=1e-15"`` in signoff/ixora.toml. The characteriser reads the same options, so
+       its runs and signoff's checks simulate alike.
+     - signoff's arcs check, which compares three leakage states of every cell at tt and ss at the configured
+       gmin.
+     - Fixed. The arcs check passes, and so does the spec check with the same option.
+   * - R3-2
+     - Internal energy that subtracts the supply current of the window's last time point as leakage picks up
+       the solver's step noise there (up to 2.3 uA on a 116 fF load at ss), so one a21oi table value read
+       109.6 fJ against 8.7 fJ in signoff's arcs check.
+     - high
+     - The static current after the edge is taken from the operating point of the arc's final inputs, and
+       energy and input charge are integrated from the start of the measured edge.
+     - signoff's arcs check on one grid point per table and run, and the energy cross-check in
+       tests/test_characterize_figures.py (inverter rise plus fall energy against C V^2 of the load and the
+       cell's own capacitance, ratio 1.11, bound 0.71 to 1.41).
+     - Fixed. The arcs check passed in the CI run and in six more draws of grid points (``--seed`` 1 to 6).
+   * - R3-3
+     - ngspice starts two OpenMP threads per process whatever OMP_NUM_THREADS says. Two characterisation runs
+       on 2 cores then spin against each other: the inverter's run took 886 s instead of 8 s.
+     - high
+     - Every run folder's .spiceinit is the kit's spinit with ``set num_threads=1`` (ixora/ngspice.py), for
+       the characteriser, the GDI bench and the test decks alike.
+     - ``make lib`` in the timed 2-core CI run (doc/ci_budget.md).
+     - Fixed. ``make lib`` took 76.8 s on 2 cores.
+   * - R3-4
+     - gdif1's lvt pass pMOS leaks with its gate and source at VDD and its drain on the grounded N: with A = 1
+       and B = 1 the cell draws 4.48 nW at tt, about 3000 times the 1.5 pW mean of the static row cells, and
+       its mean over states is 1.12 nW.
+     - medium
+     - None in this step. A standard-Vt or longer pass device lowers it but raises the weak 0 on N, which
+       the assist and the restore rows bound. The figure is stated in the Liberty and in the description of
+       the views.
+     - The leakage states of the tt Liberty, held by signoff's arcs check.
+     - Open. Measured by ``make lib``; at ss (-40 C) the mean is 0.27 pW.

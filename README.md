@@ -58,4 +58,6 @@ With the assist, gdif1 passes signoff's logic check at all six corners with the 
 
 ## Tests
 
-`make test` runs the project's own tests with pytest: the rule-table reader, the rule that every pMOS with a terminal on VPWR is pfet_01v8_hvt, the Draw stage on good and broken stick descriptions, the GDI bench's reader and its cross-checks (the restorer's trip point and VIL against a second simulation, and the B-falling restore time at tt against a hand estimate from the assist's current), and the GDI study's transistor count, lead-in spread and leakage reader. Checks that `signoff` makes (DRC, LVS, abutment, LEF, extraction, logic) are not repeated there.
+`make test` runs the project's own tests with pytest: the rule-table reader, the rule that every pMOS with a terminal on VPWR is pfet_01v8_hvt, the Draw stage on good and broken stick descriptions, the GDI bench's reader and its cross-checks (the restorer's trip point and VIL against a second simulation, and the B-falling restore time at tt against a hand estimate from the assist's current), the GDI study's transistor count, lead-in spread and leakage reader, and the characteriser: its refusal of a missing or garbled netlist and of a point that never crosses (with no Liberty left behind), the side-state picker, the table range, the Liberty reader and the Verilog writer, and cross-checks of the inverter's pin capacitance against its gate area and of its energy against C V^2, with gdif1's lead-in spread. Checks that `signoff` makes (DRC, LVS, abutment, LEF, extraction, logic, Liberty and arcs) are not repeated there.
+
+The Liberty and Verilog views, how they are made and their figures at tt and ss are described in the document Liberty and Verilog views of the row cells, in doc/.
