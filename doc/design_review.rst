@@ -126,7 +126,7 @@ find the item in signoff/pending until that step is built.
        budget line is replaced by a timed 2-core run.
      - ``make lib`` timed under ``taskset -c 0,1``, printing the count of ngspice starts.
      - Fixed. ``make lib`` starts 10 ngspice processes for the five row cells at tt and ss and took 76.8 s on
-       2 cores in the clean-clone CI run that doc/ci_budget.md names.
+       2 cores in the clean-clone CI run that the CI time budget names.
    * - R2-1
      - The GDI pass stage cannot restore at the locked sf_cold corner, and no step of the plan changes the
        circuit.
@@ -221,7 +221,7 @@ find the item in signoff/pending until that step is built.
      - high
      - Every run folder's .spiceinit is the kit's spinit with ``set num_threads=1`` (ixora/ngspice.py), for
        the characteriser, the GDI bench and the test decks alike.
-     - ``make lib`` in the timed 2-core CI run (doc/ci_budget.md).
+     - ``make lib`` in the timed 2-core CI run of the CI time budget.
      - Fixed. ``make lib`` took 76.8 s on 2 cores.
    * - R3-4
      - gdif1's lvt pass pMOS leaks with its gate and source at VDD and its drain on the grounded N: with A = 1
