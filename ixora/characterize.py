@@ -344,8 +344,7 @@ def point_commands(a, s, i, j, arc, pin, out, load, index_2, vdd, header, ramp, 
         scale, previous = load / index_2[j - 1], f"$est{j - 1}"
     else:
         scale, previous = 1.0, f"$est{j}"
-    trig = "rise" if arc.edge == "rise" else "fall"
-    targ = "rise" if arc.out_edge == "rise" else "fall"
+    trig, targ = arc.edge, arc.out_edge
     in_level = vdd * header.input_threshold(arc.edge)
     out_level = vdd * header.output_threshold(arc.out_edge)
     low = vdd * header.slew_low(arc.out_edge)
@@ -616,21 +615,21 @@ def characterize(specs, corners, netlists, out, jobs, lef_pattern="lef/{cell}.le
             points = sum(len(arc.states) for arc in result.arcs) * len(result.index_1) * len(result.index_2)
             print(f"characterize: {spec.name} at {corner.name}: {len(result.arcs)} arcs, {points} points, "
                   f"{result.seconds:.1f} s", flush=True)
-    wall = time.monotonic() - started
-    starts = len(futures)
+    print(f"characterize: {len(futures)} ngspice starts, wall time {time.monotonic() - started:.1f} s", flush=True)
     if failures:
         raise CharacterizeError("\n".join(failures))
 
-    # write each library whole, then move it into place
-    for corner, target in zip(corners, targets):
+    # make every library's text before any is written, then move each into place whole
+    texts = []
+    for corner in corners:
         kit_liberty, header = headers[corner.name]
         cells = [results[(spec.name, corner.name)] for spec in specs]
-        text = liberty_writer.library_text(library_name(corner), corner, header, cells, lef_pattern)
+        texts.append(liberty_writer.library_text(library_name(corner), corner, header, cells, lef_pattern))
+    for target, text in zip(targets, texts):
         partial = target.with_suffix(".lib.partial")
         partial.write_text(text)
         partial.replace(target)
         print(f"characterize: wrote {target}", flush=True)
-    print(f"characterize: {starts} ngspice starts, wall time {wall:.1f} s", flush=True)
     return targets
 
 
