@@ -7,7 +7,7 @@ CELLS := $(patsubst cells/%.stick.toml,%,$(STICKS))
 
 SETUP_STAMP := build/setup.stamp
 
-.PHONY: all setup cells lib views bench test signoff check clean
+.PHONY: all setup cells lib block views bench test signoff check clean
 
 # run a recipe and print its wall time
 define timed
@@ -33,6 +33,18 @@ lib: cells cells/library.toml
 	$(call timed,lib,$(PYTHON) -m ixora.characterize --config signoff/ixora.toml --cells cells/library.toml --out build/lib \
 	  && $(PYTHON) -m ixora.verilog build/lib/ixora__tt_025C_1v80.lib --out build/lib/verilog)
 
+# routed block from OpenROAD-flow-scripts on sky130hd, in build/block
+FLOW_HOME ?= /opt/orfs/flow
+BLOCK_FLOW = $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile FLOW_HOME=$(FLOW_HOME) \
+  DESIGN_CONFIG=$(CURDIR)/block/config.mk IXORA_ROOT=$(CURDIR) WORK_HOME=$(CURDIR)/build/block
+
+# the flow does not track the cells' views, so every build starts afresh
+block: cells lib
+	rm -rf build/block
+	$(call timed,block,$(BLOCK_FLOW))
+	$(BLOCK_FLOW) elapsed
+	$(PYTHON) -m ixora.block_cells build/block/results/sky130hd/ixora_block/base/6_final.v --cells cells/library.toml
+
 # refresh the committed LEF, Liberty and Verilog from a fresh build
 views: cells lib
 	cp $(patsubst %,build/hd/lef/%.lef,$(CELLS)) lef/
@@ -47,10 +59,10 @@ bench: cells
 test: $(SETUP_STAMP)
 	$(call timed,pytest,$(PYTHON) -m pytest -q -rxs tests)
 
-signoff: cells lib
+signoff: cells lib block
 	$(call timed,signoff,$(SIGNOFF) run signoff/ixora.toml)
 
-check: cells lib test signoff
+check: cells lib block test signoff
 
 clean:
 	rm -rf build

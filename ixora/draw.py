@@ -555,7 +555,9 @@ def layout(stick, rules, tpl):
 
 
 def write_gds(drawn, path):
-    library = gdstk.Library(unit=1e-6, precision=5e-9)
+    # Write in the kit's database unit of 1 nm: a flow that merges these cells into a block takes
+    # one unit for the whole GDS, and a 5 nm unit there scaled the block fivefold.
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
     cell = library.new_cell(drawn.cell)
     for layer, items in drawn.shapes.items():
         number, datatype = LAYER[layer]
@@ -589,7 +591,7 @@ def build(stick_path, template_path, rules_path, out):
             for row in slot.rows:
                 gate_area[slot.gate] = gate_area.get(slot.gate, 0.0) + slot.width[row] * slot.length[row]
     lef.write(drawn, tpl, out / "lef" / f"{drawn.cell}.lef", source=f"cells/{Path(stick_path).name}",
-              outputs=stick.outputs, gate_area=gate_area)
+              outputs=stick.outputs, gate_area=gate_area, symmetry=stick.symmetry)
     return drawn
 
 

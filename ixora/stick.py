@@ -14,6 +14,10 @@ RAILS = {"n": "VGND", "p": "VPWR"}
 WELLS = ("VNB", "VPB")
 
 
+# LEF symmetries a cell may declare
+SYMMETRIES = {"X Y R90", "X Y", "Y"}
+
+
 class StickError(Exception):
     """A stick description that cannot be drawn."""
 
@@ -52,6 +56,7 @@ class Stick:
     row_width: dict
     row_length: dict
     row_model: dict
+    symmetry: str = "X Y R90"
 
     def slot(self, name):
         for slot in self.slots:
@@ -77,7 +82,7 @@ def parse(text, path="<stick>", template=None):
     except tomllib.TOMLDecodeError as error:
         raise StickError(f"{path}: {error}") from None
 
-    known = {"cell", "sites", "ports", "outputs", "internal", "n", "p", "slot", "wire"}
+    known = {"cell", "sites", "ports", "outputs", "internal", "symmetry", "n", "p", "slot", "wire"}
     unknown = set(data) - known
     _expect(not unknown, f"{path}: unknown keys {sorted(unknown)}")
     for key in ("cell", "ports", "n", "p", "slot"):
@@ -99,6 +104,9 @@ def parse(text, path="<stick>", template=None):
             f"{path}: internal must be a list of net names")
     both = sorted(set(internal) & set(ports))
     _expect(not both, f"{path}: {both} listed as both ports and internal nets")
+    symmetry = data.get("symmetry", "X Y R90")
+    _expect(isinstance(symmetry, str) and symmetry in SYMMETRIES,
+            f"{path}: symmetry must be one of {sorted(SYMMETRIES)}")
 
     # row defaults
     row_width, row_length, row_model = {}, {}, {}
@@ -215,7 +223,7 @@ def parse(text, path="<stick>", template=None):
     unused = sorted((set(ports) - set(RAILS.values()) - set(WELLS) - named) | (set(internal) - named))
     _expect(not unused, f"{path}: nets {unused} are listed but never drawn")
 
-    return Stick(cell, str(path), sites, ports, outputs, slots, wires, row_width, row_length, row_model)
+    return Stick(cell, str(path), sites, ports, outputs, slots, wires, row_width, row_length, row_model, symmetry)
 
 
 def load(path, template=None):

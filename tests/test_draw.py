@@ -38,6 +38,7 @@ GARBLED = {
     "port_and_internal.stick.toml": (StickError, "['Y'] listed as both ports and internal nets"),
     "internal_never_drawn.stick.toml": (StickError, "nets ['sna'] are listed but never drawn"),
     "port_never_drawn.stick.toml": (StickError, "nets ['B'] are listed but never drawn"),
+    "bad_symmetry.stick.toml": (StickError, "symmetry must be one of"),
 }
 
 
@@ -149,6 +150,16 @@ def test_hvtp_band_spans_cell(built, path):
     (x0, y0), (x1, y1) = bands[0]
     assert (x0, y0, x1, y1) == pytest.approx((0.0, 1.25, described.sites * SITE, HEIGHT), abs=1e-6)
     assert not boxes(cell, LVTN)
+
+
+@pytest.mark.parametrize("path", STICKS, ids=lambda p: p.name)
+def test_lvt_cells_stay_out_of_flipped_rows(built, path):
+    # an lvt device leaves a gap in hvtp at the n-well edge, so such a cell takes N rows only
+    described = describe(path)
+    lef = (built / "lef" / f"{described.cell}.lef").read_text()
+    expected = "X Y R90" if lvt_free(path) else "Y"
+    print(f"draw: {described.cell}: SYMMETRY {expected}")
+    assert f"  SYMMETRY {expected} ;" in lef
 
 
 def test_four_cells_are_lvt_free():

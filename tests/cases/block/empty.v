@@ -1,0 +1,1 @@
+// Case: an empty netlist; fails
