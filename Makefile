@@ -44,6 +44,8 @@ block: cells lib
 	$(call timed,block,$(BLOCK_FLOW))
 	$(BLOCK_FLOW) elapsed
 	$(PYTHON) -m ixora.block_cells build/block/results/sky130hd/ixora_block/base/6_final.v --cells cells/library.toml
+	IXORA_ROOT=$(CURDIR) sta -exit block/sta.tcl > build/block/sta.txt
+	@grep -E "^worst slack|period_min" build/block/sta.txt
 
 # refresh the committed LEF, Liberty and Verilog from a fresh build
 views: cells lib
