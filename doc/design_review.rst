@@ -5,7 +5,7 @@ ixora-shift draws every cell once on the sky130_fd_sc_hd row, signs it off there
 pitch-matched datapath slice, as the plan (ixora-shift architecture) describes. The table lists the findings
 against that plan from Design review of the architecture (DR1 to DR10), from a second reading of the plan
 (R2-1 to R2-3), from the review of the swing assist (DR11 to DR13) and from the review of the characteriser
-(R3-1 to R3-4), each with its fix, the test or run that covers it and its status in this repository. When the
+and the routed block (R3-1 to R3-8), each with its fix, the test or run that covers it and its status in this repository. When the
 covering test belongs to a later step of the plan (ixora-shift architecture, section Order of work), you will
 find the item in signoff/pending until that step is built.
 
@@ -27,7 +27,9 @@ find the item in signoff/pending until that step is built.
        and diode cells stay usable.
      - ``make block`` reaching 6_final.odb, and a test that the mapped netlist holds no kit logic cell beyond
        buffers, ties and diodes.
-     - The routed block is a later step and is not built. The item stands in signoff/pending.
+     - Fixed. The block's DONT_USE_CELLS leaves the kit's buffers, clock buffers, delay buffers, tie, diode,
+       tap, fill and decap cells and plain D flip-flops usable, ``make block`` reaches 6_final.odb, and
+       tests/test_block_netlist.py checks the synthesised and the final netlist.
    * - DR2
      - The lvt pass pMOS of gdif1, drawn to the top of the p band (y 2.485 um), comes within 0.47 um of the hvt
        pull-ups of a mirrored kit row, where the full Magic rules need 0.74 um between an lvt FET and an hvt
@@ -233,3 +235,40 @@ find the item in signoff/pending until that step is built.
        the views.
      - The leakage states of the tt Liberty, held by signoff's arcs check.
      - Open. Measured by ``make lib``; at ss (-40 C) the mean is 0.27 pW.
+   * - R3-5
+     - With every kit logic cell dont_use, ABC's merged library held only the row cells (it kept the kit's
+       cells only while a kit inverter stayed usable), and its mapper stopped with no buffer in it ("ABC
+       failed with status B"), so no block could be synthesised onto the row cells.
+     - high
+     - A row buffer, ixora__buf_1 (two inverters, 4 sites), drawn, characterised and signed off like the
+       other row cells.
+     - ``make block``, whose synthesis now maps onto the row cells alone, and signoff's checks on
+       ixora__buf_1.
+     - Fixed. The buffer needs 4 sites against the kit's 3, and that goal stands in signoff/pending.
+   * - R3-6
+     - The Draw stage wrote GDS with a 5 nm database unit. The flow took that unit for the merged block GDS
+       while placing in 1 nm, so the block came out five times too large and failed DRC and LVS everywhere.
+     - high
+     - The Draw stage writes GDS in the kit's 1 nm unit.
+     - signoff's routed check on the block.
+     - Fixed.
+   * - R3-7
+     - gdif1's lvt pass device keeps hvtp away from the first 1.495 um of the cell's n-well edge. Two gdif1
+       facing each other across a shared n-well, offset by 3 or 4 sites, leave an hvtp neck of 0.345 um or a
+       gap of 0.115 um (hvtp.1 or hvtp.2), which the block's first routing hit. No gap width avoids every
+       offset, and shapes that meet only at a corner fail too.
+     - high
+     - gdif1's LEF declares ``SYMMETRY Y`` (the stick key ``symmetry``), so it is placed only in N rows and
+       never faces another gdif1 across an n-well. Every other cell keeps ``X Y R90``.
+     - signoff's routed check on the block, where all nine gdif1 sit in N rows, and a test that every cell
+       with an lvt device declares ``SYMMETRY Y``.
+     - Fixed for placement by a flow that honours LEF symmetry, as OpenROAD's detailed placer does. The
+       abutment check places cells above one another only at the same x.
+   * - R3-8
+     - The flow's buffer removal deletes the block's structural ixora__buf_1, and a dont_touch mark that
+       keeps it also keeps global_connect from tying its supply pins, which LVS then finds open.
+     - medium
+     - The mark is set before the floorplan, lifted for the power grid step and set again after it.
+     - signoff's routed check (LVS) and the netlist test, which needs every row cell in the final netlist.
+     - Fixed.
+

@@ -2,26 +2,27 @@
 
 ixora-shift is a SKY130 standard-cell library for datapath teams, with a Python layout retargeter that moves its cells into pitch-matched datapath slices. Every cell is drawn once on the 2.72 um row of sky130_fd_sc_hd from a stick description, checked against a schematic written by hand, and signed off there.
 
-This release holds the five central row cells:
+This release holds the five central row cells and a buffer:
 
 | Cell | Function | Transistors | Width (sites of 0.46 um) | Kit cell compared |
 |---|---|---|---|---|
 | ixora__inv_1 | Y = !A | 2 | 3 | sky130_fd_sc_hd__inv_1 |
+| ixora__buf_1 | X = A | 4 | 4 | sky130_fd_sc_hd__buf_1 |
 | ixora__nand2_1 | Y = !(A & B) | 4 | 3 | sky130_fd_sc_hd__nand2_1 |
 | ixora__nor2_1 | Y = !(A \| B) | 4 | 3 | sky130_fd_sc_hd__nor2_1 |
 | ixora__a21oi_1 | Y = !((A1 & A2) \| B1) | 6 | 4 | sky130_fd_sc_hd__a21oi_1 |
 | ixora__gdif1_1 | Y = !(!A & B), a GDI stage with a restoring inverter and a swing assist | 5 | 6 | sky130_fd_sc_hd__nand2b_1 |
 
-The widths are those of `make cells`. Every cell but gdif1 meets the area of the kit cell it is compared with. gdif1 needs 6 sites where its locked goal allows 5, because the swing assist adds a poly column, and that goal stands open in signoff/pending. Every port is on li1, the rails are met1 with li1 under them, and each cell has the ports VGND, VNB, VPB and VPWR as the kit's cells do. The cells have no well taps, so you place the kit's `sky130_fd_sc_hd__tapvpwrvgnd_1` in every row.
+The widths are those of `make cells`. Every cell but gdif1 and the buffer meets the area of the kit cell it is compared with. gdif1 needs 6 sites where its locked goal allows 5, because the swing assist adds a poly column, and the buffer needs 4 sites against the kit's 3. Both goals stand open in signoff/pending. The buffer is there so that synthesis can map a block onto the row cells alone, because ABC's mapper stopped when the libraries it was given held no buffer, and ABC left out the kit's library, whose buffers were usable, once its inverters were dont_use. Every port is on li1, the rails are met1 with li1 under them, and each cell has the ports VGND, VNB, VPB and VPWR as the kit's cells do. The cells have no well taps, so you place the kit's `sky130_fd_sc_hd__tapvpwrvgnd_1` in every row. gdif1's LEF declares `SYMMETRY Y`, so a placer puts it only in N rows: its lvt pass device leaves a gap in hvtp at the n-well edge, and two such gaps facing each other across a shared n-well break hvtp.1 or hvtp.2.
 
 ## Building
 
-You need Python 3.11 with pip and access to PyPI, GNU Make, ngspice, the SKY130 PDK under `$PDK_ROOT` (sky130A), and the `signoff` command, which is the project's sign-off tool. Two commands do all the work on a fresh machine:
+You need Python 3.11 with pip and access to PyPI, GNU Make, ngspice, OpenROAD, Yosys and OpenSTA, OpenROAD-flow-scripts under `$FLOW_HOME`, the SKY130 PDK under `$PDK_ROOT` (sky130A), and the `signoff` command, which is the project's sign-off tool. Two commands do all the work on a fresh machine:
 
 | Command | What it does |
 |---|---|
 | `make` | installs the `ixora` package with gdstk and pytest from PyPI (once, and again whenever pyproject.toml changes), then draws the row cells into build/hd/gds and their LEF into build/hd/lef |
-| `make check` | does the same, characterises the cells (`make lib`), then runs the tests and `signoff run signoff/ixora.toml` |
+| `make check` | does the same, characterises the cells (`make lib`), routes the block (`make block`), then runs the tests and `signoff run signoff/ixora.toml` |
 
 These targets are also useful on their own:
 
@@ -30,6 +31,7 @@ These targets are also useful on their own:
 | `make setup` | installs the Python packages only |
 | `make lib` | extracts the cells with `signoff extract`, characterises them with ngspice into Liberty at tt and ss in build/lib, and writes Verilog models from the tt Liberty into build/lib/verilog |
 | `make views` | copies the freshly built LEF, Liberty and Verilog into lef/, lib/ and verilog/, the committed views |
+| `make block` | routes the block in block/ with OpenROAD-flow-scripts on sky130hd into build/block, checks its netlist for kit logic cells and times it with OpenSTA |
 | `make bench` | extracts gdif1 with `signoff extract` into build/bench and runs the GDI bench on it at the six corners |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. While work is still open, the run ends with `SIGNOFF OPEN` and lists every open item, each of which stands with its reason in signoff/pending.
@@ -60,4 +62,4 @@ With the assist, gdif1 passes signoff's logic check at all six corners with the 
 
 `make test` runs the project's own tests with pytest: the rule-table reader, the rule that every pMOS with a terminal on VPWR is pfet_01v8_hvt, the Draw stage on good and broken stick descriptions, the GDI bench's reader and its cross-checks (the restorer's trip point and VIL against a second simulation, and the B-falling restore time at tt against a hand estimate from the assist's current), the GDI study's transistor count, lead-in spread and leakage reader, and the characteriser: its refusal of a missing or garbled netlist and of a point that never crosses (with no Liberty left behind), the side-state picker, the table range, the Liberty reader and the Verilog writer, and cross-checks of the inverter's pin capacitance against its gate area and of its energy against C V^2, with gdif1's lead-in spread. Checks that `signoff` makes (DRC, LVS, abutment, LEF, extraction, logic, Liberty and arcs) are not repeated there.
 
-The Liberty and Verilog views, how they are made and their figures at tt and ss are described in the document Liberty and Verilog views of the row cells, in doc/.
+The Liberty and Verilog views, how they are made and their figures at tt and ss are described in the document Liberty and Verilog views of the row cells, and the routed block, its settings and its figures in the document Routed block, both in doc/.

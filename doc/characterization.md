@@ -11,7 +11,7 @@ The other four locked corners (ss_hot, sf_cold, fs_cold and ff) have no Liberty.
 
 ## How the cells are characterised
 
-`make lib` runs `signoff extract` for the five cells, so the netlist that is characterised is the one that signoff's own checks simulate (C-only extraction of the drawn layout). Each netlist is checked before any simulation: its subcircuit must have exactly the schematic's ports, every device must be one of the kit's 1.8 V MOSFETs, and every other line must be a capacitor. The characteriser (`python3 -m ixora.characterize`) then starts one ngspice process per cell and corner, with one thread, its own run folder under build/lib/work, and the kit's combined models and spinit. A control loop in that process runs every arc, side state and table point, and the standard output carries one result line per point. It prints one line per cell and corner as each finishes, and at the end the number of ngspice starts and the wall time.
+`make lib` runs `signoff extract` for the six row cells, so the netlist that is characterised is the one that signoff's own checks simulate (C-only extraction of the drawn layout). Each netlist is checked before any simulation: its subcircuit must have exactly the schematic's ports, every device must be one of the kit's 1.8 V MOSFETs, and every other line must be a capacitor. The characteriser (`python3 -m ixora.characterize`) then starts one ngspice process per cell and corner, with one thread, its own run folder under build/lib/work, and the kit's combined models and spinit. A control loop in that process runs every arc, side state and table point, and the standard output carries one result line per point. It prints one line per cell and corner as each finishes, and at the end the number of ngspice starts and the wall time.
 
 The arcs and side states come from the cell's function in cells/library.toml. An input edge is an arc wherever toggling that input moves the output, and every state of the other inputs that lets it is simulated. The table value is that of the slowest side state at each point, so the tables hold for any state that the arc's (absent) `when` allows. Delay, slew and internal energy are each the greatest over the side states.
 
@@ -37,11 +37,12 @@ gdif1's B is a diffusion input. It drives the source of the pass pMOS, so its ca
 
 ## Figures at the specify point
 
-The table gives the figures of the Liberty files written by `make lib` on 2026-12-20 (commit 959f6fe), read at 0.1 ns input slew into four ixora__inv_1 inputs (9.62 fF at tt and 8.91 fF at ss). Delays are rise and fall of the output.
+The table gives the figures of the Liberty files written by `make lib` on 2026-12-20 (commit dd768c1), read at 0.1 ns input slew into four ixora__inv_1 inputs (9.62 fF at tt and 8.91 fF at ss). Delays are rise and fall of the output.
 
 | Cell | Pin capacitance, tt (fF) | Arc delays, tt (ps) | Arc delays, ss (ps) | Leakage, mean of states, tt (pW) |
 |---|---|---|---|---|
 | ixora__inv_1 | A 2.41 | A 133.7 / 76.2 | A 215.5 / 91.4 | 1.46 |
+| ixora__buf_1 | A 2.58 | A 143.8 / 136.9 | A 234.7 / 201.8 | 2.92 |
 | ixora__nand2_1 | A 2.47, B 2.38 | A 136.9 / 102.3, B 146.0 / 102.5 | A 221.6 / 124.5, B 238.0 / 128.1 | 1.45 |
 | ixora__nor2_1 | A 2.39, B 2.46 | A 239.8 / 82.0, B 224.6 / 77.2 | A 440.0 / 97.4, B 413.6 / 93.7 | 1.49 |
 | ixora__a21oi_1 | A1 2.40, A2 2.34, B1 2.46 | A1 250.7 / 113.0, A2 270.6 / 113.4, B1 245.6 / 77.6 | A1 457.6 / 134.5, A2 496.9 / 138.3, B1 455.6 / 93.8 | 1.51 |
