@@ -14,6 +14,6 @@ CI runs `.ci/run`, which installs the Python packages and then runs `make check`
 
 `make lib` starts one ngspice process per cell and corner (12 in all), two at a time on 2 cores. Loading the kit's combined models takes about 7 s of each process, and a21oi, with 490 table points at each corner, is the longest at about 25 s. Every ngspice run is limited to one thread through `set num_threads=1` in its .spiceinit, because ngspice otherwise starts two OpenMP threads whatever OMP_NUM_THREADS says, and two such runs on 2 cores spun against each other for about 15 minutes a cell before the limit was added.
 
-The flow's own stage times, printed by its `elapsed` target, add up to 29 s, of which detailed routing takes 9 s. The other 36 s of the block stage are not broken down by that table. The same commit routed on 8 cores gave the same DEF and netlist, line for line, as this 2-core run.
+The flow's own stage times, printed by its `elapsed` target, add up to 29 s, of which detailed routing takes 9 s. The other 36 s of the block stage are not broken down by that table. The same commit routed on 8 cores gave the same netlist and, apart from its header lines, the same DEF as this 2-core run.
 
 The pytest stage is 17 s over the plan's 2 minutes, and the whole run stays well within its 60 minutes. It includes the characteriser's tests (three single-point ngspice runs for the cross-checks and the gdif1 lead-in spread, two for the point that never crosses), the block's netlist tests, the GDI bench at tt with its cross-checks, and the study's leakage and B-arc cross-checks at tt. The signoff stage includes the routed check (DRC and LVS of the block), the arcs check, which simulates one grid point of every table and the pin capacitance, leakage and energy of every cell at tt and ss, and the spec check, which simulates the GDI bench on the extracted gdif1 at six corners. The GDI study itself (`python3 benches/gdi_study.py --extract`) is not part of CI. The retargeter and the slice are not built yet, so their budget lines still stand as the plan gives them.
