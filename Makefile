@@ -7,7 +7,7 @@ CELLS := $(patsubst cells/%.stick.toml,%,$(STICKS))
 
 SETUP_STAMP := build/setup.stamp
 
-.PHONY: all setup cells lib block views bench test signoff check clean
+.PHONY: all setup cells lib block report views bench test signoff check clean
 
 # run a recipe and print its wall time
 define timed
@@ -47,6 +47,10 @@ block: cells lib
 	IXORA_ROOT=$(CURDIR) sta -exit block/sta.tcl > build/block/sta.txt
 	@grep -E "^worst slack|period_min" build/block/sta.txt
 
+# comparison with the kit's cells at tt and ss, into doc/results.md
+report: cells lib
+	$(call timed,report,$(PYTHON) -m ixora.report --config signoff/ixora.toml --liberty build/lib --out build/report --doc doc/results.md)
+
 # refresh the committed LEF, Liberty and Verilog from a fresh build
 views: cells lib
 	cp $(patsubst %,build/hd/lef/%.lef,$(CELLS)) lef/
@@ -64,7 +68,7 @@ test: $(SETUP_STAMP)
 signoff: cells lib block
 	$(call timed,signoff,$(SIGNOFF) run signoff/ixora.toml)
 
-check: cells lib block test signoff
+check: cells lib block signoff test
 
 clean:
 	rm -rf build

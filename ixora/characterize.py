@@ -518,9 +518,10 @@ def run_ngspice(folder, deck_text, spinit):
 
 
 def characterize_cell(spec, corner, netlist, ports, lib, spinit, kit_liberty, header, folder,
-                      lead_in=None, points=None, arc_filter=None, options=""):
+                      lead_in=None, points=None, arc_filter=None, options="", indices=None):
+    """One cell at one corner; indices (slews in ns, loads in pF) replace the kit cell's."""
     started = time.monotonic()
-    index_1, index_2 = liberty.read_kit_indices(kit_liberty, spec.kit)
+    index_1, index_2 = indices or liberty.read_kit_indices(kit_liberty, spec.kit)
     arcs = find_arcs(spec)
     if arc_filter is not None:
         arcs = [arc for arc in arcs if arc_filter(arc)]

@@ -1,0 +1,424 @@
+# Comparison of the row cells with the kit's
+
+import argparse
+import concurrent.futures
+import dataclasses
+import datetime
+import os
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+from ixora import characterize, liberty, pin_access
+from ixora.ngspice import write_spiceinit
+
+GENERATOR = "ixora/report.py (make report)"
+
+# the report point: this input slew into the A inputs of this many ixora__inv_1
+SLEW_NS = 0.1
+FANOUT = 4
+LOAD_CELL = "ixora__inv_1"
+
+# kit cells compared that have no own cell yet, with the reason
+KIT_ONLY = {"sky130_fd_sc_hd__o21ai_0": "ixora__o21ai_1 is not drawn yet"}
+
+KIT = "sky130_fd_sc_hd"
+
+
+class ReportError(Exception):
+    pass
+
+
+@dataclasses.dataclass
+class Pair:
+    own: str
+    kit: str
+    pins: dict              # own pin -> kit pin
+
+
+@dataclasses.dataclass
+class Figures:
+    cell: str
+    area: float
+    transistors: int
+    access: dict            # pin -> tracks
+    delays: dict            # (pin, output edge) -> s
+    energy: dict            # pin -> rise plus fall internal energy, J
+    leakage: float          # mean over input states, W
+
+
+# inputs
+
+def kit_root():
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise ReportError("PDK_ROOT is not set")
+    return Path(pdk_root) / "sky130A" / "libs.ref" / KIT
+
+
+def read_pairs(library):
+    pairs = []
+    for entry in tomllib.loads(Path(library).read_text()).get("cell", []):
+        pairs.append(Pair(entry["name"], entry["kit"], entry.get("kit_pins", {})))
+    return pairs
+
+
+def kit_spec(liberty_text, cell, spice):
+    """CellSpec of a kit cell from its Liberty function and its SPICE ports."""
+    start = liberty_text.find(f'cell ("{cell}")')
+    if start < 0:
+        raise ReportError(f"kit Liberty has no cell {cell}")
+    following = liberty_text.find('\n    cell ("', start + 1)
+    block = liberty_text[start:following if following > 0 else len(liberty_text)]
+    outputs = re.findall(r'pin \("(\w+)"\) \{[^{}]*?direction : "output";', block, re.DOTALL)
+    functions = re.findall(r'function : "([^"]+)";', block)
+    if len(outputs) != 1 or not functions:
+        raise ReportError(f"{cell}: expected one output with a function in the kit Liberty")
+    ports = characterize.subckt_ports(spice, cell)
+    inputs = [port for port in ports if port not in characterize.SUPPLIES and port != outputs[0]]
+    return characterize.CellSpec(cell, functions[0], cell, inputs, outputs[0])
+
+
+def transistor_count(spice, cell):
+    """Devices of a subcircuit, with parallel fingers of one transistor counted once."""
+    devices = set()
+    inside = False
+    if not Path(spice).is_file():
+        raise ReportError(f"{spice}: no such netlist")
+    for line in Path(spice).read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1] == cell
+            continue
+        if words[0].lower() == ".ends":
+            inside = False
+            continue
+        if inside and words[0].upper().startswith("X"):
+            drain, gate, source, bulk, model = words[1:6]
+            sizes = tuple(word.lower() for word in words[6:] if word.lower().startswith(("w=", "l=")))
+            devices.add((model, gate, bulk, tuple(sorted((drain, source))), sizes))
+    if not devices:
+        raise ReportError(f"{spice}: no device in {cell}")
+    return len(devices)
+
+
+def lef_area(path, cell):
+    text = Path(path).read_text()
+    start = text.find(f"MACRO {cell}\n")
+    if start < 0:
+        raise ReportError(f"{path}: no MACRO {cell}")
+    match = re.search(r"SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", text[start:])
+    if not match:
+        raise ReportError(f"{path}: {cell} has no SIZE")
+    return round(float(match.group(1)) * float(match.group(2)), 6)
+
+
+def report_load(liberty_path):
+    library = liberty.read(liberty_path)
+    cells = library.find("cell", LOAD_CELL)
+    if not cells:
+        raise ReportError(f"{liberty_path}: no {LOAD_CELL}")
+    pins = cells[0].find("pin", "A")
+    return FANOUT * float(pins[0].attributes["capacitance"])
+
+
+# simulation at the report point
+
+def figures_of(result):
+    delays = {}
+    energy = {}
+    for arc, tables in zip(result.arcs, result.tables):
+        delays[(arc.pin, arc.out_edge)] = max(table[0][0].delay for table in tables)
+        energy[arc.pin] = energy.get(arc.pin, 0.0) + max(table[0][0].energy for table in tables)
+    vdd = result.corner.vdd
+    powers = []
+    for label, currents in result.leakage.items():
+        supply = -currents[0] * vdd
+        inputs = sum(-current * vdd for bit, current in zip(label, currents[1:]) if bit == "1")
+        powers.append(supply + inputs)
+    return delays, energy, sum(powers) / len(powers)
+
+
+def b_driven_deck(corner, lib, netlists, load, header, options):
+    """gdif1 with B driven by ixora__inv_1, A low, both B edges."""
+    vdd = corner.vdd
+    ramp = characterize.full_ramp(SLEW_NS, header, "rise")
+    low = vdd * header.input_threshold("rise")
+    lines = [f"* gdif1 B driven by {LOAD_CELL} at {corner.name}",
+             f".lib {lib} {corner.process}",
+             f".include {Path(netlists, LOAD_CELL + '.spice').resolve()}",
+             f".include {Path(netlists, 'ixora__gdif1_1.spice').resolve()}",
+             f".temp {corner.temp:g}",
+             f"vpwr vpwr 0 {vdd:g}"]
+    if options:
+        lines.append(f".options {options}")
+    lines += [f"vin in 0 pulse({vdd:g} 0 10p {ramp:.6g} {ramp:.6g} 5n 20n)",
+              "va a 0 0",
+              "xdrive in 0 0 vpwr vpwr b ixora__inv_1",
+              "xdut a b 0 0 vpwr vpwr y ixora__gdif1_1",
+              f"cload y 0 {load * 1e-12:.6g}",
+              ".control",
+              "tran 1p 12n",
+              f"meas tran fall_y trig v(b) val={low:.6g} rise=1 targ v(y) val={low:.6g} fall=1",
+              f"meas tran rise_y trig v(b) val={low:.6g} fall=1 targ v(y) val={low:.6g} rise=1",
+              'echo "B fall_y $&fall_y rise_y $&rise_y"',
+              ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def b_driven(corner, lib, spinit, netlists, load, header, options, folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    write_spiceinit(spinit, folder)
+    (folder / "deck.sp").write_text(b_driven_deck(corner, lib, netlists, load, header, options))
+    completed = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                               stdin=subprocess.DEVNULL, env=dict(os.environ, OMP_NUM_THREADS="1"))
+    (folder / "run.out").write_text(completed.stdout + completed.stderr)
+    match = re.search(r"^B fall_y (\S+) rise_y (\S+)$", completed.stdout, re.MULTILINE)
+    try:
+        values = {"fall": float(match.group(1)), "rise": float(match.group(2))}
+    except (AttributeError, ValueError) as error:
+        raise ReportError(f"gdif1 with B driven by {LOAD_CELL} at {corner.name}: no delay in {folder}") from error
+    return values
+
+
+# tables
+
+def ratio(own, kit):
+    return f"{own / kit:.2f}" if kit else "n/a"
+
+
+def worst(delays):
+    return max(delays.values())
+
+
+def summary_rows(pairs, figures, corner):
+    rows = ["| Cell | Kit cell | Area (um2) | Transistors | Worst delay (ps) | Rise + fall energy (fJ) "
+            "| Leakage (pW) | Least pin access (tracks) |",
+            "|---|---|---|---|---|---|---|---|"]
+    for pair in pairs:
+        own = figures[(pair.own, corner)]
+        kit = figures[(pair.kit, corner)]
+        rows.append(
+            f"| {pair.own} | {pair.kit} "
+            f"| {own.area:.2f} / {kit.area:.2f} ({ratio(own.area, kit.area)}) "
+            f"| {own.transistors} / {kit.transistors} "
+            f"| {worst(own.delays) * 1e12:.1f} / {worst(kit.delays) * 1e12:.1f} "
+            f"({ratio(worst(own.delays), worst(kit.delays))}) "
+            f"| {max(own.energy.values()) * 1e15:.2f} / {max(kit.energy.values()) * 1e15:.2f} "
+            f"({ratio(max(own.energy.values()), max(kit.energy.values()))}) "
+            f"| {own.leakage * 1e12:.2f} / {kit.leakage * 1e12:.2f} ({ratio(own.leakage, kit.leakage)}) "
+            f"| {min(own.access.values())} / {min(kit.access.values())} |")
+    return rows
+
+
+def arc_rows(pairs, figures, corner):
+    rows = ["| Cell | Pin (kit pin) | Output rise, own / kit (ps) | Ratio | Output fall, own / kit (ps) | Ratio |",
+            "|---|---|---|---|---|---|"]
+    for pair in pairs:
+        own = figures[(pair.own, corner)]
+        kit = figures[(pair.kit, corner)]
+        for pin in sorted({pin for pin, _ in own.delays}):
+            kit_pin = pair.pins.get(pin, pin)
+            cells = []
+            for edge in ("rise", "fall"):
+                mine = own.delays.get((pin, edge))
+                theirs = kit.delays.get((kit_pin, edge))
+                if mine is None or theirs is None:
+                    raise ReportError(f"{pair.own} {pin} or {pair.kit} {kit_pin}: no {edge} arc")
+                cells.append(f"{mine * 1e12:.1f} / {theirs * 1e12:.1f} | {ratio(mine, theirs)}")
+            rows.append(f"| {pair.own} | {pin} ({kit_pin}) | {cells[0]} | {cells[1]} |")
+    return rows
+
+
+def access_rows(pairs, figures):
+    rows = ["| Cell | Pin (kit pin) | Tracks, own | Tracks, kit |", "|---|---|---|---|"]
+    for pair in pairs:
+        own = figures[(pair.own, "tt")]
+        kit = figures[(pair.kit, "tt")]
+        for pin in sorted(own.access):
+            kit_pin = pair.pins.get(pin, pin)
+            rows.append(f"| {pair.own} | {pin} ({kit_pin}) | {own.access[pin]} | {kit.access.get(kit_pin, 'n/a')} |")
+    return rows
+
+
+def shortfalls(pairs, figures, corners):
+    """Each figure in which an own cell is slower, larger or reaches fewer tracks than its kit cell."""
+    found = []
+    for pair in pairs:
+        own_tt = figures[(pair.own, "tt")]
+        kit_tt = figures[(pair.kit, "tt")]
+        if own_tt.area > kit_tt.area + 1e-9:
+            found.append(f"{pair.own}: area {own_tt.area:.4f} um2 against {kit_tt.area:.4f} um2 of {pair.kit}")
+        for pin in sorted(own_tt.access):
+            kit_pin = pair.pins.get(pin, pin)
+            if own_tt.access[pin] < kit_tt.access.get(kit_pin, 0):
+                found.append(f"{pair.own}: pin {pin} reaches {own_tt.access[pin]} tracks against "
+                             f"{kit_tt.access[kit_pin]} of {pair.kit} {kit_pin}")
+        for corner in corners:
+            own = figures[(pair.own, corner)].delays
+            kit = figures[(pair.kit, corner)].delays
+            if worst(own) > worst(kit):
+                found.append(f"{pair.own}: worst delay {worst(own) * 1e12:.1f} ps against "
+                             f"{worst(kit) * 1e12:.1f} ps of {pair.kit} at {corner}")
+            for (pin, edge), delay in sorted(own.items()):
+                theirs = kit[(pair.pins.get(pin, pin), edge)]
+                if delay > theirs:
+                    found.append(f"{pair.own}: {pin} to output {edge} {delay * 1e12:.1f} ps against "
+                                 f"{theirs * 1e12:.1f} ps of {pair.kit} at {corner}")
+    return found
+
+
+# the run
+
+def measure(pairs, corners, out, jobs, config, library_folder):
+    lib, spinit, kit_folder = characterize.kit_paths()
+    kit = kit_root()
+    kit_spice = kit / "spice" / f"{KIT}.spice"
+    kit_lef = kit / "lef" / f"{KIT}.lef"
+    options = characterize.read_spice_options(config)
+    own_specs = {spec.name: spec for spec in characterize.read_cells("cells/library.toml")}
+
+    # extract the own and kit cells alike
+    names = [pair.own for pair in pairs] + [pair.kit for pair in pairs] + sorted(KIT_ONLY)
+    netlists = characterize.extract(config, names, out)
+
+    loads = {}
+    headers = {}
+    kit_texts = {}
+    for corner in corners:
+        loads[corner.name] = report_load(Path(library_folder) / f"ixora__{corner.label}.lib")
+        kit_liberty = kit_folder / f"{KIT}__{corner.label}.lib"
+        headers[corner.name] = (kit_liberty, liberty.read_kit_header(kit_liberty))
+        kit_texts[corner.name] = kit_liberty.read_text()
+
+    jobs_list = []
+    for corner in corners:
+        for name in names:
+            if name in own_specs:
+                spec = own_specs[name]
+                schematic = Path("cells") / f"{name}.spice"
+            else:
+                spec = kit_spec(kit_texts[corner.name], name, kit_spice)
+                schematic = kit_spice
+            expected = characterize.subckt_ports(schematic, name)
+            ports = characterize.check_netlist(netlists / f"{name}.spice", name, expected)
+            jobs_list.append((spec, corner, ports))
+
+    results = {}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = {}
+        for spec, corner, ports in jobs_list:
+            kit_liberty, header = headers[corner.name]
+            folder = out / "work" / corner.name / spec.name
+            future = pool.submit(characterize.characterize_cell, spec, corner, netlists / f"{spec.name}.spice",
+                                 ports, lib, spinit, kit_liberty, header, folder, options=options,
+                                 indices=([SLEW_NS], [loads[corner.name]]))
+            futures[future] = (spec, corner)
+        b_futures = {}
+        for corner in corners:
+            kit_liberty, header = headers[corner.name]
+            b_futures[corner.name] = pool.submit(b_driven, corner, lib, spinit, netlists, loads[corner.name],
+                                                 header, options, out / "work" / corner.name / "gdif1_b_driven")
+        for future in concurrent.futures.as_completed(futures):
+            spec, corner = futures[future]
+            results[(spec.name, corner.name)] = future.result()
+            print(f"report: {spec.name} at {corner.name} done", flush=True)
+        driven = {name: future.result() for name, future in b_futures.items()}
+
+    figures = {}
+    for (name, corner_name), result in results.items():
+        delays, energy, leakage = figures_of(result)
+        if name in own_specs:
+            area = lef_area(Path("lef") / f"{name}.lef", name)
+            transistors = transistor_count(Path("cells") / f"{name}.spice", name)
+            access = pin_access.from_lef(Path("lef") / f"{name}.lef", name)
+        else:
+            area = lef_area(kit_lef, name)
+            transistors = transistor_count(kit_spice, name)
+            access = pin_access.from_lef(kit_lef, name)
+        figures[(name, corner_name)] = Figures(name, area, transistors, access, delays, energy, leakage)
+    return figures, loads, driven
+
+
+def document(pairs, figures, loads, driven, corners, command, commit):
+    today = datetime.date.today().isoformat()
+    lines = [f"<!-- Generated by {GENERATOR}; do not edit. -->",
+             "# Row cells beside the kit's",
+             "",
+             f"Each row cell is compared with the kit cell it replaces, simulated the same way on both sides: the "
+             f"netlist that `signoff extract` writes, one ngspice run per cell and corner with the characteriser's "
+             f"deck, at an input slew of {SLEW_NS:g} ns into the A inputs of {FANOUT} {LOAD_CELL} "
+             f"({loads['tt'] * 1e3:.2f} fF at tt, {loads['ss'] * 1e3:.2f} fF at ss). Figures are own / kit, "
+             f"with the ratio own / kit in parentheses. The tables were made by `{command}` on {today} at commit "
+             f"{commit}.",
+             ""]
+    for corner in corners:
+        lines += [f"## Summary at {corner.name} ({corner.process}, {corner.temp:g} C, {corner.vdd:.2f} V)", ""]
+        lines += summary_rows(pairs, figures, corner.name)
+        lines.append("")
+    lines += ["Area is the LEF's SIZE. Transistors are counted in each schematic, with parallel fingers of one "
+              "transistor counted once. Worst delay is the slowest arc, each at its slowest side state. Energy is "
+              "the greatest over input pins of the rise plus fall internal energy (supply energy less leakage "
+              "and the load's C V^2). Leakage is the mean over input states of the power from every source. Pin "
+              "access is the least, over signal pins, of the met1 tracks y = 0.17 + 0.34 k um (k = 1 to 6) on "
+              "which an mcon fits inside the pin's li1.", ""]
+    for corner in corners:
+        lines += [f"## Arc delays at {corner.name}", ""]
+        lines += arc_rows(pairs, figures, corner.name)
+        lines.append("")
+    lines += ["## gdif1's B driven by an inverter", "",
+              f"B of ixora__gdif1_1 drives the pass device's source, so its delay also depends on what drives it. "
+              f"With B driven by {LOAD_CELL} (whose input has a {SLEW_NS:g} ns slew), A low and the same load, "
+              f"the delay from B to Y is:", "",
+              "| Corner | B rising, Y falling (ps) | B falling, Y rising (ps) |", "|---|---|---|"]
+    for corner in corners:
+        lines.append(f"| {corner.name} | {driven[corner.name]['fall'] * 1e12:.1f} | "
+                     f"{driven[corner.name]['rise'] * 1e12:.1f} |")
+    lines += ["", "## Pin access", ""]
+    lines += access_rows(pairs, figures)
+    found = shortfalls(pairs, figures, [corner.name for corner in corners])
+    lines += ["", "## Where the row cells fall short", ""]
+    lines += [f"- {item}" for item in found] or ["- none"]
+    lines += ["", "Each of these stands in signoff/pending as a goal not met.", "",
+              "## What was not run", "",
+              "Only the tt and ss corners are compared. " +
+              " ".join(f"{kit} is characterised but has no own cell beside it ({reason})."
+                       for kit, reason in KIT_ONLY.items()) +
+              " Delays are read at one point, not over the tables, and energy is not split by side state.", ""]
+    return "\n".join(lines), found
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Compare the row cells with the kit's.")
+    parser.add_argument("--config", default="signoff/ixora.toml")
+    parser.add_argument("--library", default="cells/library.toml")
+    parser.add_argument("--liberty", default="build/lib", help="folder of the freshly built Liberty")
+    parser.add_argument("--out", default="build/report")
+    parser.add_argument("--doc", default="doc/results.md")
+    parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
+    args = parser.parse_args(argv)
+    try:
+        pairs = read_pairs(args.library)
+        corners = characterize.read_corners(args.config)
+        out = Path(args.out)
+        out.mkdir(parents=True, exist_ok=True)
+        figures, loads, driven = measure(pairs, corners, out, args.jobs, args.config, args.liberty)
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
+                                text=True).stdout.strip() or "unknown"
+        text, found = document(pairs, figures, loads, driven, corners, "make report", commit)
+    except (ReportError, characterize.CharacterizeError, liberty.LibertyError, pin_access.PinAccessError) as error:
+        print(f"report: {error}", file=sys.stderr)
+        return 1
+    Path(args.doc).write_text(text)
+    for item in found:
+        print(f"report: short of the kit: {item}")
+    print(f"report: wrote {args.doc}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,37 @@
+# Pins 0.005 um short of an mcon on track 3 (y 1.19 um): A at the top, C at the bottom, B in x
+MACRO case_just_short
+  CLASS CORE ;
+  SIZE 1.840 BY 2.720 ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.100 1.105 0.500 1.270 ;
+    END
+  END A
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.700 0.300 0.865 2.400 ;
+    END
+  END B
+  PIN C
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 1.100 1.110 1.500 1.275 ;
+    END
+  END C
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 2.480 1.840 2.960 ;
+    END
+  END VPWR
+END case_just_short

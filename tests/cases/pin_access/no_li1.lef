@@ -1,0 +1,21 @@
+# Signal pin B drawn on met1 only
+MACRO case_no_li1
+  CLASS CORE ;
+  SIZE 1.380 BY 2.720 ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.100 1.075 0.430 1.325 ;
+    END
+  END A
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met1 ;
+        RECT 0.900 1.075 1.230 1.325 ;
+    END
+  END B
+END case_no_li1

@@ -1,0 +1,168 @@
+# Comparison report tests
+
+import contextlib
+import json
+import math
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from ixora import characterize, liberty, report
+from ixora.ngspice import write_spiceinit
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "report"
+SIGNOFF_REPORT = ROOT / "build" / "signoff" / "ixora" / "report.json"
+INVERTER = "ixora__inv_1"
+
+# a ratio strictly inside this band leaves it when the figure is doubled or halved
+BAND = (1 / math.sqrt(2), math.sqrt(2))
+
+DELAY_ITEM = re.compile(r"the table gives [-0-9.]+ ps at slew ([0-9.]+) ps \(a straight ramp\), "
+                        r"load ([0-9.]+) fF; ngspice ([-0-9.]+) ps")
+LVS_ITEM = re.compile(r"^(\d+) devices and \d+ ports match$")
+
+
+def own_cells():
+    return [pair.own for pair in report.read_pairs(ROOT / "cells" / "library.toml")]
+
+
+def signoff_items(check):
+    # make check runs signoff before pytest; without its report the cross-checks cannot run
+    assert SIGNOFF_REPORT.is_file(), f"{SIGNOFF_REPORT} is missing: run signoff first"
+    return json.loads(SIGNOFF_REPORT.read_text())["checks"][check]["items"]
+
+
+# transistor count
+
+def test_parallel_fingers_count_once():
+    count = report.transistor_count(CASES / "fingers.spice", "case_fingers")
+    print(f"report: case_fingers counts {count} transistors", flush=True)
+    assert count == 2
+
+
+def test_unequal_fingers_count_apart():
+    count = report.transistor_count(CASES / "fingers.spice", "case_unequal")
+    print(f"report: case_unequal counts {count} transistors", flush=True)
+    assert count == 3
+
+
+@pytest.mark.parametrize("name", ["absent.spice", "fingers.spice"])
+def test_missing_netlist_or_cell_fails(name):
+    with pytest.raises(report.ReportError):
+        report.transistor_count(CASES / name, "case_nothing")
+
+
+def test_kit_nand2b_count():
+    count = report.transistor_count(report.kit_root() / "spice" / "sky130_fd_sc_hd.spice",
+                                    "sky130_fd_sc_hd__nand2b_1")
+    print(f"report: sky130_fd_sc_hd__nand2b_1 counts {count} transistors", flush=True)
+    assert count == 6
+
+
+@pytest.mark.parametrize("cell", own_cells())
+def test_transistor_count_matches_signoff_lvs(cell):
+    items = {item["name"]: item["text"] for item in signoff_items("lvs")}
+    match = LVS_ITEM.match(items.get(cell, ""))
+    assert match, f"no device count for {cell} in signoff's lvs items"
+    count = report.transistor_count(ROOT / "cells" / f"{cell}.spice", cell)
+    print(f"report: {cell}: {count} transistors, signoff lvs {match.group(1)} devices", flush=True)
+    assert count == int(match.group(1))
+
+
+# delay against signoff's arcs figure and a hand estimate
+
+@pytest.fixture(scope="module")
+def kit():
+    with contextlib.chdir(ROOT):
+        corners = {corner.name: corner for corner in characterize.read_corners(ROOT / "signoff" / "ixora.toml")}
+        options = characterize.read_spice_options(ROOT / "signoff" / "ixora.toml")
+        specs = {spec.name: spec for spec in characterize.read_cells(ROOT / "cells" / "library.toml")}
+    lib, spinit, kit_folder = characterize.kit_paths()
+    return corners, options, specs, lib, spinit, kit_folder
+
+
+@pytest.fixture(scope="module")
+def extracted(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("report")
+    completed = subprocess.run(["signoff", "extract", "signoff/ixora.toml", INVERTER, "--to", str(folder / "x"),
+                                "--out", str(folder / "log")], cwd=ROOT, capture_output=True, text=True)
+    assert completed.returncode == 0, completed.stdout[-2000:] + completed.stderr[-2000:]
+    return folder
+
+
+def inverter_point(kit, extracted, slew_ns, load_pf, name):
+    corners, options, specs, lib, spinit, kit_folder = kit
+    corner = corners["tt"]
+    kit_liberty = kit_folder / f"sky130_fd_sc_hd__{corner.label}.lib"
+    header = liberty.read_kit_header(kit_liberty)
+    netlist = extracted / "x" / f"{INVERTER}.spice"
+    ports = characterize.check_netlist(netlist, INVERTER, characterize.subckt_ports(ROOT / "cells" /
+                                                                                     f"{INVERTER}.spice", INVERTER))
+    return characterize.characterize_cell(specs[INVERTER], corner, netlist, ports, lib, spinit, kit_liberty, header,
+                                          extracted / name, options=options, indices=([slew_ns], [load_pf]))
+
+
+def test_delay_matches_signoff_arcs(kit, extracted):
+    items = {item["name"]: item["text"] for item in signoff_items("arcs")}
+    text = items.get(f"{INVERTER}/tt/delay/A-Y/fall")
+    match = DELAY_ITEM.match(text or "")
+    assert match, f"no tt fall delay item for {INVERTER} in signoff's arcs items: {text}"
+    slew, load, ngspice = (float(value) for value in match.groups())
+    result = inverter_point(kit, extracted, slew / 1000, load / 1000, "signoff_point")
+    arc = next(a for a, arc in enumerate(result.arcs) if arc.out_edge == "fall")
+    mine = result.tables[arc][0][0][0].delay * 1e12
+    difference = abs(mine - ngspice)
+    print(f"report: {INVERTER} fall at slew {slew} ps, load {load} fF: {mine:.2f} ps here, "
+          f"{ngspice:.2f} ps in signoff's arcs check", flush=True)
+    assert difference <= max(0.05 * ngspice, 2.0), f"{mine:.2f} ps against {ngspice:.2f} ps"
+
+
+def test_inverter_delay_against_hand_estimate(kit, extracted, tmp_path):
+    corners, options, specs, lib, spinit, kit_folder = kit
+    corner = corners["tt"]
+    load = report.report_load(ROOT / "lib" / f"ixora__{corner.label}.lib")
+
+    # own capacitance on Y: the extracted wiring that touches Y
+    wiring = 0.0
+    for line in (extracted / "x" / f"{INVERTER}.spice").read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower().startswith("c") and "Y" in words[1:3]:
+            wiring += float(words[3])
+
+    # drive: the nMOS on with its gate and drain at VDD, from an operating point
+    folder = tmp_path / "drive"
+    folder.mkdir()
+    write_spiceinit(spinit, folder)
+    deck = "\n".join([
+        "* inverter pull-down current",
+        f".lib {lib} {corner.process}",
+        f".temp {corner.temp:g}",
+        f".options {options}",
+        f"vd d 0 {corner.vdd:g}",
+        f"xn d d 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15",
+        ".control", "op", 'echo "I $&i(vd)"', ".endc", ".end", ""])
+    (folder / "deck.sp").write_text(deck)
+    completed = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                               stdin=subprocess.DEVNULL)
+    match = re.search(r"^I (\S+)$", completed.stdout, re.MULTILINE)
+    assert match, completed.stdout[-2000:]
+    current = abs(float(match.group(1)))
+
+    # hand estimate: 0.69 R C with R = 3/4 VDD / I, combined with half the input ramp
+    capacitance = load * 1e-12 + wiring
+    step = 0.69 * 0.75 * corner.vdd / current * capacitance
+    ramp = report.SLEW_NS * 1e-9 / 0.6
+    estimate = math.sqrt(step ** 2 + (ramp / 2) ** 2)
+
+    result = inverter_point(kit, extracted, report.SLEW_NS, load, "report_point")
+    arc = next(a for a, arc in enumerate(result.arcs) if arc.out_edge == "fall")
+    measured = result.tables[arc][0][0][0].delay
+    ratio = measured / estimate
+    print(f"report: {INVERTER} fall at {report.SLEW_NS} ns into {capacitance * 1e15:.2f} fF "
+          f"(load {load * 1e3:.2f} fF, wiring {wiring * 1e15:.2f} fF), I {current * 1e6:.1f} uA: "
+          f"estimate {estimate * 1e12:.1f} ps (step {step * 1e12:.1f} ps), measured {measured * 1e12:.1f} ps, "
+          f"ratio {ratio:.3f}, bound {BAND[0]:.3f} to {BAND[1]:.3f}", flush=True)
+    assert BAND[0] < ratio < BAND[1], f"ratio {ratio:.3f}"

@@ -22,7 +22,7 @@ You need Python 3.11 with pip and access to PyPI, GNU Make, ngspice, OpenROAD, Y
 | Command | What it does |
 |---|---|
 | `make` | installs the `ixora` package with gdstk and pytest from PyPI (once, and again whenever pyproject.toml changes), then draws the row cells into build/hd/gds and their LEF into build/hd/lef |
-| `make check` | does the same, characterises the cells (`make lib`), routes the block (`make block`), then runs the tests and `signoff run signoff/ixora.toml` |
+| `make check` | does the same, characterises the cells (`make lib`), routes the block (`make block`), then runs `signoff run signoff/ixora.toml` and the tests, some of which read sign-off's report |
 
 These targets are also useful on their own:
 
@@ -32,6 +32,7 @@ These targets are also useful on their own:
 | `make lib` | extracts the cells with `signoff extract`, characterises them with ngspice into Liberty at tt and ss in build/lib, and writes Verilog models from the tt Liberty into build/lib/verilog |
 | `make views` | copies the freshly built LEF, Liberty and Verilog into lef/, lib/ and verilog/, the committed views |
 | `make block` | routes the block in block/ with OpenROAD-flow-scripts on sky130hd into build/block, checks its netlist for kit logic cells and times it with OpenSTA |
+| `make report` | characterises the row cells and the kit cells they are compared with at one point, counts their pin access and transistors, and writes the comparison into doc/results.md |
 | `make bench` | extracts gdif1 with `signoff extract` into build/bench and runs the GDI bench on it at the six corners |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. While work is still open, the run ends with `SIGNOFF OPEN` and lists every open item, each of which stands with its reason in signoff/pending.
