@@ -166,3 +166,59 @@ def test_inverter_delay_against_hand_estimate(kit, extracted, tmp_path):
           f"estimate {estimate * 1e12:.1f} ps (step {step * 1e12:.1f} ps), measured {measured * 1e12:.1f} ps, "
           f"ratio {ratio:.3f}, bound {BAND[0]:.3f} to {BAND[1]:.3f}", flush=True)
     assert BAND[0] < ratio < BAND[1], f"ratio {ratio:.3f}"
+
+
+# picks of the greatest and the shortfalls
+
+def point(delay, energy):
+    return characterize.Point(delay, 1e-11, energy, 0.0, 1e-9, 0)
+
+
+def one_point_result(values):
+    """A CellResult of an inverter whose one arc has a side state per (delay, energy) pair."""
+    spec = characterize.CellSpec("case_inv", "!A", "case_kit", ["A"])
+    corner = characterize.Corner("tt", "tt", 25.0, 1.8)
+    arcs = [characterize.Arc("A", "rise", "fall", "negative_unate", [{} for _ in values])]
+    tables = [[[[point(delay, energy)]] for delay, energy in values]]
+    leakage = {"0": [-1e-12, 0.0], "1": [-3e-12, -1e-12]}
+    return characterize.CellResult(spec, corner, arcs, tables, leakage, [0.1], [0.01], 0.0)
+
+
+@pytest.mark.parametrize("values", [[(1e-10, 2e-15), (2e-10, 1e-15)], [(2e-10, 1e-15), (1e-10, 2e-15)]])
+def test_figures_take_the_slowest_state_and_greatest_energy(values):
+    delays, energy, leakage = report.figures_of(one_point_result(values))
+    print(f"report: states {values}: delay {delays}, energy {energy}, leakage {leakage}", flush=True)
+    assert delays[("A", "fall")] == 2e-10
+    assert energy["A"] == 2e-15
+    # mean of 1.8 pW (inputs low) and 5.4 + 1.8 pW (A high draws from VPWR and A)
+    assert leakage == pytest.approx((1.8e-12 + 7.2e-12) / 2)
+
+
+def figures(cell, delay, area=3.75, tracks=1):
+    return report.Figures(cell, area, 2, {"A": tracks, "Y": 6}, {("A", "rise"): delay, ("A", "fall"): delay / 2},
+                          {"A": 1e-15}, 1e-12)
+
+
+@pytest.mark.parametrize("own, kit, short", [(2e-10, 1e-10, True), (1e-10, 2e-10, False)])
+def test_slower_cell_is_listed_short(own, kit, short):
+    pair = report.Pair("case_own", "case_kit", {})
+    table = {("case_own", "tt"): figures("case_own", own), ("case_kit", "tt"): figures("case_kit", kit)}
+    found = report.shortfalls([pair], table, ["tt"])
+    print(f"report: own {own}, kit {kit}: {found}", flush=True)
+    assert bool(found) == short
+    assert all("delay" in item for item in found)
+
+
+@pytest.mark.parametrize("own_area, own_tracks, expected", [
+    (3.75, 1, []),
+    (3.7501, 1, ["area"]),
+    (3.75, 0, ["tracks"]),
+])
+def test_larger_or_less_reachable_cell_is_listed_short(own_area, own_tracks, expected):
+    pair = report.Pair("case_own", "case_kit", {})
+    table = {("case_own", "tt"): figures("case_own", 1e-10, own_area, own_tracks),
+             ("case_kit", "tt"): figures("case_kit", 1e-10)}
+    found = report.shortfalls([pair], table, ["tt"])
+    print(f"report: area {own_area}, tracks {own_tracks}: {found}", flush=True)
+    assert len(found) == len(expected) and all(word in item for word, item in zip(expected, found))
+
