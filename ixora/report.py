@@ -147,7 +147,9 @@ def b_driven_deck(corner, lib, netlists, load, header, options):
     """gdif1 with B driven by ixora__inv_1, A low, both B edges."""
     vdd = corner.vdd
     ramp = characterize.full_ramp(SLEW_NS, header, "rise")
-    low = vdd * header.input_threshold("rise")
+    half = vdd * header.input_threshold("rise")
+    lower = vdd * header.slew_low("rise")
+    upper = vdd * header.slew_high("rise")
     lines = [f"* gdif1 B driven by {LOAD_CELL} at {corner.name}",
              f".lib {lib} {corner.process}",
              f".include {Path(netlists, LOAD_CELL + '.spice').resolve()}",
@@ -163,9 +165,11 @@ def b_driven_deck(corner, lib, netlists, load, header, options):
               f"cload y 0 {load * 1e-12:.6g}",
               ".control",
               "tran 1p 12n",
-              f"meas tran fall_y trig v(b) val={low:.6g} rise=1 targ v(y) val={low:.6g} fall=1",
-              f"meas tran rise_y trig v(b) val={low:.6g} fall=1 targ v(y) val={low:.6g} rise=1",
-              'echo "B fall_y $&fall_y rise_y $&rise_y"',
+              f"meas tran fall_y trig v(b) val={half:.6g} rise=1 targ v(y) val={half:.6g} fall=1",
+              f"meas tran rise_y trig v(b) val={half:.6g} fall=1 targ v(y) val={half:.6g} rise=1",
+              f"meas tran rise_b trig v(b) val={lower:.6g} rise=1 targ v(b) val={upper:.6g} rise=1",
+              f"meas tran fall_b trig v(b) val={upper:.6g} fall=1 targ v(b) val={lower:.6g} fall=1",
+              'echo "B fall_y $&fall_y rise_y $&rise_y rise_b $&rise_b fall_b $&fall_b"',
               ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -177,9 +181,10 @@ def b_driven(corner, lib, spinit, netlists, load, header, options, folder):
     completed = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
                                stdin=subprocess.DEVNULL, env=dict(os.environ, OMP_NUM_THREADS="1"))
     (folder / "run.out").write_text(completed.stdout + completed.stderr)
-    match = re.search(r"^B fall_y (\S+) rise_y (\S+)$", completed.stdout, re.MULTILINE)
+    match = re.search(r"^B fall_y (\S+) rise_y (\S+) rise_b (\S+) fall_b (\S+)$", completed.stdout, re.MULTILINE)
     try:
-        values = {"fall": float(match.group(1)), "rise": float(match.group(2))}
+        values = {"fall": float(match.group(1)), "rise": float(match.group(2)),
+                  "b_rise_slew": float(match.group(3)), "b_fall_slew": float(match.group(4))}
     except (AttributeError, ValueError) as error:
         raise ReportError(f"gdif1 with B driven by {LOAD_CELL} at {corner.name}: no delay in {folder}") from error
     return values
@@ -397,10 +402,15 @@ def document(pairs, figures, loads, driven, corners, command, commit):
               f"B of ixora__gdif1_1 drives the pass device's source, so its delay also depends on what drives it. "
               f"With B driven by {LOAD_CELL} (whose input has a {SLEW_NS:g} ns slew), A low and the same load, "
               f"the delay from B to Y is:", "",
-              "| Corner | B rising, Y falling (ps) | B falling, Y rising (ps) |", "|---|---|---|"]
+              "| Corner | B rising, Y falling (ps) | B rise slew (ps) | B falling, Y rising (ps) | B fall slew (ps) |",
+              "|---|---|---|---|---|"]
     for corner in corners:
-        lines.append(f"| {corner.name} | {driven[corner.name]['fall'] * 1e12:.1f} | "
-                     f"{driven[corner.name]['rise'] * 1e12:.1f} |")
+        values = driven[corner.name]
+        lines.append(f"| {corner.name} | {values['fall'] * 1e12:.1f} | {values['b_rise_slew'] * 1e12:.1f} "
+                     f"| {values['rise'] * 1e12:.1f} | {values['b_fall_slew'] * 1e12:.1f} |")
+    lines += ["", "B rising is slower than the ramp-driven B arc of the Liberty at the same slew (about 1.2 times at "
+              "tt in the report's test), because the inverter also charges the unrestored node through the pass "
+              "device."]
     lines += ["", "## Pin access", ""]
     lines += access_rows(pairs, figures)
     lines += ["", "## Kit cells with no own cell yet", ""]

@@ -222,3 +222,25 @@ def test_larger_or_less_reachable_cell_is_listed_short(own_area, own_tracks, exp
     print(f"report: area {own_area}, tracks {own_tracks}: {found}", flush=True)
     assert len(found) == len(expected) and all(word in item for word, item in zip(expected, found))
 
+
+def test_b_driven_delay_against_the_liberty_arc(kit, tmp_path):
+    # the driven B edge has its own slew; the B arc of the tt Liberty at that slew is a second simulation
+    corners, options, specs, lib, spinit, kit_folder = kit
+    corner = corners["tt"]
+    header = liberty.read_kit_header(kit_folder / f"sky130_fd_sc_hd__{corner.label}.lib")
+    completed = subprocess.run(["signoff", "extract", "signoff/ixora.toml", INVERTER, "ixora__gdif1_1", "--to",
+                                str(tmp_path / "x"), "--out", str(tmp_path / "log")], cwd=ROOT, capture_output=True,
+                               text=True)
+    assert completed.returncode == 0, completed.stdout[-2000:]
+    load = report.report_load(ROOT / "lib" / f"ixora__{corner.label}.lib")
+    driven = report.b_driven(corner, lib, spinit, tmp_path / "x", load, header, options, tmp_path / "run")
+
+    cell = liberty.read(ROOT / "lib" / f"ixora__{corner.label}.lib").find("cell", "ixora__gdif1_1")[0]
+    timing = next(group for group in cell.find("pin", "Y")[0].find("timing") if group.attributes["related_pin"] == "B")
+    for out_edge, slew in (("fall", driven["b_rise_slew"]), ("rise", driven["b_fall_slew"])):
+        table = liberty.table_of(timing.find(f"cell_{out_edge}")[0]).lookup(slew * 1e9, load)
+        ratio = driven[out_edge] / (table * 1e-9)
+        print(f"report: gdif1 Y {out_edge} with B driven by {INVERTER}: {driven[out_edge] * 1e12:.1f} ps at a B slew "
+              f"of {slew * 1e12:.1f} ps; the Liberty arc gives {table * 1e3:.1f} ps, ratio {ratio:.3f}", flush=True)
+        assert BAND[0] < ratio < BAND[1], f"ratio {ratio:.3f}"
+
