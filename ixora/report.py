@@ -352,6 +352,16 @@ def measure(pairs, corners, out, jobs, config, library_folder):
             print(f"report: {spec.name} at {corner.name} done", flush=True)
         driven = {name: future.result() for name, future in b_futures.items()}
 
+    # the ramp-driven B arc of the Liberty at each driven edge's slew
+    for corner in corners:
+        cell = liberty.read(Path(library_folder) / f"ixora__{corner.label}.lib").find("cell", "ixora__gdif1_1")[0]
+        timing = next(group for group in cell.find("pin", "Y")[0].find("timing")
+                      if group.attributes.get("related_pin") == "B")
+        values = driven[corner.name]
+        for out_edge, slew in (("fall", values["b_rise_slew"]), ("rise", values["b_fall_slew"])):
+            table = liberty.table_of(timing.find(f"cell_{out_edge}")[0])
+            values[f"table_{out_edge}"] = table.lookup(slew * 1e9, loads[corner.name]) * 1e-9
+
     figures = {}
     for (name, corner_name), result in results.items():
         delays, energy, leakage = figures_of(result)
@@ -402,15 +412,17 @@ def document(pairs, figures, loads, driven, corners, command, commit):
               f"B of ixora__gdif1_1 drives the pass device's source, so its delay also depends on what drives it. "
               f"With B driven by {LOAD_CELL} (whose input has a {SLEW_NS:g} ns slew), A low and the same load, "
               f"the delay from B to Y is:", "",
-              "| Corner | B rising, Y falling (ps) | B rise slew (ps) | B falling, Y rising (ps) | B fall slew (ps) |",
-              "|---|---|---|---|---|"]
+              "| Corner | B rising, Y falling (ps) | B rise slew (ps) | Liberty arc at that slew (ps) "
+              "| B falling, Y rising (ps) | B fall slew (ps) | Liberty arc at that slew (ps) |",
+              "|---|---|---|---|---|---|---|"]
     for corner in corners:
         values = driven[corner.name]
         lines.append(f"| {corner.name} | {values['fall'] * 1e12:.1f} | {values['b_rise_slew'] * 1e12:.1f} "
-                     f"| {values['rise'] * 1e12:.1f} | {values['b_fall_slew'] * 1e12:.1f} |")
-    lines += ["", "B rising is slower than the ramp-driven B arc of the Liberty at the same slew (about 1.2 times at "
-              "tt in the report's test), because the inverter also charges the unrestored node through the pass "
-              "device."]
+                     f"| {values['table_fall'] * 1e12:.1f} | {values['rise'] * 1e12:.1f} "
+                     f"| {values['b_fall_slew'] * 1e12:.1f} | {values['table_rise'] * 1e12:.1f} |")
+    lines += ["", "The Liberty columns read the ramp-driven B arc of the freshly built Liberty at the driven edge's "
+              "slew. A driven B rising is slower than that, because the inverter also charges the unrestored node "
+              "through the pass device."]
     lines += ["", "## Pin access", ""]
     lines += access_rows(pairs, figures)
     lines += ["", "## Kit cells with no own cell yet", ""]
