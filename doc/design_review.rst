@@ -5,7 +5,7 @@ ixora-shift draws every cell once on the sky130_fd_sc_hd row, signs it off there
 pitch-matched datapath slice, as the plan (ixora-shift architecture) describes. The table lists the findings
 against that plan from Design review of the architecture (DR1 to DR10), from a second reading of the plan
 (R2-1 to R2-3), from the review of the swing assist (DR11 to DR13) and from the review of the characteriser
-and the routed block (R3-1 to R3-8), each with its fix, the test or run that covers it and its status in this repository. When the
+the routed block and the comparison report (R3-1 to R3-10), each with its fix, the test or run that covers it and its status in this repository. When the
 covering test belongs to a later step of the plan (ixora-shift architecture, section Order of work), you will
 find the item in signoff/pending until that step is built.
 
@@ -271,4 +271,22 @@ find the item in signoff/pending until that step is built.
      - The mark is set before the floorplan, lifted for the power grid step and set again after it.
      - signoff's routed check (LVS) and the netlist test, which needs every row cell in the final netlist.
      - Fixed.
+   * - R3-9
+     - A comparison that reads the own cells from the Liberty tables and the kit cells from the kit's Liberty
+       mixes two methods and two netlists, so the ratios would hold the methods' difference.
+     - medium
+     - ``make report`` extracts both sides with ``signoff extract`` and simulates both with the
+       characteriser's deck at the one report point (0.1 ns into four ixora__inv_1 inputs).
+     - tests/test_report.py: the report's inverter delay against signoff's arcs figure at signoff's grid point,
+       and against a hand RC estimate; the transistor count against signoff's lvs device count.
+     - Fixed. The static cells come out within 1 % to 2 % of the kit's cells of the same sizes at tt and ss.
+   * - R3-10
+     - gdif1's B drives the pass device's source, so the ramp-driven B arc of the Liberty understates the delay
+       behind a real driver, which also charges the unrestored node.
+     - medium
+     - The report gives the delay with B driven by ixora__inv_1 beside the Liberty arc at the driven edge's
+       slew.
+     - tests/test_report.py compares the driven delay with the Liberty arc within a factor of 1.41.
+     - Measured, not fixed. At tt B rising takes 167.1 ps behind the inverter against 138.7 ps for the
+       Liberty arc at the same slew (``make report``).
 
