@@ -167,7 +167,7 @@ find the item in signoff/pending until that step is built.
      - None that keeps the assist. The goal stands, the layout aims at it, and the miss stands in
        signoff/pending with the measured width.
      - signoff's goals check on ixora__gdif1_1.area_um2.
-     - gdif1 is drawn in 6 sites (7.5072 um2). The Draw stage needs at least 2.710 um for it (the stick
+     - gdif1 is drawn in 6 sites (7.5072 um2). The Draw stage needs at least 2.735 um for it (the stick
        description drawn with ``sites = 5``), over the 2.300 um of 5 sites. The B input reaches the p-row-only
        assist gate through a gate contact under the assist's drain, and N reaches its restorer gate over the
        assist's VPWR column, so no second metal is used. The goals row stands in signoff/pending.

@@ -301,11 +301,15 @@ class Layout:
             self.feature("licon1", f"pad:{slot.index}", slot.index, -half_licon, slot.index, half_licon,
                          *plan.pad_licon, kind="pad")
             if slot.style == "tall":
-                self.feature("li1", slot.gate, slot.index, -half_licon, slot.index, half_licon, *plan.tall_li,
-                             kind="pad")
+                pad_li = plan.tall_li
+                self.feature("li1", slot.gate, slot.index, -half_licon, slot.index, half_licon, *pad_li, kind="pad")
             else:
-                self.feature("li1", slot.gate, slot.index, -pad_li_half, slot.index, pad_li_half, *plan.pad_li,
+                pad_li = plan.pad_li
+                self.feature("li1", slot.gate, slot.index, -pad_li_half, slot.index, pad_li_half, *pad_li,
                              kind="pad")
+            # the column adds to the pad's li1, which keeps the licon's li.5 enclosure
+            if slot.tracks:
+                self.pad_column(slot, pad_li)
 
         # wires
         for wire in stick.wires:
@@ -314,6 +318,24 @@ class Layout:
                 left, right = min(a_slot, b_slot), max(a_slot, b_slot)
                 self.feature("li1", wire.net, left, -wire_half, right, wire_half,
                              min(ya, yb) - wire_half, max(ya, yb) + wire_half, kind="wire")
+
+    def pad_column(self, slot, pad_li):
+        """Li1 of a gate contact up and down its column, over the met1 tracks that the slot names."""
+        rules, tpl, stick = self.rules, self.tpl, self.stick
+        if tpl.pad_track not in slot.tracks:
+            raise DrawError(f"{stick.path}: pad {slot.name} tracks {list(slot.tracks)} leave out "
+                            f"the pad track {tpl.pad_track}")
+        outside = sorted(set(slot.tracks) - set(tpl.pin_tracks))
+        if outside:
+            raise DrawError(f"{stick.path}: pad {slot.name} names tracks {outside}, which are not pin tracks "
+                            f"{list(tpl.pin_tracks)} of the template")
+
+        # cover an mcon centred on the first and the last track
+        reach = rules.value("ct.1") / 2 + rules.enclosure("li1", "mcon")
+        half = max(rules.value("li.1") / 2, reach)
+        bottom = min(tpl.snap_down(tpl.track_y(slot.tracks[0]) - reach), pad_li[0])
+        top = max(tpl.snap_up(tpl.track_y(slot.tracks[-1]) + reach), pad_li[1])
+        self.feature("li1", slot.gate, slot.index, -half, slot.index, half, bottom, top, kind="pad")
 
     def reach_pad(self, gate, poly_end):
         """Poly from the pad level to a gate that crosses one row only."""

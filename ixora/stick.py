@@ -36,6 +36,7 @@ class Slot:
     rows: tuple = ROWS             # rows a gate crosses
     own_pad: bool = False          # gate contact over the gate itself
     style: str = "wide"            # li1 of a gate contact: wide in x or tall in y
+    tracks: tuple = ()             # met1 tracks that the li1 of a gate contact runs over
 
 
 @dataclass
@@ -74,6 +75,18 @@ def _number(value, where, key):
     _expect(isinstance(value, (int, float)) and not isinstance(value, bool) and value > 0,
             f"{where}: {key} must be a positive number")
     return float(value)
+
+
+def _tracks(entry, where):
+    if "tracks" not in entry:
+        return ()
+    tracks = entry["tracks"]
+    _expect(isinstance(tracks, list) and tracks and all(isinstance(k, int) and not isinstance(k, bool)
+                                                        for k in tracks),
+            f"{where}: tracks must be a list of track numbers")
+    _expect(tracks == list(range(tracks[0], tracks[0] + len(tracks))),
+            f"{where}: tracks must be consecutive and rising")
+    return tuple(tracks)
 
 
 def parse(text, path="<stick>", template=None):
@@ -153,11 +166,13 @@ def parse(text, path="<stick>", template=None):
                     slot.nets[row] = net
                     slot.contacts[row] = contact
         elif kind == "gate":
-            allowed = {"name", "gate", "rows", "pad", "style"}
+            allowed = {"name", "gate", "rows", "pad", "style", "tracks"}
             slot.own_pad = entry.get("pad", False)
             _expect(isinstance(slot.own_pad, bool), f"{where}: pad on a gate slot is true or false")
             slot.style = entry.get("style", "wide")
             _expect(slot.style in PAD_STYLES, f"{where}: style must be one of {PAD_STYLES}")
+            _expect(slot.own_pad or "tracks" not in entry, f"{where}: tracks need a gate contact (pad = true)")
+            slot.tracks = _tracks(entry, where)
             for row in ROWS:
                 allowed |= {f"{row}_l", f"{row}_w", f"{row}_model"}
             slot.gate = entry["gate"]
@@ -173,10 +188,11 @@ def parse(text, path="<stick>", template=None):
                 slot.model[row] = entry.get(f"{row}_model", row_model[row])
                 _expect(isinstance(slot.model[row], str), f"{where}: {row}_model must be a device name")
         elif kind == "pad":
-            allowed = {"name", "pad", "style"}
+            allowed = {"name", "pad", "style", "tracks"}
             slot.gate = entry["pad"]
             slot.style = entry.get("style", "wide")
             _expect(slot.style in PAD_STYLES, f"{where}: style must be one of {PAD_STYLES}")
+            slot.tracks = _tracks(entry, where)
             _expect(isinstance(slot.gate, str) and slot.gate, f"{where}: pad must name a gate net")
         else:
             allowed = {"name", "route"}

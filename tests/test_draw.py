@@ -6,7 +6,7 @@ from pathlib import Path
 import gdstk
 import pytest
 
-from ixora import draw, stick, template
+from ixora import draw, pin_access, stick, template
 from ixora import rules as rule_table
 from ixora.draw import DrawError
 from ixora.stick import StickError
@@ -39,6 +39,12 @@ GARBLED = {
     "internal_never_drawn.stick.toml": (StickError, "nets ['sna'] are listed but never drawn"),
     "port_never_drawn.stick.toml": (StickError, "nets ['B'] are listed but never drawn"),
     "bad_symmetry.stick.toml": (StickError, "symmetry must be one of"),
+    "tracks_not_consecutive.stick.toml": (StickError, "tracks must be consecutive and rising"),
+    "tracks_not_numbers.stick.toml": (StickError, "tracks must be a list of track numbers"),
+    "tracks_without_pad.stick.toml": (StickError, "tracks need a gate contact (pad = true)"),
+    "tracks_miss_pad_track.stick.toml": (DrawError, "leave out the pad track 3"),
+    "tracks_off_template.stick.toml": (DrawError, "names tracks [7], which are not pin tracks"),
+    "tracks_crowd_contact.stick.toml": (DrawError, "needs 4 sites"),
 }
 
 
@@ -138,6 +144,36 @@ def test_one_row_gate_joins_its_pad(path):
     # the one piece reaches over the p diffusion
     top = merged[0].bounding_box()[1][1]
     assert top > 2.0
+
+
+# the column's ends come from the tracks or from the pad, whichever reaches further
+@pytest.mark.parametrize("style, tracks, bottom, top", [("wide", [3, 4], 1.075, 1.615), ("tall", [2, 3], 0.765, 1.325)])
+def test_pad_column_reaches_its_tracks(style, tracks, bottom, top):
+    path = CASES / "pad_tracks.stick.toml"
+    text = path.read_text().replace("tracks = [2, 3, 4]", f'style = "{style}"\ntracks = {tracks}')
+    described = stick.parse(text, path, template.load(TEMPLATE))
+    drawn = draw.layout(described, rule_table.load(RULES), template.load(TEMPLATE))
+
+    shapes = [gdstk.rectangle((x0, y0), (x1, y1)) for net, x0, y0, x1, y1 in drawn.shapes["li1"] if net == "A"]
+    merged = gdstk.boolean(shapes, [], "or")
+    (_, y0), (_, y1) = merged[0].bounding_box()
+    reached = pin_access.tracks_reached(shapes)
+    print(f"draw: {style} pad over tracks {tracks}: li1 in {len(merged)} piece(s), y {y0:.3f} to {y1:.3f}, "
+          f"reaches {reached}")
+    assert len(merged) == 1
+    assert (y0, y1) == pytest.approx((bottom, top), abs=1e-6)
+    assert reached == tuple(tracks)
+
+
+@pytest.mark.parametrize("path", STICKS, ids=lambda p: p.name)
+def test_cell_pads_reach_their_tracks(built, path):
+    described = describe(path)
+    reached = pin_access.gds_tracks(built / "gds" / f"{described.cell}.gds", described.cell)
+    named = [slot for slot in described.slots if slot.tracks and slot.gate in described.ports]
+    for slot in named:
+        print(f"draw: {described.cell} pad {slot.name} names tracks {list(slot.tracks)}, "
+              f"{slot.gate} reaches {reached[slot.gate]}")
+        assert set(slot.tracks) <= set(reached[slot.gate])
 
 
 @pytest.mark.parametrize("path", [p for p in STICKS if lvt_free(p)], ids=lambda p: p.name)

@@ -3,6 +3,7 @@
 import os
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import gdstk
@@ -27,6 +28,8 @@ KIT_CELLS = {
     "sky130_fd_sc_hd__o21ai_0": None,
     "sky130_fd_sc_hd__nand2b_1": "ixora__gdif1_1",
 }
+
+LIBRARY = ROOT / "cells" / "library.toml"
 
 GARBLED = ("garbled_rect.lef", "garbled_number.lef", "garbled_semicolon.lef", "garbled_outside_port.lef",
            "garbled_end.lef")
@@ -222,3 +225,24 @@ def test_print_kit_beside_own():
         if own_cell:
             own = pin_access.from_lef(ROOT / "build" / "hd" / "lef" / f"{own_cell}.lef", own_cell)
             print(f"pin_access:   beside {own_cell} {own}")
+
+
+# own cells against the kit cells they are compared with
+PAIRS = [(entry["name"], entry["kit"], entry.get("kit_pins", {}))
+         for entry in tomllib.loads(LIBRARY.read_text())["cell"]]
+
+
+@pytest.mark.parametrize("cell, kit_cell, kit_pins", PAIRS, ids=[cell for cell, _, _ in PAIRS])
+def test_own_pins_reach_kit_count(cell, kit_cell, kit_pins):
+    lef = ROOT / "build" / "hd" / "lef" / f"{cell}.lef"
+    if not lef.is_file():
+        pytest.fail(f"{lef} is missing; run make cells first")
+    own, kit = pin_access.from_lef(lef, cell), pin_access.from_lef(kit_lef(), kit_cell)
+
+    # match every own pin to the kit's pin of the same role
+    mapped = {kit_pins.get(pin, pin): pin for pin in own}
+    assert sorted(mapped) == sorted(kit), f"{cell} pins {sorted(own)} do not map onto {kit_cell} pins {sorted(kit)}"
+    for kit_pin, pin in sorted(mapped.items()):
+        print(f"pin_access: {cell} {pin} {own[pin]} tracks, {kit_cell} {kit_pin} {kit[kit_pin]}")
+    short = {pin: (own[pin], kit[kit_pin]) for kit_pin, pin in mapped.items() if own[pin] < kit[kit_pin]}
+    assert not short, f"{cell} reaches fewer tracks than {kit_cell} on {short}"

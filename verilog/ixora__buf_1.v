@@ -10,7 +10,7 @@ module ixora__buf_1 (X, A);
   assign X = A;
 
   specify
-    (A => X) = (0.144, 0.137);
+    (A => X) = (0.148, 0.139);
   endspecify
 endmodule
 

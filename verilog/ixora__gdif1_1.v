@@ -11,8 +11,8 @@ module ixora__gdif1_1 (Y, A, B);
   assign Y = A | !B;
 
   specify
-    (A => Y) = (0.154, 0.147);
-    (B => Y) = (0.150, 0.151);
+    (A => Y) = (0.158, 0.149);
+    (B => Y) = (0.153, 0.153);
   endspecify
 endmodule
 

@@ -10,7 +10,7 @@ module ixora__inv_1 (Y, A);
   assign Y = !A;
 
   specify
-    (A => Y) = (0.134, 0.076);
+    (A => Y) = (0.137, 0.078);
   endspecify
 endmodule
 

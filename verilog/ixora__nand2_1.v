@@ -11,8 +11,8 @@ module ixora__nand2_1 (Y, A, B);
   assign Y = !(A & B);
 
   specify
-    (A => Y) = (0.137, 0.102);
-    (B => Y) = (0.146, 0.102);
+    (A => Y) = (0.141, 0.105);
+    (B => Y) = (0.150, 0.105);
   endspecify
 endmodule
 

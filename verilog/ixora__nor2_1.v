@@ -11,8 +11,8 @@ module ixora__nor2_1 (Y, A, B);
   assign Y = !(A | B);
 
   specify
-    (A => Y) = (0.240, 0.082);
-    (B => Y) = (0.225, 0.077);
+    (A => Y) = (0.248, 0.084);
+    (B => Y) = (0.232, 0.079);
   endspecify
 endmodule
 

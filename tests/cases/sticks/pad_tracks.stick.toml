@@ -1,0 +1,35 @@
+# an inverter whose gate contact runs from track 2 to track 4 in its own column
+cell = "case_pad_tracks"
+sites = 3
+ports = ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
+outputs = ["Y"]
+
+[n]
+w = 0.65
+l = 0.15
+
+[p]
+w = 1.0
+l = 0.15
+
+[[slot]]
+name = "a_pad"
+pad = "A"
+tracks = [2, 3, 4]
+
+[[slot]]
+name = "rails"
+n = "VGND"
+p = "VPWR"
+
+[[slot]]
+gate = "A"
+
+[[slot]]
+name = "out"
+n = "Y"
+p = "Y"
+
+[[wire]]
+net = "Y"
+path = [["out", "n_high"], ["out", "p_low"]]

@@ -1,0 +1,35 @@
+# an inverter whose gate contact runs over tracks 4 and 5 but not over the pad track 3
+cell = "case_pad_tracks"
+sites = 3
+ports = ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
+outputs = ["Y"]
+
+[n]
+w = 0.65
+l = 0.15
+
+[p]
+w = 1.0
+l = 0.15
+
+[[slot]]
+name = "a_pad"
+pad = "A"
+tracks = [4, 5]
+
+[[slot]]
+name = "rails"
+n = "VGND"
+p = "VPWR"
+
+[[slot]]
+gate = "A"
+
+[[slot]]
+name = "out"
+n = "Y"
+p = "Y"
+
+[[wire]]
+net = "Y"
+path = [["out", "n_high"], ["out", "p_low"]]
