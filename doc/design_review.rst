@@ -5,7 +5,7 @@ ixora-shift draws every cell once on the sky130_fd_sc_hd row, signs it off there
 pitch-matched datapath slice, as the plan (ixora-shift architecture) describes. The table lists the findings
 against that plan from Design review of the architecture (DR1 to DR10), from a second reading of the plan
 (R2-1 to R2-3), from the review of the swing assist (DR11 to DR13) and from the review of the characteriser
-the routed block and the comparison report (R3-1 to R3-10), each with its fix, the test or run that covers it and its status in this repository. When the
+the routed block and the comparison report (R3-1 to R3-11), each with its fix, the test or run that covers it and its status in this repository. When the
 covering test belongs to a later step of the plan (ixora-shift architecture, section Order of work), you will
 find the item in signoff/pending until that step is built.
 
@@ -119,7 +119,8 @@ find the item in signoff/pending until that step is built.
      - The definition is stated exactly (merged li1 shape, mcon centred on the track, any x), with the count
        A 1, B 1, Y 6.
      - The pin-access unit test on the LEF of the kit nand2_1, kept as a fixture.
-     - The pin-access figure comes with the report, a later step. The item stands in signoff/pending.
+     - Fixed. ixora/pin_access.py counts from a LEF and from a GDS, tests/test_pin_access.py holds the kit's
+       nand2_1 LEF as a fixture (A 1, B 1, Y 6), and the two counts agree on every own cell.
    * - DR10
      - Loading the combined models of the PDK takes 9 to 11 s per ngspice process. One process per cell, corner
        and arc adds 9 to 17 minutes of loading that the characterisation budget left out.
@@ -289,4 +290,16 @@ find the item in signoff/pending until that step is built.
      - tests/test_report.py compares the driven delay with the Liberty arc within a factor of 1.41.
      - Measured, not fixed. At tt B rising takes 167.1 ps behind the inverter against 138.7 ps for the
        Liberty arc at the same slew (``make report``).
+   * - R3-11
+     - Every own input reached one met1 track, and ixora__a21oi_1 fell short of the kit's a21oi_1 (A1 1
+       against 3, B1 1 against 2), so a router had less room to reach the row cells than the kit's.
+     - medium
+     - A gate contact lists the ``tracks`` its li1 column runs over. Every input now reaches two or three
+       tracks at the same widths. To make room, five source contacts have fewer licons (nand2's two VPWR
+       contacts and nor2's left VPWR contact 3 to 2, nor2's right VGND contact and a21oi's d3 VGND contact 2
+       to 1), as the kit's a21oi_1 and buf_1 have; the extraction is C-only, so their resistance is not
+       simulated.
+     - tests/test_draw.py, which holds every own input to at least its kit pin's count, and the pin-access
+       table of ``make report``.
+     - Fixed. The routed block and every signoff check pass on the redrawn cells.
 

@@ -22,7 +22,7 @@ The flow's buffer removal would take out the structural ixora__buf_1, so block/k
 
 ## Results
 
-The figures are from `make block` on 2026-12-20 at commit dd768c1, on 8 cores (build/block/sta.txt and the flow's reports).
+The figures are from `make block` on 2026-12-20 at commit 222f717, on 8 cores (build/block/sta.txt and the flow's reports).
 
 | Cell | Instances |
 |---|---|
@@ -34,6 +34,7 @@ The figures are from `make block` on 2026-12-20 at commit dd768c1, on 8 cores (b
 | ixora__gdif1_1 | 9 |
 | sky130_fd_sc_hd__dfxtp_1 | 16 |
 | sky130_fd_sc_hd__clkbuf_4 | 3 |
+| sky130_fd_sc_hd__clkbuf_8 | 1 |
 | sky130_fd_sc_hd__clkdlybuf4s50_1 (port buffers) | 16 |
 
 The counts are those of the final netlist, which holds no tap, fill or decap cell. Synthesis mapped the adder and the parity tree onto the row cells alone, with gdif1 used wherever ABC found A | !B useful.
@@ -41,11 +42,11 @@ The counts are those of the final netlist, which holds no tap, fill or decap cel
 | Figure | Value |
 |---|---|
 | clock period | 5.0 ns |
-| cell area | 842 um2 |
+| cell area | 856 um2 |
 | utilisation of the core | 35 % |
-| worst setup slack at tt | 2.956 ns |
-| worst hold slack at tt | 0.532 ns |
-| shortest period that OpenSTA reports | 1.53 ns |
+| worst setup slack at tt | 2.929 ns |
+| worst hold slack at tt | 0.534 ns |
+| shortest period that OpenSTA reports | 1.55 ns |
 
 The slack comes from OpenSTA (block/sta.tcl) with the kit's and the project's tt Liberty, the final netlist, the flow's SPEF and its final SDC, with clocks propagated. The worst setup path runs from a register through its port buffer to an output, so the 1 ns output delay of the constraints sets it, not the row cells. The shortest period is that of the register-to-register paths through the adder.
 

@@ -33,20 +33,20 @@ gdif1's B is a diffusion input. It drives the source of the pass pMOS, so its ca
 
 ## Verilog models
 
-`python3 -m ixora.verilog` writes one model per cell from the tt Liberty. The model's function is the Liberty function, and each specify path gives the rise and fall delays of the tables at 0.1 ns input slew into the capacitance of four ixora__inv_1 inputs (9.62 fF at tt). The lookup refuses a slew or load outside the table's indices.
+`python3 -m ixora.verilog` writes one model per cell from the tt Liberty. The model's function is the Liberty function, and each specify path gives the rise and fall delays of the tables at 0.1 ns input slew into the capacitance of four ixora__inv_1 inputs (10.10 fF at tt). The lookup refuses a slew or load outside the table's indices.
 
 ## Figures at the specify point
 
-The table gives the figures of the Liberty files written by `make lib` on 2026-12-20 (commit dd768c1), read at 0.1 ns input slew into four ixora__inv_1 inputs (9.62 fF at tt and 8.91 fF at ss). Delays are rise and fall of the output.
+The table gives the figures of the Liberty files written by `make lib` on 2026-12-20 (commit 222f717), read at 0.1 ns input slew into four ixora__inv_1 inputs (10.10 fF at tt and 9.38 fF at ss). Delays are rise and fall of the output.
 
 | Cell | Pin capacitance, tt (fF) | Arc delays, tt (ps) | Arc delays, ss (ps) | Leakage, mean of states, tt (pW) |
 |---|---|---|---|---|
-| ixora__inv_1 | A 2.41 | A 133.7 / 76.2 | A 215.5 / 91.4 | 1.46 |
-| ixora__buf_1 | A 2.58 | A 143.8 / 136.9 | A 234.7 / 201.8 | 2.92 |
-| ixora__nand2_1 | A 2.47, B 2.38 | A 136.9 / 102.3, B 146.0 / 102.5 | A 221.6 / 124.5, B 238.0 / 128.1 | 1.45 |
-| ixora__nor2_1 | A 2.39, B 2.46 | A 239.8 / 82.0, B 224.6 / 77.2 | A 440.0 / 97.4, B 413.6 / 93.7 | 1.49 |
-| ixora__a21oi_1 | A1 2.40, A2 2.34, B1 2.46 | A1 250.7 / 113.0, A2 270.6 / 113.4, B1 245.6 / 77.6 | A1 457.6 / 134.5, A2 496.9 / 138.3, B1 455.6 / 93.8 | 1.51 |
-| ixora__gdif1_1 | A 2.90, B 6.49 | A 153.9 / 147.4, B 149.8 / 150.5 | A 248.6 / 194.5, B 242.3 / 183.0 | 1123 |
+| ixora__inv_1 | A 2.53 | A 137.3 / 77.8 | A 222.4 / 93.5 | 1.46 |
+| ixora__buf_1 | A 2.70 | A 147.8 / 139.1 | A 242.1 / 205.2 | 2.92 |
+| ixora__nand2_1 | A 2.52, B 2.43 | A 140.6 / 105.0, B 149.8 / 105.3 | A 228.9 / 128.2, B 245.2 / 131.8 | 1.45 |
+| ixora__nor2_1 | A 2.45, B 2.51 | A 247.6 / 83.8, B 232.4 / 79.1 | A 456.1 / 99.5, B 429.7 / 95.9 | 1.49 |
+| ixora__a21oi_1 | A1 2.59, A2 2.37, B1 2.52 | A1 259.9 / 116.4, A2 278.5 / 116.2, B1 253.8 / 79.5 | A1 476.8 / 138.9, A2 513.1 / 141.9, B1 472.7 / 96.0 | 1.51 |
+| ixora__gdif1_1 | A 2.96, B 6.54 | A 157.6 / 149.4, B 153.1 / 152.5 | A 255.6 / 197.3, B 249.3 / 185.8 | 1123 |
 
 gdif1's leakage is dominated by one state. With A = 1 and B = 1 the lvt pass pMOS has its gate and source at VDD and its drain on the grounded N, and the cell leaks 4.48 nW at tt. The other three states leak between 0.22 and 5.6 pW. At ss (-40 C) the mean is 0.27 pW.
 
