@@ -435,7 +435,9 @@ def document(pairs, figures, loads, driven, corners, command, commit):
               "Only the tt and ss corners are compared. " +
               " ".join(f"{kit} is characterised but has no own cell beside it ({reason})."
                        for kit, reason in KIT_ONLY.items()) +
-              " Delays are read at one point, not over the tables, and energy is not split by side state.", ""]
+              " Delays are read at one point, not over the tables, and energy is not split by side state. Pin "
+              "access is counted by the stated definition only; OpenROAD's own pin-access analysis was not run on "
+              "the cells.", ""]
     return "\n".join(lines), found
 
 
