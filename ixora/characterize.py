@@ -72,7 +72,6 @@ class CellSpec:
     kit: str
     inputs: list
     output: str = "Y"
-    diffusion_inputs: list = dataclasses.field(default_factory=list)
 
 
 @dataclasses.dataclass
@@ -178,8 +177,7 @@ def read_cells(path, schematic_pattern="cells/{cell}.spice"):
         ports = subckt_ports(Path(schematic_pattern.format(cell=entry["name"])), entry["name"])
         output = entry.get("output", "Y")
         inputs = [port for port in ports if port not in SUPPLIES and port != output]
-        specs.append(CellSpec(entry["name"], entry["function"], entry["kit"], inputs, output,
-                              entry.get("diffusion_inputs", [])))
+        specs.append(CellSpec(entry["name"], entry["function"], entry["kit"], inputs, output))
     return specs
 
 
