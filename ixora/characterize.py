@@ -486,6 +486,16 @@ def point_of(words, where, arc, slew, load, vdd, header, lead_in, static):
     return Point(delay, slew_out, energy, charge, window, int(tries))
 
 
+def leakage_powers(result):
+    """Power in W of every source (VPWR and the inputs held high) per input state."""
+    vdd = result.corner.vdd
+    powers = {}
+    for label, currents in sorted(result.leakage.items()):
+        inputs = sum(-current * vdd for bit, current in zip(label, currents[1:]) if bit == "1")
+        powers[label] = -currents[0] * vdd + inputs
+    return powers
+
+
 def state_text(state):
     return " ".join(f"{name}={level}" for name, level in state.items()) or "none"
 

@@ -9,13 +9,18 @@ from ixora.liberty import HEADER_KEYS, LibertyError, number, write_table
 GENERATOR = "ixora/characterize.py (make lib)"
 
 
-def lef_area(path):
+def lef_area(path, cell):
+    """SIZE of a MACRO in a LEF file, as an area in um2."""
     path = Path(path)
     if not path.is_file():
         raise LibertyError(f"{path}: no such LEF file")
-    match = re.search(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", path.read_text(), re.MULTILINE)
+    text = path.read_text()
+    start = text.find(f"MACRO {cell}\n")
+    if start < 0:
+        raise LibertyError(f"{path}: no MACRO {cell}")
+    match = re.search(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", text[start:], re.MULTILINE)
     if not match:
-        raise LibertyError(f"{path}: no SIZE statement")
+        raise LibertyError(f"{path}: {cell} has no SIZE statement")
     return round(float(match.group(1)) * float(match.group(2)), 6)
 
 
@@ -73,7 +78,7 @@ def library_text(name, corner, header, cells, lef_pattern="lef/{cell}.lef"):
         f'{pad}}}',
     ]
     for result in cells:
-        lines += cell_lines(result, lef_area(lef_pattern.format(cell=result.spec.name)))
+        lines += cell_lines(result, lef_area(lef_pattern.format(cell=result.spec.name), result.spec.name))
     lines += ["}", ""]
     return "\n".join(lines)
 
@@ -86,10 +91,8 @@ def cell_lines(result, area):
 
     # leakage per input state, in nW, from the supply and the inputs held high
     powers = []
-    for label, currents in sorted(result.leakage.items()):
-        supply = -currents[0] * vdd
-        inputs = sum(-current * vdd for bit, current in zip(label, currents[1:]) if bit == "1")
-        power = (supply + inputs) * 1e9
+    for label, watts in characterize.leakage_powers(result).items():
+        power = watts * 1e9
         powers.append(power)
         when = "&".join(pin if bit == "1" else f"!{pin}" for pin, bit in zip(spec.inputs, label))
         lines += [f"{pad}leakage_power () {{", f'{pad}    value : {number(power)};', f'{pad}    when : "{when}";',

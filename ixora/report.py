@@ -11,15 +11,14 @@ import sys
 import tomllib
 from pathlib import Path
 
-from ixora import characterize, liberty, pin_access
-from ixora.ngspice import write_spiceinit
+from ixora import characterize, liberty, liberty_writer, pin_access, verilog
 
 GENERATOR = "ixora/report.py (make report)"
 
-# the report point: this input slew into the A inputs of this many ixora__inv_1
-SLEW_NS = 0.1
-FANOUT = 4
-LOAD_CELL = "ixora__inv_1"
+# the report point is the Verilog models' specify point
+SLEW_NS = verilog.SPECIFY_SLEW_NS
+FANOUT = verilog.SPECIFY_FANOUT
+LOAD_CELL = verilog.LOAD_CELL
 
 # kit cells compared that have no own cell yet, with the reason
 KIT_ONLY = {"sky130_fd_sc_hd__o21ai_0": "ixora__o21ai_1 is not drawn yet"}
@@ -52,10 +51,7 @@ class Figures:
 # inputs
 
 def kit_root():
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise ReportError("PDK_ROOT is not set")
-    return Path(pdk_root) / "sky130A" / "libs.ref" / KIT
+    return characterize.kit_paths()[2].parent
 
 
 def read_pairs(library):
@@ -106,24 +102,8 @@ def transistor_count(spice, cell):
     return len(devices)
 
 
-def lef_area(path, cell):
-    text = Path(path).read_text()
-    start = text.find(f"MACRO {cell}\n")
-    if start < 0:
-        raise ReportError(f"{path}: no MACRO {cell}")
-    match = re.search(r"SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", text[start:])
-    if not match:
-        raise ReportError(f"{path}: {cell} has no SIZE")
-    return round(float(match.group(1)) * float(match.group(2)), 6)
-
-
 def report_load(liberty_path):
-    library = liberty.read(liberty_path)
-    cells = library.find("cell", LOAD_CELL)
-    if not cells:
-        raise ReportError(f"{liberty_path}: no {LOAD_CELL}")
-    pins = cells[0].find("pin", "A")
-    return FANOUT * float(pins[0].attributes["capacitance"])
+    return verilog.specify_load(liberty.read(liberty_path))
 
 
 # simulation at the report point
@@ -134,13 +114,8 @@ def figures_of(result):
     for arc, tables in zip(result.arcs, result.tables):
         delays[(arc.pin, arc.out_edge)] = max(table[0][0].delay for table in tables)
         energy[arc.pin] = energy.get(arc.pin, 0.0) + max(table[0][0].energy for table in tables)
-    vdd = result.corner.vdd
-    powers = []
-    for label, currents in result.leakage.items():
-        supply = -currents[0] * vdd
-        inputs = sum(-current * vdd for bit, current in zip(label, currents[1:]) if bit == "1")
-        powers.append(supply + inputs)
-    return delays, energy, sum(powers) / len(powers)
+    powers = characterize.leakage_powers(result)
+    return delays, energy, sum(powers.values()) / len(powers)
 
 
 def b_driven_deck(corner, lib, netlists, load, header, options):
@@ -175,12 +150,8 @@ def b_driven_deck(corner, lib, netlists, load, header, options):
 
 
 def b_driven(corner, lib, spinit, netlists, load, header, options, folder):
-    folder.mkdir(parents=True, exist_ok=True)
-    write_spiceinit(spinit, folder)
-    (folder / "deck.sp").write_text(b_driven_deck(corner, lib, netlists, load, header, options))
-    completed = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                               stdin=subprocess.DEVNULL, env=dict(os.environ, OMP_NUM_THREADS="1"))
-    (folder / "run.out").write_text(completed.stdout + completed.stderr)
+    deck = b_driven_deck(corner, lib, netlists, load, header, options)
+    completed = characterize.run_ngspice(folder, deck, spinit)
     match = re.search(r"^B fall_y (\S+) rise_y (\S+) rise_b (\S+) fall_b (\S+)$", completed.stdout, re.MULTILINE)
     try:
         values = {"fall": float(match.group(1)), "rise": float(match.group(2)),
@@ -366,11 +337,11 @@ def measure(pairs, corners, out, jobs, config, library_folder):
     for (name, corner_name), result in results.items():
         delays, energy, leakage = figures_of(result)
         if name in own_specs:
-            area = lef_area(Path("lef") / f"{name}.lef", name)
+            area = liberty_writer.lef_area(Path("lef") / f"{name}.lef", name)
             transistors = transistor_count(Path("cells") / f"{name}.spice", name)
             access = pin_access.from_lef(Path("lef") / f"{name}.lef", name)
         else:
-            area = lef_area(kit_lef, name)
+            area = liberty_writer.lef_area(kit_lef, name)
             transistors = transistor_count(kit_spice, name)
             access = pin_access.from_lef(kit_lef, name)
         figures[(name, corner_name)] = Figures(name, area, transistors, access, delays, energy, leakage)

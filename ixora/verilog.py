@@ -19,6 +19,7 @@ FUNCTION_SYMBOLS = re.compile(r"^[A-Za-z_0-9!&|() ]+$")
 
 
 def specify_load(library):
+    """Capacitance in pF of the A inputs of SPECIFY_FANOUT ixora__inv_1."""
     cells = library.find("cell", LOAD_CELL)
     if not cells:
         raise liberty.LibertyError(f"{library.name}: no cell {LOAD_CELL} to take the specify load from")

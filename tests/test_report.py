@@ -4,13 +4,11 @@ import contextlib
 import json
 import math
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
 
 from ixora import characterize, liberty, report
-from ixora.ngspice import write_spiceinit
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "report"
@@ -87,9 +85,8 @@ def kit():
 @pytest.fixture(scope="module")
 def extracted(tmp_path_factory):
     folder = tmp_path_factory.mktemp("report")
-    completed = subprocess.run(["signoff", "extract", "signoff/ixora.toml", INVERTER, "--to", str(folder / "x"),
-                                "--out", str(folder / "log")], cwd=ROOT, capture_output=True, text=True)
-    assert completed.returncode == 0, completed.stdout[-2000:] + completed.stderr[-2000:]
+    with contextlib.chdir(ROOT):
+        characterize.extract("signoff/ixora.toml", [INVERTER, "ixora__gdif1_1"], folder)
     return folder
 
 
@@ -98,7 +95,7 @@ def inverter_point(kit, extracted, slew_ns, load_pf, name):
     corner = corners["tt"]
     kit_liberty = kit_folder / f"sky130_fd_sc_hd__{corner.label}.lib"
     header = liberty.read_kit_header(kit_liberty)
-    netlist = extracted / "x" / f"{INVERTER}.spice"
+    netlist = extracted / "extracted" / f"{INVERTER}.spice"
     ports = characterize.check_netlist(netlist, INVERTER, characterize.subckt_ports(ROOT / "cells" /
                                                                                      f"{INVERTER}.spice", INVERTER))
     return characterize.characterize_cell(specs[INVERTER], corner, netlist, ports, lib, spinit, kit_liberty, header,
@@ -127,15 +124,12 @@ def test_inverter_delay_against_hand_estimate(kit, extracted, tmp_path):
 
     # own capacitance on Y: the extracted wiring that touches Y
     wiring = 0.0
-    for line in (extracted / "x" / f"{INVERTER}.spice").read_text().splitlines():
+    for line in (extracted / "extracted" / f"{INVERTER}.spice").read_text().splitlines():
         words = line.split()
         if words and words[0].lower().startswith("c") and "Y" in words[1:3]:
             wiring += float(words[3])
 
     # drive: the nMOS on with its gate and drain at VDD, from an operating point
-    folder = tmp_path / "drive"
-    folder.mkdir()
-    write_spiceinit(spinit, folder)
     deck = "\n".join([
         "* inverter pull-down current",
         f".lib {lib} {corner.process}",
@@ -144,9 +138,7 @@ def test_inverter_delay_against_hand_estimate(kit, extracted, tmp_path):
         f"vd d 0 {corner.vdd:g}",
         f"xn d d 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15",
         ".control", "op", 'echo "I $&i(vd)"', ".endc", ".end", ""])
-    (folder / "deck.sp").write_text(deck)
-    completed = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                               stdin=subprocess.DEVNULL)
+    completed = characterize.run_ngspice(tmp_path / "drive", deck, spinit)
     match = re.search(r"^I (\S+)$", completed.stdout, re.MULTILINE)
     assert match, completed.stdout[-2000:]
     current = abs(float(match.group(1)))
@@ -223,17 +215,13 @@ def test_larger_or_less_reachable_cell_is_listed_short(own_area, own_tracks, exp
     assert len(found) == len(expected) and all(word in item for word, item in zip(expected, found))
 
 
-def test_b_driven_delay_against_the_liberty_arc(kit, tmp_path):
+def test_b_driven_delay_against_the_liberty_arc(kit, extracted, tmp_path):
     # the driven B edge has its own slew; the B arc of the tt Liberty at that slew is a second simulation
     corners, options, specs, lib, spinit, kit_folder = kit
     corner = corners["tt"]
     header = liberty.read_kit_header(kit_folder / f"sky130_fd_sc_hd__{corner.label}.lib")
-    completed = subprocess.run(["signoff", "extract", "signoff/ixora.toml", INVERTER, "ixora__gdif1_1", "--to",
-                                str(tmp_path / "x"), "--out", str(tmp_path / "log")], cwd=ROOT, capture_output=True,
-                               text=True)
-    assert completed.returncode == 0, completed.stdout[-2000:]
     load = report.report_load(ROOT / "lib" / f"ixora__{corner.label}.lib")
-    driven = report.b_driven(corner, lib, spinit, tmp_path / "x", load, header, options, tmp_path / "run")
+    driven = report.b_driven(corner, lib, spinit, extracted / "extracted", load, header, options, tmp_path / "run")
 
     cell = liberty.read(ROOT / "lib" / f"ixora__{corner.label}.lib").find("cell", "ixora__gdif1_1")[0]
     timing = next(group for group in cell.find("pin", "Y")[0].find("timing") if group.attributes["related_pin"] == "B")
