@@ -12,7 +12,7 @@
 | ixora__a21oi_1 | sky130_fd_sc_hd__a21oi_1 | 5.00 / 5.00 (1.00) | 6 / 6 | 279.0 / 279.9 (1.00) | 15.15 / 15.32 (0.99) | 1.51 / 1.51 (1.00) | A1 3 / 3, A2 2 / 1, B1 2 / 2 |
 | ixora__gdif1_1 | sky130_fd_sc_hd__nand2b_1 | 7.51 / 6.26 (1.20) | 5 / 6 | 158.5 / 219.0 (0.72) | 11.69 / 20.34 (0.57) | 1122.67 / 3.51 (319.78) | A 2 / 1, B 3 / 1 |
 
-Each row cell is compared with the kit cell it replaces, simulated the same way on both sides: the netlist that `signoff extract` writes, one ngspice run per cell and corner with the characteriser's deck, at an input slew of 0.1 ns into the A inputs of 4 ixora__inv_1 (10.10 fF at tt, 9.38 fF at ss). Figures are own / kit, with the ratio own / kit in parentheses. The tables were made by `make report` on 2026-12-20 at commit 6fd7c3b.
+Each row cell is compared with the kit cell it replaces, simulated the same way on both sides: the netlist that `signoff extract` writes, one ngspice run per cell and corner with the characteriser's deck, at an input slew of 0.1 ns into the A inputs of 4 ixora__inv_1 (10.10 fF at tt, 9.38 fF at ss). Figures are own / kit, with the ratio own / kit in parentheses. The tables were made by `make report` on 2026-12-20 at commit e6b7a17.
 
 ## Summary at ss (ss, -40 C, 1.60 V)
 
