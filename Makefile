@@ -26,12 +26,12 @@ $(SETUP_STAMP): pyproject.toml
 	@mkdir -p $(dir $@) && touch $@
 
 cells: $(SETUP_STAMP) $(STICKS) ixora/*.py rules/sky130.tsv templates/hd.toml
-	$(call timed,cells,$(PYTHON) -m ixora.draw $(STICKS) --template templates/hd.toml --rules rules/sky130.tsv --out build/hd)
+	$(call timed,cells,$(PYTHON) -m ixora.layout.draw $(STICKS) --template templates/hd.toml --rules rules/sky130.tsv --out build/hd)
 
 # Liberty at tt and ss from the extracted cells, and Verilog models from the tt Liberty
 lib: cells cells/library.toml
-	$(call timed,lib,$(PYTHON) -m ixora.characterize --config signoff/ixora.toml --cells cells/library.toml --out build/lib \
-	  && $(PYTHON) -m ixora.verilog build/lib/ixora__tt_025C_1v80.lib --out build/lib/verilog)
+	$(call timed,lib,$(PYTHON) -m ixora.models.characterize --config signoff/ixora.toml --cells cells/library.toml --out build/lib \
+	  && $(PYTHON) -m ixora.models.verilog build/lib/ixora__tt_025C_1v80.lib --out build/lib/verilog)
 
 # routed block from OpenROAD-flow-scripts on sky130hd, in build/block
 FLOW_HOME ?= /opt/orfs/flow

@@ -14,7 +14,7 @@ import sys
 import tempfile
 import time
 
-from ixora.ngspice import write_spiceinit
+from ixora.models.ngspice import write_spiceinit
 
 BENCH_DIR = pathlib.Path(__file__).resolve().parent
 DEFAULT_DECK = BENCH_DIR / "gdi_bench.sp"

@@ -230,7 +230,7 @@ def lef_size(path, macro):
 def draw_plain(out):
     """Draw the plain stage's stick description into out and return its LEF."""
     stick = CANDIDATE_DIR / "gdif1_plain" / f"{CELL}.stick.toml"
-    command = [sys.executable, "-m", "ixora.draw", str(stick),
+    command = [sys.executable, "-m", "ixora.layout.draw", str(stick),
                "--template", str(ROOT / "templates" / "hd.toml"),
                "--rules", str(ROOT / "rules" / "sky130.tsv"), "--out", str(out)]
     completed = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)

@@ -83,7 +83,7 @@ find the item in signoff/pending until that step is built.
        spacing row then leaves a gap that drc reports.
      - A case in tests/cases with a two-gate stack and no poly.2 that must come out 0.005 um apart, and the
        fault run failing drc on the dp10 nand2.
-     - The row Draw stage (ixora/draw.py) already keeps this floor between distinct slots. The compactor,
+     - The row Draw stage (ixora/layout/draw.py) already keeps this floor between distinct slots. The compactor,
        the case and the fault come with the retargeter and stand in signoff/pending.
    * - DR6
      - The pin-shift fault moves a dp10 pin by half a track (0.17 um). The pin still overlaps a strap on its
@@ -119,7 +119,7 @@ find the item in signoff/pending until that step is built.
      - The definition is stated exactly (merged li1 shape, mcon centred on the track, any x), with the count
        A 1, B 1, Y 6.
      - The pin-access unit test on the LEF of the kit nand2_1, kept as a fixture.
-     - Fixed. ixora/pin_access.py counts from a LEF and from a GDS, tests/test_pin_access.py holds the kit's
+     - Fixed. ixora/layout/pin_access.py counts from a LEF and from a GDS, tests/test_pin_access.py holds the kit's
        nand2_1 LEF as a fixture (A 1, B 1, Y 6), and the two counts agree on every own cell.
    * - DR10
      - Loading the combined models of the PDK takes 9 to 11 s per ngspice process. One process per cell, corner
@@ -222,7 +222,7 @@ find the item in signoff/pending until that step is built.
      - ngspice starts two OpenMP threads per process whatever OMP_NUM_THREADS says. Two characterisation runs
        on 2 cores then spin against each other: the inverter's run took 886 s instead of 8 s.
      - high
-     - Every run folder's .spiceinit is the kit's spinit with ``set num_threads=1`` (ixora/ngspice.py), for
+     - Every run folder's .spiceinit is the kit's spinit with ``set num_threads=1`` (ixora/models/ngspice.py), for
        the characteriser, the GDI bench and the test decks alike.
      - ``make lib`` in the timed 2-core CI run of the CI time budget.
      - Fixed. ``make lib`` took 76.8 s on 2 cores.

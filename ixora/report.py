@@ -11,7 +11,8 @@ import sys
 import tomllib
 from pathlib import Path
 
-from ixora import characterize, liberty, liberty_writer, pin_access, verilog
+from ixora.layout import pin_access
+from ixora.models import characterize, liberty, liberty_writer, verilog
 
 GENERATOR = "ixora/report.py (make report)"
 
@@ -114,7 +115,7 @@ def figures_of(result):
     for arc, tables in zip(result.arcs, result.tables):
         delays[(arc.pin, arc.out_edge)] = max(table[0][0].delay for table in tables)
         energy[arc.pin] = energy.get(arc.pin, 0.0) + max(table[0][0].energy for table in tables)
-    powers = characterize.leakage_powers(result)
+    powers = liberty_writer.leakage_powers(result)
     return delays, energy, sum(powers.values()) / len(powers)
 
 

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from ixora.ngspice import write_spiceinit
+from ixora.models.ngspice import write_spiceinit
 
 
 def kit_paths():

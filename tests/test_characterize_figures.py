@@ -12,7 +12,7 @@ from pathlib import Path
 
 import pytest
 
-from ixora import characterize, liberty, liberty_writer
+from ixora.models import characterize, liberty, liberty_writer
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/ixora.toml"
@@ -429,7 +429,7 @@ def point(result, out_edge, where):
 
 @pytest.fixture(scope="module")
 def inverter(kit, extracted, tmp_path_factory):
-    points = {characterize.CAPACITANCE_POINT, ENERGY_POINT}
+    points = {liberty_writer.CAPACITANCE_POINT, ENERGY_POINT}
     return run_cell(kit, extracted, tmp_path_factory.mktemp("inverter"), INVERTER, f"at points {sorted(points)}",
                     points=points)
 
@@ -457,7 +457,7 @@ def test_inverter_input_capacitance(kit, models, extracted, inverter):
     estimate = sum(parts.values())
     print(f"figures: inv_1 A estimate {estimate * 1e15:.3f} fF ({parts_text(parts)})", flush=True)
 
-    i, j = characterize.CAPACITANCE_POINT
+    i, j = liberty_writer.CAPACITANCE_POINT
     vdd = kit["corner"].vdd
     for arc, table in zip(inverter.arcs, inverter.tables):
         charge = table[0][i][j].charge

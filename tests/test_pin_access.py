@@ -9,8 +9,8 @@ from pathlib import Path
 import gdstk
 import pytest
 
-from ixora import pin_access
-from ixora.pin_access import PinAccessError
+from ixora.layout import pin_access
+from ixora.layout.pin_access import PinAccessError
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "pin_access"
@@ -174,7 +174,7 @@ def test_gds_missing_or_garbled_file_fails(tmp_path):
 
 # command line
 def test_command_line():
-    command = [sys.executable, "-m", "ixora.pin_access", "--lef", str(FIXTURE), "--cell", KIT_NAND2]
+    command = [sys.executable, "-m", "ixora.layout.pin_access", "--lef", str(FIXTURE), "--cell", KIT_NAND2]
     result = subprocess.run(command, capture_output=True, text=True, cwd=ROOT)
     print(f"pin_access: command line printed {result.stdout.splitlines()}")
     assert result.returncode == 0, result.stderr
@@ -184,7 +184,7 @@ def test_command_line():
 def test_command_line_gds(tmp_path):
     path = write_gds(tmp_path / "pins.gds", "case_pins", [((0.1, 1.105), (0.3, 1.275)), ((0.6, 0.3), (0.77, 2.4))],
                      [("A", 0.2, 1.19, 67, 5), ("Y", 0.7, 2.0, 67, 5)])
-    command = [sys.executable, "-m", "ixora.pin_access", "--gds", str(path), "--cell", "case_pins"]
+    command = [sys.executable, "-m", "ixora.layout.pin_access", "--gds", str(path), "--cell", "case_pins"]
     result = subprocess.run(command, capture_output=True, text=True, cwd=ROOT)
     print(f"pin_access: command line on GDS printed {result.stdout.splitlines()}")
     assert result.returncode == 0, result.stderr
@@ -196,7 +196,7 @@ def test_command_line_gds(tmp_path):
                                        ["--cell", KIT_NAND2]],
                          ids=["missing_file", "missing_cell", "no_source"])
 def test_command_line_errors_exit_1(arguments):
-    result = subprocess.run([sys.executable, "-m", "ixora.pin_access", *arguments],
+    result = subprocess.run([sys.executable, "-m", "ixora.layout.pin_access", *arguments],
                             capture_output=True, text=True, cwd=ROOT)
     print(f"pin_access: {arguments} exit {result.returncode}: {result.stderr.strip().splitlines()[-1]}")
     assert result.returncode == 1 and not result.stdout

@@ -8,7 +8,8 @@ from pathlib import Path
 
 import pytest
 
-from ixora import characterize, liberty, report
+from ixora import report
+from ixora.models import characterize, liberty
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "report"

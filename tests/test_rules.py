@@ -6,8 +6,8 @@ from pathlib import Path
 
 import pytest
 
-from ixora import rules
-from ixora.rules import RuleError
+from ixora.layout import rules
+from ixora.layout.rules import RuleError
 
 ROOT = Path(__file__).resolve().parent.parent
 TABLE = ROOT / "rules" / "sky130.tsv"

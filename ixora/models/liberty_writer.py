@@ -3,10 +3,43 @@
 import re
 from pathlib import Path
 
-from ixora import characterize
-from ixora.liberty import HEADER_KEYS, LibertyError, number, write_table
+from ixora.models.liberty import HEADER_KEYS, LibertyError, number, write_table
 
-GENERATOR = "ixora/characterize.py (make lib)"
+GENERATOR = "ixora/models/characterize.py (make lib)"
+
+# table point for pin capacitance: slew and load index
+CAPACITANCE_POINT = (3, 3)
+
+
+# side-state choice
+
+def slowest(values_by_state):
+    """Greatest value at each table point over the side states, and the state that gave it."""
+    if not values_by_state:
+        raise LibertyError("no side state to pick from")
+    rows = len(values_by_state[0])
+    columns = len(values_by_state[0][0])
+    picked = [[None] * columns for _ in range(rows)]
+    which = [[None] * columns for _ in range(rows)]
+    for i in range(rows):
+        for j in range(columns):
+            best = None
+            for state, table in enumerate(values_by_state):
+                if best is None or table[i][j] > best:
+                    best = table[i][j]
+                    which[i][j] = state
+            picked[i][j] = best
+    return picked, which
+
+
+def leakage_powers(result):
+    """Power in W of every source (VPWR and the inputs held high) per input state."""
+    vdd = result.corner.vdd
+    powers = {}
+    for label, currents in sorted(result.leakage.items()):
+        inputs = sum(-current * vdd for bit, current in zip(label, currents[1:]) if bit == "1")
+        powers[label] = -currents[0] * vdd + inputs
+    return powers
 
 
 def lef_area(path, cell):
@@ -91,7 +124,7 @@ def cell_lines(result, area):
 
     # leakage per input state, in nW, from the supply and the inputs held high
     powers = []
-    for label, watts in characterize.leakage_powers(result).items():
+    for label, watts in leakage_powers(result).items():
         power = watts * 1e9
         powers.append(power)
         when = "&".join(pin if bit == "1" else f"!{pin}" for pin, bit in zip(spec.inputs, label))
@@ -112,7 +145,7 @@ def cell_lines(result, area):
         lines.append(f"{pad}}}")
 
     # inputs: charge over swing at one table point, the greatest over side states
-    i, j = characterize.CAPACITANCE_POINT
+    i, j = CAPACITANCE_POINT
     for pin in spec.inputs:
         rise = fall = None
         for a, arc in enumerate(result.arcs):
@@ -156,7 +189,7 @@ def cell_lines(result, area):
         lines.append(f"{inner}internal_power () {{")
         lines.append(f'{inner}    related_pin : "{pin}";')
         for out_edge in ("rise", "fall"):
-            energy, _ = characterize.slowest(field(by_edge[out_edge][1], "energy"))
+            energy, _ = slowest(field(by_edge[out_edge][1], "energy"))
             write_table(lines, len(inner) + 4, f"{out_edge}_power", "power_outputs_1", result.index_1,
                         result.index_2, [[value * 1e12 for value in row] for row in energy])
         lines.append(f"{inner}}}")
@@ -167,8 +200,8 @@ def cell_lines(result, area):
         lines.append(f'{inner}    timing_type : "combinational";')
         for out_edge in ("rise", "fall"):
             tables = by_edge[out_edge][1]
-            delay, _ = characterize.slowest(field(tables, "delay"))
-            slew, _ = characterize.slowest(field(tables, "slew"))
+            delay, _ = slowest(field(tables, "delay"))
+            slew, _ = slowest(field(tables, "slew"))
             write_table(lines, len(inner) + 4, f"cell_{out_edge}", "del_1_7_7", result.index_1, result.index_2,
                         [[value * 1e9 for value in row] for row in delay])
             write_table(lines, len(inner) + 4, f"{out_edge}_transition", "del_1_7_7", result.index_1,

@@ -12,8 +12,8 @@ import time
 import tomllib
 from pathlib import Path
 
-from ixora import liberty
-from ixora.ngspice import write_spiceinit
+from ixora.models import liberty, liberty_writer
+from ixora.models.ngspice import write_spiceinit
 
 SUPPLIES = ["VGND", "VNB", "VPB", "VPWR"]
 
@@ -36,9 +36,6 @@ WINDOW_MARGIN = 20e-12
 RETRY_GROWTH = 3.0
 TRIES = 4
 STEPS_PER_WINDOW = 500
-
-# table point for pin capacitance: slew and load index
-CAPACITANCE_POINT = (3, 3)
 
 # settled output: within this share of the supply of its rail
 SETTLED = 0.02
@@ -147,25 +144,6 @@ def find_arcs(spec):
     return arcs
 
 
-# side-state choice
-
-def slowest(values_by_state):
-    """Greatest value at each table point over the side states, and the state that gave it."""
-    if not values_by_state:
-        raise CharacterizeError("no side state to pick from")
-    rows = len(values_by_state[0])
-    columns = len(values_by_state[0][0])
-    picked = [[None] * columns for _ in range(rows)]
-    which = [[None] * columns for _ in range(rows)]
-    for i in range(rows):
-        for j in range(columns):
-            best = None
-            for state, table in enumerate(values_by_state):
-                if best is None or table[i][j] > best:
-                    best = table[i][j]
-                    which[i][j] = state
-            picked[i][j] = best
-    return picked, which
 
 
 # inputs of the run
@@ -486,14 +464,6 @@ def point_of(words, where, arc, slew, load, vdd, header, lead_in, static):
     return Point(delay, slew_out, energy, charge, window, int(tries))
 
 
-def leakage_powers(result):
-    """Power in W of every source (VPWR and the inputs held high) per input state."""
-    vdd = result.corner.vdd
-    powers = {}
-    for label, currents in sorted(result.leakage.items()):
-        inputs = sum(-current * vdd for bit, current in zip(label, currents[1:]) if bit == "1")
-        powers[label] = -currents[0] * vdd + inputs
-    return powers
 
 
 def state_text(state):
@@ -579,8 +549,6 @@ def library_name(corner):
 
 def characterize(specs, corners, netlists, out, jobs, lef_pattern="lef/{cell}.lef", options=""):
     """Liberty for every corner, written only when every cell and corner has run."""
-    from ixora import liberty_writer
-
     out = Path(out)
     lib, spinit, kit_folder = kit_paths()
     targets = [out / f"{library_name(corner)}.lib" for corner in corners]

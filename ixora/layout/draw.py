@@ -10,10 +10,11 @@ from pathlib import Path
 
 import gdstk
 
-from . import lef
+from . import compact, lef
 from . import rules as rule_table
 from . import stick as stick_format
 from . import template as template_format
+from .compact import LVT, Feature
 
 # kit layer and datatype numbers
 LAYER = {
@@ -23,26 +24,10 @@ LAYER = {
     "areaid.sc": (81, 4), "prBoundary": (235, 4), "pwell.pin": (122, 16),
 }
 LABEL = {"li1": (67, 5), "met1": (68, 5), "nwell": (64, 5), "pwell": (64, 59)}
-LVT = ("sky130_fd_pr__pfet_01v8_lvt", "sky130_fd_pr__nfet_01v8_lvt")
 
 
 class DrawError(Exception):
     """A cell that cannot be drawn."""
-
-
-@dataclass
-class Feature:
-    layer: str
-    net: str
-    left: int                     # slot of the left edge
-    left_offset: float
-    right: int                    # slot of the right edge
-    right_offset: float
-    bottom: float
-    top: float
-    kind: str = ""
-    island: str = ""
-    model: str = ""
 
 
 @dataclass
@@ -348,113 +333,15 @@ class Layout:
             bottom, top = plan.n_top + poly_end, plan.pad_poly[1]
         self.feature("poly", gate.gate, gate.index, -half, gate.index, half, bottom, top, kind="strip")
 
-    # constraints between features
-    def spacing(self, first, second):
-        """Least spacing that the rule table asks between two features, or None."""
-        rules = self.rules
-        a, b = first, second
-        if a.layer == b.layer:
-            if a.net == b.net:
-                return None
-            if a.layer in ("lvtn", "hvtp"):
-                return None
-            if a.layer == "gate":
-                return None
-            return rules.space(a.layer)
-        pair = {a.layer, b.layer}
-        if pair == {"licon1", "poly"}:
-            contact, poly = (a, b) if a.layer == "licon1" else (b, a)
-            if contact.kind != "contact":
-                return None
-            # standard-cell FETs inside areaid.sc take licon.11a, lvt ones licon.11
-            if poly.kind == "gate" and poly.model not in LVT:
-                return rules.value("licon.11a")
-            return rules.value("licon.11")
-        if pair == {"licon1", "diff"}:
-            contact = a if a.layer == "licon1" else b
-            return rules.space("licon1", "diff") if contact.kind == "pad" else None
-        if pair == {"poly", "diff"}:
-            poly = a if a.layer == "poly" else b
-            diff = b if poly is a else a
-            if poly.kind == "gate" and poly.island == diff.island:
-                return None
-            return rules.space("poly", "diff")
-        if pair == {"lvtn", "hvtp"}:
-            return rules.space("lvtn", "hvtp")
-        if pair == {"lvtn", "gate"}:
-            gate = a if a.layer == "gate" else b
-            return None if gate.kind in LVT else rules.space("lvtn", "gate")
-        return None
-
-    def constraints(self):
-        edges = []
-        features = self.features
-        for i, a in enumerate(features):
-            for b in features[i + 1:]:
-                space = self.spacing(a, b)
-                if space is None:
-                    continue
-                gap = max(b.bottom - a.top, a.bottom - b.top)
-                if gap >= space - 1e-9:
-                    continue
-                if a.right < b.left:
-                    edges.append((a.right, b.left, a.right_offset - b.left_offset + space))
-                elif b.right < a.left:
-                    edges.append((b.right, a.left, b.right_offset - a.left_offset + space))
-                elif a.left == a.right == b.left == b.right:
-                    overlap = min(a.right_offset, b.right_offset) - max(a.left_offset, b.left_offset)
-                    if overlap > -space + 1e-9:
-                        raise DrawError(f"{self.stick.path}: {a.layer} of {a.net} and {b.layer} of {b.net} "
-                                        f"collide in slot {self.stick.slots[a.left].name}")
-                else:
-                    names = self.stick.slots
-                    raise DrawError(f"{self.stick.path}: {a.layer} of {a.net} ({names[a.left].name} to "
-                                    f"{names[a.right].name}) crosses {b.layer} of {b.net} ({names[b.left].name} "
-                                    f"to {names[b.right].name})")
-        # a floor of one grid step keeps distinct slots apart
-        for index in range(len(self.stick.slots) - 1):
-            edges.append((index, index + 1, self.tpl.grid))
-        return edges
-
-    def edge_margin(self, feature):
-        rules = self.rules
-        if feature.layer == "lvtn":
-            return rules.space("lvtn", "hvtp")
-        if feature.layer in ("hvtp", "gate"):
-            return 0.0
-        return rules.space(feature.layer) / 2
-
     def solve(self):
-        count = len(self.stick.slots)
-        edges = self.constraints()
-        position = [-math.inf] * count
-        for feature in self.features:
-            need = self.edge_margin(feature) - feature.left_offset
-            position[feature.left] = max(position[feature.left], need)
-        position = [0.0 if p == -math.inf else p for p in position]
-        for _ in range(count + 1):
-            changed = False
-            for source, target, distance in edges:
-                if position[source] + distance > position[target] + 1e-9:
-                    position[target] = position[source] + distance
-                    changed = True
-            if not changed:
-                break
-        else:
-            raise DrawError(f"{self.stick.path}: constraints cannot be met together")
-        position = [self.tpl.snap_up(p) for p in position]
-        right = max(position[f.right] + f.right_offset + self.edge_margin(f) for f in self.features)
-        quantum = self.tpl.site_width
-        sites = int(math.ceil(round(right / quantum, 6)))
-        if self.stick.sites:
-            if sites > self.stick.sites:
-                raise DrawError(f"{self.stick.path}: needs {sites} sites ({right:.3f} um), "
-                                f"the description allows {self.stick.sites}")
-            sites = self.stick.sites
-        width = round(sites * quantum, 6)
-        shift = self.tpl.snap_down((width - right) / 2)
-        self.position = [round(p + shift, 6) for p in position]
-        self.width = width
+        names = [slot.name for slot in self.stick.slots]
+        try:
+            placement = compact.solve(self.features, names, self.rules, self.tpl, self.stick.sites)
+        except compact.CompactError as error:
+            raise DrawError(f"{self.stick.path}: {error}") from None
+        self.position = placement.position
+        self.width = placement.width
+        self.bound = placement.bound
 
     def x(self, slot, offset):
         return round(self.position[slot] + offset, 6)
@@ -618,7 +505,7 @@ def build(stick_path, template_path, rules_path, out):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m ixora.draw", description="Draw row cells from stick descriptions.")
+    parser = argparse.ArgumentParser(prog="python3 -m ixora.layout.draw", description="Draw row cells from stick descriptions.")
     parser.add_argument("sticks", nargs="+", help="cells/NAME.stick.toml")
     parser.add_argument("--template", default="templates/hd.toml")
     parser.add_argument("--rules", default="rules/sky130.tsv")

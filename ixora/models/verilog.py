@@ -5,9 +5,9 @@ import re
 import sys
 from pathlib import Path
 
-from ixora import liberty
+from ixora.models import liberty
 
-GENERATOR = "ixora/verilog.py (make lib)"
+GENERATOR = "ixora/models/verilog.py (make lib)"
 
 # specify point: this input slew, into the inputs of this many inverters
 SPECIFY_SLEW_NS = 0.1

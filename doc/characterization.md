@@ -11,7 +11,7 @@ The other four locked corners (ss_hot, sf_cold, fs_cold and ff) have no Liberty.
 
 ## How the cells are characterised
 
-`make lib` runs `signoff extract` for the six row cells, so the netlist that is characterised is the one that signoff's own checks simulate (C-only extraction of the drawn layout). Each netlist is checked before any simulation: its subcircuit must have exactly the schematic's ports, every device must be one of the kit's 1.8 V MOSFETs, and every other line must be a capacitor. The characteriser (`python3 -m ixora.characterize`) then starts one ngspice process per cell and corner, with one thread, its own run folder under build/lib/work, and the kit's combined models and spinit. A control loop in that process runs every arc, side state and table point, and the standard output carries one result line per point. It prints one line per cell and corner as each finishes, and at the end the number of ngspice starts and the wall time.
+`make lib` runs `signoff extract` for the six row cells, so the netlist that is characterised is the one that signoff's own checks simulate (C-only extraction of the drawn layout). Each netlist is checked before any simulation: its subcircuit must have exactly the schematic's ports, every device must be one of the kit's 1.8 V MOSFETs, and every other line must be a capacitor. The characteriser (`python3 -m ixora.models.characterize`) then starts one ngspice process per cell and corner, with one thread, its own run folder under build/lib/work, and the kit's combined models and spinit. A control loop in that process runs every arc, side state and table point, and the standard output carries one result line per point. It prints one line per cell and corner as each finishes, and at the end the number of ngspice starts and the wall time.
 
 The arcs and side states come from the cell's function in cells/library.toml. An input edge is an arc wherever toggling that input moves the output, and every state of the other inputs that lets it is simulated. The table value is that of the slowest side state at each point, so the tables hold for any state that the arc's (absent) `when` allows. Delay, slew and internal energy are each the greatest over the side states.
 
@@ -33,7 +33,7 @@ gdif1's B is a diffusion input. It drives the source of the pass pMOS, so its ca
 
 ## Verilog models
 
-`python3 -m ixora.verilog` writes one model per cell from the tt Liberty. The model's function is the Liberty function, and each specify path gives the rise and fall delays of the tables at 0.1 ns input slew into the capacitance of four ixora__inv_1 inputs (10.10 fF at tt). The lookup refuses a slew or load outside the table's indices.
+`python3 -m ixora.models.verilog` writes one model per cell from the tt Liberty. The model's function is the Liberty function, and each specify path gives the rise and fall delays of the tables at 0.1 ns input slew into the capacitance of four ixora__inv_1 inputs (10.10 fF at tt). The lookup refuses a slew or load outside the table's indices.
 
 ## Figures at the specify point
 

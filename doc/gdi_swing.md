@@ -355,7 +355,7 @@ Made on 2026-12-20 by `python3 benches/gdi_study.py --extract --out build/work/s
 | nand2b_ref | 6 |
 | sky130_fd_sc_hd__nand2b_1 | 6 |
 
-The library cell's area is the SIZE of build/hd/lef/ixora__gdif1_1.lef. The plain stage was drawn by `python3 -m ixora.draw benches/candidates/gdif1_plain/ixora__gdif1_1.stick.toml --template templates/hd.toml --rules rules/sky130.tsv --out build/work/study/draw`, which the runner calls. The kit's sky130_fd_sc_hd__nand2b_1 is read from the kit's LEF for comparison.
+The library cell's area is the SIZE of build/hd/lef/ixora__gdif1_1.lef. The plain stage was drawn by `python3 -m ixora.layout.draw benches/candidates/gdif1_plain/ixora__gdif1_1.stick.toml --template templates/hd.toml --rules rules/sky130.tsv --out build/work/study/draw`, which the runner calls. The kit's sky130_fd_sc_hd__nand2b_1 is read from the kit's LEF for comparison.
 
 **Area**
 
