@@ -21,7 +21,7 @@ LAYER = {
     "nwell": (64, 20), "diff": (65, 20), "poly": (66, 20), "licon1": (66, 44),
     "li1": (67, 20), "mcon": (67, 44), "met1": (68, 20), "nsdm": (93, 44),
     "psdm": (94, 20), "npc": (95, 20), "hvtp": (78, 44), "lvtn": (125, 44),
-    "areaid.sc": (81, 4), "prBoundary": (235, 4), "pwell.pin": (122, 16),
+    "areaid.sc": (81, 4), "prBoundary": (235, 4), "pwell.pin": (122, 16), "tap": (65, 44),
 }
 LABEL = {"li1": (67, 5), "met1": (68, 5), "nwell": (64, 5), "pwell": (64, 59)}
 
@@ -32,7 +32,7 @@ class DrawError(Exception):
 
 @dataclass
 class Plan:
-    """Heights of a row cell, from the template and the rule table."""
+    """Heights of a cell, from the template and the rule table."""
     pad_licon: tuple
     pad_li: tuple
     tall_li: tuple
@@ -43,6 +43,9 @@ class Plan:
     n_li: tuple
     p_li: tuple
     levels: dict
+    n_floor: float                # lowest n diffusion
+    p_ceiling: float              # highest p diffusion
+    taps: dict = field(default_factory=dict)      # rail -> (tap strip, its implant band)
 
 
 @dataclass
@@ -54,6 +57,7 @@ class Drawn:
     labels: list = field(default_factory=list)      # (text, layer, x, y)
     devices: list = field(default_factory=list)     # (model, W, L)
     ports: list = field(default_factory=list)
+    bound: float = 0.0            # right edge of the shapes before rounding to the width quantum
 
     def add(self, layer, net, x0, y0, x1, y1):
         self.shapes.setdefault(layer, []).append((net, x0, y0, x1, y1))
@@ -98,7 +102,36 @@ def plan_row(rules, tpl):
         "p_high": p_li[1] - half,
     }
     levels = {name: tpl.snap(value) for name, value in levels.items()}
-    return Plan((licon_bottom, licon_top), pad_li, tall_li, pad_poly, npc, n_top, p_bottom, n_li, p_li, levels)
+
+    # diffusion keeps half its spacing from a mirrored neighbour, or its spacing from the tap strips
+    diff_space = rules.space("diff")
+    n_floor, p_ceiling = diff_space / 2, tpl.height - diff_space / 2
+    taps = {}
+    if tpl.taps:
+        taps = plan_taps(rules, tpl)
+        tap_space = rules.space("diff", "tap")
+        n_floor = max(taps["VGND"][0][1] + tap_space, tpl.nsdm[0] + rules.enclosure("nsdm", "diff"))
+        p_ceiling = min(taps["VPWR"][0][0] - tap_space, tpl.psdm[1] - rules.enclosure("psdm", "diff"))
+    return Plan((licon_bottom, licon_top), pad_li, tall_li, pad_poly, npc, n_top, p_bottom, n_li, p_li, levels,
+                tpl.snap_up(n_floor), tpl.snap_down(p_ceiling), taps)
+
+
+def plan_taps(rules, tpl):
+    """Tap strips centred on the rails, one licon high, with their implants out to the device bands."""
+    half = rules.value("licon.1") / 2
+    ptap = (-half, half)
+    ntap = (tpl.height - half, tpl.height + half)
+
+    # each tap implant meets the device implant of the other type and is mirrored across its rail
+    ptap_implant = (-tpl.nsdm[0], tpl.nsdm[0])
+    ntap_implant = (tpl.psdm[1], 2 * tpl.height - tpl.psdm[1])
+    if ptap_implant[1] < ptap[1] + rules.enclosure("psdm", "tap") - 1e-9:
+        raise DrawError(f"{tpl.name}: nsdm starts at {tpl.nsdm[0]:.3f} um, too low for the psdm around the ptap")
+    if ntap_implant[0] > ntap[0] - rules.enclosure("nsdm", "tap") + 1e-9:
+        raise DrawError(f"{tpl.name}: psdm ends at {tpl.psdm[1]:.3f} um, too high for the nsdm around the ntap")
+    if tpl.nwell[1] < ntap[1] + rules.enclosure("nwell", "tap") - 1e-9:
+        raise DrawError(f"{tpl.name}: nwell ends at {tpl.nwell[1]:.3f} um, too low to enclose the ntap")
+    return {"VGND": (ptap, ptap_implant, "psdm"), "VPWR": (ntap, ntap_implant, "nsdm")}
 
 
 def contact_window(rules, tpl, plan, row, net, option, bottom, top):
@@ -149,6 +182,7 @@ class Layout:
         self.islands = {}        # (row, id) -> dict
         self.contacts = {}       # (slot, row) -> (licon stack, li y range)
         self.gate_slots = {}     # gate net -> [slot index]
+        self.pins = {}           # port -> (slot, track) of its met1 pin
 
     def feature(self, *args, **kwargs):
         self.features.append(Feature(*args, **kwargs))
@@ -202,6 +236,9 @@ class Layout:
             island["y"] = (round(self.plan.n_top - width, 6), self.plan.n_top)
         else:
             island["y"] = (self.plan.p_bottom, round(self.plan.p_bottom + width, 6))
+        if island["y"][0] < self.plan.n_floor - 1e-9 or island["y"][1] > self.plan.p_ceiling + 1e-9:
+            raise DrawError(f"{stick.path}: a {width:g} um device in row {row} is wider than its band on "
+                            f"{self.tpl.name}, and folding into fingers is not built")
         self.islands[(row, island["id"])] = island
 
     def build_features(self):
@@ -333,12 +370,58 @@ class Layout:
             bottom, top = plan.n_top + poly_end, plan.pad_poly[1]
         self.feature("poly", gate.gate, gate.index, -half, gate.index, half, bottom, top, kind="strip")
 
-    def solve(self):
+    # met1 pins of a slice cell
+    def pin_shapes(self, port, slot, track):
+        rules = self.rules
+        mcon = rules.value("ct.1") / 2
+        across = self.tpl.snap_up(mcon + rules.value("m1.4"))
+        along = max(mcon + rules.value("m1.5"), rules.value("m1.6") / (4 * across))
+        along = self.tpl.snap_up(along)
+        y = self.tpl.track_y(track)
+        return [Feature("met1", port, slot, -along, slot, along, round(y - across, 6), round(y + across, 6), kind="pin"),
+                Feature("mcon", port, slot, -mcon, slot, mcon, round(y - mcon, 6), round(y + mcon, 6), kind="pin")]
+
+    def pin_columns(self, port, track):
+        """Slots where an li1 column of the port covers an mcon centred on the track."""
+        mcon = self.rules.value("ct.1") / 2
+        y = self.tpl.track_y(track)
+        slots = []
+        for feature in self.features:
+            if feature.layer != "li1" or feature.net != port or feature.left != feature.right:
+                continue
+            if feature.left_offset > -mcon + 1e-9 or feature.right_offset < mcon - 1e-9:
+                continue
+            if feature.bottom <= y - mcon + 1e-9 and feature.top >= y + mcon - 1e-9 and feature.left not in slots:
+                slots.append(feature.left)
+        return slots
+
+    def place_pins(self, tracks):
+        """Put each met1 pin on the column of its net that gives the narrowest cell."""
+        self.pins = {}
+        for port, track in tracks.items():
+            best = None
+            for slot in self.pin_columns(port, track):
+                shapes = self.pin_shapes(port, slot, track)
+                try:
+                    bound = self.compact(self.features + shapes).bound
+                except compact.CompactError:
+                    continue
+                if best is None or bound < best[0] - 1e-9:
+                    best = (bound, slot, shapes)
+            if best is None:
+                raise DrawError(f"{self.stick.path}: pin {port} has no li1 column that reaches track {track}")
+            self.features += best[2]
+            self.pins[port] = (best[1], track)
+
+    def compact(self, features):
         names = [slot.name for slot in self.stick.slots]
         try:
-            placement = compact.solve(self.features, names, self.rules, self.tpl, self.stick.sites)
+            return compact.solve(features, names, self.rules, self.tpl, self.stick.sites)
         except compact.CompactError as error:
             raise DrawError(f"{self.stick.path}: {error}") from None
+
+    def solve(self):
+        placement = self.compact(self.features)
         self.position = placement.position
         self.width = placement.width
         self.bound = placement.bound
@@ -349,7 +432,7 @@ class Layout:
     # polygons
     def draw(self):
         tpl, rules, plan, stick = self.tpl, self.rules, self.plan, self.stick
-        drawn = Drawn(stick.cell, self.width, tpl.height, ports=list(stick.ports))
+        drawn = Drawn(stick.cell, self.width, tpl.height, ports=list(stick.ports), bound=self.bound)
         width, height = self.width, tpl.height
 
         for feature in self.features:
@@ -372,16 +455,14 @@ class Layout:
                 drawn.devices.append((slot.model[row], slot.width[row], slot.length[row]))
 
         # rails
+        mcon = rules.value("ct.1") / 2
         rail = tpl.rail_width / 2
         li_rail = tpl.rail_li_width / 2
         for net, y in (("VGND", 0.0), ("VPWR", height)):
             drawn.add("met1", net, 0.0, y - rail, width, y + rail)
             drawn.add("li1", net, 0.0, y - li_rail, width, y + li_rail)
-            mcon = rules.value("ct.1") / 2
-            x = tpl.rail_mcon_offset
-            while x + mcon <= width - rules.space("mcon") / 2 + 1e-9:
+            for x in self.rail_contacts(rules.value("ct.1") / 2, rules.space("mcon") / 2):
                 drawn.add("mcon", net, round(x - mcon, 6), y - mcon, round(x + mcon, 6), y + mcon)
-                x = round(x + tpl.rail_mcon_pitch, 6)
 
         # wells, implants and markers
         overhang = tpl.nwell_overhang
@@ -395,17 +476,24 @@ class Layout:
         drawn.add("areaid.sc", "", 0.0, 0.0, width, height)
         drawn.add("prBoundary", "", 0.0, 0.0, width, height)
 
-        # pwell pin under the VGND rail, as the kit marks its cells
-        mcon = rules.value("ct.1") / 2
-        drawn.add("pwell.pin", "VNB", tpl.rail_mcon_offset - mcon, -mcon, tpl.rail_mcon_offset + mcon, mcon)
+        labels = [("VGND", "met1", tpl.rail_mcon_offset, 0.0), ("VPWR", "met1", tpl.rail_mcon_offset, height)]
+        if plan.taps:
+            # the wells are tied inside, so VNB and VPB are the rails
+            self.draw_taps(drawn)
+            drawn.ports = [port for port in drawn.ports if port not in stick_format.WELLS]
+        else:
+            # pwell pin under the VGND rail, as the kit marks its cells
+            drawn.add("pwell.pin", "VNB", tpl.rail_mcon_offset - mcon, -mcon, tpl.rail_mcon_offset + mcon, mcon)
+            labels += [("VPB", "nwell", tpl.rail_mcon_offset, height), ("VNB", "pwell", tpl.rail_mcon_offset, 0.0)]
 
         # labels
-        drawn.labels.append(("VGND", "met1", tpl.rail_mcon_offset, 0.0))
-        drawn.labels.append(("VPWR", "met1", tpl.rail_mcon_offset, height))
-        drawn.labels.append(("VPB", "nwell", tpl.rail_mcon_offset, height))
-        drawn.labels.append(("VNB", "pwell", tpl.rail_mcon_offset, 0.0))
+        drawn.labels += labels
         for port in stick.ports:
             if port in ("VGND", "VPWR", "VPB", "VNB"):
+                continue
+            if port in self.pins:
+                slot, track = self.pins[port]
+                drawn.labels.append((port, "met1", self.x(slot, 0.0), tpl.track_y(track)))
                 continue
             shapes = [s for s in drawn.shapes.get("li1", []) if s[0] == port]
             if not shapes:
@@ -413,6 +501,31 @@ class Layout:
             _, x0, y0, x1, y1 = max(shapes, key=lambda s: (s[3] - s[1]) * (s[4] - s[2]))
             drawn.labels.append((port, "li1", tpl.snap((x0 + x1) / 2), tpl.snap((y0 + y1) / 2)))
         return drawn
+
+    def rail_contacts(self, half, margin, offset=None, pitch=None):
+        """Contact centres along a rail, each at least the margin inside the side edges."""
+        tpl = self.tpl
+        offset = tpl.rail_mcon_offset if offset is None else offset
+        pitch = tpl.rail_mcon_pitch if pitch is None else pitch
+        centres = []
+        x = offset
+        while x + half <= self.width - margin + 1e-9:
+            if x - half >= margin - 1e-9:
+                centres.append(x)
+            x = round(x + pitch, 6)
+        return centres
+
+    def draw_taps(self, drawn):
+        """Tap strips under both rails, each contacted to its rail's li1 along the vertical tracks."""
+        rules, width = self.rules, self.width
+        licon = rules.value("licon.1") / 2
+        for net, (strip, implant, implant_layer) in self.plan.taps.items():
+            drawn.add("tap", net, 0.0, strip[0], width, strip[1])
+            drawn.add(implant_layer, "", 0.0, implant[0], width, implant[1])
+            # licons on every vertical track, so that the strips of any two neighbours agree
+            for x in self.rail_contacts(licon, rules.enclosure("tap", "licon1"), self.tpl.vertical_offset,
+                                        self.tpl.vertical_pitch):
+                drawn.add("licon1", net, round(x - licon, 6), strip[0], round(x + licon, 6), strip[1])
 
     def draw_threshold_implants(self, drawn):
         tpl, rules = self.tpl, self.rules
@@ -455,10 +568,31 @@ class Layout:
                 raise DrawError(f"{self.stick.path}: an hvt pFET lies within lvtn.9 of the lvtn")
 
 
-def layout(stick, rules, tpl):
+def pin_tracks(stick, tpl, overrides=None):
+    """Track of each signal pin: the template's plan by position in the port list, then the overrides."""
+    signals = [port for port in stick.ports if port not in (*stick_format.RAILS.values(), *stick_format.WELLS)]
+    plans = [plan for plan in tpl.pin_plans if len(plan) == len(signals)]
+    if not plans:
+        raise DrawError(f"{stick.path}: {tpl.name} has no pin plan for a cell of {len(signals)} pins")
+    tracks = dict(zip(signals, plans[0]))
+    for port, track in (overrides or {}).items():
+        if port not in tracks:
+            raise DrawError(f"{stick.path}: no signal pin {port}")
+        if track not in tpl.pin_tracks:
+            raise DrawError(f"{stick.path}: pin {port} on track {track}, which is not a pin track of {tpl.name}")
+        tracks[port] = track
+    taken = sorted(track for track in tracks.values())
+    if len(set(taken)) != len(taken):
+        raise DrawError(f"{stick.path}: two pins on one track ({tracks})")
+    return tracks
+
+
+def layout(stick, rules, tpl, pins=None):
     cell = Layout(stick, rules, tpl)
     cell.find_islands()
     cell.build_features()
+    if tpl.pin_layer == "met1":
+        cell.place_pins(pins if pins is not None else pin_tracks(stick, tpl))
     cell.solve()
     return cell.draw()
 

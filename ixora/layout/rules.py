@@ -9,11 +9,14 @@ from .files import read_text
 
 KINDS = ("width", "space", "enclosure", "extension", "area")
 
-# kit layer names; gate is poly over diff, as the periphery rules use it
+# kit layer names; gate is poly over diff, and difftap is diff or tap, as the periphery rules use them
 LAYERS = (
-    "diff", "tap", "poly", "gate", "licon1", "li1", "mcon", "met1", "via", "met2",
+    "diff", "tap", "difftap", "poly", "gate", "licon1", "li1", "mcon", "met1", "via", "met2",
     "nwell", "pwell", "nsdm", "psdm", "npc", "hvtp", "lvtn",
 )
+
+# a rule on a union layer holds for each of its parts
+UNIONS = {"difftap": ("diff", "tap")}
 
 # layers a rule of each kind names
 LAYER_COUNTS = {
@@ -68,11 +71,13 @@ class RuleTable:
         for rule in self.rules.values():
             if rule.kind != kind:
                 continue
-            same = rule.layers == wanted
+            same = _covers(rule.layers, wanted)
             if kind == "space" and len(wanted) == 2:
-                same = same or rule.layers == wanted[::-1]
+                same = same or _covers(rule.layers, wanted[::-1])
+                # a one-layer spacing on a union holds between two of its parts
+                same = same or (len(rule.layers) == 1 and _covers(rule.layers * 2, wanted))
             if kind == "space" and len(wanted) == 1:
-                same = rule.layers in (wanted, wanted * 2)
+                same = _covers(rule.layers, wanted) or _covers(rule.layers, wanted * 2)
             if same:
                 found.append(rule)
         return found
@@ -90,6 +95,13 @@ class RuleTable:
 
     def enclosure(self, outer, inner):
         return self.constraint("enclosure", outer, inner)
+
+
+def _covers(rule_layers, wanted):
+    """True where each layer of a rule is the wanted layer or a union holding it."""
+    if len(rule_layers) != len(wanted):
+        return False
+    return all(ours == theirs or theirs in UNIONS.get(ours, ()) for ours, theirs in zip(rule_layers, wanted))
 
 
 def parse(text, path="<table>"):

@@ -8,6 +8,9 @@ from pathlib import Path
 from .files import read_text
 
 
+PIN_LAYERS = ("li1", "met1")
+
+
 class TemplateError(Exception):
     """A template that cannot be read."""
 
@@ -36,6 +39,14 @@ class Template:
     nsdm: tuple
     psdm: tuple
     hvtp: tuple
+    row: bool = True              # a row cell on a site; otherwise a block with its wells tied inside
+    taps: bool = False            # an ntap strip under VPWR and a ptap strip under VGND in every cell
+    pin_layer: str = "li1"
+    pin_plans: tuple = ()         # met1 track of each signal pin by its position in the port list, per pin count
+
+    @property
+    def quantum(self):
+        return self.site_width
 
     def track_y(self, index):
         return self.track_offset + self.track_pitch * index
@@ -66,6 +77,32 @@ def load(path):
     try:
         rails, tracks = data["rails"], data["tracks"]
         vertical, wells = data["vertical_tracks"], data["wells"]
+        pins = data.get("pins", {})
+        row = data.get("row", True)
+        taps = data.get("taps", False)
+        if not isinstance(row, bool) or not isinstance(taps, bool):
+            raise TemplateError(f"{path}: row and taps are true or false")
+        pin_layer = pins.get("layer", "li1")
+        if pin_layer not in PIN_LAYERS:
+            raise TemplateError(f"{path}: pin layer must be one of {list(PIN_LAYERS)}")
+        plans = pins.get("plans", [])
+        pin_tracks = tuple(int(k) for k in tracks["pins"])
+        if not isinstance(plans, list) or not all(isinstance(plan, list) for plan in plans):
+            raise TemplateError(f"{path}: pin plans must be a list of lists of track numbers")
+        counts = set()
+        for plan in plans:
+            if not plan or any(isinstance(k, bool) or not isinstance(k, int) for k in plan):
+                raise TemplateError(f"{path}: a pin plan must be a list of track numbers")
+            outside = sorted(set(plan) - set(pin_tracks))
+            if outside:
+                raise TemplateError(f"{path}: a pin plan names tracks {outside}, which are not pin tracks")
+            if len(set(plan)) != len(plan):
+                raise TemplateError(f"{path}: a pin plan names a track twice")
+            if len(plan) in counts:
+                raise TemplateError(f"{path}: two pin plans for cells of {len(plan)} pins")
+            counts.add(len(plan))
+        if pin_layer == "met1" and not plans:
+            raise TemplateError(f"{path}: met1 pins need a pin plan")
         return Template(
             name=str(data["name"]),
             height=float(data["height"]),
@@ -80,7 +117,7 @@ def load(path):
             rail_mcon_pitch=float(rails["mcon_pitch"]),
             track_offset=float(tracks["offset"]),
             track_pitch=float(tracks["pitch"]),
-            pin_tracks=tuple(int(k) for k in tracks["pins"]),
+            pin_tracks=pin_tracks,
             pad_track=int(tracks["pad"]),
             vertical_offset=float(vertical["offset"]),
             vertical_pitch=float(vertical["pitch"]),
@@ -89,6 +126,10 @@ def load(path):
             nsdm=_pair(wells, "nsdm", path),
             psdm=_pair(wells, "psdm", path),
             hvtp=_pair(wells, "hvtp", path),
+            row=row,
+            taps=taps,
+            pin_layer=pin_layer,
+            pin_plans=tuple(tuple(plan) for plan in plans),
         )
     except KeyError as error:
         raise TemplateError(f"{path}: missing key {error.args[0]}") from None
