@@ -7,7 +7,7 @@ CELLS := $(patsubst cells/%.stick.toml,%,$(STICKS))
 
 SETUP_STAMP := build/setup.stamp
 
-.PHONY: all setup cells lib block report views bench test signoff check clean
+.PHONY: all setup cells slice lib block report views bench test signoff signoff-row signoff-dp10 check clean
 
 # run a recipe and print its wall time
 define timed
@@ -27,6 +27,15 @@ $(SETUP_STAMP): pyproject.toml
 
 cells: $(SETUP_STAMP) $(STICKS) ixora/*.py rules/sky130.tsv templates/hd.toml
 	$(call timed,cells,$(PYTHON) -m ixora.layout.draw $(STICKS) --template templates/hd.toml --rules rules/sky130.tsv --out build/hd)
+
+# the row cells that the slice uses, retargeted onto dp10, with function-only Verilog models
+SLICE_CELLS := ixora__inv_1 ixora__nand2_1 ixora__nor2_1 ixora__a21oi_1
+
+slice: cells templates/dp10.toml
+	$(call timed,slice,$(PYTHON) -m ixora.layout.retarget $(SLICE_CELLS:%=build/hd/gds/%.gds) \
+	  --schematic $(SLICE_CELLS:%=cells/%.spice) --template templates/dp10.toml --rules rules/sky130.tsv --out build/dp10 \
+	  && $(PYTHON) -m ixora.models.verilog --functional cells/library.toml --only $(SLICE_CELLS) \
+	     --rename ixora__ ixora_dp10__ --out build/dp10/verilog)
 
 # Liberty at tt and ss from the extracted cells, and Verilog models from the tt Liberty
 lib: cells cells/library.toml
@@ -52,8 +61,10 @@ report: cells lib
 	$(call timed,report,$(PYTHON) -m ixora.report --config signoff/ixora.toml --liberty build/lib --out build/report --doc doc/results.md)
 
 # refresh the committed LEF, Liberty and Verilog from a fresh build
-views: cells lib
+views: cells lib slice
 	cp $(patsubst %,build/hd/lef/%.lef,$(CELLS)) lef/
+	cp build/dp10/lef/*.lef lef/
+	cp build/dp10/verilog/*.v verilog/
 	cp build/lib/*.lib lib/
 	cp build/lib/verilog/*.v verilog/
 
@@ -65,10 +76,16 @@ bench: cells
 test: $(SETUP_STAMP)
 	$(call timed,pytest,$(PYTHON) -m pytest -q -rxs tests)
 
-signoff: cells lib block
+# both configurations, each whole
+signoff: signoff-row signoff-dp10
+
+signoff-row: cells lib block
 	$(call timed,signoff,$(SIGNOFF) run signoff/ixora.toml)
 
-check: cells lib block signoff test
+signoff-dp10: slice
+	$(call timed,signoff dp10,$(SIGNOFF) run signoff/ixora_dp10.toml)
+
+check: cells lib block slice signoff test
 
 clean:
 	rm -rf build
