@@ -25,6 +25,12 @@ DAMAGED = {
                                             "that Draw could not have made"),
     "inv_met2.toml": ("ixora__inv_1", "layer 69/20 at (0.200, 1.000) to (0.500, 1.300) um is a shape "
                                       "that Draw could not have made"),
+    "inv_missing_mcon.toml": ("ixora__inv_1", "the GDS lacks mcon (67/44) at (0.145, -0.085) to (0.315, 0.085) um, "
+                                              "which Draw draws for what Read saw, so its shapes are not ones "
+                                              "that Draw could have made"),
+    "nand2_cut_y.toml": ("ixora__nand2_1", "the layout has 2 unlabelled nets and the schematic 1 internal nets "
+                                           "['sna'], so a net is drawn in pieces, among them li1 (67/20) at "
+                                           "(0.185, 0.255) to (0.355, 0.905) um"),
 }
 VARIANTS = {
     "nand2_narrow_pa.spice": ("ixora__nand2_1", "XMPA: W 0.65 in the schematic, 1.0 in the layout"),
@@ -32,6 +38,7 @@ VARIANTS = {
     "inv_plain_p.spice": ("ixora__inv_1", "XMP: model sky130_fd_pr__pfet_01v8 in the schematic, "
                                           "sky130_fd_pr__pfet_01v8_hvt in the layout"),
     "nand2_swapped_stack.spice": ("ixora__nand2_1", "is connected like no transistor of the schematic"),
+    "inv_resistor.spice": ("ixora__inv_1", "inv_resistor.spice line 5: not a transistor line: R1 Y VGND 1k"),
 }
 
 
@@ -90,6 +97,12 @@ def damage(case, built, tmp_path, setup):
     for shape in spec.get("add", []):
         x0, y0, x1, y1 = shape["rect"]
         cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=shape["layer"], datatype=shape["datatype"]))
+    for shape in spec.get("delete", []):
+        doomed = [polygon for polygon in cell.polygons if (polygon.layer, polygon.datatype) ==
+                  (shape["layer"], shape["datatype"]) and
+                  [round(v, 4) for v in polygon.bounding_box()[0] + polygon.bounding_box()[1]] == shape["rect"]]
+        assert len(doomed) == 1, f"{case.name}: no shape {shape}"
+        cell.remove(*doomed)
     if "delete_label" in spec:
         doomed = [label for label in cell.labels if label.text == spec["delete_label"]]
         assert doomed, f"{case.name}: no label {spec['delete_label']}"
@@ -136,6 +149,16 @@ def test_round_trip_keeps_devices(built, setup, name):
     assert recovered.ports == read.read_schematic(schematic(cell)).ports
     assert recovered.outputs == original.outputs
     assert recovered.sites == original.sites
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_writer_keeps_source_sticks(setup, name):
+    # the committed descriptions carry what Read never sets, such as symmetry
+    tpl, _ = setup
+    path = ROOT / "cells" / f"ixora__{name}_1.stick.toml"
+    source = stick.load(path, tpl)
+    print(f"read: writer on {path.name}, symmetry {source.symmetry}")
+    assert stick.parse(read.stick_text(source), path, tpl) == source
 
 
 def test_labelled_segment_opens_its_wire(built, tmp_path, setup):
@@ -208,6 +231,20 @@ def test_schematic_variant_refused(built, setup, name):
     message = refused(built / f"{cell}.gds", CASES / name, setup)
     print(f"read: {name}: {message}")
     assert piece in message
+
+
+def test_missing_schematic_refused(built, setup):
+    path = CASES / "absent.spice"
+    message = refused(built / "ixora__inv_1.gds", path, setup)
+    print(f"read: {message}")
+    assert message == f"{path}: schematic not found"
+
+
+def test_schematic_of_another_cell_refused(built, setup):
+    path = built / "ixora__inv_1.gds"
+    message = refused(path, schematic("ixora__buf_1"), setup)
+    print(f"read: {message}")
+    assert message == f"{path}: holds cell ixora__inv_1, the schematic {schematic('ixora__buf_1')} describes ixora__buf_1"
 
 
 def test_command_line_refusal(built, tmp_path, capsys):

@@ -90,9 +90,12 @@ class Rect:
 
 
 def describe(layer, rect):
+    """A shape by layer name, layer/datatype and corners in um."""
     number, datatype = draw.LAYER[layer] if isinstance(layer, str) else layer
-    name = f"{LAYER_NAME[(number, datatype)]} ({number}/{datatype})" if (number, datatype) in LAYER_NAME \
-        else f"layer {number}/{datatype}"
+    if (number, datatype) in LAYER_NAME:
+        name = f"{LAYER_NAME[(number, datatype)]} ({number}/{datatype})"
+    else:
+        name = f"layer {number}/{datatype}"
     return f"{name} at ({um(rect.x0):.3f}, {um(rect.y0):.3f}) to ({um(rect.x1):.3f}, {um(rect.y1):.3f}) um"
 
 
@@ -195,7 +198,7 @@ def polarity(model):
 
 # GDS
 @dataclass
-class Layout:
+class GdsCell:
     cell: str
     shapes: dict                  # (layer, datatype) -> [Rect]
     labels: list                  # (text, (layer, texttype), x, y) in nm
@@ -241,7 +244,7 @@ def load_gds(path):
             raise ReadError(f"{path}: label {label.text} on {layer[0]}/{layer[1]} at ({x:.3f}, {y:.3f}) um "
                             f"is on no label layer that Draw writes")
         labels.append((label.text, layer, nm(x), nm(y)))
-    return Layout(cell.name, shapes, labels)
+    return GdsCell(cell.name, shapes, labels)
 
 
 # union-find over conductors
@@ -436,16 +439,14 @@ class Reader:
     # li1: rails, diffusion contacts, gate contacts, then wires
     def classify_li(self):
         self.li = self.rects("li1")
-        free = Counter(self.li)
-        index = {}
+        free = {}
         for i, rect in enumerate(self.li):
-            index.setdefault(rect, []).append(i)
+            free.setdefault(rect, []).append(i)
 
+        # take one of the identical rectangles, if any is left
         def take(rect):
-            if free[rect] <= 0:
-                return None
-            free[rect] -= 1
-            return index[rect][-free[rect] - 1]
+            left = free.get(rect)
+            return left.pop(0) if left else None
 
         # rails
         rail = nm(self.tpl.rail_li_width / 2)
@@ -470,11 +471,8 @@ class Reader:
         by_height = {}
         for name in LEVELS:
             by_height.setdefault(self.levels[name], name)
-        for i, rect in enumerate(self.li):
-            if not free[rect]:
-                continue
-            free[rect] -= 1
-            self.segments.append(self.read_segment(i, rect, by_height))
+        for i in sorted(i for left in free.values() for i in left):
+            self.segments.append(self.read_segment(i, self.li[i], by_height))
 
     def read_contact(self, island, x, stack, take):
         """The contact option that draws this licon stack and an li1 shape of the cell."""
@@ -741,6 +739,9 @@ class Reader:
             return False
 
         search(0, [])
+        if visits[0] > SEARCH_LIMIT and best["differences"] != []:
+            raise ReadError(f"{self.where}: the match of layout and schematic devices gave up after "
+                            f"{SEARCH_LIMIT} steps")
         if best["binding"] is None:
             self.explain_mismatch(layout, layout[min(best["depth"], len(layout) - 1)])
         if best["differences"]:
@@ -833,6 +834,8 @@ class Reader:
         ports = list(self.schematic.ports)
         gates = {device.gate for device in self.schematic.devices}
         outputs = [port for port in ports if port not in (*RAILS.values(), *WELLS) and port not in gates]
+
+        # A GDS holds no LEF symmetry, so the stick keeps the default and a caller sets it where it matters.
         return Stick(self.layout.cell, self.where, self.sites, ports, outputs, slots, wires, row_width, row_length,
                      row_model)
 
