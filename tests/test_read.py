@@ -174,6 +174,21 @@ def test_labelled_segment_opens_its_wire(built, tmp_path, setup):
     assert first.net == "Y" and len(first.points) == 2
 
 
+def test_spacer_keeps_hidden_gap(built, tmp_path, setup):
+    # a route slot without wires draws nothing, yet moves the B contact one grid step
+    tpl, rules = setup
+    described = stick.load(CASES / "nand2_spacer.stick.toml", tpl)
+    path = tmp_path / "ixora__nand2_1.gds"
+    draw.write_gds(draw.layout(described, rules, tpl), path)
+    recovered = read.read_cell(path, schematic("ixora__nand2_1"), tpl, rules)
+    again = tmp_path / "again.gds"
+    draw.write_gds(draw.layout(recovered, rules, tpl), again)
+    assert_same_gds(path, again)
+    names = [slot.name for slot in recovered.slots]
+    print(f"read: nand2 with a hidden route slot: {names}")
+    assert names.index("spacer") == names.index("pad_b") - 1
+
+
 def test_command_line_writes_stick(built, tmp_path, capsys):
     out = tmp_path / "read"
     code = read.main([str(built / "ixora__nand2_1.gds"), "--schematic", str(schematic("ixora__nand2_1")),

@@ -780,9 +780,15 @@ class Reader:
         return self.binding[node]
 
     # stick description
-    def build_stick(self, split=False):
-        position = {x: k for k, x in enumerate(self.xs)}
-        slots = [self.slot(k, x) for k, x in enumerate(self.xs)]
+    def build_stick(self, split=False, spacers=()):
+        """The stick description, with a route slot before each x in spacers."""
+        self.order = []
+        for x in self.xs:
+            if x in spacers:
+                self.order.append(None)
+            self.order.append(x)
+        position = {x: k for k, x in enumerate(self.order) if x is not None}
+        slots = [self.slot(k, x) for k, x in enumerate(self.order)]
 
         # gate slots: rows, sizes and models
         for gate in self.gates:
@@ -798,7 +804,7 @@ class Reader:
             slot = slots[position[contact.x]]
             slot.nets[contact.row] = self.net(("li1", contact.li), describe("li1", self.li[contact.li]))
             slot.contacts[contact.row] = contact.option
-        for slot, x in zip(slots, self.xs):
+        for slot, x in zip(slots, self.order):
             if slot.kind != "diffusion":
                 continue
             for island in self.islands:
@@ -828,6 +834,13 @@ class Reader:
                 if slot.kind == "route":
                     slot.gate = net
 
+        # a spacer takes a net of the slot after it, which Draw never shows
+        for k in reversed(range(len(slots))):
+            if self.order[k] is None:
+                after = slots[k + 1]
+                slot = slots[k]
+                slot.gate = after.gate or next(iter(after.nets.values()))
+
         self.name_slots(slots)
         wires = self.chain(position, split)
         row_width, row_length, row_model = self.row_defaults()
@@ -840,7 +853,7 @@ class Reader:
                      row_model)
 
     def slot(self, k, x):
-        kind = self.kinds[x]
+        kind = "route" if x is None else self.kinds[x]
         slot = Slot(index=k, name="", kind=kind)
         if kind == "gate":
             slot.rows = ()
@@ -850,8 +863,10 @@ class Reader:
         """Diffusion columns d0, d1, ... and the other slots by kind and net, numbered where repeated."""
         names = []
         columns = 0
-        for slot in slots:
-            if slot.kind == "diffusion":
+        for slot, x in zip(slots, self.order):
+            if x is None:
+                names.append("spacer")
+            elif slot.kind == "diffusion":
                 names.append(f"d{columns}")
                 columns += 1
             else:
@@ -863,6 +878,18 @@ class Reader:
                 seen[name] += 1
                 name = f"{name}_{seen[name]}"
             slot.name = name
+
+    def short_gap(self, stick, rules):
+        """The first x before which Draw of the stick places a slot closer to its neighbour than the GDS."""
+        cell = draw.Layout(stick, rules, self.tpl)
+        cell.find_islands()
+        cell.build_features()
+        cell.solve()
+        seen = [(nm(cell.position[k]), x) for k, x in enumerate(self.order) if x is not None]
+        for (drawn_left, left), (drawn_right, right) in zip(seen, seen[1:]):
+            if drawn_right - drawn_left < right - left:
+                return right
+        return None
 
     def chain(self, position, split):
         """Wires as paths, those that carry a port's label first; with split, each labelled segment opens one."""
@@ -1053,12 +1080,20 @@ def read_cell(gds_path, schematic_path, tpl, rules):
     reader = Reader(gds_path, schematic, tpl, rules)
     reader.run()
 
+    # A slot that draws nothing, such as a route slot without wires, still keeps its neighbours one grid
+    # step apart, so add a spacer wherever Draw of the stick closes a gap that the GDS holds open.
+    spacers = set()
+    while True:
+        stick, drawn = redraw(reader.where, reader.build_stick(spacers=spacers), tpl, rules)
+        gap = reader.short_gap(stick, rules)
+        if gap is None or gap in spacers:
+            break
+        spacers.add(gap)
+
     # Draw labels a port on the first of its largest li1 shapes, so the order of the wire segments can
     # move a label between shapes of equal area; split the wires at the labelled segments only if it does.
-    for split in (False, True):
-        stick, drawn = redraw(reader.where, reader.build_stick(split), tpl, rules)
-        if drawn_shapes(drawn)[1] == Counter(reader.layout.labels):
-            break
+    if drawn_shapes(drawn)[1] != Counter(reader.layout.labels):
+        stick, drawn = redraw(reader.where, reader.build_stick(True, spacers), tpl, rules)
     compare(reader.where, reader.layout, drawn)
     return stick
 
