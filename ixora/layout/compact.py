@@ -78,6 +78,10 @@ def constraints(features, names, rules, grid):
             space = spacing(rules, a, b)
             if space is None:
                 continue
+
+            # Keep at least one grid step between shapes that a rule separates, even where the table
+            # lacks the rule, so that they never touch and merge: a gap below the rule is what drc sees.
+            space = max(space, grid)
             gap = max(b.bottom - a.top, a.bottom - b.top)
             if gap >= space - 1e-9:
                 continue
