@@ -128,34 +128,32 @@ def test_garbled_pins_option_is_refused(text, message):
     print(f"retarget: --pins {text} refused", flush=True)
 
 
-@pytest.mark.parametrize("order", ["as_found", "reversed"])
-def test_pin_goes_to_the_column_of_the_narrowest_cell(order, monkeypatch):
+@pytest.mark.parametrize("widths", [(1.36, 1.02), (1.02, 1.36)], ids=["second_narrower", "first_narrower"])
+def test_pin_goes_to_the_column_of_the_narrowest_cell(widths, monkeypatch):
+    # Y of this case reaches track 2 in two columns; the cell width that each would give is made up here
     two_columns = stick.load(CASES / "sticks" / "two_output_columns.stick.toml", HD)
     tracks = draw.pin_tracks(two_columns, DP10)
     cell = retarget.slice_stick(two_columns, DP10, tracks)
-    columns = draw.Layout.pin_columns
-    if order == "reversed":
-        monkeypatch.setattr(draw.Layout, "pin_columns", lambda self, port, track: columns(self, port, track)[::-1])
-
-    # width with each column of Y forced, against the one chosen
     layout = draw.Layout(cell, TABLE, DP10)
     layout.find_islands()
     layout.build_features()
-    candidates = columns(layout, "Y", tracks["Y"])
-    forced = {}
-    for slot in candidates:
-        trial = draw.Layout(cell, TABLE, DP10)
-        trial.find_islands()
-        trial.build_features()
-        monkeypatch.setattr(trial, "pin_columns", lambda port, track, slot=slot, trial=trial:
-                            [slot] if port == "Y" else columns(trial, port, track))
-        trial.place_pins(tracks)
-        trial.solve()
-        forced[slot] = trial.bound
-    chosen = draw.layout(cell, TABLE, DP10, tracks)
-    print(f"retarget: {order}, Y columns {forced}, chosen bound {chosen.bound}", flush=True)
-    assert len(candidates) >= 2 and len(set(forced.values())) >= 2
-    assert chosen.bound == min(forced.values())
+    columns = layout.pin_columns("Y", tracks["Y"])
+    assert len(columns) == 2
+    width_of = dict(zip(columns, widths))
+    solve = layout.compact
+
+    def made_up(features):
+        placement = solve(features)
+        pin = [feature.left for feature in features if feature.kind == "pin" and feature.net == "Y"]
+        if pin:
+            placement.bound = width_of[pin[0]]
+        return placement
+
+    monkeypatch.setattr(layout, "compact", made_up)
+    layout.place_pins(tracks)
+    chosen = layout.pins["Y"][0]
+    print(f"retarget: columns {width_of}, Y placed on {chosen}", flush=True)
+    assert width_of[chosen] == min(widths)
 
 
 def test_device_wider_than_its_band_is_refused():
@@ -264,3 +262,34 @@ def test_missing_gds_fails_the_command(tmp_path):
     assert result.returncode == 1
     assert "GDS not found" in result.stderr
     assert not (tmp_path / "out" / "gds").exists()
+
+
+# shared rails of mirrored bits
+@pytest.mark.xfail(strict=True, reason="rail mcons of two cells across a shared rail can sit 0.17 um apart: the "
+                                       "0.34 um width quantum is under the 0.36 um mcon pitch, so no placement-free "
+                                       "lattice of rail mcons exists")
+def test_rail_mcons_of_mirrored_bits_keep_ct2(sliced):
+    out, _ = sliced
+    mcon = (67, 44)
+
+    def rail_mcons(name, dx):
+        cell = gdstk.read_gds(str(out / "gds" / f"{name}.gds")).top_level()[0]
+        boxes = []
+        for polygon in cell.polygons:
+            if (polygon.layer, polygon.datatype) != mcon:
+                continue
+            (x0, y0), (x1, y1) = polygon.bounding_box()
+            if abs((y0 + y1) / 2 - DP10.height) > 1e-6:
+                continue
+            boxes.append((x0 + dx, x1 + dx))
+        return boxes
+
+    # nand2 in a bit, and inv mirrored in the bit above, one column to the right, sharing VPWR
+    lower = rail_mcons("ixora_dp10__nand2_1", 0.0)
+    upper = rail_mcons("ixora_dp10__inv_1", DP10.site_width)
+    gaps = [max(b[0] - a[1], a[0] - b[1]) for a in lower for b in upper]
+    closest = min(gaps)
+    print(f"retarget: closest rail mcons of the two bits {closest:.3f} um apart, ct.2 {TABLE.value('ct.2')}", flush=True)
+    # two mcons may coincide, or keep ct.2 apart
+    size = TABLE.value("ct.1")
+    assert all(gap >= TABLE.value("ct.2") - 1e-9 or abs(gap + size) < 1e-9 for gap in gaps)
