@@ -5,7 +5,8 @@ ixora-shift draws every cell once on the sky130_fd_sc_hd row, signs it off there
 pitch-matched datapath slice, as the plan (ixora-shift architecture) describes. The table lists the findings
 against that plan from Design review of the architecture (DR1 to DR10), from a second reading of the plan
 (R2-1 to R2-3), from the review of the swing assist (DR11 to DR13) and from the review of the characteriser
-the routed block and the comparison report (R3-1 to R3-11), each with its fix, the test or run that covers it and its status in this repository. When the
+the routed block and the comparison report (R3-1 to R3-11), from the review of the retargeter (R4-1 to R4-5)
+and from building the retargeter (R4-6 to R4-8), each with its fix, the test or run that covers it and its status in this repository. When the
 covering test belongs to a later step of the plan (ixora-shift architecture, section Order of work), you will
 find the item in signoff/pending until that step is built.
 
@@ -302,4 +303,83 @@ find the item in signoff/pending until that step is built.
      - tests/test_draw.py, which holds every own input to at least its kit pin's count, and the pin-access
        table of ``make report``.
      - Fixed. The routed block and every signoff check pass on the redrawn cells.
-
+   * - R4-1
+     - The locked slice goals (every central cell no wider than its kit cell in whole 0.34 um columns) lie below
+       any layout. a21oi has four contacted columns and three gates, 1.78 um, so 2.04 um on the quantum
+       against 1.70, and gdif1's p row is two islands, at least 2.51 um, so 2.72 um against 2.04.
+     - high
+     - The goals are the compaction lower bounds rounded up to whole columns: 1.36 um for inv, nand2 and nor2,
+       2.04 um for a21oi and 2.72 um for gdif1, at the 3.40 um bit pitch.
+     - signoff's goals check on signoff/ixora_dp10.toml, and the width and compaction bound that ``make slice``
+       prints for each cell.
+     - Met for the four static cells on their LEF size (inv 1.02 um, nand2 and nor2 1.36 um, a21oi 2.04 um,
+       ``make slice``), checked by tests/test_retarget.py. signoff's own figure for a block is the bounding box
+       of all layers (R4-7), so its goals rows stand open as tool rows. gdif1 comes with the next step.
+   * - R4-2
+     - With poly.2 removed, nand2's A and B gates stay 0.27 um apart, because the p-row Y contact between them
+       is held by licon.11a, so a fault naming drc on the dp10 nand2 would be missed.
+     - medium
+     - The dropped-spacing-row fault names drc on the dp10 a21oi. The two-gate case of DR5 stays in
+       tests/cases.
+     - The ``[[fault]]`` of signoff/ixora_dp10.toml (tests/faults/drop_poly_space.patch, built by
+       ``make slice``), which must fail drc on ixora_dp10__a21oi_1 at poly.2.
+     - Fixed. On dp10 the a21oi's gates are held apart by its pins, not by poly.2, but its A1 and A2 gate
+       contacts are held by poly.2 with the four-pin plan of templates/dp10.toml (inputs on tracks 2 to 4):
+       without the row the closest poly shapes of two nets sit 0.08 um apart, and the fault run fails drc.
+       Of the four-pin plans that keep a21oi at 2.04 um, the plan with its inputs on tracks 5 to 3 leaves no
+       shape held by poly.2, so with it the fault could not show.
+   * - R4-3
+     - On hd exactly one 0.17 um poly contact fits between the diffusion bands, so the flip-flop's gate
+       contacts at more than one level cannot be drawn.
+     - high
+     - The flip-flop's additions to the stick format hold per-island offsets from the band edge and nsdm or
+       psdm cut-outs; Read refuses both.
+     - The stick cases of the flip-flop's step; signoff's drc, lvs and abutment on ixora__dfxtp_1.
+     - Not built. It comes with the flip-flop's Draw additions and stands in signoff/pending.
+   * - R4-4
+     - The round trip covers every row cell, and Read refuses straps, split gates and contact levels, so the
+       flip-flop fails the test once it lands.
+     - medium
+     - The round trip covers the row cells that the slice uses; a case holds that Read refuses the flip-flop
+       and names the feature.
+     - tests/test_read.py, the round trip over inv, buf, nand2, nor2, a21oi and gdif1, and the refusal case of
+       the flip-flop's step.
+     - The round trip is built and passes for the six cells. The refusal case comes with the flip-flop's Draw
+       additions and stands in signoff/pending.
+   * - R4-5
+     - The retargeter's second step put the buffer on dp10 before the flip-flop, against the order of the
+       specification.
+     - medium
+     - The buffer's slice cell moves to the step of the remaining cells.
+     - The order of the issues.
+     - ``make slice`` retargets inv, nand2, nor2 and a21oi only. The buffer's slice cell stands in
+       signoff/pending.
+   * - R4-6
+     - The dp10 width quantum (0.34 um) is under the least mcon pitch (0.36 um), so no lattice of rail mcons is
+       the same for every placement. A nand2 under an inv one column over, sharing VPWR, puts two rail mcons
+       0.17 um apart, under ct.2. Each cell alone passes drc.
+     - high
+     - None yet. Inside a cell the rail mcons sit on every other vertical track. The tap licons sit on every
+       vertical track, which licon.2 allows, so the tap strips of any two cells agree.
+     - tests/test_retarget.py holds the case as a listed miss (xfail); the dp10 test array of the next step
+       will meet it in drc.
+     - Open, in signoff/pending (plan:dp10:rail_contacts). Ways out are rail mcons drawn by the tiler on a
+       lattice of the whole slice, with the rails as joined ports of the cells, or a width quantum of 0.68 um.
+   * - R4-7
+     - signoff measures a cell with ``row = false`` by the bounding box of every drawn layer. The dp10
+       template centres rails, tap strips, implants and nwell on the bit boundaries, so the figure takes in
+       what the cell shares with its neighbours: 5.467 um2 for a 1.02 um inverter whose area is 3.468 um2.
+     - medium
+     - None in the design: the shared halves are what the plan's template asks for. The goal rows stand in
+       signoff/pending as tool rows, and a test of the LEF size against the locked goals stands in.
+     - tests/test_retarget.py, ``test_slice_cells_meet_the_locked_area_on_their_lef_size``.
+     - Open as a tool item in signoff/pending.
+   * - R4-8
+     - Read recovers only what the Draw stage draws, and some sticks draw the same: on hd a ``short`` p
+       contact can equal a ``full`` one, which differs again on dp10, and a stick's symmetry is in no GDS.
+     - medium
+     - Read writes the first option that redraws the GDS exactly. The retargeter gives every slice cell the
+       symmetry X Y, which the mirrored bits need.
+     - tests/test_read.py's round trip on hd; signoff's drc and lvs on the dp10 cells.
+     - Known limit. No slice cell of this step has such a contact, and a cell drawn by hand is refused (in
+       signoff/pending).
