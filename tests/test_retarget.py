@@ -31,6 +31,7 @@ TEMPLATES = {
     "met1_without_plan.toml": (TemplateError, "met1 pins need a pin plan"),
     "nwell_short_of_ntap.toml": (DrawError, "too low to enclose the ntap"),
     "nsdm_too_low.toml": (DrawError, "too low for the psdm around the ptap"),
+    "psdm_too_high.toml": (DrawError, "too high for the nsdm around the ntap"),
 }
 
 
