@@ -1,6 +1,9 @@
 # ixora-shift build
 
-PYTHON ?= python3
+# every recipe runs Python from this tree's own virtual environment
+BASE_PYTHON ?= python3
+VENV := $(CURDIR)/build/venv
+PYTHON ?= $(VENV)/bin/python
 SIGNOFF ?= signoff
 STICKS := $(wildcard cells/*.stick.toml)
 CELLS := $(patsubst cells/%.stick.toml,%,$(STICKS))
@@ -18,11 +21,14 @@ endef
 
 all: cells
 
-# install gdstk and pytest from the registry once per pyproject.toml
+# install the package with gdstk and pytest into build/venv once per pyproject.toml
 setup: $(SETUP_STAMP)
 
-$(SETUP_STAMP): pyproject.toml
-	$(call timed,setup,$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]")
+$(VENV)/pyvenv.cfg:
+	$(BASE_PYTHON) -m venv $(VENV)
+
+$(SETUP_STAMP): pyproject.toml $(VENV)/pyvenv.cfg
+	$(call timed,setup,$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check -e ".[test]")
 	@mkdir -p $(dir $@) && touch $@
 
 cells: $(SETUP_STAMP) $(STICKS) ixora/*.py rules/sky130.tsv templates/hd.toml
