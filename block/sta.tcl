@@ -13,6 +13,12 @@ set_propagated_clock [all_clocks]
 
 report_checks -path_delay max -fields {slew cap} -digits 3
 report_checks -path_delay min -digits 3
+
+# register-to-register paths, which set the shortest period
+report_checks -path_delay max -from [all_registers -clock_pins] -to [all_registers -data_pins] \
+  -format end -group_path_count 6 -endpoint_path_count 1 -digits 3
+report_checks -path_delay max -from [all_registers -clock_pins] -to [all_registers -data_pins] -digits 3
+
 report_worst_slack -max -digits 3
 report_worst_slack -min -digits 3
 report_clock_min_period
