@@ -20,7 +20,7 @@ STICKS = sorted((ROOT / "cells").glob("*.stick.toml"))
 SITE = 0.46
 HEIGHT = 2.72
 PR_BOUNDARY, DIFF, HVTP, LVTN = (235, 4), (65, 20), (78, 44), (125, 44)
-POLY, LICON = (66, 20), (66, 44)
+POLY, LICON, LI1 = (66, 20), (66, 44), (67, 20)
 
 # garbled descriptions, the error each raises and a piece of its message
 GARBLED = {
@@ -65,6 +65,25 @@ def top_cell(out, name):
     cells = gdstk.read_gds(str(out / "gds" / f"{name}.gds")).top_level()
     assert len(cells) == 1
     return cells[0]
+
+
+def same_net_notches(cell, space, grid):
+    """Gaps narrower than space inside one piece of merged li1, as (x0, y0, x1, y1)."""
+    shapes = [polygon for polygon in cell.polygons if (polygon.layer, polygon.datatype) == LI1]
+
+    # Close each piece with a square half a grid step under half the rule, so that a gap of exactly
+    # the rule stays open. Touching li1 is one net, so a gap inside one piece is a same-net notch.
+    # gdstk rounds to 1 nm by default, which would leave slivers of half a grid step
+    radius = (space - grid) / 2
+    fine = 1e-5
+    found = []
+    for piece in gdstk.boolean(shapes, [], "or", precision=fine):
+        grown = gdstk.offset([piece], radius, join="miter", precision=fine)
+        closed = gdstk.offset(grown, -radius, join="miter", precision=fine)
+        for gap in gdstk.boolean(closed, [piece], "not", precision=fine):
+            (x0, y0), (x1, y1) = gap.bounding_box()
+            found.append((x0, y0, x1, y1))
+    return found
 
 
 def run(*arguments, out):
@@ -202,6 +221,20 @@ def test_four_cells_are_lvt_free():
     free = sorted(path.name for path in STICKS if lvt_free(path))
     print(f"draw: lvt-free cells {free}")
     assert len(free) >= 4
+
+
+# li1 spacing within one net, which the Draw stage does not constrain
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason="the Draw stage does not see same-net notches")
+def test_same_net_notch_keeps_li_spacing(tmp_path):
+    path = CASES / "same_net_notch.stick.toml"
+    drawn = draw.build(path, TEMPLATE, RULES, tmp_path)
+    space = rule_table.load(RULES).value("li.3")
+    notches = same_net_notches(top_cell(tmp_path, drawn.cell), space, template.load(TEMPLATE).grid)
+    print(f"draw: {drawn.cell}: {len(notches)} li1 notch(es) narrower than li.3 ({space:.3f} um)")
+    for x0, y0, x1, y1 in notches:
+        print(f"draw: {drawn.cell}: notch x {x0:.3f} to {x1:.3f}, y {y0:.3f} to {y1:.3f}, "
+              f"{min(x1 - x0, y1 - y0):.3f} um wide")
+    assert notches == []
 
 
 # failed draws
