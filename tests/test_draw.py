@@ -73,8 +73,9 @@ def same_net_notches(cell, space, grid):
 
     # Close each piece with a square half a grid step under half the rule, so that a gap of exactly
     # the rule stays open. Touching li1 is one net, so a gap inside one piece is a same-net notch.
-    # gdstk rounds to 1 nm by default, which would leave slivers of half a grid step
     radius = (space - grid) / 2
+
+    # Work at 0.01 nm, because gdstk's default of 1 nm rounds the half grid step and leaves slivers.
     fine = 1e-5
     found = []
     for piece in gdstk.boolean(shapes, [], "or", precision=fine):
