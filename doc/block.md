@@ -14,15 +14,33 @@ ixora_block proves that the row cells work in a real block. It is a registered 4
 
 ## Building it
 
-`make block` draws the cells, characterises them, removes build/block and runs the flow from `$FLOW_HOME` with the design configuration in block/ (RTL, config.mk and constraint.sdc). The project's LEF, Liberty (tt) and GDS come in through ADDITIONAL_LEFS, ADDITIONAL_LIBS and ADDITIONAL_GDS, from build/hd and build/lib, so the block uses the cells as they are now drawn. The flow's results are in build/block/results/sky130hd/ixora_block/base, and nothing of the run is committed. After the flow, `make block` prints the flow's stage times, checks the final netlist with `python3 -m ixora.block_cells`, and times the block with OpenSTA (block/sta.tcl) into build/block/sta.txt.
+`make block` draws the cells, characterises them, removes build/block and runs the flow from `$FLOW_HOME` with the design configuration in block/ (RTL, config.mk and constraint.sdc). The project's LEF, Liberty (tt) and GDS come in through ADDITIONAL_LEFS, ADDITIONAL_LIBS and ADDITIONAL_GDS, from build/hd and build/lib, so the block uses the cells as they are now drawn. The flow's results are in build/block/results/sky130hd/ixora_block/base, and nothing of the run is committed. After the flow, `make block` prints the flow's stage times, checks the final netlist with `ixora.block_cells` (run by the Python of build/venv), and times the block with OpenSTA (block/sta.tcl) into build/block/sta.txt. The timing report lists the worst setup and hold paths, every register-to-register endpoint with its slack, and the worst register-to-register path.
 
-DONT_USE_CELLS holds every kit cell that carries logic the library replaces: the AND-OR and OR-AND families, and, or, nand, nor, xor, xnor, inverters, clock inverters, muxes, majority and adder cells, tristate cells, latches, clock gates and the flip-flops with enables or scan muxes. The kit's buffers, clock buffers, delay buffers, tie, diode, tap, fill and decap cells and the plain D flip-flops stay usable, because repair_design, buffer_ports and clock-tree synthesis need buffers (design-review finding DR1). The floorplan is fixed at a 70 x 70 um die with a 50 x 50 um core, and OR_SEED is 1.
+DONT_USE_CELLS holds every kit cell that carries logic the library replaces: the AND-OR and OR-AND families, and, or, nand, nor, xor, xnor, inverters, clock inverters, muxes, majority and adder cells, tristate cells, latches, clock gates and the flip-flops with enables or scan muxes (the patterns edfx\*, sedfx\* and sdf\*). The kit's buffers, clock buffers, delay buffers, tie, diode, tap, fill and decap cells stay usable, because repair_design, buffer_ports and clock-tree synthesis need buffers (design-review finding DR1).
+
+No pattern of the list matches a flip-flop without scan or enable, so every such family of the kit stays usable, including those with an asynchronous set or reset. The platform's own additions to the list (probe and lpflow cells) hold no flip-flop either.
+
+| Family | Set or reset (active low) | Clock edge | Outputs | Sizes |
+|---|---|---|---|---|
+| dfxtp | none | rising | Q | 1, 2, 4 |
+| dfxbp | none | rising | Q, Q_N | 1, 2 |
+| dfrtp | RESET_B | rising | Q | 1, 2, 4 |
+| dfrtn | RESET_B | falling | Q | 1 |
+| dfrbp | RESET_B | rising | Q, Q_N | 1, 2 |
+| dfstp | SET_B | rising | Q | 1, 2, 4 |
+| dfsbp | SET_B | rising | Q, Q_N | 1, 2 |
+| dfbbp | SET_B and RESET_B | rising | Q, Q_N | 1 |
+| dfbbn | SET_B and RESET_B | falling | Q, Q_N | 1, 2 |
+
+The block's registers have no set or reset, so synthesis picks only dfxtp_1 here. A design with an asynchronous set or reset would be given the kit's dfrtp, dfstp, dfbbp, dfsbp or dfrbp cells, because the library has no flip-flop of its own yet.
+
+The floorplan is fixed at a 70 x 70 um die with a 50 x 50 um core, and OR_SEED is 1.
 
 The flow's buffer removal would take out the structural ixora__buf_1, so block/keep_cells.tcl marks it dont_touch before the floorplan. global_connect skips a dont_touch instance, so block/connect_kept.tcl lifts the mark for the power grid step and keep_cells.tcl sets it again after it.
 
 ## Results
 
-The figures are from `make block` on 2026-12-20 at commit 222f717, on 8 cores (build/block/sta.txt and the flow's reports).
+The figures are from `make block` on 2026-12-20 at commit 4d52c2e, on 8 cores (the flow's NUM_CORES), from build/block/sta.txt, the final netlist and the flow's reports.
 
 | Cell | Instances |
 |---|---|
@@ -37,18 +55,32 @@ The figures are from `make block` on 2026-12-20 at commit 222f717, on 8 cores (b
 | sky130_fd_sc_hd__clkbuf_8 | 1 |
 | sky130_fd_sc_hd__clkdlybuf4s50_1 (port buffers) | 16 |
 
-The counts are those of the final netlist, which holds no tap, fill or decap cell. Synthesis mapped the adder and the parity tree onto the row cells alone, with gdif1 used wherever ABC found A | !B useful.
+The counts are those of the final netlist (6_final.v), which holds no tap, fill or decap cell, because the flow writes it without physical-only cells. The placed design also holds 30 sky130_fd_sc_hd__tapvpwrvgnd_1, counted in 6_final.def and reported by the flow's tap cell step, and 265 fill cells. Synthesis mapped the adder and the parity tree onto the row cells alone, with gdif1 used wherever ABC found A | !B useful.
 
 | Figure | Value |
 |---|---|
 | clock period | 5.0 ns |
-| cell area | 856 um2 |
-| utilisation of the core | 35 % |
+| cell area of the final netlist, without taps | 818.3 um2 |
+| cell area with the 30 tap cells | 855.8 um2 |
+| utilisation of the core, taps included | 35 % |
 | worst setup slack at tt | 2.929 ns |
 | worst hold slack at tt | 0.534 ns |
 | shortest period that OpenSTA reports | 1.55 ns |
 
-The slack comes from OpenSTA (block/sta.tcl) with the kit's and the project's tt Liberty, the final netlist, the flow's SPEF and its final SDC, with clocks propagated. The worst setup path runs from a register through its port buffer to an output, so the 1 ns output delay of the constraints sets it, not the row cells. The shortest period is that of the register-to-register paths through the adder.
+The cell area without taps is the sum over the 104 instances of 6_final.v of the SIZE of each cell's LEF, from build/hd/lef for the row cells and from the platform's sky130_fd_sc_hd_merged.lef for the kit cells. The row cells take 301.5 um2 of it. Each tap cell is 0.46 x 2.72 um (1.2512 um2), so the 30 taps add 37.5 um2. The sum with them is the design area that the flow's final report gives. Fill cells are counted in neither figure.
+
+The slack comes from OpenSTA (block/sta.tcl) with the kit's and the project's tt Liberty, the final netlist, the flow's SPEF and its final SDC, with clocks propagated. The worst setup path runs from a register through its port buffer to an output, so the 1 ns output delay of the constraints sets it, not the row cells.
+
+The shortest period comes from the parity tree, not from the adder. The worst register-to-register path runs from a_q[1] to the parity register through eight row cells (three gdif1, three nand2 and two nor2). The reported period is 5.0 ns less that path's slack in the table below. The adder's worst endpoint, sum[3], has more slack and would allow a shorter period.
+
+| Register-to-register endpoint | Setup slack at 5.0 ns |
+|---|---|
+| parity | 3.454 ns |
+| sum[3] | 3.630 ns |
+| cout | 3.699 ns |
+| sum[2] | 3.715 ns |
+| sum[1] | 3.911 ns |
+| mix | 4.056 ns |
 
 ## What it does not cover
 
