@@ -28,7 +28,8 @@ find the item in signoff/pending until that step is built.
      - ``make block`` reaching 6_final.odb, and a test that the mapped netlist holds no kit logic cell beyond
        buffers, ties and diodes.
      - Fixed. The block's DONT_USE_CELLS leaves the kit's buffers, clock buffers, delay buffers, tie, diode,
-       tap, fill and decap cells and plain D flip-flops usable, ``make block`` reaches 6_final.odb, and
+       tap, fill and decap cells and every flip-flop without scan or enable (those with set or reset too)
+       usable, ``make block`` reaches 6_final.odb, and
        tests/test_block_netlist.py checks the synthesised and the final netlist.
    * - DR2
      - The lvt pass pMOS of gdif1, drawn to the top of the p band (y 2.485 um), comes within 0.47 um of the hvt
