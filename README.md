@@ -17,23 +17,25 @@ The widths are those of `make cells`. Every cell but gdif1 and the buffer meets 
 
 ## Building
 
-You need Python 3.11 with pip and access to PyPI, GNU Make, ngspice, OpenROAD, Yosys and OpenSTA, OpenROAD-flow-scripts under `$FLOW_HOME`, the SKY130 PDK under `$PDK_ROOT` (sky130A), and the `signoff` command, which is the project's sign-off tool. Two commands do all the work on a fresh machine:
+You need Python 3.11 with its venv module and access to PyPI, GNU Make, ngspice, OpenROAD, Yosys and OpenSTA, OpenROAD-flow-scripts under `$FLOW_HOME`, the SKY130 PDK under `$PDK_ROOT` (sky130A), and the `signoff` command, which is the project's sign-off tool. Two commands do all the work on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make` | installs the `ixora` package with gdstk and pytest from PyPI (once, and again whenever pyproject.toml changes), then draws the row cells into build/hd/gds and their LEF into build/hd/lef |
+| `make` | makes a virtual environment in build/venv and installs the `ixora` package there, editable, with gdstk and pytest from PyPI (once, and again whenever pyproject.toml changes), then draws the row cells into build/hd/gds and their LEF into build/hd/lef |
 | `make check` | does the same, characterises the cells (`make lib`), routes the block (`make block`), then runs `signoff run signoff/ixora.toml` and the tests, some of which read sign-off's report |
 
 These targets are also useful on their own:
 
 | Command | What it does |
 |---|---|
-| `make setup` | installs the Python packages only |
+| `make setup` | makes build/venv and installs the Python packages there only |
 | `make lib` | extracts the cells with `signoff extract`, characterises them with ngspice into Liberty at tt and ss in build/lib, and writes Verilog models from the tt Liberty into build/lib/verilog |
 | `make views` | copies the freshly built LEF, Liberty and Verilog into lef/, lib/ and verilog/, the committed views |
 | `make block` | routes the block in block/ with OpenROAD-flow-scripts on sky130hd into build/block, checks its netlist for kit logic cells and times it with OpenSTA |
 | `make report` | characterises the row cells and the kit cells they are compared with at one point, counts their pin access and transistors, and writes the comparison into doc/results.md |
 | `make bench` | extracts gdif1 with `signoff extract` into build/bench and runs the GDI bench on it at the six corners |
+
+Every target that runs Python uses the interpreter of build/venv (the make variable PYTHON), and `python3` (BASE_PYTHON) only makes the environment. Each clone therefore has its own install, and the `python3` of the machine is left as it was. To run a module or the tests by hand, call build/venv/bin/python (for example `build/venv/bin/python -m pytest -q tests`). `make clean` removes the environment with the rest of build/.
 
 Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. While work is still open, the run ends with `SIGNOFF OPEN` and lists every open item, each of which stands with its reason in signoff/pending.
 
@@ -61,6 +63,6 @@ With the assist, gdif1 passes signoff's logic check at all six corners with the 
 
 ## Tests
 
-`make test` runs the project's own tests with pytest: the rule-table reader, the rule that every pMOS with a terminal on VPWR is pfet_01v8_hvt, the Draw stage on good and broken stick descriptions, the GDI bench's reader and its cross-checks (the restorer's trip point and VIL against a second simulation, and the B-falling restore time at tt against a hand estimate from the assist's current), the GDI study's transistor count, lead-in spread and leakage reader, and the characteriser: its refusal of a missing or garbled netlist and of a point that never crosses (with no Liberty left behind), the side-state picker, the table range, the Liberty reader and the Verilog writer, and cross-checks of the inverter's pin capacitance against its gate area and of its energy against C V^2, with gdif1's lead-in spread. Checks that `signoff` makes (DRC, LVS, abutment, LEF, extraction, logic, Liberty and arcs) are not repeated there.
+`make test` runs the project's own tests with pytest: the rule-table reader, the rule that every pMOS with a terminal on VPWR is pfet_01v8_hvt, the Draw stage on good and broken stick descriptions (with one listed miss, a same-net li1 notch under li.3 that the Draw stage does not see, held as a strict xfail), the GDI bench's reader and its cross-checks (the restorer's trip point and VIL against a second simulation, and the B-falling restore time at tt against a hand estimate from the assist's current), the GDI study's transistor count, lead-in spread and leakage reader, and the characteriser: its refusal of a missing or garbled netlist and of a point that never crosses (with no Liberty left behind), the side-state picker, the table range, the Liberty reader and the Verilog writer, and cross-checks of the inverter's pin capacitance against its gate area and of its energy against C V^2, with gdif1's lead-in spread. Checks that `signoff` makes (DRC, LVS, abutment, LEF, extraction, logic, Liberty and arcs) are not repeated there.
 
 The Liberty and Verilog views, how they are made and their figures at tt and ss are described in the document Liberty and Verilog views of the row cells, and the routed block, its settings and its figures in the document Routed block, both in doc/.
