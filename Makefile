@@ -31,7 +31,7 @@ $(SETUP_STAMP): pyproject.toml $(VENV)/pyvenv.cfg
 	$(call timed,setup,$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check -e ".[test]")
 	@mkdir -p $(dir $@) && touch $@
 
-cells: $(SETUP_STAMP) $(STICKS) ixora/*.py rules/sky130.tsv templates/hd.toml
+cells: $(SETUP_STAMP) $(STICKS) ixora/layout/*.py rules/sky130.tsv templates/hd.toml
 	$(call timed,cells,$(PYTHON) -m ixora.layout.draw $(STICKS) --template templates/hd.toml --rules rules/sky130.tsv --out build/hd)
 
 # the row cells that the slice uses, retargeted onto dp10, with function-only Verilog models
