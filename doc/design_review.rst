@@ -85,8 +85,10 @@ find the item in signoff/pending until that step is built.
        spacing row then leaves a gap that drc reports.
      - A case in tests/cases with a two-gate stack and no poly.2 that must come out 0.005 um apart, and the
        fault run failing drc on the dp10 nand2.
-     - The row Draw stage (ixora/layout/draw.py) already keeps this floor between distinct slots. The compactor,
-       the case and the fault come with the retargeter and stand in signoff/pending.
+     - Fixed. The Compact stage (ixora/layout/compact.py) keeps one grid step between any two shapes that a
+       rule separates, even where the rule is missing. tests/test_compact.py draws the two-gate stack of
+       tests/cases/sticks with and without poly.2 (0.21 and 0.005 um). The fault is caught on the dp10 a21oi
+       (R4-2), not on the nand2.
    * - DR6
      - The pin-shift fault moves a dp10 pin by half a track (0.17 um). The pin still overlaps a strap on its
        nominal track, so lvs of the slice stays clean. A tiler that refuses the pin stops the build, which
@@ -112,7 +114,9 @@ find the item in signoff/pending until that step is built.
        of metal apart in x. m1.4, m1.5 and m1.6 are rows of the rule table.
      - The signoff drc on every dp10 cell, and a pin-track case with a pin too tall for its track that must
        fail.
-     - m1.4, m1.5 and m1.6 are rows of rules/sky130.tsv. The dp10 pins are a later step and stand in
+     - Partly fixed. The Draw stage sizes every dp10 pin from m1.4, m1.5 and m1.6 (0.23 by 0.37 um), and
+       Compact keeps m1.2 between pins, so pins on adjacent tracks never share an x; signoff's drc passes on
+       the four dp10 cells. The pin-track test and its case come with the next step and stand in
        signoff/pending.
    * - DR9
      - The plan's hand count of pin access for sky130_fd_sc_hd__nand2_1 gave Y 5, but the stated definition
