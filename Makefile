@@ -35,7 +35,7 @@ cells: $(SETUP_STAMP) $(STICKS) ixora/layout/*.py rules/sky130.tsv templates/hd.
 	$(call timed,cells,$(PYTHON) -m ixora.layout.draw $(STICKS) --template templates/hd.toml --rules rules/sky130.tsv --out build/hd)
 
 # the row cells that the slice uses, retargeted onto dp10, with function-only Verilog models
-SLICE_CELLS := ixora__inv_1 ixora__nand2_1 ixora__nor2_1 ixora__a21oi_1
+SLICE_CELLS := ixora__inv_1 ixora__nand2_1 ixora__nor2_1 ixora__a21oi_1 ixora__gdif1_1
 
 slice: cells templates/dp10.toml
 	$(call timed,slice,$(PYTHON) -m ixora.layout.retarget $(SLICE_CELLS:%=build/hd/gds/%.gds) \
