@@ -461,6 +461,8 @@ class Layout:
         for net, y in (("VGND", 0.0), ("VPWR", height)):
             drawn.add("met1", net, 0.0, y - rail, width, y + rail)
             drawn.add("li1", net, 0.0, y - li_rail, width, y + li_rail)
+            if not tpl.rail_contacts:
+                continue
             for x in self.rail_contacts(rules.value("ct.1") / 2, rules.space("mcon") / 2):
                 drawn.add("mcon", net, round(x - mcon, 6), y - mcon, round(x + mcon, 6), y + mcon)
 
@@ -477,6 +479,9 @@ class Layout:
         drawn.add("prBoundary", "", 0.0, 0.0, width, height)
 
         labels = [("VGND", "met1", tpl.rail_mcon_offset, 0.0), ("VPWR", "met1", tpl.rail_mcon_offset, height)]
+        if not tpl.rail_contacts:
+            # the li1 rail is a piece of its own until the level above joins it to the met1 rail
+            labels += [("VGND", "li1", tpl.rail_mcon_offset, 0.0), ("VPWR", "li1", tpl.rail_mcon_offset, height)]
         if plan.taps:
             # the wells are tied inside, so VNB and VPB are the rails
             self.draw_taps(drawn)
@@ -534,7 +539,7 @@ class Layout:
         if not lvtn:
             drawn.add("hvtp", "", 0.0, band[0], self.width, band[1])
             return
-        keep_out = []
+        keep_out, cut_top = [], band[0]
         for feature in lvtn:
             x0, x1 = self.x(feature.left, feature.left_offset), self.x(feature.right, feature.right_offset)
             if feature.top > tpl.height - rules.space("lvtn", "hvtp") + 1e-9:
@@ -545,6 +550,13 @@ class Layout:
             drawn.add("lvtn", "", x0, feature.bottom, x1, feature.top)
             space = rules.space("lvtn", "hvtp")
             keep_out.append((x0 - space, x1 + space))
+            cut_top = max(cut_top, tpl.snap_up(feature.top + space))
+
+        # Where the band above the cut is at least hvtp.1 high, keep it whole across the cell, so that
+        # the cell's hvtp meets its mirror image across the rail with no gap; otherwise cut the band through.
+        if band[1] - cut_top >= rules.width("hvtp") - 1e-9:
+            drawn.add("hvtp", "", 0.0, cut_top, self.width, band[1])
+            band = (band[0], cut_top)
         keep_out.sort()
         pieces, start = [], 0.0
         for x0, x1 in keep_out:

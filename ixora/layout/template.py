@@ -40,6 +40,7 @@ class Template:
     psdm: tuple
     hvtp: tuple
     row: bool = True              # a row cell on a site; otherwise a block with its wells tied inside
+    rail_contacts: bool = True    # the cell joins its li1 and met1 rails; otherwise the level above does
     taps: bool = False            # an ntap strip under VPWR and a ptap strip under VGND in every cell
     pin_layer: str = "li1"
     pin_plans: tuple = ()         # met1 track of each signal pin by its position in the port list, per pin count
@@ -80,8 +81,9 @@ def load(path):
         pins = data.get("pins", {})
         row = data.get("row", True)
         taps = data.get("taps", False)
-        if not isinstance(row, bool) or not isinstance(taps, bool):
-            raise TemplateError(f"{path}: row and taps are true or false")
+        rail_contacts = rails.get("contacts", True)
+        if not all(isinstance(flag, bool) for flag in (row, taps, rail_contacts)):
+            raise TemplateError(f"{path}: row, taps and rails.contacts are true or false")
         pin_layer = pins.get("layer", "li1")
         if pin_layer not in PIN_LAYERS:
             raise TemplateError(f"{path}: pin layer must be one of {list(PIN_LAYERS)}")
@@ -127,6 +129,7 @@ def load(path):
             psdm=_pair(wells, "psdm", path),
             hvtp=_pair(wells, "hvtp", path),
             row=row,
+            rail_contacts=rail_contacts,
             taps=taps,
             pin_layer=pin_layer,
             pin_plans=tuple(tuple(plan) for plan in plans),

@@ -1,0 +1,447 @@
+"""Tiler"""
+
+import argparse
+import math
+import re
+import sys
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+import gdstk
+
+from . import rules as rule_table
+from . import template as template_format
+from .draw import LABEL, LAYER
+from .files import read_text
+
+FLIPS = ("R0", "MY")
+SUPPLIES = ("VGND", "VPWR")
+
+
+class TileError(Exception):
+    """A tile plan that cannot be placed."""
+
+
+@dataclass
+class Macro:
+    name: str
+    width: float
+    height: float
+    pins: dict                    # signal pin -> [(x0, y0, x1, y1)] on met1
+    ports: list                   # the schematic's port order
+
+
+@dataclass
+class Placed:
+    macro: Macro
+    bit: int
+    x: float
+    flip: str                     # R0, or MY for a cell mirrored left to right
+    name: str
+
+
+def read_plan(path):
+    """Name and bits of a tile plan: each bit a list of CELL or CELL:MY, from the bottom bit up."""
+    text = read_text(path, "tile plan", TileError)
+    try:
+        data = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise TileError(f"{path}: {error}") from None
+    unknown = set(data) - {"name", "bit"}
+    if unknown:
+        raise TileError(f"{path}: unknown keys {sorted(unknown)}")
+    name = data.get("name")
+    if not isinstance(name, str) or not re.fullmatch(r"[A-Za-z_][A-Za-z_0-9]*", name):
+        raise TileError(f"{path}: name must be a cell name")
+    bits = data.get("bit")
+    if not isinstance(bits, list) or not bits:
+        raise TileError(f"{path}: the plan has no [[bit]]")
+    placed = []
+    for number, bit in enumerate(bits):
+        cells = bit.get("cells") if isinstance(bit, dict) else None
+        if not isinstance(cells, list) or not cells or set(bit) != {"cells"}:
+            raise TileError(f"{path}: bit {number} needs exactly a non-empty list of cells")
+        row = []
+        for entry in cells:
+            match = re.fullmatch(r"([A-Za-z_][A-Za-z_0-9]*)(?::(R0|MY))?", entry) if isinstance(entry, str) else None
+            if not match:
+                raise TileError(f"{path}: bit {number}: {entry!r} is not CELL or CELL:MY")
+            row.append((match.group(1), match.group(2) or "R0"))
+        placed.append(row)
+    return name, placed
+
+
+def read_macro(lef_path, spice_path, name):
+    """Size and met1 signal pins of a slice cell's LEF, and the port order of its schematic."""
+    text = read_text(lef_path, "LEF", TileError)
+    start = text.find(f"MACRO {name}\n")
+    if start < 0:
+        raise TileError(f"{lef_path}: no MACRO {name}")
+    body = text[start:text.find(f"END {name}", start)]
+    size = re.search(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", body, re.M)
+    if not size:
+        raise TileError(f"{lef_path}: {name} has no SIZE")
+    pins = {}
+    for pin, block in re.findall(r"^\s*PIN\s+(\S+)\n(.*?)^\s*END\s+\1\s*$", body, re.M | re.S):
+        if re.search(r"USE\s+(POWER|GROUND)", block):
+            continue
+        layers = re.findall(r"LAYER\s+(\S+)\s*;", block)
+        rects = [tuple(map(float, rect)) for rect in re.findall(
+            r"RECT\s+([-0-9.]+)\s+([-0-9.]+)\s+([-0-9.]+)\s+([-0-9.]+)\s*;", block)]
+        if layers != ["met1"] or not rects:
+            raise TileError(f"{lef_path}: pin {pin} of {name} is not a met1 pin")
+        pins[pin] = rects
+    schematic = read_text(spice_path, "schematic", TileError)
+    header = re.search(rf"^\.subckt\s+{re.escape(name)}\s+(.*)$", schematic, re.M | re.I)
+    if not header:
+        raise TileError(f"{spice_path}: no subcircuit {name}")
+    ports = header.group(1).split()
+    missing = sorted(set(ports) - set(pins) - set(SUPPLIES))
+    if missing:
+        raise TileError(f"{name}: ports {missing} of the schematic have no pin in {lef_path}")
+    return Macro(name, float(size.group(1)), float(size.group(2)), pins, ports)
+
+
+def place(plan, macros, tpl):
+    """Cells left to right in each bit, bits from the bottom up; every other bit is mirrored top to bottom."""
+    placed = []
+    for bit, row in enumerate(plan):
+        x = 0.0
+        for column, (name, flip) in enumerate(row):
+            if name not in macros:
+                raise TileError(f"bit {bit}: no slice cell {name}")
+            macro = macros[name]
+            if abs(macro.height - tpl.height) > 1e-9:
+                raise TileError(f"{name} is {macro.height} um high, the bit pitch is {tpl.height} um")
+            placed.append(Placed(macro, bit, round(x, 6), flip, f"b{bit}_c{column}"))
+            x += macro.width
+    return placed
+
+
+def transform(item, tpl, x, y):
+    """A point of a placed cell, in the array's coordinates."""
+    if item.flip == "MY":
+        x = item.macro.width - x
+    y0 = item.bit * tpl.height
+    if item.bit % 2:
+        return item.x + x, y0 + tpl.height - y
+    return item.x + x, y0 + y
+
+
+def rail_contacts(placed, tpl, rules):
+    """Centres of the rail mcons on every shared rail, on one lattice for the whole array."""
+    half = rules.value("ct.1") / 2
+    margin = rules.enclosure("met1", "mcon")
+    ends = {}
+    for item in placed:
+        for y in (item.bit * tpl.height, (item.bit + 1) * tpl.height):
+            ends[round(y, 6)] = max(ends.get(round(y, 6), 0.0), item.x + item.macro.width)
+    contacts = []
+    for y, end in sorted(ends.items()):
+        x = tpl.rail_mcon_offset
+        while x + half <= end - margin + 1e-9:
+            contacts.append((round(x, 6), y))
+            x = round(x + tpl.rail_mcon_pitch, 6)
+    return contacts
+
+
+def array_gds(name, placed, cells, tpl, rules):
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    top = library.new_cell(name)
+    for cell in cells.values():
+        library.add(cell)
+    for item in placed:
+        mirrored = item.bit % 2 == 1
+        rotation = 0.0
+        x_reflection = mirrored
+        origin_x = item.x + (item.macro.width if item.flip == "MY" else 0.0)
+        origin_y = item.bit * tpl.height + (tpl.height if mirrored else 0.0)
+        if item.flip == "MY":
+            # a left-to-right mirror is a top-to-bottom mirror turned by half a turn
+            rotation = math.pi
+            x_reflection = not mirrored
+        top.add(gdstk.Reference(cells[item.macro.name], (origin_x, origin_y), rotation, 1, x_reflection))
+
+    # rail mcons, and the labels of the rails and of every cell's pins
+    half = rules.value("ct.1") / 2
+    for x, y in rail_contacts(placed, tpl, rules):
+        top.add(gdstk.rectangle((x - half, y - half), (x + half, y + half), layer=LAYER["mcon"][0],
+                                datatype=LAYER["mcon"][1]))
+    rails = sorted({round(item.bit * tpl.height, 6) for item in placed} |
+                   {round((item.bit + 1) * tpl.height, 6) for item in placed})
+    for y in rails:
+        net = rail_net(y, tpl)
+        top.add(gdstk.Label(net, (tpl.rail_mcon_offset, y), layer=LABEL["met1"][0], texttype=LABEL["met1"][1]))
+    for item in placed:
+        for pin, rects in item.macro.pins.items():
+            x0, y0, x1, y1 = rects[0]
+            x, y = transform(item, tpl, (x0 + x1) / 2, (y0 + y1) / 2)
+            top.add(gdstk.Label(f"{item.name}_{pin}", (round(x, 6), round(y, 6)), layer=LABEL["met1"][0],
+                                texttype=LABEL["met1"][1]))
+    return library
+
+
+def rail_net(y, tpl):
+    """VGND on even bit boundaries, VPWR on odd ones, as the bits alternate."""
+    return "VGND" if round(y / tpl.height) % 2 == 0 else "VPWR"
+
+
+def schematic_text(name, placed, generator):
+    """The array's netlist, from the placement list alone: each cell's pins on nets of their own."""
+    ports = ["VGND", "VPWR"] + [f"{item.name}_{port}" for item in placed for port in item.macro.ports
+                                if port not in SUPPLIES]
+    lines = [f"* {name}: generated by {generator} from the tile plan; do not edit",
+             f".subckt {name} {' '.join(ports)}"]
+    for item in placed:
+        nets = [port if port in SUPPLIES else f"{item.name}_{port}" for port in item.macro.ports]
+        lines.append(f"X{item.name} {' '.join(nets)} {item.macro.name}")
+    lines += [".ends", ""]
+    return "\n".join(lines)
+
+
+def read_functions(path, prefix):
+    """Function and output of each slice cell, from the row cells' list by the slice's name prefix."""
+    text = read_text(path, "cell list", TileError)
+    try:
+        entries = tomllib.loads(text)["cell"]
+    except (tomllib.TOMLDecodeError, KeyError) as error:
+        raise TileError(f"{path}: cannot read the cell list ({error})") from None
+    return {entry["name"].replace("ixora__", prefix, 1): (entry["function"], entry.get("output", "Y"))
+            for entry in entries}
+
+
+def verilog_text(name, placed, functions, generator):
+    """A flat model of the array, each cell's function on its own nets, from the placement list."""
+    ports = [f"{item.name}_{port}" for item in placed for port in item.macro.ports if port not in SUPPLIES]
+    lines = [f"// Generated by {generator} from the tile plan; do not edit.", "`timescale 1ns / 1ps",
+             "`default_nettype none", "", f"module {name} ({', '.join(ports)});"]
+    for item in placed:
+        if item.macro.name not in functions:
+            raise TileError(f"the cell list gives no function for {item.macro.name}")
+        function, output = functions[item.macro.name]
+        for port in item.macro.ports:
+            if port not in SUPPLIES:
+                lines.append(f"  {'output' if port == output else 'input'} {item.name}_{port};")
+        body = re.sub(r"[A-Za-z_][A-Za-z_0-9]*", lambda match: f"{item.name}_{match.group(0)}", function)
+        lines.append(f"  assign {item.name}_{output} = {body};")
+    lines += ["endmodule", "", "`default_nettype wire", ""]
+    return "\n".join(lines)
+
+
+def lef_text(name, placed, tpl, shapes, generator, source):
+    """The array's LEF: every cell pin and both rails as pins, all li1 as obstruction."""
+    width = max(item.x + item.macro.width for item in placed)
+    height = (max(item.bit for item in placed) + 1) * tpl.height
+    lines = [f"# Generated by {generator} from {source}; do not edit.", "VERSION 5.7 ;", f"MACRO {name}",
+             "  CLASS BLOCK ;", f"  FOREIGN {name} ;", "  ORIGIN 0.000 0.000 ;",
+             f"  SIZE {width:.3f} BY {height:.3f} ;", "  SYMMETRY X Y ;"]
+    for net, use in (("VGND", "GROUND"), ("VPWR", "POWER")):
+        rects = [box for layer, owner, box in shapes if layer == "met1" and owner == net]
+        lines += [f"  PIN {net}", "    DIRECTION INOUT ;", f"    USE {use} ;", "    PORT", "      LAYER met1 ;"]
+        lines += [f"        RECT {x0:.3f} {y0:.3f} {x1:.3f} {y1:.3f} ;" for x0, y0, x1, y1 in rects]
+        lines += ["    END", f"  END {net}"]
+    for item in placed:
+        for pin, rects in item.macro.pins.items():
+            lines += [f"  PIN {item.name}_{pin}", "    DIRECTION INOUT ;", "    USE SIGNAL ;", "    PORT",
+                      "      LAYER met1 ;"]
+            for x0, y0, x1, y1 in rects:
+                (ax, ay), (bx, by) = transform(item, tpl, x0, y0), transform(item, tpl, x1, y1)
+                lines.append(f"        RECT {min(ax, bx):.3f} {min(ay, by):.3f} {max(ax, bx):.3f} {max(ay, by):.3f} ;")
+            lines += ["    END", f"  END {item.name}_{pin}"]
+    lines += ["  OBS", "      LAYER li1 ;"]
+    lines += [f"        RECT {x0:.3f} {y0:.3f} {x1:.3f} {y1:.3f} ;" for layer, _, (x0, y0, x1, y1) in shapes
+              if layer == "li1"]
+    lines += ["  END", f"END {name}", "END LIBRARY", ""]
+    return "\n".join(lines)
+
+
+def rail_rects(placed, tpl):
+    """The met1 rails and the li1 under them, as the placed cells draw them."""
+    shapes = []
+    half_met1, half_li1 = tpl.rail_width / 2, tpl.rail_li_width / 2
+    for item in placed:
+        for y in (item.bit * tpl.height, (item.bit + 1) * tpl.height):
+            net = rail_net(y, tpl)
+            shapes.append(("met1", net, (item.x, y - half_met1, item.x + item.macro.width, y + half_met1)))
+    for item in placed:
+        for y in (item.bit * tpl.height, (item.bit + 1) * tpl.height):
+            shapes.append(("li1", rail_net(y, tpl), (item.x, y - half_li1, item.x + item.macro.width, y + half_li1)))
+    return shapes
+
+
+def li1_rects(placed, cells, tpl):
+    """Every li1 rectangle of the placed cells, in the array's coordinates."""
+    shapes = []
+    for item in placed:
+        for polygon in cells[item.macro.name].polygons:
+            if (polygon.layer, polygon.datatype) != LAYER["li1"]:
+                continue
+            (x0, y0), (x1, y1) = polygon.bounding_box()
+            (ax, ay), (bx, by) = transform(item, tpl, x0, y0), transform(item, tpl, x1, y1)
+            shapes.append(("li1", "", (round(min(ax, bx), 6), round(min(ay, by), 6),
+                                        round(max(ax, bx), 6), round(max(ay, by), 6))))
+    return shapes
+
+
+# test array
+def neighbour_walk(cells):
+    """A walk through every ordered pair of (cell, flip), loops included: an Euler circuit of the full graph."""
+    nodes = [(cell, flip) for cell in cells for flip in FLIPS]
+    unused = {node: list(nodes) for node in nodes}
+    stack, walk = [nodes[0]], []
+    while stack:
+        node = stack[-1]
+        if unused[node]:
+            stack.append(unused[node].pop(0))
+        else:
+            walk.append(stack.pop())
+    return walk[::-1]
+
+
+def stacked_pairs(bits, widths):
+    """(cell below, cell above, rail) for every two cells that overlap across a shared rail."""
+    pairs = set()
+    spans = []
+    for row in bits:
+        x, span = 0.0, []
+        for cell, _ in row:
+            span.append((cell, x, x + widths[cell]))
+            x += widths[cell]
+        spans.append(span)
+    for bit in range(len(bits) - 1):
+        rail = "VPWR" if bit % 2 == 0 else "VGND"
+        for below, b0, b1 in spans[bit]:
+            for above, a0, a1 in spans[bit + 1]:
+                if min(b1, a1) - max(b0, a0) > 1e-9:
+                    pairs.add((below, above, rail))
+    return pairs
+
+
+def test_array_plan(cells, widths, per_bit, quantum):
+    """Bits that put every cell beside every cell in both flips and across both rails from every cell."""
+    walk = neighbour_walk(cells)
+    bits = []
+    start = 0
+    while start < len(walk) - 1:
+        # each bit starts with the last cell of the bit below, so that no pair of the walk is lost
+        bits.append(walk[start:start + per_bit])
+        start += per_bit - 1
+
+    # Three bits more: runs of one cell, then every cell over each run, then the runs again, so that
+    # each cell lies under and over each other cell across one rail of each kind. Runs and groups are
+    # padded with the two narrowest cells to equal widths, which whole quanta allow.
+    quanta = {cell: round(widths[cell] / quantum) for cell in cells}
+    group = sum(quanta.values())
+    runs, groups = [], []
+    for cell in cells:
+        run = [cell] * -(-group // quanta[cell])
+        together = list(cells)
+        pad_to(run, together, quanta)
+        runs += run
+        groups += together
+    bits += [[(cell, "R0") for cell in row] for row in (runs, groups, runs)]
+
+    missing = {(below, above, rail) for below in cells for above in cells for rail in SUPPLIES} - \
+        stacked_pairs(bits, widths)
+    if missing:
+        raise TileError(f"the test array leaves {len(missing)} pairs across a rail, such as {sorted(missing)[0]}")
+    return bits
+
+
+def pad_to(first, second, quanta):
+    """Pad two lists of cells with the two narrowest cells until their widths are equal."""
+    fill = sorted(quanta, key=lambda cell: quanta[cell])[:2]
+    small, large = quanta[fill[0]], quanta[fill[1]]
+    width = lambda row: sum(quanta[cell] for cell in row)
+    target = max(width(first), width(second))
+    while True:
+        fits = []
+        for row in (first, second):
+            gap = target - width(row)
+            way = next(((a, b) for a in range(gap // small + 1) for b in range(gap // large + 1)
+                        if a * small + b * large == gap), None)
+            fits.append(way)
+        if all(way is not None for way in fits):
+            break
+        target += 1
+    for row, (a, b) in zip((first, second), fits):
+        row += [fill[0]] * a + [fill[1]] * b
+
+
+def plan_text(name, bits, generator):
+    lines = [f"# {name}: generated by {generator}; do not edit", f'name = "{name}"', ""]
+    for row in bits:
+        cells = ", ".join(f'"{cell}:{flip}"' for cell, flip in row)
+        lines += ["[[bit]]", f"cells = [{cells}]", ""]
+    return "\n".join(lines)
+
+
+def tile(plan_path, template_path, rules_path, folder, out, functions_path):
+    tpl = template_format.load(template_path)
+    rules = rule_table.load(rules_path)
+    name, plan = read_plan(plan_path)
+    folder, out = Path(folder), Path(out)
+    names = sorted({cell for row in plan for cell, _ in row})
+    macros, cells = {}, {}
+    for cell in names:
+        macros[cell] = read_macro(folder / "lef" / f"{cell}.lef", folder / "spice" / f"{cell}.spice", cell)
+        gds = folder / "gds" / f"{cell}.gds"
+        if not gds.is_file():
+            raise TileError(f"{gds}: GDS not found")
+        tops = gdstk.read_gds(str(gds)).top_level()
+        if len(tops) != 1 or tops[0].name != cell:
+            raise TileError(f"{gds}: expected one top cell {cell}")
+        cells[cell] = tops[0]
+    placed = place(plan, macros, tpl)
+
+    generator = "ixora.layout.tile"
+    library = array_gds(name, placed, cells, tpl, rules)
+    (out / "gds").mkdir(parents=True, exist_ok=True)
+    target = out / "gds" / f"{name}.gds"
+    library.write_gds(str(target))
+    (out / "spice").mkdir(parents=True, exist_ok=True)
+    (out / "spice" / f"{name}.spice").write_text(schematic_text(name, placed, generator))
+    functions = read_functions(functions_path, f"ixora_{tpl.name}__")
+    (out / "verilog").mkdir(parents=True, exist_ok=True)
+    (out / "verilog" / f"{name}.v").write_text(verilog_text(name, placed, functions, generator))
+    (out / "lef").mkdir(parents=True, exist_ok=True)
+    shapes = rail_rects(placed, tpl) + li1_rects(placed, cells, tpl)
+    (out / "lef" / f"{name}.lef").write_text(lef_text(name, placed, tpl, shapes, generator, plan_path))
+    return name, placed
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m ixora.layout.tile", description="Tile slice cells from a plan.")
+    parser.add_argument("plan", help="a tile plan; with --test-array, the plan to write")
+    parser.add_argument("--template", default="templates/dp10.toml")
+    parser.add_argument("--rules", default="rules/sky130.tsv")
+    parser.add_argument("--cells", default="build/dp10", help="folder with the slice cells' gds, lef and spice")
+    parser.add_argument("--out", default="build/dp10/array")
+    parser.add_argument("--functions", default="cells/library.toml", help="the cell list with each cell's function")
+    parser.add_argument("--test-array", nargs="+", metavar="CELL",
+                        help="write a plan that puts these cells beside and across the rails from each other")
+    parser.add_argument("--name", default="ixora_dp10__test_array", help="the test array's cell name")
+    parser.add_argument("--per-bit", type=int, default=21, help="cells in each bit of the test array")
+    options = parser.parse_args(argv)
+    try:
+        if options.test_array:
+            folder = Path(options.cells)
+            widths = {cell: read_macro(folder / "lef" / f"{cell}.lef", folder / "spice" / f"{cell}.spice", cell).width
+                      for cell in options.test_array}
+            tpl = template_format.load(options.template)
+            bits = test_array_plan(options.test_array, widths, options.per_bit, tpl.quantum)
+            Path(options.plan).parent.mkdir(parents=True, exist_ok=True)
+            Path(options.plan).write_text(plan_text(options.name, bits, "ixora.layout.tile --test-array"))
+        name, placed = tile(options.plan, options.template, options.rules, options.cells, options.out,
+                            options.functions)
+    except (TileError, rule_table.RuleError, template_format.TemplateError) as error:
+        print(f"tile: {error}", file=sys.stderr)
+        return 1
+    bits = max(item.bit for item in placed) + 1
+    print(f"tile: {name}, {len(placed)} cells in {bits} bits")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
