@@ -31,8 +31,9 @@ KIT_CELLS = {
 
 LIBRARY = ROOT / "cells" / "library.toml"
 
-GARBLED = ("garbled_rect.lef", "garbled_number.lef", "garbled_semicolon.lef", "garbled_outside_port.lef",
-           "garbled_end.lef")
+# each garbled case with the line that holds its fault
+GARBLED = {"garbled_rect.lef": 18, "garbled_number.lef": 18, "garbled_semicolon.lef": 18, "garbled_outside_port.lef": 16,
+           "garbled_end.lef": 20}
 
 
 def kit_lef():
@@ -104,13 +105,13 @@ def test_gds_touching_rectangles_merge(tmp_path):
 
 
 # inputs that must fail
-@pytest.mark.parametrize("name", GARBLED)
+@pytest.mark.parametrize("name", sorted(GARBLED))
 def test_garbled_lef_fails(name):
     with pytest.raises(PinAccessError) as caught:
         pin_access.from_lef(CASES / name, "case_garbled")
     print(f"pin_access: {name} refused: {caught.value}")
     message = str(caught.value)
-    assert "pin B" in message and "case_garbled" in message and name in message
+    assert "pin B" in message and "case_garbled" in message and f"{name}:{GARBLED[name]}:" in message
 
 
 def test_missing_lef_fails(tmp_path):

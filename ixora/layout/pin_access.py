@@ -4,6 +4,7 @@ import argparse
 import math
 import re
 import sys
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import gdstk
@@ -37,6 +38,9 @@ PIN_STATEMENTS = {
 
 # words that start a block or end one, never an argument
 BLOCK_WORDS = {"MACRO", "PIN", "PORT", "OBS", "END"}
+
+# statements of a LEF file outside its MACROs, each ended by a semicolon
+LIBRARY_STATEMENTS = {"VERSION", "NOWIREEXTENSIONATPIN", "DIVIDERCHAR", "BUSBITCHARS", "NAMESCASESENSITIVE"}
 
 TOKEN = re.compile(r'"[^"]*"|;|[^\s;]+')
 
@@ -120,13 +124,23 @@ class _Tokens:
         self.path = path
         self.cell = cell
 
-    def where(self, pin=None):
-        line = self.items[min(self.index, len(self.items) - 1)][1] if self.items else "?"
-        place = f"{self.path}:{line}: cell {self.cell}"
+    def line(self):
+        """Line of the token read last"""
+        return self.items[max(self.index - 1, 0)][1] if self.items else "?"
+
+    def where(self, pin=None, line=None):
+        place = f"{self.path}:{line or self.line()}"
+        if self.cell:
+            place += f": cell {self.cell}"
         return f"{place} pin {pin}" if pin else place
+
+    def more(self):
+        return self.index < len(self.items)
 
     def next(self, pin=None):
         if self.index >= len(self.items):
+            if not self.cell:
+                raise PinAccessError(f"{self.where()}: LEF ends inside a statement")
             raise PinAccessError(f"{self.where(pin)}: MACRO ends without END {self.cell}")
         token = self.items[self.index][0]
         self.index += 1
@@ -134,13 +148,14 @@ class _Tokens:
 
     def statement(self, pin=None):
         """Arguments up to the semicolon that ends a statement"""
+        start = self.line()
         arguments = []
         while True:
             token = self.next(pin)
             if token == ";":
                 return arguments
             if token in BLOCK_WORDS:
-                raise PinAccessError(f"{self.where(pin)}: statement ends without ';' before {token}")
+                raise PinAccessError(f"{self.where(pin, start)}: statement ends without ';' before {token}")
             arguments.append(token)
 
 
@@ -192,7 +207,7 @@ def _read_port(tokens, pin):
             raise PinAccessError(f"{tokens.where(pin)}: cannot read PORT statement '{statement} ;'")
 
 
-def _read_pin(tokens, pin):
+def _read_pin(tokens, pin, statements=None):
     shapes = []
     while True:
         keyword = tokens.next(pin)
@@ -204,8 +219,13 @@ def _read_pin(tokens, pin):
         if keyword == "PORT":
             shapes += _read_port(tokens, pin)
         elif keyword in PIN_STATEMENTS:
-            if not tokens.statement(pin):
+            arguments = tokens.statement(pin)
+            if not arguments:
                 raise PinAccessError(f"{tokens.where(pin)}: {keyword} has no value")
+            if statements is not None:
+                statements[keyword] = arguments
+        elif keyword in ("PIN", "OBS", "MACRO"):
+            raise PinAccessError(f"{tokens.where(pin)}: {keyword} starts before END {pin}")
         else:
             raise PinAccessError(f"{tokens.where(pin)}: cannot read PIN statement starting {keyword!r}")
 
@@ -218,34 +238,101 @@ def _skip_obstructions(tokens):
         tokens.statement()
 
 
-def lef_pins(path, cell):
-    """Shapes of every PIN of a MACRO as {pin: [(layer, polygon)]}"""
-    lines, first_line = _macro_lines(path, cell)
-    tokens = _Tokens(lines, first_line, path, cell)
-    tokens.next()
-    tokens.next()
+@dataclass
+class Macro:
+    """One MACRO of a LEF file"""
+    cell: str
+    path: str
+    line: int                                           # line of its MACRO statement
+    size: tuple = None                                  # (width, height) from SIZE
+    pins: dict = field(default_factory=dict)            # pin -> [(layer, polygon)]
+    uses: dict = field(default_factory=dict)            # pin -> its USE, where given
+    pin_lines: dict = field(default_factory=dict)       # pin -> line of its PIN statement
 
-    pins = {}
+
+def _read_macro(tokens, cell, line):
+    """Statements of a MACRO after its name, up to its END"""
+    macro = Macro(cell, str(tokens.path), line)
     while True:
         keyword = tokens.next()
         if keyword == "END":
             name = tokens.next()
             if name != cell:
                 raise PinAccessError(f"{tokens.where()}: END {name} inside MACRO {cell}")
-            return pins
+            return macro
         if keyword == "PIN":
             pin = tokens.next()
             if pin in BLOCK_WORDS or pin == ";":
                 raise PinAccessError(f"{tokens.where()}: PIN without a name")
-            if pin in pins:
+            if pin in macro.pins:
                 raise PinAccessError(f"{tokens.where(pin)}: PIN {pin} given twice")
-            pins[pin] = _read_pin(tokens, pin)
+            macro.pin_lines[pin] = tokens.line()
+            statements = {}
+            macro.pins[pin] = _read_pin(tokens, pin, statements)
+            if "USE" in statements:
+                macro.uses[pin] = " ".join(statements["USE"])
         elif keyword == "OBS":
             _skip_obstructions(tokens)
+        elif keyword == "SIZE":
+            arguments = tokens.statement()
+            if len(arguments) != 3 or arguments[1] != "BY":
+                raise PinAccessError(f"{tokens.where()}: cannot read '{' '.join(['SIZE'] + arguments)} ;'")
+            if macro.size is not None:
+                raise PinAccessError(f"{tokens.where()}: SIZE given twice")
+            macro.size = (_number(arguments[0], tokens.where()), _number(arguments[2], tokens.where()))
         elif keyword in BLOCK_WORDS or keyword == ";":
             raise PinAccessError(f"{tokens.where()}: unexpected {keyword} inside MACRO {cell}")
         else:
             tokens.statement()
+
+
+def lef_pins(path, cell):
+    """Shapes of every PIN of a MACRO as {pin: [(layer, polygon)]}"""
+    lines, first_line = _macro_lines(path, cell)
+    tokens = _Tokens(lines, first_line, path, cell)
+    tokens.next()
+    tokens.next()
+    return _read_macro(tokens, cell, first_line).pins
+
+
+def lef_macros(path):
+    """Every MACRO of a LEF file, in file order, with the library statements around them read too"""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise PinAccessError(f"{path}: LEF file missing") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise PinAccessError(f"{path}: cannot read LEF: {error}") from None
+    tokens = _Tokens(text.splitlines(), 1, path, None)
+
+    macros = {}
+    while tokens.more():
+        keyword = tokens.next()
+        if keyword == "MACRO":
+            line = tokens.line()
+            cell = tokens.next()
+            if cell in BLOCK_WORDS or cell == ";":
+                raise PinAccessError(f"{tokens.where()}: MACRO without a name")
+            if cell in macros:
+                raise PinAccessError(f"{tokens.where()}: MACRO {cell} is defined twice")
+            tokens.cell = cell
+            macros[cell] = _read_macro(tokens, cell, line)
+            tokens.cell = None
+        elif keyword == "END":
+            name = tokens.next()
+            if name != "LIBRARY":
+                raise PinAccessError(f"{tokens.where()}: END {name} outside a MACRO")
+            if tokens.more():
+                tokens.next()
+                raise PinAccessError(f"{tokens.where()}: text after END LIBRARY")
+        elif keyword in LIBRARY_STATEMENTS:
+            tokens.statement()
+        else:
+            raise PinAccessError(f"{tokens.where()}: cannot read LEF statement starting {keyword!r}")
+    if not macros:
+        raise PinAccessError(f"{path}: no MACRO in the LEF")
+    return list(macros.values())
 
 
 def lef_tracks(path, cell):
