@@ -1,0 +1,15 @@
+# The SIZE statement has no BY
+VERSION 5.7 ;
+MACRO case_garbled
+  CLASS BLOCK ;
+  SIZE 1.360 3.400 ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met1 ;
+        RECT 0.100 1.415 0.470 1.645 ;
+    END
+  END A
+END case_garbled
+END LIBRARY
