@@ -88,10 +88,16 @@ A slice cell differs from its row cell in three ways:
 - Every signal pin is a met1 pad, 0.23 um across its track and 0.37 um along it, with an mcon on the li1 column of its net. Pins are on tracks 2 to 7. Tracks 1 and 8 stay free for routes through the bit. The pin plan in templates/dp10.toml gives the track of each pin by its position in the port list, one plan for each number of pins, and `--pins A=4,B=6,Y=5` overrides it for one cell. An input's gate contact runs from the pad track (4) to its pin track, and the output's pin goes on whichever column of its net gives the narrowest cell.
 - The heights come from the same code as on hd: the tap strips set the lowest n diffusion (0.355 um) and the highest p diffusion (3.045 um), and the pad level, bands and wire levels follow from the template's implant and well edges and the rule table.
 
-`signoff run signoff/ixora_dp10.toml` passes drc, lvs, pex, lef, original, logic and rebuilt for the four cells, and the fault that removes poly.2 from the rule table fails drc on ixora_dp10__a21oi_1 as it must. It ends `SIGNOFF OPEN`: signoff measures a block by the bounding box of all its layers, which takes in the half rails, taps and nwell that the cell shares with its neighbours, so the area goals stand as tool rows in signoff/pending, and a test of the LEF size against the same goals stands in. gdif1, the slice Liberty, the pin-track test and the dp10 test array come in the next step. Rail mcons of two cells across a shared rail can sit closer than ct.2 (design review, finding R4-6), so a tiled slice needs that fixed first.
+The pin-track test checks the built slice cells against the template and the rule table:
+
+    python3 -m ixora.layout.pin_tracks --template templates/dp10.toml build/dp10/lef/*.lef --gds build/dp10/gds/*.gds
+
+It prints a line for each cell and fails (exit 1), naming the cell, the pin and its offset in um, when a signal pin is not centred on a pin track, when its met1 is not as high across its track or is shorter along it than the pad that ct.1, m1.4, m1.5 and m1.6 give (the rule table is read with `--rules`), or when two pins of a cell share a track. It also fails when the met1 under a pin's label in the GDS differs from the pin in the LEF, and on any LEF or GDS that it cannot read. The fault in tests/faults/pin_off_track.patch draws pin A of ixora_dp10__nand2_1 half a track above its track, and the test then fails on that pin.
+
+`signoff run signoff/ixora_dp10.toml` passes drc, lvs, pex, lef, original, logic and rebuilt for the four cells, and the fault that removes poly.2 from the rule table fails drc on ixora_dp10__a21oi_1 as it must. It ends `SIGNOFF OPEN`: signoff measures a block by the bounding box of all its layers, which takes in the half rails, taps and nwell that the cell shares with its neighbours, so the area goals stand as tool rows in signoff/pending, and a test of the LEF size against the same goals stands in. gdif1, the slice Liberty and the dp10 test array come in the next step. Rail mcons of two cells across a shared rail can sit closer than ct.2 (design review, finding R4-6), so a tiled slice needs that fixed first.
 
 ## Tests
 
-`make test` runs the project's own tests with pytest: the rule-table reader, the Compact stage (a two-gate stack that keeps poly.2, and one grid step when the rule is missing), Read (the round trip of the six row cells and its refusals), the retargeter (template and pin-plan cases, the slice schematic, the band check, the pin's column choice, and the slice cells' LEF size against the locked goals), the rule that every pMOS with a terminal on VPWR is pfet_01v8_hvt, the Draw stage on good and broken stick descriptions (with one listed miss, a same-net li1 notch under li.3 that the Draw stage does not see, held as a strict xfail), the GDI bench's reader and its cross-checks (the restorer's trip point and VIL against a second simulation, and the B-falling restore time at tt against a hand estimate from the assist's current), the GDI study's transistor count, lead-in spread and leakage reader, and the characteriser: its refusal of a missing or garbled netlist and of a point that never crosses (with no Liberty left behind), the side-state picker, the table range, the Liberty reader and the Verilog writer, and cross-checks of the inverter's pin capacitance against its gate area and of its energy against C V^2, with gdif1's lead-in spread. Checks that `signoff` makes (DRC, LVS, abutment, LEF, extraction, logic, Liberty and arcs) are not repeated there.
+`make test` runs the project's own tests with pytest: the rule-table reader, the Compact stage (a two-gate stack that keeps poly.2, and one grid step when the rule is missing), Read (the round trip of the six row cells and its refusals), the retargeter (template and pin-plan cases, the slice schematic, the band check, the pin's column choice, and the slice cells' LEF size against the locked goals), the pin-track test (its cases of misplaced, misshapen and garbled pins, a GDS that disagrees with its LEF, and the freshly built slice cells), the rule that every pMOS with a terminal on VPWR is pfet_01v8_hvt, the Draw stage on good and broken stick descriptions (with one listed miss, a same-net li1 notch under li.3 that the Draw stage does not see, held as a strict xfail), the GDI bench's reader and its cross-checks (the restorer's trip point and VIL against a second simulation, and the B-falling restore time at tt against a hand estimate from the assist's current), the GDI study's transistor count, lead-in spread and leakage reader, and the characteriser: its refusal of a missing or garbled netlist and of a point that never crosses (with no Liberty left behind), the side-state picker, the table range, the Liberty reader and the Verilog writer, and cross-checks of the inverter's pin capacitance against its gate area and of its energy against C V^2, with gdif1's lead-in spread. Checks that `signoff` makes (DRC, LVS, abutment, LEF, extraction, logic, Liberty and arcs) are not repeated there.
 
 The Liberty and Verilog views, how they are made and their figures at tt and ss are described in the document Liberty and Verilog views of the row cells, and the routed block, its settings and its figures in the document Routed block, both in doc/.
