@@ -209,7 +209,8 @@ def test_gds_that_agrees_passes(tmp_path):
 
 
 @pytest.mark.parametrize("change, finding", [
-    ("shifted", "pin A met1 in the LEF (0.100 0.735 0.470 0.965) differs from the GDS (0.100 0.740 0.470 0.970)"),
+    ("left_edge", "pin A met1 in the LEF (0.100 0.735 0.470 0.965) differs from the GDS (0.095 0.735 0.470 0.965)"),
+    ("top_edge", "pin A met1 in the LEF (0.100 0.735 0.470 0.965) differs from the GDS (0.100 0.735 0.470 0.970)"),
     ("unlabelled", "pin Y has no met1 label in the GDS"),
     ("astray", "pin A: its met1 label at (0.285, 1.200) lies on no met1 in case.gds"),
     ("extra", "pin B is labelled on met1 in the GDS but is no pin of the LEF"),
@@ -217,8 +218,10 @@ def test_gds_that_agrees_passes(tmp_path):
 ])
 def test_gds_that_disagrees_fails(tmp_path, change, finding):
     met1, labels = list(GOOD_MET1), list(GOOD_LABELS)
-    if change == "shifted":
-        met1[0] = ((0.1, 0.74), (0.47, 0.97))
+    if change == "left_edge":
+        met1[0] = ((0.095, 0.735), (0.47, 0.965))
+    if change == "top_edge":
+        met1[0] = ((0.1, 0.735), (0.47, 0.97))
     if change == "unlabelled":
         labels = [label for label in labels if label[0] != "Y"]
     if change == "astray":

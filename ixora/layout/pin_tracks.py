@@ -129,7 +129,7 @@ def gds_pins(path):
 
 # checks of one cell
 def check_cell(macro, tpl, size, gds=None):
-    """Findings on a MACRO's signal pins, and the track of each pin"""
+    """Findings on a MACRO's signal pins, and the track of each pin (None for a pin that is not one rectangle)"""
     across, along = size
     pins = signal_pins(macro)
     width, height = macro.size
@@ -142,6 +142,7 @@ def check_cell(macro, tpl, size, gds=None):
     for pin, box in sorted(pins.items()):
         if box is None:
             findings.append(f"pin {pin} met1 is not one rectangle")
+            tracks[pin] = None
             continue
         x0, y0, x1, y1 = box
 
@@ -170,7 +171,8 @@ def check_cell(macro, tpl, size, gds=None):
     # one pin a track
     by_track = {}
     for pin, k in sorted(tracks.items()):
-        by_track.setdefault(k, []).append(pin)
+        if k is not None:
+            by_track.setdefault(k, []).append(pin)
     for k, names in sorted(by_track.items()):
         if len(names) > 1:
             findings.append(f"pins {' and '.join(names)} share track {k}")
