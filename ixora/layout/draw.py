@@ -15,6 +15,7 @@ from . import rules as rule_table
 from . import stick as stick_format
 from . import template as template_format
 from .compact import LVT, Feature
+from .pin_tracks import pin_size
 
 # kit layer and datatype numbers
 LAYER = {
@@ -372,11 +373,8 @@ class Layout:
 
     # met1 pins of a slice cell
     def pin_shapes(self, port, slot, track):
-        rules = self.rules
-        mcon = rules.value("ct.1") / 2
-        across = self.tpl.snap_up(mcon + rules.value("m1.4"))
-        along = max(mcon + rules.value("m1.5"), rules.value("m1.6") / (4 * across))
-        along = self.tpl.snap_up(along)
+        across, along = (round(size / 2, 6) for size in pin_size(self.rules, self.tpl))
+        mcon = self.rules.value("ct.1") / 2
         y = self.tpl.track_y(track)
         return [Feature("met1", port, slot, -along, slot, along, round(y - across, 6), round(y + across, 6), kind="pin"),
                 Feature("mcon", port, slot, -mcon, slot, mcon, round(y - mcon, 6), round(y + mcon, 6), kind="pin")]
