@@ -43,7 +43,7 @@ Three decks measure the cell. Each includes `../cells/ixora__gdif1_1.spice`, so 
 | benches/gdi_leakage.sp | one instance for each state of A and B, each with its own supply and input sources, DC operating point | settled leakage per state |
 | benches/gdi_b_arc.sp | A = 0, 4 fF on Y. B rises once 2 ns after a falling edge and once from the DC operating point with B = 0. | B-rising delay (B at 50 % to Y falling at 50 %) for both starts |
 
-The GDI bench deck is the one that signoff runs as the bench gdi on the extracted cell. The study runs it unchanged for every netlist that has a node N. The static reference has no N, so for it the runner drops the lines that measure or print the figures of N and runs the rest of the deck as it is.
+The GDI bench deck is the one that signoff runs as the bench gdi on the extracted cell. The study runs it unchanged for every netlist that has a node N. The static reference has no N, so for it the runner drops the lines that measure or print the figures of N and runs the rest of the deck as it is. Signoff's spec check runs the deck with gmin = 1e-15 S (the [spice] options of signoff/ixora.toml), while the study keeps ngspice's default of 1e-12 S, so signoff's supply currents after the edge read lower by up to 9 % (at 1 us, where they are near 50 pA) and its other figures lie within 2 % of the study's extracted column.
 
 | Figure | Definition |
 |---|---|
@@ -57,10 +57,10 @@ The GDI bench deck is the one that signoff runs as the bench gdi on the extracte
 
 The leakage counts the inputs held at VDD because a GDI stage draws part of its leakage through B. An input at 0 V delivers no power and is not counted.
 
-The study runner `benches/gdi_study.py` runs all three decks through the GDI bench's corner runner at the six corners below, counts the transistors of each netlist and reads each area from a LEF. Every simulation is a separate `ngspice -b` run with one thread, in its own folder under build/work/study/runs. Run it from the repository root with `PDK_ROOT` set:
+The study runner `benches/gdi_study.py` runs all three decks through the GDI bench's corner runner at the six corners below, counts the transistors of each netlist and reads each area from a LEF. Every simulation is a separate `ngspice -b` run with one thread, in its own folder under build/work/study/runs. Run it from the repository root with `PDK_ROOT` set, after `make cells` has made build/venv and drawn the cells:
 
 ```
-python3 benches/gdi_study.py --extract --out build/work/study/tables.md
+build/venv/bin/python benches/gdi_study.py --extract --out build/work/study/tables.md
 ```
 
 | Option | Use |
@@ -91,37 +91,37 @@ The library cell was simulated on its schematic (cells/ixora__gdif1_1.spice) and
 
 **B falling to Y at 90 % (ns)**
 
-Made on 2026-12-20 by `python3 benches/gdi_study.py --extract --out build/work/study/tables.md`.
+Made on 2026-12-20 at commit 754fd69 on 3 cores by `build/venv/bin/python benches/gdi_study.py --extract -j 3 --out build/work/study/tables.md`.
 
 | Corner | ixora__gdif1_1 (schematic) | ixora__gdif1_1 (extracted) | gdif1_plain | gdif1_tg | nand2b_ref |
 |---|---|---|---|---|---|
-| tt | 0.133 | 0.171 | 0.504 | 0.132 | 0.127 |
-| ss | 0.213 | 0.279 | 19.620 | 0.213 | 0.209 |
+| tt | 0.133 | 0.172 | 0.504 | 0.132 | 0.127 |
+| ss | 0.213 | 0.280 | 19.620 | 0.213 | 0.209 |
 | ss_hot | 0.172 | 0.225 | 0.863 | 0.184 | 0.167 |
-| sf_cold | 0.378 | 0.533 | 147.894 | 0.206 | 0.218 |
+| sf_cold | 0.378 | 0.534 | 147.894 | 0.206 | 0.218 |
 | fs_cold | 0.129 | 0.155 | 0.668 | 0.152 | 0.139 |
 | ff | 0.114 | 0.146 | 0.317 | 0.111 | 0.113 |
 
 **B rising to Y at 10 % (ns)**
 
-Made on 2026-12-20 by `python3 benches/gdi_study.py --extract --out build/work/study/tables.md`.
+Made on 2026-12-20 at commit 754fd69 on 3 cores by `build/venv/bin/python benches/gdi_study.py --extract -j 3 --out build/work/study/tables.md`.
 
 | Corner | ixora__gdif1_1 (schematic) | ixora__gdif1_1 (extracted) | gdif1_plain | gdif1_tg | nand2b_ref |
 |---|---|---|---|---|---|
-| tt | 0.104 | 0.132 | 0.103 | 0.091 | 0.088 |
+| tt | 0.104 | 0.133 | 0.103 | 0.091 | 0.088 |
 | ss | 0.124 | 0.161 | 0.121 | 0.119 | 0.112 |
-| ss_hot | 0.150 | 0.196 | 0.146 | 0.132 | 0.138 |
+| ss_hot | 0.150 | 0.197 | 0.146 | 0.132 | 0.138 |
 | sf_cold | 0.107 | 0.133 | 0.104 | 0.094 | 0.084 |
 | fs_cold | 0.114 | 0.146 | 0.112 | 0.106 | 0.110 |
 | ff | 0.079 | 0.096 | 0.078 | 0.064 | 0.062 |
 
-The extracted cell restores Y within 0.533 ns of B falling at every corner, against 147.9 ns for the same stage without the assist at sf_cold.
+The extracted cell restores Y within 0.534 ns of B falling at every corner, against 147.9 ns for the same stage without the assist at sf_cold.
 
 ### Swing on N
 
 **Highest 0 on N, 1 ns after B falls (V)**
 
-Made on 2026-12-20 by `python3 benches/gdi_study.py --extract --out build/work/study/tables.md`.
+Made on 2026-12-20 at commit 754fd69 on 3 cores by `build/venv/bin/python benches/gdi_study.py --extract -j 3 --out build/work/study/tables.md`.
 
 | Corner | ixora__gdif1_1 (schematic) | ixora__gdif1_1 (extracted) | gdif1_plain | gdif1_tg | nand2b_ref |
 |---|---|---|---|---|---|
@@ -134,11 +134,11 @@ Made on 2026-12-20 by `python3 benches/gdi_study.py --extract --out build/work/s
 
 **Highest 0 on N, 6 ns after B falls (V)**
 
-Made on 2026-12-20 by `python3 benches/gdi_study.py --extract --out build/work/study/tables.md`.
+Made on 2026-12-20 at commit 754fd69 on 3 cores by `build/venv/bin/python benches/gdi_study.py --extract -j 3 --out build/work/study/tables.md`.
 
 | Corner | ixora__gdif1_1 (schematic) | ixora__gdif1_1 (extracted) | gdif1_plain | gdif1_tg | nand2b_ref |
 |---|---|---|---|---|---|
-| tt | 0.384 | 0.406 | 0.386 | 0.000 | no N |
+| tt | 0.384 | 0.407 | 0.386 | 0.000 | no N |
 | ss | 0.569 | 0.591 | 0.592 | 0.000 | no N |
 | ss_hot | 0.359 | 0.385 | 0.364 | 0.000 | no N |
 | sf_cold | 0.620 | 0.640 | 0.623 | 0.000 | no N |
@@ -147,7 +147,7 @@ Made on 2026-12-20 by `python3 benches/gdi_study.py --extract --out build/work/s
 
 **Lowest 1 on N, 1 ns after B rises (V)**
 
-Made on 2026-12-20 by `python3 benches/gdi_study.py --extract --out build/work/study/tables.md`.
+Made on 2026-12-20 at commit 754fd69 on 3 cores by `build/venv/bin/python benches/gdi_study.py --extract -j 3 --out build/work/study/tables.md`.
 
 | Corner | ixora__gdif1_1 (schematic) | ixora__gdif1_1 (extracted) | gdif1_plain | gdif1_tg | nand2b_ref |
 |---|---|---|---|---|---|
@@ -160,7 +160,7 @@ Made on 2026-12-20 by `python3 benches/gdi_study.py --extract --out build/work/s
 
 **Restorer VIL less the 0 on N at 6 ns (V)**
 
-Made on 2026-12-20 by `python3 benches/gdi_study.py --extract --out build/work/study/tables.md`.
+Made on 2026-12-20 at commit 754fd69 on 3 cores by `build/venv/bin/python benches/gdi_study.py --extract -j 3 --out build/work/study/tables.md`.
 
 | Corner | ixora__gdif1_1 (schematic) | ixora__gdif1_1 (extracted) | gdif1_plain | gdif1_tg | nand2b_ref |
 |---|---|---|---|---|---|
@@ -177,7 +177,7 @@ nand2b_ref has no unrestored node, so no swing on N is stated for it. Every node
 
 **Y 1 ns after B falls (V)**
 
-Made on 2026-12-20 by `python3 benches/gdi_study.py --extract --out build/work/study/tables.md`.
+Made on 2026-12-20 at commit 754fd69 on 3 cores by `build/venv/bin/python benches/gdi_study.py --extract -j 3 --out build/work/study/tables.md`.
 
 | Corner | ixora__gdif1_1 (schematic) | ixora__gdif1_1 (extracted) | gdif1_plain | gdif1_tg | nand2b_ref |
 |---|---|---|---|---|---|
@@ -194,33 +194,33 @@ After B falls with A = 0, the weak 0 on N holds the restorer nMOS partly on whil
 
 **Supply current 10 ns after B falls**
 
-Made on 2026-12-20 by `python3 benches/gdi_study.py --extract --out build/work/study/tables.md`.
+Made on 2026-12-20 at commit 754fd69 on 3 cores by `build/venv/bin/python benches/gdi_study.py --extract -j 3 --out build/work/study/tables.md`.
 
 | Corner | ixora__gdif1_1 (schematic) | ixora__gdif1_1 (extracted) | gdif1_plain | gdif1_tg | nand2b_ref |
 |---|---|---|---|---|---|
 | tt | 7.89 nA | 11.4 nA | 8.15 nA | 12.1 pA | 1.08 nA |
-| ss | 11.7 nA | 20.1 nA | 374 nA | -16.8 pA | 1.01 nA |
+| ss | 11.7 nA | 20.2 nA | 374 nA | -16.8 pA | 1.01 nA |
 | ss_hot | 10.5 nA | 15.7 nA | 11.2 nA | -70 pA | 1.46 nA |
 | sf_cold | 770 nA | 1.18 uA | 304 nA | 1.81 pA | 826 pA |
 | fs_cold | 6.19 nA | 8.38 nA | 6.48 nA | -104 pA | 1.06 nA |
-| ff | 6.54 nA | 8.96 nA | 6.65 nA | 10.8 pA | 908 pA |
+| ff | 6.54 nA | 8.97 nA | 6.65 nA | 10.8 pA | 908 pA |
 
 **Supply current 100 ns after B falls**
 
-Made on 2026-12-20 by `python3 benches/gdi_study.py --extract --out build/work/study/tables.md`.
+Made on 2026-12-20 at commit 754fd69 on 3 cores by `build/venv/bin/python benches/gdi_study.py --extract -j 3 --out build/work/study/tables.md`.
 
 | Corner | ixora__gdif1_1 (schematic) | ixora__gdif1_1 (extracted) | gdif1_plain | gdif1_tg | nand2b_ref |
 |---|---|---|---|---|---|
-| tt | 664 pA | 918 pA | 666 pA | 7.1 pA | 104 pA |
-| ss | 1.06 nA | 1.64 nA | 1.29 nA | 5.74 pA | 92.9 pA |
+| tt | 664 pA | 919 pA | 666 pA | 7.1 pA | 104 pA |
+| ss | 1.06 nA | 1.65 nA | 1.29 nA | 5.74 pA | 92.9 pA |
 | ss_hot | 1.07 nA | 1.52 nA | 1.07 nA | -3.13 pA | 139 pA |
-| sf_cold | 127 nA | 186 nA | 251 nA | 6.39 pA | 77 pA |
+| sf_cold | 127 nA | 187 nA | 251 nA | 6.39 pA | 77 pA |
 | fs_cold | 463 pA | 627 pA | 465 pA | -10.3 pA | 99.2 pA |
-| ff | 492 pA | 666 pA | 493 pA | 7.84 pA | 80.2 pA |
+| ff | 492 pA | 667 pA | 493 pA | 7.84 pA | 80.2 pA |
 
 **Supply current 1 us after B falls**
 
-Made on 2026-12-20 by `python3 benches/gdi_study.py --extract --out build/work/study/tables.md`.
+Made on 2026-12-20 at commit 754fd69 on 3 cores by `build/venv/bin/python benches/gdi_study.py --extract -j 3 --out build/work/study/tables.md`.
 
 | Corner | ixora__gdif1_1 (schematic) | ixora__gdif1_1 (extracted) | gdif1_plain | gdif1_tg | nand2b_ref |
 |---|---|---|---|---|---|
@@ -229,19 +229,19 @@ Made on 2026-12-20 by `python3 benches/gdi_study.py --extract --out build/work/s
 | ss_hot | 152 pA | 214 pA | 152 pA | 9.35 pA | 21.2 pA |
 | sf_cold | 24 nA | 34.4 nA | 27.9 nA | 6.45 pA | 11.7 pA |
 | fs_cold | 41 pA | 53 pA | 41 pA | 6.44 pA | 13.5 pA |
-| ff | 48 pA | 61.9 pA | 48 pA | 7.84 pA | 13.1 pA |
+| ff | 48 pA | 62 pA | 48 pA | 7.84 pA | 13.1 pA |
 
 **Tail energy from 1 ns to 2 us after B falls**
 
-Made on 2026-12-20 by `python3 benches/gdi_study.py --extract --out build/work/study/tables.md`.
+Made on 2026-12-20 at commit 754fd69 on 3 cores by `build/venv/bin/python benches/gdi_study.py --extract -j 3 --out build/work/study/tables.md`.
 
 | Corner | ixora__gdif1_1 (schematic) | ixora__gdif1_1 (extracted) | gdif1_plain | gdif1_tg | nand2b_ref |
 |---|---|---|---|---|---|
 | tt | 1.12 fJ | 1.62 fJ | 1.23 fJ | 0.0268 fJ | 0.166 fJ |
-| ss | 1.57 fJ | 2.63 fJ | 12.8 fJ | 0.0185 fJ | 0.135 fJ |
-| ss_hot | 1.52 fJ | 2.26 fJ | 2.08 fJ | 0.0158 fJ | 0.2 fJ |
-| sf_cold | 155 fJ | 228 fJ | 185 fJ | 0.0209 fJ | 0.113 fJ |
-| fs_cold | 0.686 fJ | 0.94 fJ | 0.802 fJ | 0.00174 fJ | 0.14 fJ |
+| ss | 1.57 fJ | 2.64 fJ | 12.8 fJ | 0.0185 fJ | 0.135 fJ |
+| ss_hot | 1.52 fJ | 2.27 fJ | 2.08 fJ | 0.0158 fJ | 0.2 fJ |
+| sf_cold | 155 fJ | 229 fJ | 185 fJ | 0.0209 fJ | 0.113 fJ |
+| fs_cold | 0.686 fJ | 0.941 fJ | 0.802 fJ | 0.00174 fJ | 0.14 fJ |
 | ff | 0.905 fJ | 1.25 fJ | 0.943 fJ | 0.0318 fJ | 0.144 fJ |
 
 The transient resolves the supply current to about 0.1 nA. The gdif1_tg column reads values down to -104 pA, which are numerical noise around a current of a few pA, so read every current under 0.1 nA in these tables as "below 0.1 nA".
@@ -252,7 +252,7 @@ At sf_cold 1 us after the edge the extracted cell still draws 34.4 nA, against i
 
 **Settled leakage of ixora__gdif1_1 (schematic)**
 
-Made on 2026-12-20 by `python3 benches/gdi_study.py --extract --out build/work/study/tables.md`.
+Made on 2026-12-20 at commit 754fd69 on 3 cores by `build/venv/bin/python benches/gdi_study.py --extract -j 3 --out build/work/study/tables.md`.
 
 | Corner | A=0 B=0 | A=0 B=1 | A=1 B=0 | A=1 B=1 |
 |---|---|---|---|---|
@@ -265,20 +265,20 @@ Made on 2026-12-20 by `python3 benches/gdi_study.py --extract --out build/work/s
 
 **Settled leakage of ixora__gdif1_1 (extracted)**
 
-Made on 2026-12-20 by `python3 benches/gdi_study.py --extract --out build/work/study/tables.md`.
+Made on 2026-12-20 at commit 754fd69 on 3 cores by `build/venv/bin/python benches/gdi_study.py --extract -j 3 --out build/work/study/tables.md`.
 
 | Corner | A=0 B=0 | A=0 B=1 | A=1 B=0 | A=1 B=1 |
 |---|---|---|---|---|
 | tt | 7.92 pA | 8.52 pA | 5.51 pA | 2.5 nA |
 | ss | 9.91 pA | 5.29 pA | 4.8 pA | 3.3 pA |
-| ss_hot | 11.9 pA | 14.5 pA | 9.39 pA | 6.82 nA |
+| ss_hot | 11.9 pA | 14.5 pA | 9.4 pA | 6.82 nA |
 | sf_cold | 1.43 nA | 5.49 pA | 4.8 pA | 3.21 pA |
 | fs_cold | 4.73 pA | 5.49 pA | 4.8 pA | 6.86 nA |
 | ff | 6.26 pA | 15.5 pA | 5.85 pA | 982 pA |
 
 **Settled leakage of gdif1_plain**
 
-Made on 2026-12-20 by `python3 benches/gdi_study.py --extract --out build/work/study/tables.md`.
+Made on 2026-12-20 at commit 754fd69 on 3 cores by `build/venv/bin/python benches/gdi_study.py --extract -j 3 --out build/work/study/tables.md`.
 
 | Corner | A=0 B=0 | A=0 B=1 | A=1 B=0 | A=1 B=1 |
 |---|---|---|---|---|
@@ -291,7 +291,7 @@ Made on 2026-12-20 by `python3 benches/gdi_study.py --extract --out build/work/s
 
 **Settled leakage of gdif1_tg**
 
-Made on 2026-12-20 by `python3 benches/gdi_study.py --extract --out build/work/study/tables.md`.
+Made on 2026-12-20 at commit 754fd69 on 3 cores by `build/venv/bin/python benches/gdi_study.py --extract -j 3 --out build/work/study/tables.md`.
 
 | Corner | A=0 B=0 | A=0 B=1 | A=1 B=0 | A=1 B=1 |
 |---|---|---|---|---|
@@ -304,7 +304,7 @@ Made on 2026-12-20 by `python3 benches/gdi_study.py --extract --out build/work/s
 
 **Settled leakage of nand2b_ref**
 
-Made on 2026-12-20 by `python3 benches/gdi_study.py --extract --out build/work/study/tables.md`.
+Made on 2026-12-20 at commit 754fd69 on 3 cores by `build/venv/bin/python benches/gdi_study.py --extract -j 3 --out build/work/study/tables.md`.
 
 | Corner | A=0 B=0 | A=0 B=1 | A=1 B=0 | A=1 B=1 |
 |---|---|---|---|---|
@@ -327,14 +327,14 @@ The delay from B rising to Y falling with A = 0 depends on where N starts, and t
 
 **B rising to Y falling with A = 0, 50 % to 50 %**
 
-Made on 2026-12-20 by `python3 benches/gdi_study.py --extract --out build/work/study/tables.md`.
+Made on 2026-12-20 at commit 754fd69 on 3 cores by `build/venv/bin/python benches/gdi_study.py --extract -j 3 --out build/work/study/tables.md`.
 
 | Netlist | Corner | After a 2 ns lead-in (ps) | From the DC point (ps) | Spread (%) |
 |---|---|---|---|---|
 | ixora__gdif1_1 (schematic) | tt | 78.8 | 85.3 | 8.3 |
 | ixora__gdif1_1 (schematic) | ss | 92.5 | 101.2 | 9.4 |
-| ixora__gdif1_1 (extracted) | tt | 95.8 | 107.9 | 12.6 |
-| ixora__gdif1_1 (extracted) | ss | 113.8 | 131.7 | 15.7 |
+| ixora__gdif1_1 (extracted) | tt | 96.1 | 108.2 | 12.6 |
+| ixora__gdif1_1 (extracted) | ss | 114.2 | 132.1 | 15.6 |
 
 The cell is slower after a long time at B = 0, because N then starts lower and must rise further. The finding quotes 66.3 against 74.1 ps (12 %) at tt and 82.4 against 93.6 ps (14 %) at ss. This study does not repeat the conditions of those runs, so its delays differ, but the spreads of the extracted cell are close to them. Characterise the B arc from the DC point, which is the slower start. A test compares the DC-point delay at tt with the 50 % crossings read from the waveform of a second simulation of the cell alone, within 2 %.
 
@@ -344,7 +344,7 @@ The runner counts M and X device lines in each netlist, with folded fingers (the
 
 **Transistors**
 
-Made on 2026-12-20 by `python3 benches/gdi_study.py --extract --out build/work/study/tables.md`.
+Made on 2026-12-20 at commit 754fd69 on 3 cores by `build/venv/bin/python benches/gdi_study.py --extract -j 3 --out build/work/study/tables.md`.
 
 | Netlist | Transistors |
 |---|---|
@@ -355,11 +355,11 @@ Made on 2026-12-20 by `python3 benches/gdi_study.py --extract --out build/work/s
 | nand2b_ref | 6 |
 | sky130_fd_sc_hd__nand2b_1 | 6 |
 
-The library cell's area is the SIZE of build/hd/lef/ixora__gdif1_1.lef. The plain stage was drawn by `python3 -m ixora.layout.draw benches/candidates/gdif1_plain/ixora__gdif1_1.stick.toml --template templates/hd.toml --rules rules/sky130.tsv --out build/work/study/draw`, which the runner calls. The kit's sky130_fd_sc_hd__nand2b_1 is read from the kit's LEF for comparison.
+The library cell's area is the SIZE of build/hd/lef/ixora__gdif1_1.lef. The plain stage was drawn by `build/venv/bin/python -m ixora.layout.draw benches/candidates/gdif1_plain/ixora__gdif1_1.stick.toml --template templates/hd.toml --rules rules/sky130.tsv --out build/work/study/draw`, which the runner calls. The kit's sky130_fd_sc_hd__nand2b_1 is read from the kit's LEF for comparison.
 
 **Area**
 
-Made on 2026-12-20 by `python3 benches/gdi_study.py --extract --out build/work/study/tables.md`.
+Made on 2026-12-20 at commit 754fd69 on 3 cores by `build/venv/bin/python benches/gdi_study.py --extract -j 3 --out build/work/study/tables.md`.
 
 | Layout | Width (um) | Height (um) | Area (um2) |
 |---|---|---|---|
@@ -385,7 +385,7 @@ gdif1_plain is the schematic and stick description of the cell as they stood bef
 
 Without the assist the GDI stage misses its purpose at the slow nMOS corners. gdif1_plain takes 19.6 ns at ss and 147.9 ns at sf_cold to restore Y after B falls, because the weak 0 on N sits near or above the restorer's VIL. Y is still at ground 1 ns after the edge at both corners.
 
-The assist restores Y within 0.378 ns on the schematic and 0.533 ns on the extracted netlist at every corner, close to the 0.206 ns of the transmission-gate stage and the 0.218 ns of the static reference at sf_cold. It adds one transistor, so the cell keeps five against six for the static reference and the kit's nand2b_1 and seven for gdif1_tg.
+The assist restores Y within 0.378 ns on the schematic and 0.534 ns on the extracted netlist at every corner, close to the 0.206 ns of the transmission-gate stage and the 0.218 ns of the static reference at sf_cold. It adds one transistor, so the cell keeps five against six for the static reference and the kit's nand2b_1 and seven for gdif1_tg.
 
 The assist has two costs:
 
