@@ -190,7 +190,7 @@ find the item in signoff/pending until that step is built.
        tt and ss. The characteriser's test (tests/test_characterize_figures.py) runs the B-rising arc at tt at
        the third slew and load of the table and prints 106.2 ps from the DC point against 90.1 ps after a
        2 ns lead-in (15.2 %). The study (ixora__gdif1_1 GDI datasheet, section B-arc delay and the level of N)
-       gives 12.6 % at tt and 15.7 % at ss on its own bench.
+       gives 12.6 % at tt and 15.6 % at ss on its own bench (the GDI study on 2026-12-20 at commit 754fd69).
    * - DR13
      - After a weak-0 edge the weak 0 on N holds the restorer nMOS partly on against the assist, so the cell
        draws far more than its DC leakage for a microsecond or more, which a Liberty leakage value hides.
@@ -199,9 +199,9 @@ find the item in signoff/pending until that step is built.
        100 ns and 1 us after the weak-0 edge and the tail energy, per corner.
      - The GDI bench's stretch rows gdif1_supply_10ns, gdif1_supply_100ns, gdif1_supply_1us and
        gdif1_tail_energy on the extracted cell at all six corners, printed by signoff's spec check.
-     - Measured. On the extracted cell at sf_cold the cell draws 1180 nA 10 ns after the edge, 186 nA at
-       100 ns and 34.4 nA at 1 us, and 228 fJ from 1 ns to 2 us after it (``signoff sim signoff/ixora.toml
-       gdi``). At the other five corners the tail is at most 20.1 nA at 10 ns and 2.63 fJ. The stretch rows
+     - Measured. On the extracted cell at sf_cold the cell draws 1182 nA 10 ns after the edge, 187 nA at
+       100 ns and 34.3 nA at 1 us, and 228 fJ from 1 ns to 2 us after it (signoff's spec check on 2026-12-20
+       at commit 754fd69). At the other five corners the tail is at most 20.2 nA at 10 ns and 2.62 fJ. The stretch rows
        miss at sf_cold and gate nothing, and the weak 0 there stays 0.110 V above the restorer's VIL.
    * - R3-1
      - Leakage at ngspice's default gmin of 1e-12 S is set by gmin, not by the devices: the inverter's
