@@ -34,14 +34,17 @@ $(SETUP_STAMP): pyproject.toml $(VENV)/pyvenv.cfg
 cells: $(SETUP_STAMP) $(STICKS) ixora/layout/*.py rules/sky130.tsv templates/hd.toml
 	$(call timed,cells,$(PYTHON) -m ixora.layout.draw $(STICKS) --template templates/hd.toml --rules rules/sky130.tsv --out build/hd)
 
-# the row cells that the slice uses, retargeted onto dp10, with function-only Verilog models
+# the row cells that the slice uses, retargeted onto dp10, with function-only Verilog models, and
+# the dp10 test array that puts each beside and across the rails from each other
 SLICE_CELLS := ixora__inv_1 ixora__nand2_1 ixora__nor2_1 ixora__a21oi_1 ixora__gdif1_1
 
 slice: cells templates/dp10.toml
 	$(call timed,slice,$(PYTHON) -m ixora.layout.retarget $(SLICE_CELLS:%=build/hd/gds/%.gds) \
 	  --schematic $(SLICE_CELLS:%=cells/%.spice) --template templates/dp10.toml --rules rules/sky130.tsv --out build/dp10 \
 	  && $(PYTHON) -m ixora.models.verilog --functional cells/library.toml --only $(SLICE_CELLS) \
-	     --rename ixora__ ixora_dp10__ --out build/dp10/verilog)
+	     --rename ixora__ ixora_dp10__ --out build/dp10/verilog \
+	  && $(PYTHON) -m ixora.layout.tile build/dp10/array/plan.toml --test-array $(SLICE_CELLS:ixora__%=ixora_dp10__%) \
+	     --template templates/dp10.toml --cells build/dp10 --out build/dp10/array)
 
 # Liberty at tt and ss from the extracted cells, and Verilog models from the tt Liberty
 lib: cells cells/library.toml

@@ -1,0 +1,2 @@
+# tile plan case: no bits
+name = "case_no_bits"

@@ -1,0 +1,2 @@
+# tile plan case: not TOML
+name = 

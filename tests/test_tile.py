@@ -1,0 +1,205 @@
+# Tiler and test array tests
+
+import itertools
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import gdstk
+import pytest
+
+from ixora.layout import draw, rules, template, tile
+from ixora.layout.tile import Macro, Placed, TileError
+
+ROOT = Path(__file__).resolve().parent.parent
+DP10 = template.load(ROOT / "templates" / "dp10.toml")
+TABLE = rules.load(ROOT / "rules" / "sky130.tsv")
+CASES = ROOT / "tests" / "cases" / "tile"
+ROW_CELLS = ("ixora__inv_1", "ixora__nand2_1", "ixora__nor2_1", "ixora__a21oi_1", "ixora__gdif1_1")
+SLICE_CELLS = tuple(name.replace("ixora__", "ixora_dp10__") for name in ROW_CELLS)
+
+# broken tile plans and a piece of the message each is refused with
+PLANS = {
+    "not_toml.toml": "Invalid value (at line 2",
+    "no_bits.toml": "the plan has no [[bit]]",
+    "bad_flip.toml": "'ixora_dp10__inv_1:MX' is not CELL or CELL:MY",
+    "empty_bit.toml": "bit 1 needs exactly a non-empty list of cells",
+    "unknown_key.toml": "unknown keys ['pitch']",
+    "bad_name.toml": "name must be a cell name",
+}
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    out = tmp_path_factory.mktemp("slice")
+    sticks = [ROOT / "cells" / f"{name}.stick.toml" for name in ROW_CELLS]
+    assert draw.main([*map(str, sticks), "--template", str(ROOT / "templates" / "hd.toml"),
+                      "--rules", str(ROOT / "rules" / "sky130.tsv"), "--out", str(out / "hd")]) == 0
+    command = [sys.executable, "-m", "ixora.layout.retarget",
+               *(str(out / "hd" / "gds" / f"{name}.gds") for name in ROW_CELLS),
+               "--schematic", *(str(ROOT / "cells" / f"{name}.spice") for name in ROW_CELLS),
+               "--out", str(out / "dp10")]
+    assert subprocess.run(command, cwd=ROOT).returncode == 0
+    plan = out / "dp10" / "array" / "plan.toml"
+    command = [sys.executable, "-m", "ixora.layout.tile", str(plan), "--test-array", *SLICE_CELLS,
+               "--cells", str(out / "dp10"), "--out", str(out / "dp10" / "array")]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    print(result.stdout, result.stderr, flush=True)
+    assert result.returncode == 0
+    return out / "dp10"
+
+
+# plans
+@pytest.mark.parametrize("case", sorted(PLANS))
+def test_broken_plan_is_refused(case):
+    with pytest.raises(TileError, match=re.escape(PLANS[case])):
+        tile.read_plan(CASES / case)
+    print(f"tile: {case} refused", flush=True)
+
+
+def test_missing_plan_is_refused(tmp_path):
+    with pytest.raises(TileError, match="tile plan not found"):
+        tile.read_plan(tmp_path / "none.toml")
+    print("tile: a missing plan refused", flush=True)
+
+
+def test_plan_reads_cells_and_flips():
+    name, bits = tile.read_plan(CASES / "two_bits.toml")
+    print(f"tile: {name} {bits}", flush=True)
+    assert name == "case_two_bits"
+    assert bits == [[("ixora_dp10__inv_1", "R0"), ("ixora_dp10__nand2_1", "MY")], [("ixora_dp10__nand2_1", "R0")]]
+
+
+# the test array's plan
+WIDTHS = {"ixora_dp10__inv_1": 1.02, "ixora_dp10__nand2_1": 1.36, "ixora_dp10__nor2_1": 1.36,
+          "ixora_dp10__a21oi_1": 2.04, "ixora_dp10__gdif1_1": 3.06}
+
+
+def test_test_array_puts_every_oriented_pair_side_by_side():
+    bits = tile.test_array_plan(SLICE_CELLS, WIDTHS, 21, DP10.quantum)
+    side_by_side = {(left, right) for row in bits for left, right in zip(row, row[1:])}
+    wanted = set(itertools.product(itertools.product(SLICE_CELLS, tile.FLIPS), repeat=2))
+    print(f"tile: {len(bits)} bits, {len(side_by_side & wanted)} of {len(wanted)} side-by-side pairs", flush=True)
+    assert wanted <= side_by_side
+
+
+def test_test_array_puts_every_pair_across_both_rails():
+    bits = tile.test_array_plan(SLICE_CELLS, WIDTHS, 21, DP10.quantum)
+    stacked = tile.stacked_pairs(bits, WIDTHS)
+    wanted = set(itertools.product(SLICE_CELLS, SLICE_CELLS, tile.SUPPLIES))
+    print(f"tile: {len(stacked & wanted)} of {len(wanted)} pairs across a rail", flush=True)
+    assert wanted <= stacked
+
+
+def test_a_plan_that_misses_a_pair_across_a_rail_is_refused(monkeypatch):
+    monkeypatch.setattr(tile, "stacked_pairs", lambda bits, widths: set())
+    with pytest.raises(TileError, match="leaves 50 pairs across a rail"):
+        tile.test_array_plan(SLICE_CELLS, WIDTHS, 21, DP10.quantum)
+    print("tile: a plan short of pairs refused", flush=True)
+
+
+@pytest.mark.parametrize("first, second", [(["a"], ["b", "b", "b"]), (["b", "b", "b"], ["a"])], ids=["short_first", "long_first"])
+def test_padding_evens_out_two_rows(first, second):
+    quanta = {"a": 3, "b": 4, "c": 9}
+    tile.pad_to(first, second, quanta)
+    widths = [sum(quanta[cell] for cell in row) for row in (first, second)]
+    print(f"tile: padded to {first} and {second}, {widths} quanta", flush=True)
+    assert widths[0] == widths[1] == 12
+
+
+@pytest.mark.parametrize("function, low, high", [
+    ("!A", 1, 0), ("!(A & B)", 1, 0), ("!(A | B)", 1, 0), ("!((A1 & A2) | B1)", 1, 0), ("A | !B", 1, 1), ("A", 0, 1),
+])
+def test_function_at_one_level(function, low, high):
+    assert (tile.evaluate(function, 0), tile.evaluate(function, 1)) == (low, high)
+
+
+def test_garbled_function_is_refused():
+    with pytest.raises(TileError, match="not in ! & | form"):
+        tile.evaluate("A ^ B", 1)
+
+
+# placement
+def test_mirrored_cells_map_their_corners():
+    macro = Macro("cell", 1.36, DP10.height, {}, [])
+    cases = {
+        (0, "R0"): ((0.1, 0.2), (2.1, 0.2)),
+        (0, "MY"): ((0.1, 0.2), (2.0 + 1.36 - 0.1, 0.2)),
+        (1, "R0"): ((0.1, 0.2), (2.1, 2 * DP10.height - 0.2)),
+        (1, "MY"): ((0.1, 0.2), (2.0 + 1.36 - 0.1, 2 * DP10.height - 0.2)),
+    }
+    for (bit, flip), (point, expected) in cases.items():
+        x, y = tile.transform(Placed(macro, bit, 2.0, flip, "b_c"), DP10, *point)
+        print(f"tile: bit {bit} {flip}: {point} -> ({x:.3f}, {y:.3f})", flush=True)
+        assert (round(x, 6), round(y, 6)) == pytest.approx(expected)
+
+
+def test_rail_contacts_share_one_lattice_and_keep_ct2():
+    macro = Macro("cell", 1.02, DP10.height, {}, [])
+    placed = [Placed(macro, bit, x, "R0", f"b{bit}_{x}") for bit in (0, 1) for x in (0.0, 1.02, 2.04)]
+    placed.append(Placed(Macro("wide", 2.04, DP10.height, {}, []), 2, 0.0, "R0", "b2"))
+    contacts = tile.rail_contacts(placed, DP10, TABLE)
+    rails = sorted({y for _, y in contacts})
+    print(f"tile: rail mcons {contacts}", flush=True)
+    assert rails == [0.0, DP10.height, 2 * DP10.height, 3 * DP10.height]
+    for x, y in contacts:
+        assert ((x - DP10.rail_mcon_offset) / DP10.rail_mcon_pitch) == pytest.approx(
+            round((x - DP10.rail_mcon_offset) / DP10.rail_mcon_pitch))
+    for (x0, y0), (x1, y1) in itertools.combinations(contacts, 2):
+        if y0 == y1:
+            assert abs(x1 - x0) - TABLE.value("ct.1") >= TABLE.value("ct.2") - 1e-9
+
+    # the rail above the narrow top bit ends with it
+    top = [x for x, y in contacts if y == 3 * DP10.height]
+    assert max(top) + TABLE.value("ct.1") / 2 <= 2.04 - TABLE.value("m1.4") + 1e-9
+
+
+def test_unknown_cell_in_a_plan_is_refused():
+    with pytest.raises(TileError, match="bit 0: no slice cell ixora_dp10__xor2_1"):
+        tile.place([[("ixora_dp10__xor2_1", "R0")]], {}, DP10)
+
+
+def test_cell_of_another_height_is_refused():
+    macro = Macro("ixora_dp10__inv_1", 1.02, 2.72, {}, [])
+    with pytest.raises(TileError, match="2.72 um high, the bit pitch is 3.4 um"):
+        tile.place([[("ixora_dp10__inv_1", "R0")]], {"ixora_dp10__inv_1": macro}, DP10)
+
+
+def test_cell_without_met1_pins_is_refused(tmp_path):
+    lef = ROOT / "lef" / "ixora__inv_1.lef"
+    spice = tmp_path / "ixora__inv_1.spice"
+    spice.write_text((ROOT / "cells" / "ixora__inv_1.spice").read_text())
+    with pytest.raises(TileError, match="pin A of ixora__inv_1 is not a met1 pin"):
+        tile.read_macro(lef, spice, "ixora__inv_1")
+
+
+# the built test array
+def test_array_schematic_comes_from_the_placement(built):
+    text = (built / "array" / "spice" / "ixora_dp10__test_array.spice").read_text()
+    plan = (built / "array" / "plan.toml").read_text()
+    cells = re.findall(r'"(ixora_dp10__\w+):(?:R0|MY)"', plan)
+    instances = re.findall(r"^X(\S+) (.*) (ixora_dp10__\w+)$", text, re.M)
+    print(f"tile: {len(cells)} cells in the plan, {len(instances)} instances in the schematic", flush=True)
+    assert [cell for _, _, cell in instances] == cells
+    nets = [net for _, ports, _ in instances for net in ports.split() if net not in ("VGND", "VPWR")]
+    assert len(nets) == len(set(nets))
+
+
+def test_array_gds_holds_every_cell_once_and_labels_every_pin(built):
+    library = gdstk.read_gds(str(built / "array" / "gds" / "ixora_dp10__test_array.gds"))
+    top = next(cell for cell in library.top_level() if cell.name == "ixora_dp10__test_array")
+    spice = (built / "array" / "spice" / "ixora_dp10__test_array.spice").read_text()
+    ports = re.search(r"^\.subckt \S+ (.*)$", spice, re.M).group(1).split()
+    labels = {label.text for label in top.labels}
+    print(f"tile: {len(top.references)} references, {len(labels)} label names", flush=True)
+    assert len(top.references) == len(re.findall(r"^X", spice, re.M))
+    assert set(ports) <= labels
+
+    # no cell draws rail mcons of its own, and the array's keep ct.2 on every rail
+    for name in SLICE_CELLS:
+        cell = gdstk.read_gds(str(built / "gds" / f"{name}.gds")).top_level()[0]
+        mcons = [polygon.bounding_box() for polygon in cell.polygons if (polygon.layer, polygon.datatype) == (67, 44)]
+        on_rails = [box for box in mcons if abs((box[0][1] + box[1][1]) / 2) < 1e-6
+                    or abs((box[0][1] + box[1][1]) / 2 - DP10.height) < 1e-6]
+        assert on_rails == [], name
