@@ -6,7 +6,7 @@ pitch-matched datapath slice, as the plan (ixora-shift architecture) describes. 
 against that plan from Design review of the architecture (DR1 to DR10), from a second reading of the plan
 (R2-1 to R2-3), from the review of the swing assist (DR11 to DR13) and from the review of the characteriser
 the routed block and the comparison report (R3-1 to R3-11), from the review of the retargeter (R4-1 to R4-5)
-and from building the retargeter (R4-6 to R4-8), each with its fix, the test or run that covers it and its status in this repository. When the
+and from building the retargeter and the slice cells (R4-6 to R4-10), each with its fix, the test or run that covers it and its status in this repository. When the
 covering test belongs to a later step of the plan (ixora-shift architecture, section Order of work), you will
 find the item in signoff/pending until that step is built.
 
@@ -98,7 +98,10 @@ find the item in signoff/pending until that step is built.
        message names the pin and its offset. The tiler refuses off-track pins in its own test case.
      - The fault run, clean and patched, and a tiler case with a pin 0.17 um off its track that must be
        refused.
-     - The tiler and the dp10 cells are later steps. The item stands in signoff/pending.
+     - Fixed for the dp10 cells. The ``[[fault]]`` tests/faults/pin_off_track.patch moves pin A of the dp10
+       nand2 0.17 um off track 5 in the Draw stage, ``make slice`` builds, and the pin-track test
+       (ixora/layout/pin_tracks.py) fails naming the pin and its offset. The tiler's own refusal of an
+       off-track pin comes with the slice.
    * - DR7
      - The GDI pMOS of gdif2 is a pull-up from VPWR to the unrestored node, but the plan made every GDI pass pMOS
        lvt, against the hvt pull-up rule and with no gain.
@@ -116,8 +119,8 @@ find the item in signoff/pending until that step is built.
        fail.
      - Partly fixed. The Draw stage sizes every dp10 pin from m1.4, m1.5 and m1.6 (0.23 by 0.37 um), and
        Compact keeps m1.2 between pins, so pins on adjacent tracks never share an x; signoff's drc passes on
-       the four dp10 cells. The pin-track test and its case come with the next step and stand in
-       signoff/pending.
+       the dp10 cells and the test array. The pin-track test refuses a pin too tall for its track
+       (tests/cases/pin_tracks/too_tall.lef and two_tracks.lef).
    * - DR9
      - The plan's hand count of pin access for sky130_fd_sc_hd__nand2_1 gave Y 5, but the stated definition
        gives 6, so a correct tool would fail the cross-check.
@@ -166,7 +169,10 @@ find the item in signoff/pending until that step is built.
      - A tiled test array with ``row = false`` that places every dp10 cell beside, and across each shared
        rail from, every other cell.
      - The signoff drc on that array.
-     - The dp10 cells are not built yet. The item stands in signoff/pending.
+     - Fixed. ``make slice`` tiles ixora_dp10__test_array from a plan that puts every slice cell beside
+       every other in both flips and under and over every other across both rails (207 cells in 8 bits);
+       its schematic comes from the same plan, and signoff's drc and lvs pass on it. tests/test_tile.py
+       counts the pairs of the plan.
    * - DR11
      - The assist adds a poly column to gdif1, so the cell needs more than the locked goal of 5 sites
        (6.256 um2, the kit's nand2b_1).
@@ -364,12 +370,13 @@ find the item in signoff/pending until that step is built.
        the same for every placement. A nand2 under an inv one column over, sharing VPWR, puts two rail mcons
        0.17 um apart, under ct.2. Each cell alone passes drc.
      - high
-     - None yet. Inside a cell the rail mcons sit on every other vertical track. The tap licons sit on every
-       vertical track, which licon.2 allows, so the tap strips of any two cells agree.
-     - tests/test_retarget.py holds the case as a listed miss (xfail); the dp10 test array of the next step
-       will meet it in drc.
-     - Open, in signoff/pending (plan:dp10:rail_contacts). Ways out are rail mcons drawn by the tiler on a
-       lattice of the whole slice, with the rails as joined ports of the cells, or a width quantum of 0.68 um.
+     - A slice cell draws its li1 and met1 rails but no mcon between them, and labels both, so signoff takes
+       them as pieces of one port that the level above joins (``joined``). The tiler draws the rail mcons on
+       every other vertical track of the whole slice. The tap licons sit on every vertical track, which
+       licon.2 allows, so the tap strips of any two cells agree.
+     - signoff's drc and lvs on the dp10 test array; tests/test_tile.py holds the tiler's rail mcons to ct.2
+       and each slice cell to no rail mcon of its own.
+     - Fixed. A slice cell alone no longer joins its rails: only a tiled slice does.
    * - R4-7
      - signoff measures a cell with ``row = false`` by the bounding box of every drawn layer. The dp10
        template centres rails, tap strips, implants and nwell on the bit boundaries, so the figure takes in
@@ -388,3 +395,23 @@ find the item in signoff/pending until that step is built.
      - tests/test_read.py's round trip on hd; signoff's drc and lvs on the dp10 cells.
      - Known limit. No slice cell of this step has such a contact, and a cell drawn by hand is refused (in
        signoff/pending).
+   * - R4-9
+     - On dp10 the hvtp band of a cell with an lvt device was cut through to the rail, as on hd, so two such
+       cells across VPWR left narrow hvtp between their gaps: the test array failed hvtp.1 at (42.125, 17.0).
+     - high
+     - Where the band above the lvtn's keep-out is at least hvtp.1 high, it stays whole across the cell, so
+       the hvtp of two mirrored bits meets with no gap. On dp10 the p band starts at 1.81 um, which leaves
+       exactly 0.38 um; the hd row keeps its cut through and gdif1's SYMMETRY Y.
+     - signoff's drc on the dp10 test array, which puts gdif1 across VPWR from every cell.
+     - Fixed.
+   * - R4-10
+     - signoff's logic check builds its model of a cell from every input, and on the test array's 415 inputs
+       it held over 4 GB after 5 minutes with no result, even with two configured vectors.
+     - medium
+     - The array's ``[[cell]]`` names a bench and its reason in place of the logic check: the tiler writes a
+       deck that drives every input of the extracted array low and then high, and the spec row
+       array_outputs holds every output within 10 % of VDD of its cell's level at all six corners. Each
+       cell's own logic is checked in full on its own.
+     - The spec row array_outputs of signoff/ixora_dp10.toml; tests/test_tile.py checks each cell's level
+       at both input levels.
+     - Stands in for the logic check of the array only.
