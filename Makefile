@@ -10,7 +10,7 @@ CELLS := $(patsubst cells/%.stick.toml,%,$(STICKS))
 
 SETUP_STAMP := build/setup.stamp
 
-.PHONY: all setup cells slice lib block report views bench test signoff signoff-row signoff-dp10 check clean
+.PHONY: all setup cells slice slice-lib slice-bench lib block report views bench test signoff signoff-row signoff-dp10 check clean
 
 # run a recipe and print its wall time
 define timed
@@ -34,14 +34,24 @@ $(SETUP_STAMP): pyproject.toml $(VENV)/pyvenv.cfg
 cells: $(SETUP_STAMP) $(STICKS) ixora/layout/*.py rules/sky130.tsv templates/hd.toml
 	$(call timed,cells,$(PYTHON) -m ixora.layout.draw $(STICKS) --template templates/hd.toml --rules rules/sky130.tsv --out build/hd)
 
-# the row cells that the slice uses, retargeted onto dp10, with function-only Verilog models
+# the row cells that the slice uses, retargeted onto dp10
 SLICE_CELLS := ixora__inv_1 ixora__nand2_1 ixora__nor2_1 ixora__a21oi_1 ixora__gdif1_1
 
 slice: cells templates/dp10.toml
 	$(call timed,slice,$(PYTHON) -m ixora.layout.retarget $(SLICE_CELLS:%=build/hd/gds/%.gds) \
-	  --schematic $(SLICE_CELLS:%=cells/%.spice) --template templates/dp10.toml --rules rules/sky130.tsv --out build/dp10 \
-	  && $(PYTHON) -m ixora.models.verilog --functional cells/library.toml --only $(SLICE_CELLS) \
-	     --rename ixora__ ixora_dp10__ --out build/dp10/verilog)
+	  --schematic $(SLICE_CELLS:%=cells/%.spice) --template templates/dp10.toml --rules rules/sky130.tsv --out build/dp10)
+
+# Liberty of the extracted slice cells at tt and ss, and Verilog models from the tt Liberty
+slice-lib: slice cells/library.toml
+	$(call timed,slice-lib,$(PYTHON) -m ixora.models.characterize --config signoff/ixora_dp10.toml --prefix ixora_dp10__ \
+	  --target "make slice-lib" --out build/dp10/lib \
+	  && $(PYTHON) -m ixora.models.verilog build/dp10/lib/ixora_dp10__tt_025C_1v80.lib --load-cell ixora_dp10__inv_1 \
+	     --target "make slice-lib" --out build/dp10/lib/verilog)
+
+# the GDI bench deck for the slice's gdif1, written from the row cell's deck
+slice-bench: slice
+	$(PYTHON) benches/gdi_bench.py --write-deck build/dp10/bench/gdi_bench.sp \
+	  --cell ixora_dp10__gdif1_1 --schematic build/dp10/spice/ixora_dp10__gdif1_1.spice
 
 # Liberty at tt and ss from the extracted cells, and Verilog models from the tt Liberty
 lib: cells cells/library.toml
@@ -67,12 +77,13 @@ report: cells lib
 	$(call timed,report,$(PYTHON) -m ixora.report --config signoff/ixora.toml --liberty build/lib --out build/report --doc doc/results.md)
 
 # refresh the committed LEF, Liberty and Verilog from a fresh build
-views: cells lib slice
+views: cells lib slice slice-lib
 	cp $(patsubst %,build/hd/lef/%.lef,$(CELLS)) lef/
 	cp build/dp10/lef/*.lef lef/
-	cp build/dp10/verilog/*.v verilog/
 	cp build/lib/*.lib lib/
 	cp build/lib/verilog/*.v verilog/
+	cp build/dp10/lib/*.lib lib/
+	cp build/dp10/lib/verilog/*.v verilog/
 
 # GDI bench on the extracted gdif1, every corner
 bench: cells
@@ -88,10 +99,10 @@ signoff: signoff-row signoff-dp10
 signoff-row: cells lib block
 	$(call timed,signoff,$(SIGNOFF) run signoff/ixora.toml)
 
-signoff-dp10: slice
+signoff-dp10: slice slice-lib slice-bench
 	$(call timed,signoff dp10,$(SIGNOFF) run signoff/ixora_dp10.toml)
 
-check: cells lib block slice signoff test
+check: cells lib block slice slice-lib slice-bench signoff test
 
 clean:
 	rm -rf build

@@ -14,10 +14,15 @@ import sys
 import tempfile
 import time
 
+from ixora.models.characterize import CharacterizeError, subckt_ports
 from ixora.models.ngspice import write_spiceinit
 
 BENCH_DIR = pathlib.Path(__file__).resolve().parent
 DEFAULT_DECK = BENCH_DIR / "gdi_bench.sp"
+
+# the cell that the deck holds, and its schematic
+ROW_CELL = "ixora__gdif1_1"
+ROW_SCHEMATIC = BENCH_DIR / ".." / "cells" / f"{ROW_CELL}.spice"
 
 
 @dataclasses.dataclass(frozen=True)
@@ -73,6 +78,10 @@ FIGURE_LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 FAILED_MEASURE = re.compile(r"^\s*meas\S*\s+\w+\s+(\w+)\s.*failed!?\s*$", re.MULTILINE)
 
 NGSPICE_ERROR = re.compile(r"^\s*(Error\b.*?)\s*$", re.MULTILINE)
+
+
+class DeckError(Exception):
+    pass
 
 
 @dataclasses.dataclass
@@ -176,6 +185,49 @@ def read_figures(text, vdd, names):
     return figures, errors
 
 
+def cell_deck(text, cell, ports, row_ports, include, source):
+    """The deck for another cell with gdif1's function: its name, its own ports and its schematic."""
+    lines = text.splitlines()
+
+    # wire each port of the cell to the node of the row cell's port of that name
+    instances = [k for k, line in enumerate(lines) if line[:1].upper() == "X" and line.split()[-1] == ROW_CELL]
+    if len(instances) != 1:
+        raise DeckError(f"{source}: {len(instances)} instances of {ROW_CELL}, not one")
+    words = lines[instances[0]].split()
+    if len(words) != len(row_ports) + 2:
+        raise DeckError(f"{source}: the instance of {ROW_CELL} has {len(words) - 2} nodes for {len(row_ports)} ports")
+    nodes = dict(zip(row_ports, words[1:-1]))
+    unknown = [port for port in ports if port not in nodes]
+    if unknown:
+        raise DeckError(f"{cell} has port {', '.join(unknown)}, which {ROW_CELL} lacks")
+    lines[instances[0]] = " ".join([words[0], *(nodes[port] for port in ports), cell])
+
+    # include the cell's own schematic
+    includes = [k for k, line in enumerate(lines) if (match := INCLUDE.match(line))
+                and match.group(1) == f"{ROW_CELL}.spice"]
+    if len(includes) != 1:
+        raise DeckError(f"{source}: {len(includes)} includes of {ROW_CELL}, not one")
+    lines[includes[0]] = f".include {include}"
+
+    lines[0] = f"* GDI bench for {cell}, written by benches/gdi_bench.py from {source}; do not edit"
+    return "\n".join(lines).replace(ROW_CELL, cell) + "\n"
+
+
+def write_cell_deck(deck, cell, schematic, out):
+    """Write the deck for cell, whose schematic is the row cell's with other ports."""
+    try:
+        ports = subckt_ports(pathlib.Path(schematic), cell)
+        row_ports = subckt_ports(ROW_SCHEMATIC.resolve(), ROW_CELL)
+    except CharacterizeError as error:
+        raise DeckError(str(error)) from None
+    out = pathlib.Path(out)
+    include = os.path.relpath(pathlib.Path(schematic).resolve(), out.parent.resolve())
+    text = cell_deck(deck.read_text(), cell, ports, row_ports, include, f"benches/{deck.name}")
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    return out
+
+
 def format_value(value, unit):
     if unit in ("nA", "fJ"):
         return f"{value:.3g}"
@@ -244,11 +296,27 @@ def parse_arguments():
                              "such as extracted netlists or benches/candidates/gdif1_tg")
     parser.add_argument("--out", type=pathlib.Path,
                         help="write the markdown tables to this file")
+    parser.add_argument("--write-deck", type=pathlib.Path, metavar="DECK",
+                        help="write the deck for --cell, whose schematic --schematic gives, and run nothing")
+    parser.add_argument("--cell", help="cell of the written deck")
+    parser.add_argument("--schematic", type=pathlib.Path, help="schematic of the written deck's cell")
     return parser.parse_args()
 
 
 def main():
     arguments = parse_arguments()
+
+    # write a deck for another cell and stop
+    if arguments.write_deck:
+        if not (arguments.cell and arguments.schematic):
+            sys.exit("error: --write-deck needs --cell and --schematic")
+        try:
+            written = write_cell_deck(arguments.deck.resolve(), arguments.cell, arguments.schematic,
+                                      arguments.write_deck)
+        except DeckError as error:
+            sys.exit(f"error: {error}")
+        print(f"wrote {written} for {arguments.cell}")
+        return 0
 
     # check inputs
     if arguments.pdk_root is None:

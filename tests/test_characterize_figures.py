@@ -18,6 +18,8 @@ ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/ixora.toml"
 INVERTER = "ixora__inv_1"
 GDIF = "ixora__gdif1_1"
+SLICE_CONFIG = "signoff/ixora_dp10.toml"
+SLICE_INVERTER = "ixora_dp10__inv_1"
 
 EPSILON_0 = 8.8541878128e-12
 
@@ -258,9 +260,9 @@ class Device:
         return self.sizes[key]
 
 
-def read_extracted(path, cell):
+def read_extracted(path, cell, schematic=None):
     """Devices and wiring capacitors of an extracted netlist that the characteriser accepts."""
-    expected = characterize.subckt_ports(ROOT / "cells" / f"{cell}.spice", cell)
+    expected = characterize.subckt_ports(schematic or ROOT / "cells" / f"{cell}.spice", cell)
     try:
         characterize.check_netlist(path, cell, expected)
     except characterize.CharacterizeError as error:
@@ -394,16 +396,18 @@ def models(kit):
     return models
 
 
-@pytest.fixture(scope="module")
-def extracted(kit, tmp_path_factory):
-    folder = tmp_path_factory.mktemp("extract")
-    command = ["signoff", "extract", CONFIG, INVERTER, GDIF, "--to", str(folder / "extracted"),
-               "--out", str(folder / "extract")]
+def signoff_extract(config, cells, folder):
+    command = ["signoff", "extract", config, *cells, "--to", str(folder / "extracted"), "--out", str(folder / "extract")]
     print(f"figures: {' '.join(command)}", flush=True)
     completed = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     if completed.returncode != 0:
         pytest.fail(f"signoff extract failed:\n{completed.stdout[-2000:]}{completed.stderr[-2000:]}")
     return folder / "extracted"
+
+
+@pytest.fixture(scope="module")
+def extracted(kit, tmp_path_factory):
+    return signoff_extract(CONFIG, [INVERTER, GDIF], tmp_path_factory.mktemp("extract"))
 
 
 def run_cell(kit, extracted, folder, name, label, **options):
@@ -467,6 +471,32 @@ def test_inverter_input_capacitance(kit, models, extracted, inverter):
         message = (f"inv_1 A {arc.edge}_capacitance {measured * 1e15:.3f} fF at slew {inverter.index_1[i]:g} ns, "
                    f"load {inverter.index_2[j]:g} pF, against {estimate * 1e15:.3f} fF: ratio {ratio:.3f}, "
                    f"bound {BAND[0]:.3f} to {BAND[1]:.3f} (doubled {2 * ratio:.3f}, halved {ratio / 2:.3f})")
+        print(f"figures: {message}", flush=True)
+        assert passed, message
+        assert not band_verdict(2 * measured, estimate)[0] and not band_verdict(measured / 2, estimate)[0]
+
+
+# slice inverter input capacitance, as the committed slice Liberty gives it
+
+def test_slice_inverter_liberty_capacitance(kit, models, tmp_path):
+    # the dp10 configuration names the slice schematic that signoff extract matches
+    schematic = ROOT / "build" / "dp10" / "spice" / f"{SLICE_INVERTER}.spice"
+    if not schematic.is_file():
+        pytest.fail(f"{schematic} not found: run make slice")
+    netlist = signoff_extract(SLICE_CONFIG, [SLICE_INVERTER], tmp_path) / f"{SLICE_INVERTER}.spice"
+    devices, capacitors = read_extracted(netlist, SLICE_INVERTER, schematic)
+    parts = input_estimate(devices, capacitors, models, "A", "Y")
+    estimate = sum(parts.values())
+    print(f"figures: dp10 inv_1 A estimate {estimate * 1e15:.3f} fF ({parts_text(parts)})", flush=True)
+
+    path = ROOT / "lib" / f"{characterize.library_name(kit['corner'], 'ixora_dp10__')}.lib"
+    pin = liberty.read(path).find("cell", SLICE_INVERTER)[0].find("pin", "A")[0]
+    for key in ("rise_capacitance", "fall_capacitance"):
+        measured = float(pin.attributes[key]) * 1e-12
+        passed, ratio = band_verdict(measured, estimate)
+        message = (f"{path.name} {SLICE_INVERTER} A {key} {measured * 1e15:.3f} fF against {estimate * 1e15:.3f} fF: "
+                   f"ratio {ratio:.3f}, bound {BAND[0]:.3f} to {BAND[1]:.3f} (doubled {2 * ratio:.3f}, halved "
+                   f"{ratio / 2:.3f})")
         print(f"figures: {message}", flush=True)
         assert passed, message
         assert not band_verdict(2 * measured, estimate)[0] and not band_verdict(measured / 2, estimate)[0]

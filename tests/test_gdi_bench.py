@@ -7,11 +7,13 @@ from pathlib import Path
 
 import pytest
 
+from ixora.layout import retarget
 from spice_cases import kit_paths, run_case
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "gdi_bench"
 CELL = ROOT / "cells" / "ixora__gdif1_1.spice"
+SLICE_CELL = "ixora_dp10__gdif1_1"
 
 spec = importlib.util.spec_from_file_location("gdi_bench", ROOT / "benches" / "gdi_bench.py")
 bench = importlib.util.module_from_spec(spec)
@@ -218,3 +220,37 @@ def test_restore_edges_are_not_swapped(bench_tt):
     # The two delays differ by more than the 1 % tolerance at tt, so a swap of
     # the printed names would fail above.
     assert abs(fall_delay - rise_delay) > 0.05 * fall_delay
+
+
+# deck for the slice cell
+def slice_deck(folder, text=None):
+    """The deck written for the slice gdif1 from a schematic as the retargeter writes it."""
+    schematic = folder / "spice" / f"{SLICE_CELL}.spice"
+    schematic.parent.mkdir(parents=True)
+    schematic.write_text(text or retarget.slice_schematic(CELL.read_text(), bench.ROW_CELL, SLICE_CELL))
+    return bench.write_cell_deck(bench.DEFAULT_DECK, SLICE_CELL, schematic, folder / "bench" / "gdi_bench.sp")
+
+
+def test_slice_deck_differs_only_in_the_cell(tmp_path):
+    row = bench.DEFAULT_DECK.read_text().splitlines()
+    written = slice_deck(tmp_path).read_text().splitlines()
+    changed = [(old, new) for old, new in zip(row, written) if old != new]
+    for old, new in changed:
+        print(f"gdi_bench: {old!r} became {new!r}")
+    assert len(row) == len(written)
+    assert changed == [
+        ("* GDI bench for ixora__gdif1_1",
+         f"* GDI bench for {SLICE_CELL}, written by benches/gdi_bench.py from benches/gdi_bench.sp; do not edit"),
+        (".include ../cells/ixora__gdif1_1.spice", f".include ../spice/{SLICE_CELL}.spice"),
+        ("X1 a b 0 0 vpwr vpwr y ixora__gdif1_1", f"X1 a b 0 vpwr y {SLICE_CELL}"),
+        ("* Keep wrp and wrn equal to the XRP and XRN widths in ixora__gdif1_1.",
+         f"* Keep wrp and wrn equal to the XRP and XRN widths in {SLICE_CELL}."),
+    ]
+
+
+def test_slice_deck_for_a_port_the_row_cell_lacks_fails(tmp_path):
+    text = retarget.slice_schematic(CELL.read_text(), bench.ROW_CELL, SLICE_CELL).replace(" VPWR Y", " VDD Y", 1)
+    with pytest.raises(bench.DeckError, match=f"{SLICE_CELL} has port VDD, which ixora__gdif1_1 lacks") as caught:
+        slice_deck(tmp_path, text)
+    print(f"gdi_bench: {caught.value}")
+

@@ -1,4 +1,4 @@
-# Row-cell characteriser
+# Cell characteriser
 
 import argparse
 import concurrent.futures
@@ -16,6 +16,12 @@ from ixora.models import liberty, liberty_writer
 from ixora.models.ngspice import write_spiceinit
 
 SUPPLIES = ["VGND", "VNB", "VPB", "VPWR"]
+
+# Every cell has these rails. A slice cell ties its bulks inside and has no VNB or VPB.
+RAILS = ["VGND", "VPWR"]
+
+# prefix of the row cells in cells/library.toml, and of the row library
+ROW_PREFIX = "ixora__"
 
 KNOWN_DEVICES = {
     "sky130_fd_pr__nfet_01v8",
@@ -69,6 +75,9 @@ class CellSpec:
     kit: str
     inputs: list
     output: str = "Y"
+    supplies: tuple = tuple(SUPPLIES)
+    schematic: Path = None
+    lef: Path = None
 
 
 @dataclasses.dataclass
@@ -148,15 +157,63 @@ def find_arcs(spec):
 
 # inputs of the run
 
-def read_cells(path, schematic_pattern="cells/{cell}.spice"):
-    data = tomllib.loads(Path(path).read_text())
+def read_cells(path, schematic_pattern="cells/{cell}.spice", names=None, prefix=ROW_PREFIX,
+               lef_pattern="lef/{cell}.lef"):
+    """Cells named prefix + X, each with the function, kit cell and pins of the row cell ixora__X in the list."""
+    rows = {entry["name"]: entry for entry in tomllib.loads(Path(path).read_text()).get("cell", [])}
+    if names is None:
+        strays = [row for row in rows if not row.startswith(ROW_PREFIX)]
+        if strays:
+            raise CharacterizeError(f"{path}: cell {', '.join(strays)} does not start with {ROW_PREFIX}")
+        names = [prefix + row[len(ROW_PREFIX):] for row in rows]
+
     specs = []
-    for entry in data.get("cell", []):
-        ports = subckt_ports(Path(schematic_pattern.format(cell=entry["name"])), entry["name"])
+    for name in names:
+        if not name.startswith(prefix):
+            raise CharacterizeError(f"{name} does not start with the library's prefix {prefix}")
+        row = ROW_PREFIX + name[len(prefix):]
+        if row not in rows:
+            raise CharacterizeError(f"{name}: {path} has no row cell {row}")
+        entry = rows[row]
+
+        # take the ports from the cell's own schematic, where the supplies may differ from the row cell's
+        schematic = Path(schematic_pattern.format(cell=name))
+        if not schematic.is_file():
+            raise CharacterizeError(f"{name}: schematic {schematic} not found")
+        ports = subckt_ports(schematic, name)
         output = entry.get("output", "Y")
+        missing = [port for port in [*RAILS, output] if port not in ports]
+        if missing:
+            raise CharacterizeError(f"{name}: schematic {schematic} has no port {', '.join(missing)}")
         inputs = [port for port in ports if port not in SUPPLIES and port != output]
-        specs.append(CellSpec(entry["name"], entry["function"], entry["kit"], inputs, output))
+        supplies = tuple(port for port in SUPPLIES if port in ports)
+        specs.append(CellSpec(name, entry["function"], entry["kit"], inputs, output, supplies, schematic,
+                              Path(lef_pattern.format(cell=name))))
     return specs
+
+
+def read_library(config):
+    """Cell list, schematic pattern and LEF pattern of the configuration's [library]."""
+    config = Path(config)
+    data = tomllib.loads(config.read_text())
+    library = data.get("library", {})
+    names = library.get("cells")
+    if not names:
+        raise CharacterizeError(f"{config}: [library] lists no cells")
+    schematic = library.get("schematic")
+    if not schematic or "{cell}" not in schematic:
+        raise CharacterizeError(f"{config}: [library] has no schematic pattern with {{cell}}")
+    lefs = [pattern for pattern in library.get("lef", []) if "{cell}" in pattern]
+    if len(lefs) != 1:
+        raise CharacterizeError(f"{config}: [library] has {len(lefs)} LEF patterns with {{cell}}, not one")
+
+    # refuse a cell's own views, which the patterns would not give
+    for entry in data.get("cell", []):
+        for key in ("schematic", "lef"):
+            if key in entry:
+                raise CharacterizeError(f"{config}: cell {entry.get('name')} sets its own {key}, "
+                                        f"which the characteriser does not read")
+    return names, schematic, lefs[0]
 
 
 def read_spice_options(config):
@@ -543,23 +600,30 @@ def extract(config, cells, folder, signoff="signoff"):
     return folder / "extracted"
 
 
-def library_name(corner):
-    return f"ixora__{corner.label}"
+def library_name(corner, prefix=ROW_PREFIX):
+    return f"{prefix}{corner.label}"
 
 
-def characterize(specs, corners, netlists, out, jobs, lef_pattern="lef/{cell}.lef", options=""):
+def clear_liberty(out, corners, prefix=ROW_PREFIX):
+    """Delete the Liberty of an earlier run, and any partial file; give the paths of this run's Liberty."""
+    targets = [Path(out) / f"{library_name(corner, prefix)}.lib" for corner in corners]
+    for path in targets:
+        path.unlink(missing_ok=True)
+        path.with_suffix(".lib.partial").unlink(missing_ok=True)
+    return targets
+
+
+def characterize(specs, corners, netlists, out, jobs, options="", prefix=ROW_PREFIX, target="make lib"):
     """Liberty for every corner, written only when every cell and corner has run."""
     out = Path(out)
     lib, spinit, kit_folder = kit_paths()
-    targets = [out / f"{library_name(corner)}.lib" for corner in corners]
-    for target in targets:
-        target.unlink(missing_ok=True)
-        target.with_suffix(".lib.partial").unlink(missing_ok=True)
+    targets = clear_liberty(out, corners, prefix)
 
-    # check every netlist before any simulation
+    # check every LEF and netlist before any simulation
+    areas = {spec.name: liberty_writer.lef_area(spec.lef, spec.name) for spec in specs}
     ports = {}
     for spec in specs:
-        expected = subckt_ports(Path(f"cells/{spec.name}.spice"), spec.name)
+        expected = subckt_ports(spec.schematic, spec.name)
         ports[spec.name] = check_netlist(Path(netlists) / f"{spec.name}.spice", spec.name, expected)
 
     headers = {}
@@ -601,19 +665,24 @@ def characterize(specs, corners, netlists, out, jobs, lef_pattern="lef/{cell}.le
     for corner in corners:
         kit_liberty, header = headers[corner.name]
         cells = [results[(spec.name, corner.name)] for spec in specs]
-        texts.append(liberty_writer.library_text(library_name(corner), corner, header, cells, lef_pattern))
-    for target, text in zip(targets, texts):
-        partial = target.with_suffix(".lib.partial")
+        texts.append(liberty_writer.library_text(library_name(corner, prefix), corner, header, cells, areas,
+                                                 target))
+    for path, text in zip(targets, texts):
+        partial = path.with_suffix(".lib.partial")
         partial.write_text(text)
-        partial.replace(target)
-        print(f"characterize: wrote {target}", flush=True)
+        partial.replace(path)
+        print(f"characterize: wrote {path}", flush=True)
     return targets
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Characterise the row cells into Liberty at tt and ss.")
-    parser.add_argument("--config", default="signoff/ixora.toml")
-    parser.add_argument("--cells", default="cells/library.toml")
+    parser = argparse.ArgumentParser(description="Characterise the cells of a sign-off configuration into Liberty "
+                                                 "at tt and ss.")
+    parser.add_argument("--config", default="signoff/ixora.toml",
+                        help="configuration whose [library] gives the cells, schematics and LEF")
+    parser.add_argument("--cells", default="cells/library.toml", help="functions and kit cells of the row cells")
+    parser.add_argument("--prefix", default=ROW_PREFIX, help="prefix of the library's name and of its cells' names")
+    parser.add_argument("--target", default="make lib", help="make target named in the Liberty's first line")
     parser.add_argument("--out", default="build/lib")
     parser.add_argument("--netlists", help="folder of extracted netlists; without it, signoff extract runs")
     parser.add_argument("--only", nargs="*", help="cells to characterise")
@@ -622,20 +691,25 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        specs = read_cells(args.cells)
-        if args.only:
-            unknown = [name for name in args.only if name not in {spec.name for spec in specs}]
-            if unknown:
-                raise CharacterizeError(f"{args.cells} has no cell {', '.join(unknown)}")
-            specs = [spec for spec in specs if spec.name in args.only]
+        # a run that fails from here on leaves no Liberty of these names behind
         corners = read_corners(args.config)
         out = Path(args.out)
+        clear_liberty(out, corners, args.prefix)
+
+        names, schematic_pattern, lef_pattern = read_library(args.config)
+        if args.only:
+            unknown = [name for name in args.only if name not in names]
+            if unknown:
+                raise CharacterizeError(f"{args.config} has no cell {', '.join(unknown)}")
+            names = [name for name in names if name in args.only]
+        specs = read_cells(args.cells, schematic_pattern, names, args.prefix, lef_pattern)
         out.mkdir(parents=True, exist_ok=True)
         netlists = args.netlists
         if netlists is None:
             print(f"characterize: extracting {len(specs)} cells", flush=True)
             netlists = extract(args.config, [spec.name for spec in specs], out, args.signoff)
-        characterize(specs, corners, netlists, out, args.jobs, options=read_spice_options(args.config))
+        characterize(specs, corners, netlists, out, args.jobs, options=read_spice_options(args.config),
+                     prefix=args.prefix, target=args.target)
     except (CharacterizeError, liberty.LibertyError) as error:
         print(f"characterize: {error}", file=sys.stderr)
         return 1
