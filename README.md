@@ -67,7 +67,7 @@ ixora__gdif1_1 passes B through an lvt pMOS (pfet_01v8_lvt, L 0.35 um) while A i
 
 With the assist, gdif1 passes signoff's logic check at all six corners with the default logic step, and the GDI bench (bench `gdi` in signoff/ixora.toml) holds the swing on N and both restore times at every corner. The bench's figures, the candidates without the assist and the current tail after a weak-0 edge are in the GDI datasheet of ixora__gdif1_1 in doc/.
 
-The same bench runs on the extracted slice cell ixora_dp10__gdif1_1 as bench `gdi` of signoff/ixora_dp10.toml, with the row cell's rows, limits and stretch rows. `make slice-bench` writes its deck from benches/gdi_bench.sp with the slice cell's name and ports, so the bench has one source. In `signoff run signoff/ixora_dp10.toml` on 2026-12-20 (commit 7c7067a) every binding row held at all six corners, and the worst figure of each binding row lay within 1 % of the row cell's (the B-falling restore time, for example, is 0.536 ns at sf_cold against 0.533 ns). The stretch rows miss at sf_cold as they do for the row cell.
+The same bench runs on the extracted slice cell ixora_dp10__gdif1_1 as bench `gdi` of signoff/ixora_dp10.toml, with the row cell's rows, limits and stretch rows. `make slice-bench` writes its deck from benches/gdi_bench.sp with the slice cell's name and ports, so the bench has one source. In `signoff run signoff/ixora_dp10.toml` on 2026-12-20 (commit 4e03559, within `make check`) every binding row held at all six corners, and the worst figure of each binding row lay within 1 % of the row cell's (the B-falling restore time, for example, is 0.536 ns at sf_cold against 0.533 ns). The stretch rows miss at sf_cold as they do for the row cell.
 
 ## Slice cells
 

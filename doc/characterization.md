@@ -61,7 +61,7 @@ The row cells' figures are from `make lib` on 2026-12-20 (commit 222f717), into 
 | ixora__a21oi_1 | A1 2.59, A2 2.37, B1 2.52 | A1 259.9 / 116.4, A2 278.5 / 116.2, B1 253.8 / 79.5 | A1 476.8 / 138.9, A2 513.1 / 141.9, B1 472.7 / 96.0 | 1.51 |
 | ixora__gdif1_1 | A 2.96, B 6.54 | A 157.6 / 149.4, B 153.1 / 152.5 | A 255.6 / 197.3, B 249.3 / 185.8 | 1123 |
 
-The slice cells' figures are from `make slice-lib` on 2026-12-20 (commit 7c7067a), into four ixora_dp10__inv_1 inputs (9.85 fF at tt and 9.13 fF at ss).
+The slice cells' figures are from `make slice-lib` in the 2-core CI run of 2026-12-20 (commit 4e03559, doc/ci_budget.md), into four ixora_dp10__inv_1 inputs (9.85 fF at tt and 9.13 fF at ss).
 
 | Cell | Pin capacitance, tt (fF) | Arc delays, tt (ps) | Arc delays, ss (ps) | Leakage, mean of states, tt (pW) |
 |---|---|---|---|---|
