@@ -641,11 +641,18 @@ def test_slice_run_without_a_view_fails(view, message, tmp_path, monkeypatch, ca
 
 
 def test_cell_with_its_own_views_is_refused(tmp_path):
-    text = SLICE_CONFIG.read_text().replace('row = false\nports = "A VGND VPWR Y"',
-                                            'row = false\nports = "A VGND VPWR Y"\nlef = ["lef/other.lef"]')
+    text = SLICE_CONFIG.read_text().replace('ports = "A VGND VPWR Y"', 'ports = "A VGND VPWR Y"\nlef = ["lef/other.lef"]')
     assert text != SLICE_CONFIG.read_text()
     path = tmp_path / "ixora_dp10.toml"
     path.write_text(text)
     with pytest.raises(characterize.CharacterizeError, match="ixora_dp10__inv_1 sets its own lef") as caught:
         characterize.read_library(path)
     print(f"characterize: {caught.value}", flush=True)
+
+
+def test_unlisted_cell_with_its_own_views_is_not_characterised():
+    # the test array of the slice configuration names its own schematic and LEF
+    assert 'name = "ixora_dp10__test_array"' in SLICE_CONFIG.read_text()
+    names, _, _ = characterize.read_library(SLICE_CONFIG)
+    print(f"characterize: slice configuration lists {names}", flush=True)
+    assert "ixora_dp10__test_array" not in names

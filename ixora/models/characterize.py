@@ -207,8 +207,11 @@ def read_library(config):
     if len(lefs) != 1:
         raise CharacterizeError(f"{config}: [library] has {len(lefs)} LEF patterns with {{cell}}, not one")
 
-    # refuse a cell's own views, which the patterns would not give
+    # refuse a listed cell's own views, which the patterns would not give; other [[cell]] entries,
+    # such as a test array, are not characterised
     for entry in data.get("cell", []):
+        if entry.get("name") not in names:
+            continue
         for key in ("schematic", "lef"):
             if key in entry:
                 raise CharacterizeError(f"{config}: cell {entry.get('name')} sets its own {key}, "
