@@ -12,7 +12,7 @@ module ixora_dp10__gdif1_1 (Y, A, B);
 
   specify
     (A => Y) = (0.156, 0.149);
-    (B => Y) = (0.152, 0.151);
+    (B => Y) = (0.152, 0.152);
   endspecify
 endmodule
 

@@ -11,7 +11,7 @@ module ixora_dp10__nand2_1 (Y, A, B);
   assign Y = !(A & B);
 
   specify
-    (A => Y) = (0.139, 0.104);
+    (A => Y) = (0.140, 0.104);
     (B => Y) = (0.148, 0.104);
   endspecify
 endmodule
