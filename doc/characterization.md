@@ -44,7 +44,7 @@ The run stops before any simulation, and leaves no Liberty of the library's name
 
 ## Verilog models
 
-`python3 -m ixora.models.verilog` writes one model per cell from the tt Liberty of its library. The model's function is the Liberty function, and each specify path gives the rise and fall delays of the tables at 0.1 ns input slew into the capacitance of four inv_1 inputs of the same library. That load is 10.10 fF at tt for the row cells (ixora__inv_1) and 9.85 fF for the slice cells (ixora_dp10__inv_1, through `--load-cell`). The lookup refuses a slew or load outside the table's indices.
+`python3 -m ixora.models.verilog` writes one model per cell from the tt Liberty of its library. The model's function is the Liberty function, and each specify path gives the rise and fall delays of the tables at 0.1 ns input slew into the capacitance of four inv_1 inputs of the same library. That load is 10.10 fF at tt for the row cells (ixora__inv_1) and 9.87 fF for the slice cells (ixora_dp10__inv_1, through `--load-cell`). The lookup refuses a slew or load outside the table's indices.
 
 ## Figures at the specify point
 
@@ -61,15 +61,15 @@ The row cells' figures are from `make lib` on 2026-12-20 (commit 222f717), into 
 | ixora__a21oi_1 | A1 2.59, A2 2.37, B1 2.52 | A1 259.9 / 116.4, A2 278.5 / 116.2, B1 253.8 / 79.5 | A1 476.8 / 138.9, A2 513.1 / 141.9, B1 472.7 / 96.0 | 1.51 |
 | ixora__gdif1_1 | A 2.96, B 6.54 | A 157.6 / 149.4, B 153.1 / 152.5 | A 255.6 / 197.3, B 249.3 / 185.8 | 1123 |
 
-The slice cells' figures are from `make slice-lib` in the 2-core CI run of 2026-12-20 (commit 4e03559, doc/ci_budget.md), into four ixora_dp10__inv_1 inputs (9.85 fF at tt and 9.13 fF at ss).
+The slice cells' figures are from `make views` on 2026-12-20 at commit ff2801d, which ran `make slice-lib`, into four ixora_dp10__inv_1 inputs (9.87 fF at tt and 9.15 fF at ss).
 
 | Cell | Pin capacitance, tt (fF) | Arc delays, tt (ps) | Arc delays, ss (ps) | Leakage, mean of states, tt (pW) |
 |---|---|---|---|---|
-| ixora_dp10__inv_1 | A 2.46 | A 135.7 / 77.2 | A 219.4 / 92.6 | 1.46 |
-| ixora_dp10__nand2_1 | A 2.61, B 2.42 | A 139.4 / 104.2, B 148.0 / 104.0 | A 226.5 / 127.1, B 241.9 / 130.1 | 1.45 |
-| ixora_dp10__nor2_1 | A 2.51, B 2.52 | A 244.6 / 83.1, B 229.2 / 78.3 | A 450.1 / 98.8, B 423.1 / 95.0 | 1.49 |
-| ixora_dp10__a21oi_1 | A1 2.70, A2 2.42, B1 2.50 | A1 258.7 / 115.8, A2 278.0 / 116.0, B1 252.2 / 78.9 | A1 474.3 / 138.3, A2 512.1 / 141.6, B1 469.6 / 95.3 | 1.51 |
-| ixora_dp10__gdif1_1 | A 3.01, B 6.57 | A 155.9 / 148.6, B 151.5 / 151.5 | A 252.5 / 196.1, B 246.0 / 184.3 | 1123 |
+| ixora_dp10__inv_1 | A 2.47 | A 135.9 / 77.2 | A 219.8 / 92.7 | 1.46 |
+| ixora_dp10__nand2_1 | A 2.62, B 2.43 | A 139.6 / 104.3, B 148.2 / 104.1 | A 226.9 / 127.3, B 242.3 / 130.3 | 1.45 |
+| ixora_dp10__nor2_1 | A 2.52, B 2.53 | A 245.1 / 83.2, B 229.7 / 78.4 | A 451.0 / 98.9, B 424.1 / 95.1 | 1.49 |
+| ixora_dp10__a21oi_1 | A1 2.70, A2 2.42, B1 2.50 | A1 259.0 / 115.9, A2 278.3 / 116.1, B1 252.5 / 79.0 | A1 475.0 / 138.4, A2 512.7 / 141.8, B1 470.3 / 95.4 | 1.51 |
+| ixora_dp10__gdif1_1 | A 3.01, B 6.57 | A 156.1 / 148.7, B 151.7 / 151.6 | A 252.9 / 196.3, B 246.4 / 184.5 | 1123 |
 
 Every slice cell has the transistors of its row cell, and its pin capacitances lie within 5 % and its delays within 2 % of its row cell's. Part of the difference in delay is the smaller specify load.
 
