@@ -67,7 +67,7 @@ ixora__gdif1_1 passes B through an lvt pMOS (pfet_01v8_lvt, L 0.35 um) while A i
 
 With the assist, gdif1 passes signoff's logic check at all six corners with the default logic step, and the GDI bench (bench `gdi` in signoff/ixora.toml) holds the swing on N and both restore times at every corner. The bench's figures, the candidates without the assist and the current tail after a weak-0 edge are in the GDI datasheet of ixora__gdif1_1 in doc/.
 
-The same bench runs on the extracted slice cell ixora_dp10__gdif1_1 as bench `gdi` of signoff/ixora_dp10.toml, with the row cell's rows, limits and stretch rows. `make slice-bench` writes its deck from benches/gdi_bench.sp with the slice cell's name and ports, so the bench has one source. In `signoff run signoff/ixora_dp10.toml` on 2026-12-20 (commit 4e03559, within `make check`) every binding row held at all six corners, and the worst figure of each binding row lay within 1 % of the row cell's (the B-falling restore time, for example, is 0.536 ns at sf_cold against 0.533 ns). The stretch rows miss at sf_cold as they do for the row cell.
+The same bench runs on the extracted slice cell ixora_dp10__gdif1_1 as bench `gdi` of signoff/ixora_dp10.toml, with the row cell's rows, limits and stretch rows. `make slice-bench` writes its deck from benches/gdi_bench.sp with the slice cell's name and ports, so the bench has one source. In `signoff run signoff/ixora_dp10.toml` on 2026-12-20 at commit ff2801d every binding row held at all six corners, and the worst figure of each binding row lay within 1 % of the row cell's (the B-falling restore time, for example, is 0.536 ns at sf_cold against 0.534 ns for the row cell in signoff's spec check at commit 754fd69). The stretch rows miss at sf_cold as they do for the row cell.
 
 ## Slice cells
 
@@ -84,13 +84,14 @@ Read (`ixora/layout/read.py`) turns the GDS back into the stick description that
 | ixora_dp10__nand2_1 | 1.36 um | 1.36 um | 1.36 um | A 5, B 4, Y 2 |
 | ixora_dp10__nor2_1 | 1.36 um | 1.36 um | 1.36 um | A 5, B 4, Y 2 |
 | ixora_dp10__a21oi_1 | 2.04 um | 2.00 um | 2.04 um | A1 2, A2 3, B1 4, Y 5 |
+| ixora_dp10__gdif1_1 | 3.06 um | 2.735 um | 2.72 um | A 5, B 4, Y 2 |
 
-The widths and bounds are from `make slice` on 2026-12-20 at commit 70ca0ed, where each cell took under 0.3 s.
+The widths and bounds are from `make slice` on 2026-12-20 at commit ff2801d, where each cell took under 0.4 s. gdif1 misses its goal: its lvt pass pMOS stands at the left end of the row cell's slot order, and its lvtn keeps lvtn.9 (0.38 um) from that edge, where a neighbour's hvtp can reach.
 
 A slice cell differs from its row cell in three ways:
 - The rails are met1, 0.48 um wide, centred on the bit boundaries, because bits alternate MX and share their rails. Under VGND lies a ptap strip and under VPWR an ntap strip, each one licon high with a licon on every vertical track. The cells therefore have no VNB or VPB port.
 - Every signal pin is a met1 pad, 0.23 um across its track and 0.37 um along it, with an mcon on the li1 column of its net. Pins are on tracks 2 to 7. Tracks 1 and 8 stay free for routes through the bit. The pin plan in templates/dp10.toml gives the track of each pin by its position in the port list, one plan for each number of pins, and `--pins A=4,B=6,Y=5` overrides it for one cell. An input's gate contact runs from the pad track (4) to its pin track, and the output's pin goes on whichever column of its net gives the narrowest cell.
-- The heights come from the same code as on hd: the tap strips set the lowest n diffusion (0.355 um) and the highest p diffusion (3.045 um), and the pad level, bands and wire levels follow from the template's implant and well edges and the rule table.
+- The heights come from the same code as on hd: the tap strips set the lowest n diffusion (0.355 um) and the highest p diffusion (3.045 um), and the pad level, bands and wire levels follow from the template's implant and well edges and the rule table. Above the keep-out around an lvt device, a band of hvtp at least hvtp.1 high stays whole across the cell, so that the hvtp of two mirrored bits meets with no gap across VPWR.
 
 The pin-track test checks the built slice cells against the template and the rule table:
 
