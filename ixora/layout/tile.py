@@ -10,6 +10,7 @@ from pathlib import Path
 
 import gdstk
 
+from . import pin_access
 from . import rules as rule_table
 from . import template as template_format
 from .draw import LABEL, LAYER
@@ -74,24 +75,23 @@ def read_plan(path):
 
 def read_macro(lef_path, spice_path, name):
     """Size and met1 signal pins of a slice cell's LEF, and the port order of its schematic."""
-    text = read_text(lef_path, "LEF", TileError)
-    start = text.find(f"MACRO {name}\n")
-    if start < 0:
+    try:
+        macros = {macro.cell: macro for macro in pin_access.lef_macros(lef_path)}
+    except pin_access.PinAccessError as error:
+        raise TileError(str(error)) from None
+    if name not in macros:
         raise TileError(f"{lef_path}: no MACRO {name}")
-    body = text[start:text.find(f"END {name}", start)]
-    size = re.search(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", body, re.M)
-    if not size:
+    macro = macros[name]
+    if macro.size is None:
         raise TileError(f"{lef_path}: {name} has no SIZE")
     pins = {}
-    for pin, block in re.findall(r"^\s*PIN\s+(\S+)\n(.*?)^\s*END\s+\1\s*$", body, re.M | re.S):
-        if re.search(r"USE\s+(POWER|GROUND)", block):
+    for pin, shapes in macro.pins.items():
+        if pin in SUPPLIES or macro.uses.get(pin) in ("POWER", "GROUND"):
             continue
-        layers = re.findall(r"LAYER\s+(\S+)\s*;", block)
-        rects = [tuple(map(float, rect)) for rect in re.findall(
-            r"RECT\s+([-0-9.]+)\s+([-0-9.]+)\s+([-0-9.]+)\s+([-0-9.]+)\s*;", block)]
-        if layers != ["met1"] or not rects:
+        if not shapes or any(layer != "met1" for layer, _ in shapes):
             raise TileError(f"{lef_path}: pin {pin} of {name} is not a met1 pin")
-        pins[pin] = rects
+        pins[pin] = [tuple(round(value, 6) for corner in polygon.bounding_box() for value in corner)
+                     for _, polygon in shapes]
     schematic = read_text(spice_path, "schematic", TileError)
     header = re.search(rf"^\.subckt\s+{re.escape(name)}\s+(.*)$", schematic, re.M | re.I)
     if not header:
@@ -100,7 +100,7 @@ def read_macro(lef_path, spice_path, name):
     missing = sorted(set(ports) - set(pins) - set(SUPPLIES))
     if missing:
         raise TileError(f"{name}: ports {missing} of the schematic have no pin in {lef_path}")
-    return Macro(name, float(size.group(1)), float(size.group(2)), pins, ports)
+    return Macro(name, float(macro.size[0]), float(macro.size[1]), pins, ports)
 
 
 def place(plan, macros, tpl):
