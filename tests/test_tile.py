@@ -203,3 +203,18 @@ def test_array_gds_holds_every_cell_once_and_labels_every_pin(built):
         on_rails = [box for box in mcons if abs((box[0][1] + box[1][1]) / 2) < 1e-6
                     or abs((box[0][1] + box[1][1]) / 2 - DP10.height) < 1e-6]
         assert on_rails == [], name
+
+
+def test_garbled_cell_list_is_refused(tmp_path):
+    path = tmp_path / "library.toml"
+    path.write_text("[[cell]\nname = \n")
+    with pytest.raises(TileError, match="cannot read the cell list"):
+        tile.read_functions(path, "ixora_dp10__")
+    print("tile: a garbled cell list refused", flush=True)
+
+
+def test_cell_with_no_function_is_refused():
+    macro = Macro("ixora_dp10__xor2_1", 1.36, DP10.height, {}, ["A", "B", "VGND", "VPWR", "Y"])
+    with pytest.raises(TileError, match="gives no function for ixora_dp10__xor2_1"):
+        tile.verilog_text("case", [Placed(macro, 0, 0.0, "R0", "b0_c0")], {}, "test")
+    print("tile: a cell with no function refused", flush=True)
