@@ -75,9 +75,16 @@ block: cells lib
 	IXORA_ROOT=$(CURDIR) sta -exit block/sta.tcl > build/block/sta.txt
 	@grep -E "^worst slack|period_min" build/block/sta.txt
 
-# comparison with the kit's cells at tt and ss, into doc/results.md
+# comparison with the kit's cells at tt and ss, and of the slice cells with their row cells, into doc/results.md
+# The slice cells are drawn and characterised by a make slice-lib whose output is kept, so that the
+# retargeter's printed widths, bounds and times come from the run that drew the cells measured.
 report: cells lib
-	$(call timed,report,$(PYTHON) -m ixora.report --config signoff/ixora.toml --liberty build/lib --out build/report --doc doc/results.md)
+	@mkdir -p build/report && rm -f build/report/slice.log build/report/slice.status
+	{ $(MAKE) --no-print-directory slice-lib; echo $$? > build/report/slice.status; } 2>&1 | tee build/report/slice.log; \
+	  exit $$(cat build/report/slice.status 2>/dev/null || echo 1)
+	$(call timed,report,$(PYTHON) -m ixora.report --config signoff/ixora.toml --liberty build/lib \
+	  --slice-config signoff/ixora_dp10.toml --slice-log build/report/slice.log --slice-lef build/dp10/lef \
+	  --slice-liberty build/dp10/lib --out build/report --doc doc/results.md)
 
 # refresh the committed LEF, Liberty and Verilog from a fresh build
 views: cells lib slice slice-lib

@@ -26,6 +26,17 @@ KIT_ONLY = {"sky130_fd_sc_hd__o21ai_0": "ixora__o21ai_1 is not drawn yet"}
 
 KIT = "sky130_fd_sc_hd"
 
+# the slice cells, each beside the row cell it was retargeted from
+SLICE_PREFIX = "ixora_dp10__"
+SLICE_LOAD_CELL = "ixora_dp10__inv_1"
+SLICE_TEMPLATE = "templates/dp10.toml"
+ROW_PREFIX = characterize.ROW_PREFIX
+
+RETARGET_LINE = re.compile(r"retarget: (\S+) width (\d+\.\d+) um, compaction bound (\d+\.\d+) um, (\d+\.\d+) s")
+
+# LEF sizes are on the 0.005 um grid
+SIZE_TOLERANCE = 0.0005
+
 
 class ReportError(Exception):
     pass
@@ -47,6 +58,27 @@ class Figures:
     delays: dict            # (pin, output edge) -> s
     energy: dict            # pin -> rise plus fall internal energy, J
     leakage: float          # mean over input states, W
+
+
+@dataclasses.dataclass
+class Retargeted:
+    cell: str
+    width: float            # um
+    bound: float            # um
+    seconds: float
+
+
+@dataclasses.dataclass
+class SliceCell:
+    cell: str
+    row: str
+    width: float            # LEF SIZE, um
+    area: float             # um2
+    row_width: float
+    row_area: float
+    goal: float             # locked area, um2
+    pitch: float            # bit pitch, um
+    retargeted: Retargeted
 
 
 # inputs
@@ -103,8 +135,108 @@ def transistor_count(spice, cell):
     return len(devices)
 
 
-def report_load(liberty_path):
-    return verilog.specify_load(liberty.read(liberty_path))
+def report_load(liberty_path, load_cell=LOAD_CELL):
+    return verilog.specify_load(liberty.read(liberty_path), load_cell)
+
+
+def lef_size(path, cell):
+    """Width and height in um of a MACRO's SIZE."""
+    path = Path(path)
+    if not path.is_file():
+        raise ReportError(f"{path}: no such LEF file")
+    text = path.read_text()
+    start = text.find(f"MACRO {cell}\n")
+    if start < 0:
+        raise ReportError(f"{path}: no MACRO {cell}")
+    match = re.search(r"^\s*SIZE\s+(\d+(?:\.\d+)?)\s+BY\s+(\d+(?:\.\d+)?)\s*;", text[start:], re.MULTILINE)
+    if not match:
+        raise ReportError(f"{path}: {cell} has no readable SIZE statement")
+    return float(match.group(1)), float(match.group(2))
+
+
+def row_of(cell):
+    if not cell.startswith(SLICE_PREFIX):
+        raise ReportError(f"{cell} does not start with {SLICE_PREFIX}")
+    return ROW_PREFIX + cell[len(SLICE_PREFIX):]
+
+
+def read_retarget_lines(text, cells, source):
+    """The retargeter's line for each cell: width, compaction bound and time."""
+    found = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.startswith("retarget: "):
+            continue
+        match = RETARGET_LINE.fullmatch(line.rstrip())
+        if not match:
+            raise ReportError(f"{source} line {number}: garbled retarget line '{line.strip()}'")
+        cell = match.group(1)
+        if cell in found:
+            raise ReportError(f"{source} line {number}: a second retarget line for {cell}")
+        found[cell] = Retargeted(cell, float(match.group(2)), float(match.group(3)), float(match.group(4)))
+    missing = [cell for cell in cells if cell not in found]
+    if missing:
+        raise ReportError(f"{source}: no retarget line for {', '.join(missing)}")
+    return {cell: found[cell] for cell in cells}
+
+
+def read_retarget_log(path, cells):
+    path = Path(path)
+    if not path.is_file():
+        raise ReportError(f"{path}: no log of make slice")
+    return read_retarget_lines(path.read_text(), cells, path)
+
+
+def read_toml(path):
+    path = Path(path)
+    if not path.is_file():
+        raise ReportError(f"{path}: no such file")
+    try:
+        return tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise ReportError(f"{path}: {error}") from error
+
+
+def read_pitch(template):
+    """Bit pitch in um, the slice template's height."""
+    height = read_toml(template).get("height")
+    if not isinstance(height, (int, float)) or height <= 0:
+        raise ReportError(f"{template}: no height")
+    return float(height)
+
+
+def read_goals(config):
+    """Locked area goals in um2 of the configuration's limits, by cell."""
+    include = read_toml(config).get("include")
+    if not include:
+        raise ReportError(f"{config}: no included limits")
+    goals = {}
+    for goal in read_toml(include).get("goal", []):
+        cell, _, figure = str(goal.get("figure", "")).rpartition(".")
+        if figure != "area_um2":
+            continue
+        if not isinstance(goal.get("max"), (int, float)):
+            raise ReportError(f"{include}: goal {goal.get('figure')} has no maximum")
+        goals[cell] = float(goal["max"])
+    return goals
+
+
+def slice_cells(names, retargeted, goals, pitch, slice_lef, row_lef):
+    """Each slice cell's size beside its row cell's and its goal, after checking the LEF against the log."""
+    cells = []
+    for name in names:
+        row = row_of(name)
+        width, height = lef_size(Path(slice_lef) / f"{name}.lef", name)
+        if abs(width - retargeted[name].width) > SIZE_TOLERANCE:
+            raise ReportError(f"{name}: LEF width {width:.3f} um, but the retargeter printed "
+                              f"{retargeted[name].width:.3f} um")
+        if abs(height - pitch) > SIZE_TOLERANCE:
+            raise ReportError(f"{name}: LEF height {height:.3f} um is not the bit pitch {pitch:.2f} um")
+        if name not in goals:
+            raise ReportError(f"{name}: no locked area goal")
+        row_width, row_height = lef_size(Path(row_lef) / f"{row}.lef", row)
+        cells.append(SliceCell(name, row, width, round(width * height, 6), row_width,
+                               round(row_width * row_height, 6), goals[name], pitch, retargeted[name]))
+    return cells
 
 
 # simulation at the report point
@@ -349,11 +481,119 @@ def measure(pairs, corners, out, jobs, config, library_folder):
     return figures, loads, driven
 
 
-def document(pairs, figures, loads, driven, corners, command, commit):
+def measure_slice(names, corners, out, jobs, config, liberty_folder, lef_folder, library="cells/library.toml"):
+    """Figures of the slice cells at each corner, by the row cells' bench into the slice's own inverters."""
+    lib, spinit, kit_folder = characterize.kit_paths()
+    options = characterize.read_spice_options(config)
+    _, schematic_pattern, _ = characterize.read_library(config)
+    specs = characterize.read_cells(library, schematic_pattern, names, SLICE_PREFIX)
+
+    # extract the slice cells from the layout that make slice drew
+    netlists = characterize.extract(config, names, out)
+    ports = {}
+    for spec in specs:
+        expected = characterize.subckt_ports(spec.schematic, spec.name)
+        ports[spec.name] = characterize.check_netlist(netlists / f"{spec.name}.spice", spec.name, expected)
+
+    loads = {}
+    headers = {}
+    for corner in corners:
+        loads[corner.name] = report_load(Path(liberty_folder) / f"{SLICE_PREFIX}{corner.label}.lib", SLICE_LOAD_CELL)
+        kit_liberty = kit_folder / f"{KIT}__{corner.label}.lib"
+        headers[corner.name] = (kit_liberty, liberty.read_kit_header(kit_liberty))
+
+    results = {}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = {}
+        for corner in corners:
+            kit_liberty, header = headers[corner.name]
+            for spec in specs:
+                folder = out / "work" / corner.name / spec.name
+                future = pool.submit(characterize.characterize_cell, spec, corner, netlists / f"{spec.name}.spice",
+                                     ports[spec.name], lib, spinit, kit_liberty, header, folder, options=options,
+                                     indices=([SLEW_NS], [loads[corner.name]]))
+                futures[future] = (spec, corner)
+        for future in concurrent.futures.as_completed(futures):
+            spec, corner = futures[future]
+            results[(spec.name, corner.name)] = future.result()
+            print(f"report: {spec.name} at {corner.name} done", flush=True)
+
+    figures = {}
+    for (name, corner_name), result in results.items():
+        delays, energy, leakage = figures_of(result)
+        spec = next(spec for spec in specs if spec.name == name)
+        area = liberty_writer.lef_area(Path(lef_folder) / f"{name}.lef", name)
+        transistors = transistor_count(spec.schematic, name)
+        figures[(name, corner_name)] = Figures(name, area, transistors, {}, delays, energy, leakage)
+    return figures, loads
+
+
+def slice_rows(cells, figures, corners):
+    """Slice / row figures of each slice cell, with the ratio slice / row."""
+    header = ["Cell", "Width (um)", "Area (um2)", "Goal area (um2)", "Compaction bound (um)", "Retarget time (s)"]
+    for corner in corners:
+        header += [f"Worst delay at {corner} (ps)", f"Rise + fall energy at {corner} (fJ)"]
+    rows = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    for cell in cells:
+        items = [cell.cell,
+                 f"{cell.width:.3f} / {cell.row_width:.3f}",
+                 f"{cell.area:.3f} / {cell.row_area:.3f} ({ratio(cell.area, cell.row_area)})",
+                 f"{cell.goal:.3f} ({cell.goal / cell.pitch:.2f} um wide)",
+                 f"{cell.retargeted.bound:.3f}",
+                 f"{cell.retargeted.seconds:.2f}"]
+        for corner in corners:
+            own = figures[(cell.cell, corner)]
+            row = figures[(cell.row, corner)]
+            items.append(f"{worst(own.delays) * 1e12:.1f} / {worst(row.delays) * 1e12:.1f} "
+                         f"({ratio(worst(own.delays), worst(row.delays))})")
+            items.append(f"{max(own.energy.values()) * 1e15:.2f} / {max(row.energy.values()) * 1e15:.2f} "
+                         f"({ratio(max(own.energy.values()), max(row.energy.values()))})")
+        rows.append("| " + " | ".join(items) + " |")
+    return rows
+
+
+def over_goal(cells):
+    """Each slice cell whose LEF area is over its locked goal."""
+    return [f"{cell.cell}: {cell.area:.3f} um2 against its goal of {cell.goal:.3f} um2 "
+            f"({cell.width:.3f} um wide against {cell.goal / cell.pitch:.3f} um)"
+            for cell in cells if cell.area > cell.goal + 1e-9]
+
+
+def slice_section(cells, figures, loads, corners, log):
+    names = [corner.name for corner in corners]
+    lines = ["## Slice cells beside their row cells", "",
+             f"Each slice cell is compared with the row cell that it was retargeted from (ixora__ in place of "
+             f"{SLICE_PREFIX}) and with its locked goal in signoff/ixora_dp10.limits.toml, an area at the "
+             f"{cells[0].pitch:.2f} um bit pitch whose width is given in parentheses. Figures are slice / row, with "
+             f"the ratio slice / row in parentheses.", ""]
+    lines += slice_rows(cells, figures, names)
+    missed = over_goal(cells)
+    lines += ["",
+              f"Width and area are the LEF's SIZE. signoff's own area figure for a block is its layout's bounding "
+              f"box, which takes in the shared halves of the rails, taps and nwell, so it is not the figure here. "
+              f"The width, compaction bound (the right edge of the cell's shapes before rounding to the 0.34 um "
+              f"quantum) and retarget time are the retargeter's own lines from the `make slice` run within this "
+              f"`make report` (kept in {log}). That run drew the layout, LEF and slice Liberty used here, and the "
+              f"report refuses a LEF whose width differs from the retargeter's line.",
+              "",
+              f"The slice cells are extracted by `signoff extract signoff/ixora_dp10.toml` and simulated by the "
+              f"bench of the row cells above, at an input slew of {SLEW_NS:g} ns into the A inputs of {FANOUT} "
+              f"{SLICE_LOAD_CELL} ({loads['tt'] * 1e3:.2f} fF at tt, {loads['ss'] * 1e3:.2f} fF at ss, from the "
+              f"freshly built slice Liberty), the specify point of the slice cells' Verilog models. The row cells' "
+              f"figures are those of the summaries above, at their own load of {FANOUT} {LOAD_CELL}.", ""]
+    if missed:
+        lines += ["These slice cells are over their goal:", ""] + [f"- {item}" for item in missed]
+    else:
+        lines.append("Every slice cell is within its goal.")
+    lines.append("")
+    return lines
+
+
+def document(pairs, figures, loads, driven, corners, command, commit, slice_parts):
     today = datetime.date.today().isoformat()
     first = corners[0]
     lines = [f"<!-- Generated by {GENERATOR}; do not edit. -->",
-             "# Row cells beside the kit's",
+             "# Row cells beside the kit's, slice cells beside the row cells",
              "",
              f"## Summary at {first.name} ({first.process}, {first.temp:g} C, {first.vdd:.2f} V)",
              ""]
@@ -402,22 +642,30 @@ def document(pairs, figures, loads, driven, corners, command, commit):
     found = shortfalls(pairs, figures, [corner.name for corner in corners])
     lines += ["", "## Where the row cells fall short", ""]
     lines += [f"- {item}" for item in found] or ["- none"]
-    lines += ["", "Each of these stands in signoff/pending as a goal not met.", "",
-              "## What was not run", "",
+    lines += ["", "Each of these stands in signoff/pending as a goal not met.", ""]
+    lines += slice_section(*slice_parts, corners)
+    lines += ["## What was not run", "",
               "Only the tt and ss corners are compared. " +
               " ".join(f"{kit} is characterised but has no own cell beside it ({reason})."
                        for kit, reason in KIT_ONLY.items()) +
               " Delays are read at one point, not over the tables, and energy is not split by side state. Pin "
               "access is counted by the stated definition only; OpenROAD's own pin-access analysis was not run on "
-              "the cells.", ""]
+              "the cells. The slice cells are compared with their row cells only, not with the kit's cells, their "
+              "pin access is not counted here, and gdif1's driven-B bench is run on the row cell only.", ""]
     return "\n".join(lines), found
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Compare the row cells with the kit's.")
+    parser = argparse.ArgumentParser(description="Compare the row cells with the kit's, and the slice cells with "
+                                                 "the row cells.")
     parser.add_argument("--config", default="signoff/ixora.toml")
     parser.add_argument("--library", default="cells/library.toml")
     parser.add_argument("--liberty", default="build/lib", help="folder of the freshly built Liberty")
+    parser.add_argument("--slice-config", default="signoff/ixora_dp10.toml")
+    parser.add_argument("--slice-log", default="build/report/slice.log",
+                        help="what make slice printed in the run that drew the slice cells")
+    parser.add_argument("--slice-lef", default="build/dp10/lef", help="folder of that run's slice LEF")
+    parser.add_argument("--slice-liberty", default="build/dp10/lib", help="folder of that run's slice Liberty")
     parser.add_argument("--out", default="build/report")
     parser.add_argument("--doc", default="doc/results.md")
     parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
@@ -427,10 +675,31 @@ def main(argv=None):
         corners = characterize.read_corners(args.config)
         out = Path(args.out)
         out.mkdir(parents=True, exist_ok=True)
+
+        # check the slice cells' log, LEF and goals before any simulation
+        names, _, _ = characterize.read_library(args.slice_config)
+        retargeted = read_retarget_log(args.slice_log, names)
+        cells = slice_cells(names, retargeted, read_goals(args.slice_config), read_pitch(SLICE_TEMPLATE),
+                            args.slice_lef, "lef")
+        strays = [cell.row for cell in cells if cell.row not in {pair.own for pair in pairs}]
+        if strays:
+            raise ReportError(f"{args.library} has no row cell {', '.join(strays)} to set beside its slice cell")
+        if characterize.read_corners(args.slice_config) != corners:
+            raise ReportError(f"{args.slice_config} and {args.config} differ in their tt or ss corner")
+        for cell in cells:
+            line = retargeted[cell.cell]
+            print(f"report: {cell.cell} width {line.width:.3f} um, compaction bound {line.bound:.3f} um, "
+                  f"{line.seconds:.2f} s, from {args.slice_log}", flush=True)
+
         figures, loads, driven = measure(pairs, corners, out, args.jobs, args.config, args.liberty)
+        slice_figures, slice_loads = measure_slice(names, corners, out / "dp10", args.jobs, args.slice_config,
+                                                   args.slice_liberty, args.slice_lef, args.library)
+        figures.update(slice_figures)
+
         commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
                                 text=True).stdout.strip() or "unknown"
-        text, found = document(pairs, figures, loads, driven, corners, "make report", commit)
+        text, found = document(pairs, figures, loads, driven, corners, "make report", commit,
+                               (cells, figures, slice_loads, args.slice_log))
     except (ReportError, characterize.CharacterizeError, liberty.LibertyError, pin_access.PinAccessError) as error:
         print(f"report: {error}", file=sys.stderr)
         return 1

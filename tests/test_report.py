@@ -233,3 +233,151 @@ def test_b_driven_delay_against_the_liberty_arc(kit, extracted, tmp_path):
               f"of {slew * 1e12:.1f} ps; the Liberty arc gives {table * 1e3:.1f} ps, ratio {ratio:.3f}", flush=True)
         assert BAND[0] < ratio < BAND[1], f"ratio {ratio:.3f}"
 
+
+
+# the slice table
+
+SLICE_LINES = """draw: ixora__inv_1 1.380 x 2.720 um, 2 devices
+stage cells: 0.4 s
+retarget: ixora_dp10__inv_1 width 1.020 um, compaction bound 0.940 um, 0.05 s
+retarget: ixora_dp10__gdif1_1 width 3.060 um, compaction bound 2.735 um, 0.24 s
+stage slice: 1.3 s
+"""
+SLICE_NAMES = ["ixora_dp10__inv_1", "ixora_dp10__gdif1_1"]
+
+
+def test_retarget_lines_give_width_bound_and_time():
+    lines = report.read_retarget_lines(SLICE_LINES, SLICE_NAMES, "case log")
+    for line in lines.values():
+        print(f"report: {line.cell} width {line.width} um, bound {line.bound} um, {line.seconds} s", flush=True)
+    assert list(lines) == SLICE_NAMES
+    assert (lines["ixora_dp10__inv_1"].width, lines["ixora_dp10__inv_1"].bound) == (1.02, 0.94)
+    assert (lines["ixora_dp10__gdif1_1"].width, lines["ixora_dp10__gdif1_1"].seconds) == (3.06, 0.24)
+
+
+@pytest.mark.parametrize("change", [
+    ("retarget: ixora_dp10__gdif1_1 width 3.060 um, compaction bound 2.735 um, 0.24 s\n", ""),
+    ("width 3.060 um", "width 3.06O um"),
+    ("0.24 s", "0.24"),
+    ("compaction bound 2.735 um", "bound 2.735 um"),
+    ("stage slice", "retarget: ixora_dp10__gdif1_1 width 3.060 um, compaction bound 2.735 um, 0.24 s\nstage slice"),
+], ids=["missing", "letter in width", "no unit", "words", "twice"])
+def test_missing_or_garbled_retarget_line_fails(change):
+    text = SLICE_LINES.replace(*change)
+    assert text != SLICE_LINES
+    with pytest.raises(report.ReportError) as error:
+        report.read_retarget_lines(text, SLICE_NAMES, "case log")
+    print(f"report: {change[0].strip()!r} as {change[1].strip()!r} is refused: {error.value}", flush=True)
+
+
+def test_missing_retarget_log_fails(tmp_path):
+    with pytest.raises(report.ReportError) as error:
+        report.read_retarget_log(tmp_path / "slice.log", SLICE_NAMES)
+    print(f"report: a missing log is refused: {error.value}", flush=True)
+
+
+def slice_cell(name="ixora_dp10__inv_1", width=1.02, goal=4.624):
+    line = report.Retargeted(name, width, 0.94, 0.05)
+    row = report.row_of(name)
+    return report.SliceCell(name, row, width, round(width * 3.40, 6), 1.38, round(1.38 * 2.72, 6), goal, 3.40, line)
+
+
+def slice_figures(cell, delays, energies):
+    """Figures whose two arcs and two pins carry the given delays and energies, in that order."""
+    return report.Figures(cell, 0.0, 2, {}, {("A", "rise"): delays[0], ("A", "fall"): delays[1]},
+                          {"A": energies[0], "B": energies[1]}, 1e-12)
+
+
+@pytest.mark.parametrize("own, row, at_tt, at_ss", [
+    ((1.5e-10, 0.5e-10), (1e-10, 0.2e-10), "150.0 / 100.0 (1.50)", "300.0 / 200.0 (1.50)"),
+    ((0.5e-10, 1.5e-10), (0.2e-10, 1e-10), "150.0 / 100.0 (1.50)", "300.0 / 200.0 (1.50)"),
+    ((0.4e-10, 0.8e-10), (1e-10, 0.6e-10), "80.0 / 100.0 (0.80)", "160.0 / 200.0 (0.80)"),
+    ((0.8e-10, 0.4e-10), (0.6e-10, 1e-10), "80.0 / 100.0 (0.80)", "160.0 / 200.0 (0.80)"),
+], ids=["worse, rise worst", "worse, fall worst", "better, fall worst", "better, rise worst"])
+def test_slice_row_from_made_up_figures(own, row, at_tt, at_ss):
+    cell = slice_cell()
+    table = {}
+    for corner, scale in (("tt", 1.0), ("ss", 2.0)):
+        table[(cell.cell, corner)] = slice_figures(cell.cell, [d * scale for d in own], (3e-15, 6e-15))
+        table[(cell.row, corner)] = slice_figures(cell.row, [d * scale for d in row], (8e-15, 4e-15))
+    rows = report.slice_rows([cell], table, ["tt", "ss"])
+    for line in rows:
+        print(f"report: {line}", flush=True)
+    header = [item.strip() for item in rows[0].strip("|").split("|")]
+    items = dict(zip(header, (item.strip() for item in rows[2].strip("|").split("|"))))
+    assert len(rows) == 3 and len(items) == len(header) == 10
+    assert items["Cell"] == "ixora_dp10__inv_1"
+    assert items["Width (um)"] == "1.020 / 1.380"
+    assert items["Area (um2)"] == "3.468 / 3.754 (0.92)"
+    assert items["Goal area (um2)"] == "4.624 (1.36 um wide)"
+    assert items["Compaction bound (um)"] == "0.940"
+    assert items["Retarget time (s)"] == "0.05"
+    assert items["Worst delay at tt (ps)"] == at_tt
+    assert items["Worst delay at ss (ps)"] == at_ss
+    assert items["Rise + fall energy at tt (fJ)"] == "6.00 / 8.00 (0.75)"
+
+
+@pytest.mark.parametrize("order", [[0, 1], [1, 0]])
+def test_only_the_slice_cell_over_its_goal_is_listed(order):
+    cells = [slice_cell("ixora_dp10__nand2_1", 1.36), slice_cell("ixora_dp10__gdif1_1", 3.06, 9.248)]
+    found = report.over_goal([cells[k] for k in order])
+    print(f"report: cells in order {order}: {found}", flush=True)
+    assert found == ["ixora_dp10__gdif1_1: 10.404 um2 against its goal of 9.248 um2 "
+                     "(3.060 um wide against 2.720 um)"]
+
+
+def lef_case(folder, cell, width, height):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{cell}.lef").write_text(f"VERSION 5.8 ;\nMACRO {cell}\n  CLASS BLOCK ;\n  SIZE {width} BY {height} ;\n"
+                                        f"END {cell}\nEND LIBRARY\n")
+
+
+@pytest.mark.parametrize("width, height, refused", [
+    ("1.020", "3.400", False),
+    ("1.360", "3.400", True),
+    ("1.020", "2.720", True),
+    ("1.0.2", "3.400", True),
+], ids=["as logged", "wider than logged", "not the bit pitch", "garbled"])
+def test_slice_lef_must_match_the_logged_width(tmp_path, width, height, refused):
+    cell = "ixora_dp10__inv_1"
+    lef_case(tmp_path / "slice", cell, width, height)
+    lef_case(tmp_path / "row", "ixora__inv_1", "1.380", "2.720")
+    lines = report.read_retarget_lines(SLICE_LINES, [cell], "case log")
+    goals = {cell: 4.624}
+    try:
+        cells = report.slice_cells([cell], lines, goals, 3.40, tmp_path / "slice", tmp_path / "row")
+    except report.ReportError as error:
+        print(f"report: LEF {width} x {height} is refused: {error}", flush=True)
+        assert refused
+        return
+    print(f"report: LEF {width} x {height} gives {cells[0]}", flush=True)
+    assert not refused
+    assert (cells[0].width, cells[0].area, cells[0].row_area) == (1.02, 3.468, 3.7536)
+
+
+def test_locked_goals_of_the_slice_cells():
+    with contextlib.chdir(ROOT):
+        goals = report.read_goals("signoff/ixora_dp10.toml")
+        names, _, _ = characterize.read_library("signoff/ixora_dp10.toml")
+    print(f"report: goals {goals}", flush=True)
+    assert sorted(goals) == sorted(names)
+    assert goals["ixora_dp10__inv_1"] == 4.624 and goals["ixora_dp10__gdif1_1"] == 9.248
+
+
+def test_slice_inverter_delay_against_its_liberty(tmp_path):
+    # the Liberty's table, interpolated at the report point, is a second simulation over a grid
+    cell = "ixora_dp10__inv_1"
+    with contextlib.chdir(ROOT):
+        corners = characterize.read_corners("signoff/ixora_dp10.toml")
+        figures, loads = report.measure_slice([cell], corners, tmp_path, 2, "signoff/ixora_dp10.toml", ROOT / "lib",
+                                              ROOT / "lef")
+    for corner in corners:
+        timing = liberty.read(ROOT / "lib" / f"ixora_dp10__{corner.label}.lib").find("cell", cell)[0] \
+            .find("pin", "Y")[0].find("timing")[0]
+        for edge in ("rise", "fall"):
+            table = liberty.table_of(timing.find(f"cell_{edge}")[0]).lookup(report.SLEW_NS, loads[corner.name]) * 1e-9
+            mine = figures[(cell, corner.name)].delays[("A", edge)]
+            ratio = mine / table
+            print(f"report: {cell} Y {edge} at {corner.name}, {report.SLEW_NS} ns into {loads[corner.name] * 1e3:.2f} fF: "
+                  f"{mine * 1e12:.1f} ps here, {table * 1e12:.1f} ps in the Liberty, ratio {ratio:.3f}", flush=True)
+            assert abs(ratio - 1) < 0.05, f"ratio {ratio:.3f}"
