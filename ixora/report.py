@@ -559,7 +559,7 @@ def over_goal(cells):
             for cell in cells if cell.area > cell.goal + 1e-9]
 
 
-def slice_section(cells, figures, loads, corners, log):
+def slice_section(cells, figures, loads, log, corners):
     names = [corner.name for corner in corners]
     lines = ["## Slice cells beside their row cells", "",
              f"Each slice cell is compared with the row cell that it was retargeted from (ixora__ in place of "

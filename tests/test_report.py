@@ -381,3 +381,23 @@ def test_slice_inverter_delay_against_its_liberty(tmp_path):
             print(f"report: {cell} Y {edge} at {corner.name}, {report.SLEW_NS} ns into {loads[corner.name] * 1e3:.2f} fF: "
                   f"{mine * 1e12:.1f} ps here, {table * 1e12:.1f} ps in the Liberty, ratio {ratio:.3f}", flush=True)
             assert abs(ratio - 1) < 0.05, f"ratio {ratio:.3f}"
+
+
+@pytest.mark.parametrize("order", [[0, 1], [1, 0]])
+def test_slice_section_names_its_run_and_the_cell_over_its_goal(order):
+    cells = [slice_cell("ixora_dp10__inv_1", 1.02), slice_cell("ixora_dp10__gdif1_1", 3.06, 9.248)]
+    cells = [cells[k] for k in order]
+    corners = [characterize.Corner("tt", "tt", 25.0, 1.8), characterize.Corner("ss", "ss", -40.0, 1.6)]
+    table = {}
+    for cell in cells:
+        for corner in corners:
+            table[(cell.cell, corner.name)] = slice_figures(cell.cell, (1e-10, 2e-10), (3e-15, 6e-15))
+            table[(cell.row, corner.name)] = slice_figures(cell.row, (1e-10, 2e-10), (3e-15, 6e-15))
+    lines = report.slice_section(cells, table, {"tt": 0.00987, "ss": 0.00915}, "build/report/slice.log", corners)
+    text = "\n".join(lines)
+    print(f"report: cells in order {order}:\n{text}", flush=True)
+    assert sum(line.startswith("| ixora_dp10__") for line in lines) == 2
+    assert "`make slice` run within this `make report` (kept in build/report/slice.log)" in text
+    assert "layout's bounding box" in text and "9.87 fF at tt, 9.15 fF at ss" in text
+    assert [line for line in lines if line.startswith("- ")] == [
+        "- ixora_dp10__gdif1_1: 10.404 um2 against its goal of 9.248 um2 (3.060 um wide against 2.720 um)"]
