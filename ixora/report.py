@@ -569,8 +569,9 @@ def slice_section(cells, figures, loads, log, corners):
     lines += slice_rows(cells, figures, names)
     missed = over_goal(cells)
     lines += ["",
-              f"Width and area are the LEF's SIZE. signoff's own area figure for a block is its layout's bounding "
-              f"box, which takes in the shared halves of the rails, taps and nwell, so it is not the figure here. "
+              f"Width and area are the LEF's SIZE. The area that signoff itself gives a block is its layout's "
+              f"bounding box, which takes in the shared halves of the rails, taps and nwell, so it is not the figure "
+              f"here. "
               f"The width, compaction bound (the right edge of the cell's shapes before rounding to the 0.34 um "
               f"quantum) and retarget time are the retargeter's own lines from the `make slice` run within this "
               f"`make report` (kept in {log}). That run drew the layout, LEF and slice Liberty used here, and the "
@@ -582,7 +583,7 @@ def slice_section(cells, figures, loads, log, corners):
               f"freshly built slice Liberty), the specify point of the slice cells' Verilog models. The row cells' "
               f"figures are those of the summaries above, at their own load of {FANOUT} {LOAD_CELL}.", ""]
     if missed:
-        lines += ["These slice cells are over their goal:", ""] + [f"- {item}" for item in missed]
+        lines += ["Slice cells over their goal:", ""] + [f"- {item}" for item in missed]
     else:
         lines.append("Every slice cell is within its goal.")
     lines.append("")
