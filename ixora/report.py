@@ -141,17 +141,10 @@ def report_load(liberty_path, load_cell=LOAD_CELL):
 
 def lef_size(path, cell):
     """Width and height in um of a MACRO's SIZE."""
-    path = Path(path)
-    if not path.is_file():
-        raise ReportError(f"{path}: no such LEF file")
-    text = path.read_text()
-    start = text.find(f"MACRO {cell}\n")
-    if start < 0:
-        raise ReportError(f"{path}: no MACRO {cell}")
-    match = re.search(r"^\s*SIZE\s+(\d+(?:\.\d+)?)\s+BY\s+(\d+(?:\.\d+)?)\s*;", text[start:], re.MULTILINE)
-    if not match:
-        raise ReportError(f"{path}: {cell} has no readable SIZE statement")
-    return float(match.group(1)), float(match.group(2))
+    try:
+        return liberty_writer.lef_size(path, cell)
+    except liberty.LibertyError as error:
+        raise ReportError(str(error)) from None
 
 
 def row_of(cell):

@@ -49,8 +49,8 @@ def leakage_powers(result):
     return powers
 
 
-def lef_area(path, cell):
-    """SIZE of a MACRO in a LEF file, as an area in um2."""
+def lef_size(path, cell):
+    """Width and height in um of a MACRO's SIZE in a LEF file."""
     path = Path(path)
     if not path.is_file():
         raise LibertyError(f"{path}: no such LEF file")
@@ -58,10 +58,16 @@ def lef_area(path, cell):
     start = text.find(f"MACRO {cell}\n")
     if start < 0:
         raise LibertyError(f"{path}: no MACRO {cell}")
-    match = re.search(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", text[start:], re.MULTILINE)
+    match = re.search(r"^\s*SIZE\s+(\d+(?:\.\d+)?)\s+BY\s+(\d+(?:\.\d+)?)\s*;", text[start:], re.MULTILINE)
     if not match:
-        raise LibertyError(f"{path}: {cell} has no SIZE statement")
-    return round(float(match.group(1)) * float(match.group(2)), 6)
+        raise LibertyError(f"{path}: {cell} has no readable SIZE statement")
+    return float(match.group(1)), float(match.group(2))
+
+
+def lef_area(path, cell):
+    """SIZE of a MACRO in a LEF file, as an area in um2."""
+    width, height = lef_size(path, cell)
+    return round(width * height, 6)
 
 
 def library_text(name, corner, header, cells, areas, target="make lib"):
