@@ -64,6 +64,17 @@ def spacing(rules, first, second):
         return rules.space("poly", "diff")
     if pair == {"lvtn", "hvtp"}:
         return rules.space("lvtn", "hvtp")
+    if pair == {"npc", "licon1"}:
+        contact = a if a.layer == "licon1" else b
+        return rules.space("licon1", "npc") if contact.kind == "contact" else None
+    if pair == {"npc", "gate"}:
+        return rules.space("npc", "gate")
+    if pair == {"cutout", "diff"}:
+        # a cut-out in an implant keeps that implant's enclosure from the diffusion that it dopes
+        cut, diff = (a, b) if a.layer == "cutout" else (b, a)
+        if diff.island[:1] != cut.island:
+            return None
+        return rules.enclosure("psdm" if cut.island == "p" else "nsdm", "diff")
     if pair == {"lvtn", "gate"}:
         gate = a if a.layer == "gate" else b
         return None if gate.kind in LVT else rules.space("lvtn", "gate")
@@ -108,7 +119,7 @@ def edge_margin(rules, feature):
     """Distance that a feature keeps from the cell's side edge: half its own spacing."""
     if feature.layer == "lvtn":
         return rules.space("lvtn", "hvtp")
-    if feature.layer in ("hvtp", "gate"):
+    if feature.layer in ("hvtp", "gate", "cutout"):
         return 0.0
     return rules.space(feature.layer) / 2
 

@@ -32,6 +32,16 @@ class DrawError(Exception):
 
 
 @dataclass
+class ContactLevel:
+    """Heights of a gate contact at one named level."""
+    licon: tuple
+    li: tuple                     # li1 of a wide contact
+    tall_li: tuple                # li1 of a tall contact
+    poly: tuple
+    npc: tuple
+
+
+@dataclass
 class Plan:
     """Heights of a cell, from the template and the rule table."""
     pad_licon: tuple
@@ -47,6 +57,7 @@ class Plan:
     n_floor: float                # lowest n diffusion
     p_ceiling: float              # highest p diffusion
     taps: dict = field(default_factory=dict)      # rail -> (tap strip, its implant band)
+    contact_levels: dict = field(default_factory=dict)    # level name -> ContactLevel
 
 
 @dataclass
@@ -102,6 +113,17 @@ def plan_row(rules, tpl):
         "p_low": p_li[0] + half, "p_mid": p_li[0] + 3 * half + li_space, "p": (p_li[0] + p_li[1]) / 2,
         "p_high": p_li[1] - half,
     }
+
+    # A second contact level lies above the first by as much as lets the poly of both keep poly.2 in
+    # one column, so that the two halves of a split gate can each have a contact.
+    above = licon_top + 2 * poly_y + rules.space("poly")
+    high = (above, above + licon)
+    contact_levels = {
+        "pad": ContactLevel((licon_bottom, licon_top), pad_li, tall_li, pad_poly, npc),
+        "high": ContactLevel(high, high, (high[0] - li_end, high[1] + li_end), (high[0] - poly_y, high[1] + poly_y),
+                             (high[0] - npc_enclosure, high[1] + npc_enclosure)),
+    }
+    levels["pad_high"] = (high[0] + high[1]) / 2
     levels = {name: tpl.snap(value) for name, value in levels.items()}
 
     # diffusion keeps half its spacing from a mirrored neighbour, or its spacing from the tap strips
@@ -114,7 +136,7 @@ def plan_row(rules, tpl):
         n_floor = max(taps["VGND"][0][1] + tap_space, tpl.nsdm[0] + rules.enclosure("nsdm", "diff"))
         p_ceiling = min(taps["VPWR"][0][0] - tap_space, tpl.psdm[1] - rules.enclosure("psdm", "diff"))
     return Plan((licon_bottom, licon_top), pad_li, tall_li, pad_poly, npc, n_top, p_bottom, n_li, p_li, levels,
-                tpl.snap_up(n_floor), tpl.snap_down(p_ceiling), taps)
+                tpl.snap_up(n_floor), tpl.snap_down(p_ceiling), taps, contact_levels)
 
 
 def plan_taps(rules, tpl):
@@ -184,6 +206,7 @@ class Layout:
         self.contacts = {}       # (slot, row) -> (licon stack, li y range)
         self.gate_slots = {}     # gate net -> [slot index]
         self.pins = {}           # port -> (slot, track) of its met1 pin
+        self.gate_island = {}    # (gate slot, row) -> y of its island
 
     def feature(self, *args, **kwargs):
         self.features.append(Feature(*args, **kwargs))
@@ -208,6 +231,9 @@ class Layout:
                             count += 1
                         current["slots"].append(slot.index)
                         current["last"] = "diffusion"
+                        if row in slot.breaks:
+                            self.close_island(current)
+                            current = None
                     elif current is not None:
                         self.close_island(current)
                         current = None
@@ -233,11 +259,24 @@ class Layout:
         if len(widths) != 1:
             raise DrawError(f"{stick.path}: gates of one island in row {row} differ in width")
         width = widths.pop()
+        offsets = {stick.slots[index].offsets[row] for index in slots if row in stick.slots[index].offsets}
+        if len(offsets) > 1:
+            raise DrawError(f"{stick.path}: slots of one island in row {row} give offsets {sorted(offsets)}")
+        offset = offsets.pop() if offsets else 0.0
+        if abs(self.tpl.snap(offset) - offset) > 1e-9:
+            raise DrawError(f"{stick.path}: offset {offset} of an island in row {row} is off the {self.tpl.grid} um grid")
         if row == "n":
-            island["y"] = (round(self.plan.n_top - width, 6), self.plan.n_top)
+            top = round(self.plan.n_top - offset, 6)
+            island["y"] = (round(top - width, 6), top)
         else:
-            island["y"] = (self.plan.p_bottom, round(self.plan.p_bottom + width, 6))
+            bottom = round(self.plan.p_bottom + offset, 6)
+            island["y"] = (bottom, round(bottom + width, 6))
+        for index in island["gates"]:
+            self.gate_island[(index, row)] = island["y"]
         if island["y"][0] < self.plan.n_floor - 1e-9 or island["y"][1] > self.plan.p_ceiling + 1e-9:
+            if offset:
+                raise DrawError(f"{stick.path}: an island in row {row} offset by {offset:g} um reaches past its band "
+                                f"on {self.tpl.name}")
             raise DrawError(f"{stick.path}: a {width:g} um device in row {row} is wider than its band on "
                             f"{self.tpl.name}, and folding into fingers is not built")
         self.islands[(row, island["id"])] = island
@@ -259,8 +298,8 @@ class Layout:
             for index in island["gates"]:
                 slot = stick.slots[index]
                 half = slot.length[row] / 2
-                self.feature("poly", slot.gate, index, -half, index, half, bottom - poly_end, top + poly_end,
-                             kind="gate", island=name, model=slot.model[row])
+                self.feature("poly", slot.gate_net(row), index, -half, index, half, bottom - poly_end,
+                             top + poly_end, kind="gate", island=name, model=slot.model[row])
                 self.feature("gate", f"gate:{index}:{row}", index, -half, index, half, bottom, top,
                              kind=slot.model[row], island=name)
                 if slot.model[row] in LVT:
@@ -296,12 +335,16 @@ class Layout:
         for slot in stick.slots:
             if slot.kind != "gate":
                 continue
-            self.gate_slots.setdefault(slot.gate, []).append(slot.index)
+            if slot.gates:
+                for row in slot.rows:
+                    self.gate_slots.setdefault(slot.gates[row], []).append((slot.index, (row,)))
+                continue
+            self.gate_slots.setdefault(slot.gate, []).append((slot.index, slot.rows))
             if len(slot.rows) == 2:
                 # keep the channel strip as wide as the widest gate, to leave no notch
                 half = max(slot.length.values()) / 2
-                bottom = plan.n_top + poly_end
-                top = plan.p_bottom - poly_end
+                bottom = self.gate_island[(slot.index, "n")][1] + poly_end
+                top = self.gate_island[(slot.index, "p")][0] - poly_end
                 self.feature("poly", slot.gate, slot.index, -half, slot.index, half, bottom, top, kind="strip")
 
         # gate contacts
@@ -309,25 +352,30 @@ class Layout:
         for slot in stick.slots:
             if not (slot.kind == "pad" or (slot.kind == "gate" and slot.own_pad)):
                 continue
+            level = plan.contact_levels[slot.level]
             gates = self.gate_slots.get(slot.gate, [])
-            target = min(gates, key=lambda g: abs(g - slot.index))
+            target, rows = min(gates, key=lambda g: abs(g[0] - slot.index))
             gate = stick.slots[target]
-            self.feature("poly", slot.gate, slot.index, -pad_half, slot.index, pad_half, *plan.pad_poly, kind="pad")
-            if len(gate.rows) == 1 and target not in reached:
-                reached.add(target)
-                self.reach_pad(gate, poly_end)
+            self.feature("poly", slot.gate, slot.index, -pad_half, slot.index, pad_half, *level.poly, kind="pad")
+            if len(rows) == 1 and (target, rows[0]) not in reached:
+                reached.add((target, rows[0]))
+                self.reach_pad(gate, rows[0], level, poly_end)
             if target != slot.index:
                 left, right = min(slot.index, target), max(slot.index, target)
                 gate_half = max(gate.length.values()) / 2
                 self.feature("poly", slot.gate, left, 0.0 if left == slot.index else -gate_half,
-                             right, 0.0 if right == slot.index else gate_half, *plan.pad_poly, kind="pad")
+                             right, 0.0 if right == slot.index else gate_half, *level.poly, kind="pad")
             self.feature("licon1", f"pad:{slot.index}", slot.index, -half_licon, slot.index, half_licon,
-                         *plan.pad_licon, kind="pad")
+                         *level.licon, kind="pad", island=slot.level)
+            if slot.level != "pad":
+                # the first level's nitride opening is a band across the cell; others get a box each
+                npc = half_licon + rules.enclosure("npc", "licon1")
+                self.feature("npc", "npc", slot.index, -npc, slot.index, npc, *level.npc, kind="pad")
             if slot.style == "tall":
-                pad_li = plan.tall_li
+                pad_li = level.tall_li
                 self.feature("li1", slot.gate, slot.index, -half_licon, slot.index, half_licon, *pad_li, kind="pad")
             else:
-                pad_li = plan.pad_li
+                pad_li = level.li
                 self.feature("li1", slot.gate, slot.index, -pad_li_half, slot.index, pad_li_half, *pad_li,
                              kind="pad")
             # the column adds to the pad's li1, which keeps the licon's li.5 enclosure
@@ -341,6 +389,59 @@ class Layout:
                 left, right = min(a_slot, b_slot), max(a_slot, b_slot)
                 self.feature("li1", wire.net, left, -wire_half, right, wire_half,
                              min(ya, yb) - wire_half, max(ya, yb) + wire_half, kind="wire")
+
+    def cutout_features(self):
+        """A box a cut-out takes out of its implant band, kept from that implant's diffusion."""
+        rules, tpl, stick = self.rules, self.tpl, self.stick
+        margin = rules.value("licon.1") / 2 + rules.space("licon1", "psdm")
+        for cut in stick.cutouts:
+            band = tpl.psdm if cut.layer == "psdm" else tpl.nsdm
+            if cut.layer == "psdm":
+                bottom, top = band[0], cut.edge
+            else:
+                bottom, top = cut.edge, band[1]
+            if not (band[0] < cut.edge < band[1]):
+                raise DrawError(f"{stick.path}: a {cut.layer} cut-out edge at {cut.edge} um lies outside its band "
+                                f"{band[0]} to {band[1]} um")
+            rest = band[1] - top if cut.layer == "psdm" else bottom - band[0]
+            if rest < rules.width(cut.layer) - 1e-9:
+                raise DrawError(f"{stick.path}: a {cut.layer} cut-out to {cut.edge} um leaves {rest:.3f} um of the "
+                                f"band, under {cut.layer}'s width of {rules.width(cut.layer)} um")
+            self.feature("cutout", cut.layer, cut.left, -margin, cut.right, margin, bottom, top, kind="cutout",
+                         island=cut.layer[0])
+
+    def strap_features(self):
+        """Met1 straps on pin tracks, an mcon on the li1 of their net in each slot they name."""
+        rules, tpl, stick = self.rules, self.tpl, self.stick
+        mcon = rules.value("ct.1") / 2
+        across, _ = (round(size / 2, 6) for size in pin_size(rules, tpl))
+        end = mcon + rules.value("m1.5")
+        rail = tpl.rail_width / 2
+        for strap in stick.straps:
+            if strap.track not in tpl.pin_tracks:
+                raise DrawError(f"{stick.path}: strap of {strap.net} on track {strap.track}, which is not a pin track "
+                                f"{list(tpl.pin_tracks)} of the template")
+            y = tpl.track_y(strap.track)
+            clear = min(y - across - rail, tpl.height - rail - (y + across))
+            if clear < rules.space("met1") - 1e-9:
+                raise DrawError(f"{stick.path}: strap of {strap.net} on track {strap.track} comes {clear:.3f} um from "
+                                f"a rail, under m1.2")
+            for index in strap.slots:
+                if not self.li1_covers(strap.net, index, y, mcon):
+                    raise DrawError(f"{stick.path}: strap of {strap.net}: no li1 of {strap.net} covers track "
+                                    f"{strap.track} in slot {stick.slots[index].name}")
+                self.feature("mcon", strap.net, index, -mcon, index, mcon, round(y - mcon, 6), round(y + mcon, 6),
+                             kind="strap")
+            self.feature("met1", strap.net, strap.slots[0], -end, strap.slots[-1], end, round(y - across, 6),
+                         round(y + across, 6), kind="strap")
+
+    def li1_covers(self, net, index, y, half):
+        """Whether li1 of a net covers a square of this half size centred on a slot at height y."""
+        return any(feature.layer == "li1" and feature.net == net and feature.left <= index <= feature.right
+                   and (feature.left < index or feature.left_offset <= -half + 1e-9)
+                   and (feature.right > index or feature.right_offset >= half - 1e-9)
+                   and feature.bottom <= y - half + 1e-9 and feature.top >= y + half - 1e-9
+                   for feature in self.features)
 
     def pad_column(self, slot, pad_li):
         """Li1 of a gate contact up and down its column, over the met1 tracks that the slot names."""
@@ -360,16 +461,18 @@ class Layout:
         top = max(tpl.snap_up(tpl.track_y(slot.tracks[-1]) + reach), pad_li[1])
         self.feature("li1", slot.gate, slot.index, -half, slot.index, half, bottom, top, kind="pad")
 
-    def reach_pad(self, gate, poly_end):
-        """Poly from the pad level to a gate that crosses one row only."""
-        plan = self.plan
-        row = gate.rows[0]
+    def reach_pad(self, gate, row, level, poly_end):
+        """Poly from a contact level to a gate that crosses one row, or to one half of a split gate."""
         half = gate.length[row] / 2
+        island = self.gate_island[(gate.index, row)]
         if row == "p":
-            bottom, top = plan.pad_poly[0], plan.p_bottom - poly_end
+            bottom, top = level.poly[0], island[0] - poly_end
         else:
-            bottom, top = plan.n_top + poly_end, plan.pad_poly[1]
-        self.feature("poly", gate.gate, gate.index, -half, gate.index, half, bottom, top, kind="strip")
+            bottom, top = island[1] + poly_end, level.poly[1]
+        if top <= bottom:
+            raise DrawError(f"{self.stick.path}: the {row} gate of {gate.name} reaches past its contact level; "
+                            f"offset its island")
+        self.feature("poly", gate.gate_net(row), gate.index, -half, gate.index, half, bottom, top, kind="strip")
 
     # met1 pins of a slice cell
     def pin_shapes(self, port, slot, track):
@@ -434,7 +537,7 @@ class Layout:
         width, height = self.width, tpl.height
 
         for feature in self.features:
-            if feature.layer in ("gate", "lvtn", "hvtp"):
+            if feature.layer in ("gate", "lvtn", "hvtp", "cutout", "npc"):
                 continue
             drawn.add(feature.layer, feature.net, self.x(feature.left, feature.left_offset), feature.bottom,
                       self.x(feature.right, feature.right_offset), feature.top)
@@ -467,11 +570,11 @@ class Layout:
         # wells, implants and markers
         overhang = tpl.nwell_overhang
         drawn.add("nwell", "VPB", -overhang, tpl.nwell[0], width + overhang, tpl.nwell[1])
-        drawn.add("nsdm", "", 0.0, tpl.nsdm[0], width, tpl.nsdm[1])
-        drawn.add("psdm", "", 0.0, tpl.psdm[0], width, tpl.psdm[1])
-        if any((layer == "licon1" and net.startswith("pad:")) for layer, items in drawn.shapes.items()
-               for net, *_ in items):
+        self.draw_implants(drawn)
+        if any(slot.level == "pad" for slot in stick.slots
+               if slot.kind == "pad" or (slot.kind == "gate" and slot.own_pad)):
             drawn.add("npc", "", 0.0, plan.npc[0], width, plan.npc[1])
+        self.draw_contact_npc(drawn)
         self.draw_threshold_implants(drawn)
         drawn.add("areaid.sc", "", 0.0, 0.0, width, height)
         drawn.add("prBoundary", "", 0.0, 0.0, width, height)
@@ -504,6 +607,73 @@ class Layout:
             _, x0, y0, x1, y1 = max(shapes, key=lambda s: (s[3] - s[1]) * (s[4] - s[2]))
             drawn.labels.append((port, "li1", tpl.snap((x0 + x1) / 2), tpl.snap((y0 + y1) / 2)))
         return drawn
+
+    def cutouts(self, layer):
+        """x range and inner edge of every cut-out of an implant, as placed.
+
+        A cut-out that would leave a piece of its band narrower than the implant's width rule at a side edge
+        of the cell takes that piece in too.
+        """
+        narrow = self.rules.width(layer)
+        cuts = sorted([self.x(f.left, f.left_offset), self.x(f.right, f.right_offset),
+                       f.top if layer == "psdm" else f.bottom]
+                      for f in self.features if f.layer == "cutout" and f.net == layer)
+        for cut in cuts:
+            if cut[0] < narrow - 1e-9:
+                cut[0] = 0.0
+            if self.width - cut[1] < narrow - 1e-9:
+                cut[1] = self.width
+        for first, second in zip(cuts, cuts[1:]):
+            if second[0] - first[1] < narrow - 1e-9:
+                raise DrawError(f"{self.stick.path}: two {layer} cut-outs leave {max(second[0] - first[1], 0):.3f} um "
+                                f"of {layer} between them, under its width of {narrow} um; join them into one")
+        return [tuple(cut) for cut in cuts]
+
+    def draw_implants(self, drawn):
+        """nsdm and psdm bands, each less its cut-outs, as rectangles side by side."""
+        tpl, width = self.tpl, self.width
+        for layer, band in (("nsdm", tpl.nsdm), ("psdm", tpl.psdm)):
+            cuts = self.cutouts(layer)
+            edges = sorted({0.0, width, *(x for x0, x1, _ in cuts for x in (max(x0, 0.0), min(x1, width)))})
+            for x0, x1 in zip(edges, edges[1:]):
+                inner = [edge for c0, c1, edge in cuts if c0 < x1 - 1e-9 and c1 > x0 + 1e-9]
+                if layer == "psdm":
+                    drawn.add(layer, "", x0, max([band[0], *inner]), x1, band[1])
+                else:
+                    drawn.add(layer, "", x0, band[0], x1, min([band[1], *inner]))
+
+        # a contact above the first level needs psdm kept licon.9 away, which only a cut-out gives
+        psdm = self.cutouts("psdm")
+        space = self.rules.space("licon1", "psdm")
+        for feature in self.features:
+            if feature.layer != "licon1" or feature.kind != "pad" or feature.island == "pad":
+                continue
+            x0, x1 = self.x(feature.left, feature.left_offset), self.x(feature.right, feature.right_offset)
+            if feature.top + space <= tpl.psdm[0] + 1e-9:
+                continue
+            if not any(c0 <= x0 - space + 1e-9 and c1 >= x1 + space - 1e-9 and edge >= feature.top + space - 1e-9
+                       for c0, c1, edge in psdm):
+                raise DrawError(f"{self.stick.path}: the gate contact in slot {self.stick.slots[feature.left].name} "
+                                f"at level {feature.island} lies within licon.9 of psdm; it needs a psdm cut-out")
+
+    def draw_contact_npc(self, drawn):
+        """npc boxes of the contacts above the first level, merged where they would leave a gap under npc.2."""
+        boxes = sorted((self.x(f.left, f.left_offset), f.bottom, self.x(f.right, f.right_offset), f.top)
+                       for f in self.features if f.layer == "npc")
+
+        # reach down to the first level's band where the gap would be under npc.2
+        band = self.plan.npc
+        if any(shape[0] == "" for shape in drawn.shapes.get("npc", [])):
+            boxes = [(x0, band[1] if y0 - band[1] < self.rules.space("npc") - 1e-9 else y0, x1, y1)
+                     for x0, y0, x1, y1 in boxes]
+        merged = []
+        for box in boxes:
+            if merged and box[1] == merged[-1][1] and box[0] - merged[-1][2] < self.rules.space("npc") - 1e-9:
+                merged[-1] = (merged[-1][0], box[1], max(merged[-1][2], box[2]), box[3])
+            else:
+                merged.append(box)
+        for x0, y0, x1, y1 in merged:
+            drawn.add("npc", "", x0, y0, x1, y1)
 
     def rail_contacts(self, half, margin, offset=None, pitch=None):
         """Contact centres along a rail, each at least the margin inside the side edges."""
@@ -601,6 +771,8 @@ def layout(stick, rules, tpl, pins=None):
     cell = Layout(stick, rules, tpl)
     cell.find_islands()
     cell.build_features()
+    cell.cutout_features()
+    cell.strap_features()
     if tpl.pin_layer == "met1":
         cell.place_pins(pins if pins is not None else pin_tracks(stick, tpl))
     cell.solve()

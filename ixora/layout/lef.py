@@ -58,6 +58,11 @@ def text(drawn, tpl, source, outputs=(), gate_area=None, symmetry="X Y R90", gen
                           if tpl.pin_layer != "li1" or s[0] not in drawn.ports or s[0] in RAILS)
     lines += ["  OBS", "      LAYER li1 ;"]
     lines += [_rect(*r) for r in obstructions]
+
+    # met1 that no pin carries, such as an internal strap
+    straps = sorted(s[1:] for s in shapes.get("met1", []) if s[0] not in drawn.ports)
+    if straps:
+        lines += ["      LAYER met1 ;"] + [_rect(*r) for r in straps]
     lines += ["  END", f"END {drawn.cell}", "END LIBRARY", ""]
     return "\n".join(lines)
 

@@ -8,7 +8,9 @@ from .files import read_text
 
 ROWS = ("n", "p")
 CONTACTS = ("full", "low", "short", "high", "top", "none")
-LEVELS = ("n_low", "n", "n_high", "pad", "p_low", "p_mid", "p", "p_high")
+LEVELS = ("n_low", "n", "n_high", "pad", "pad_high", "p_low", "p_mid", "p", "p_high")
+CONTACT_LEVELS = ("pad", "high")
+IMPLANTS = ("nsdm", "psdm")
 PAD_STYLES = ("wide", "tall")
 RAILS = {"n": "VGND", "p": "VPWR"}
 WELLS = ("VNB", "VPB")
@@ -37,12 +39,34 @@ class Slot:
     own_pad: bool = False          # gate contact over the gate itself
     style: str = "wide"            # li1 of a gate contact: wide in x or tall in y
     tracks: tuple = ()             # met1 tracks that the li1 of a gate contact runs over
+    level: str = "pad"             # named level of a gate contact
+    gates: dict = field(default_factory=dict)      # row -> gate net, where the two rows differ
+    offsets: dict = field(default_factory=dict)    # row -> offset of the island from its band edge
+    breaks: tuple = ()             # rows whose island ends at this diffusion slot
+
+    def gate_net(self, row):
+        return self.gates.get(row, self.gate)
 
 
 @dataclass
 class Wire:
     net: str
     points: list                   # [(slot index, level)]
+
+
+@dataclass
+class Strap:
+    net: str
+    track: int
+    slots: list                    # slot indices of its mcons
+
+
+@dataclass
+class Cutout:
+    layer: str                     # nsdm or psdm
+    left: int                      # slot indices it spans
+    right: int
+    edge: float                    # how far into the cell from the band's inner edge, in um
 
 
 @dataclass
@@ -58,6 +82,8 @@ class Stick:
     row_length: dict
     row_model: dict
     symmetry: str = "X Y R90"
+    straps: list = field(default_factory=list)
+    cutouts: list = field(default_factory=list)
 
     def slot(self, name):
         for slot in self.slots:
@@ -89,13 +115,19 @@ def _tracks(entry, where):
     return tuple(tracks)
 
 
+def _level(entry, where):
+    level = entry.get("level", "pad")
+    _expect(level in CONTACT_LEVELS, f"{where}: level must be one of {CONTACT_LEVELS}")
+    return level
+
+
 def parse(text, path="<stick>", template=None):
     try:
         data = tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
         raise StickError(f"{path}: {error}") from None
 
-    known = {"cell", "sites", "ports", "outputs", "internal", "symmetry", "n", "p", "slot", "wire"}
+    known = {"cell", "sites", "ports", "outputs", "internal", "symmetry", "n", "p", "slot", "wire", "strap", "cutout"}
     unknown = set(data) - known
     _expect(not unknown, f"{path}: unknown keys {sorted(unknown)}")
     for key in ("cell", "ports", "n", "p", "slot"):
@@ -146,7 +178,10 @@ def parse(text, path="<stick>", template=None):
         _expect(name not in names, f"{where}: duplicate slot name {name!r}")
         names.add(name)
         kinds = [key for key in ("gate", "pad", "route") if key in entry]
-        if "gate" in entry and "pad" in entry:
+        split = "n_gate" in entry or "p_gate" in entry
+        if split and "gate" not in entry:
+            kinds.append("gate")
+        if ("gate" in entry or split) and "pad" in entry:
             kinds.remove("pad")
         if any(row in entry for row in ROWS):
             kinds.append("diffusion")
@@ -154,7 +189,7 @@ def parse(text, path="<stick>", template=None):
         kind = kinds[0]
         slot = Slot(index=index, name=name, kind=kind)
         if kind == "diffusion":
-            allowed = {"name", "n", "p", "n_contact", "p_contact"}
+            allowed = {"name", "n", "p", "n_contact", "p_contact", "n_offset", "p_offset", "n_break", "p_break"}
             for row in ROWS:
                 net = entry.get(row, "")
                 _expect(isinstance(net, str), f"{where}: {row} must be a net name")
@@ -165,8 +200,18 @@ def parse(text, path="<stick>", template=None):
                 if net:
                     slot.nets[row] = net
                     slot.contacts[row] = contact
+                if f"{row}_offset" in entry:
+                    _expect(net, f"{where}: row {row} has no diffusion to offset")
+                    offset = entry[f"{row}_offset"]
+                    _expect(isinstance(offset, (int, float)) and not isinstance(offset, bool) and offset >= 0,
+                            f"{where}: {row}_offset must be a length in um, zero or more")
+                    slot.offsets[row] = float(offset)
+                if entry.get(f"{row}_break", False):
+                    _expect(entry[f"{row}_break"] is True, f"{where}: {row}_break is true or false")
+                    _expect(net, f"{where}: row {row} has no diffusion to break")
+                    slot.breaks += (row,)
         elif kind == "gate":
-            allowed = {"name", "gate", "rows", "pad", "style", "tracks"}
+            allowed = {"name", "gate", "n_gate", "p_gate", "rows", "pad", "style", "tracks", "level"}
             slot.own_pad = entry.get("pad", False)
             _expect(isinstance(slot.own_pad, bool), f"{where}: pad on a gate slot is true or false")
             slot.style = entry.get("style", "wide")
@@ -175,8 +220,21 @@ def parse(text, path="<stick>", template=None):
             slot.tracks = _tracks(entry, where)
             for row in ROWS:
                 allowed |= {f"{row}_l", f"{row}_w", f"{row}_model"}
-            slot.gate = entry["gate"]
-            _expect(isinstance(slot.gate, str) and slot.gate, f"{where}: gate must be a net name")
+            if "n_gate" in entry or "p_gate" in entry:
+                # a split column: an nMOS and a pMOS of different nets, each with a gate contact of its own
+                _expect("gate" not in entry and "rows" not in entry and not slot.own_pad,
+                        f"{where}: a split gate names n_gate and p_gate, with no gate, rows or pad")
+                for row in ROWS:
+                    net = entry.get(f"{row}_gate")
+                    _expect(isinstance(net, str) and net, f"{where}: a split gate needs n_gate and p_gate")
+                    slot.gates[row] = net
+                _expect(slot.gates["n"] != slot.gates["p"], f"{where}: n_gate and p_gate are one net, so the gate is not split")
+                slot.gate = ""
+            else:
+                slot.gate = entry["gate"]
+                _expect(isinstance(slot.gate, str) and slot.gate, f"{where}: gate must be a net name")
+            slot.level = _level(entry, where)
+            _expect(slot.own_pad or "level" not in entry, f"{where}: level needs a gate contact (pad = true)")
             rows = entry.get("rows", list(ROWS))
             _expect(isinstance(rows, list) and rows and all(isinstance(row, str) and row in ROWS for row in rows),
                     f"{where}: rows must be a list naming n and/or p")
@@ -188,7 +246,8 @@ def parse(text, path="<stick>", template=None):
                 slot.model[row] = entry.get(f"{row}_model", row_model[row])
                 _expect(isinstance(slot.model[row], str), f"{where}: {row}_model must be a device name")
         elif kind == "pad":
-            allowed = {"name", "pad", "style", "tracks"}
+            allowed = {"name", "pad", "style", "tracks", "level"}
+            slot.level = _level(entry, where)
             slot.gate = entry["pad"]
             slot.style = entry.get("style", "wide")
             _expect(slot.style in PAD_STYLES, f"{where}: style must be one of {PAD_STYLES}")
@@ -221,8 +280,35 @@ def parse(text, path="<stick>", template=None):
             _expect((a_slot == b_slot) != (a_level == b_level), f"{where}: each segment is horizontal or vertical")
         wires.append(Wire(entry["net"], points))
 
+    # met1 straps on tracks, and cut-outs in the implants
+    straps = []
+    for index, entry in enumerate(data.get("strap", [])):
+        where = f"{path}: strap {index}"
+        _expect(isinstance(entry, dict) and set(entry) == {"net", "track", "slots"}, f"{where} needs exactly net, track and slots")
+        _expect(isinstance(entry["net"], str) and entry["net"], f"{where}: net must be a net name")
+        _expect(isinstance(entry["track"], int) and not isinstance(entry["track"], bool), f"{where}: track must be a track number")
+        names = entry["slots"]
+        _expect(isinstance(names, list) and len(names) >= 2 and all(name in by_name for name in names),
+                f"{where}: slots must name two or more slots of the cell")
+        indices = [by_name[name].index for name in names]
+        _expect(indices == sorted(set(indices)), f"{where}: slots must be named from left to right, once each")
+        straps.append(Strap(entry["net"], entry["track"], indices))
+    cutouts = []
+    for index, entry in enumerate(data.get("cutout", [])):
+        where = f"{path}: cutout {index}"
+        _expect(isinstance(entry, dict) and set(entry) == {"layer", "from", "to", "edge"},
+                f"{where} needs exactly layer, from, to and edge")
+        _expect(entry["layer"] in IMPLANTS, f"{where}: layer must be one of {IMPLANTS}")
+        _expect(entry["from"] in by_name and entry["to"] in by_name, f"{where}: from and to must name slots")
+        left, right = by_name[entry["from"]].index, by_name[entry["to"]].index
+        _expect(left <= right, f"{where}: from must not lie right of to")
+        edge = entry["edge"]
+        _expect(isinstance(edge, (int, float)) and not isinstance(edge, bool) and edge > 0,
+                f"{where}: edge must be a height in um")
+        cutouts.append(Cutout(entry["layer"], left, right, float(edge)))
+
     # pads name a gate of the cell
-    gates = {slot.gate for slot in slots if slot.kind == "gate"}
+    gates = {slot.gate_net(row) for slot in slots if slot.kind == "gate" for row in slot.rows}
     for slot in slots:
         if slot.kind == "pad":
             _expect(slot.gate in gates, f"{path}: pad {slot.name} names no gate of the cell")
@@ -230,16 +316,17 @@ def parse(text, path="<stick>", template=None):
     # every net is a port or an internal net, and every port is drawn
     named = set()
     for slot in slots:
-        named |= set(slot.nets.values())
+        named |= set(slot.nets.values()) | set(slot.gates.values())
         if slot.gate:
             named.add(slot.gate)
-    named |= {wire.net for wire in wires}
+    named |= {wire.net for wire in wires} | {strap.net for strap in straps}
     unknown = sorted(named - set(ports) - set(internal))
     _expect(not unknown, f"{path}: nets {unknown} are neither ports nor internal nets")
     unused = sorted((set(ports) - set(RAILS.values()) - set(WELLS) - named) | (set(internal) - named))
     _expect(not unused, f"{path}: nets {unused} are listed but never drawn")
 
-    return Stick(cell, str(path), sites, ports, outputs, slots, wires, row_width, row_length, row_model, symmetry)
+    return Stick(cell, str(path), sites, ports, outputs, slots, wires, row_width, row_length, row_model, symmetry,
+                 straps, cutouts)
 
 
 def load(path, template=None):

@@ -1,0 +1,57 @@
+# two inverters on one VGND column, their nMOS of different widths with the island broken between them
+cell = "case_feature_break"
+ports = ["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y", "Z"]
+outputs = ["Y", "Z"]
+
+[n]
+w = 0.65
+l = 0.15
+
+[p]
+w = 1.0
+l = 0.15
+
+[[slot]]
+name = "a_pad"
+pad = "A"
+
+[[slot]]
+name = "left"
+n = "Y"
+p = "Y"
+
+[[slot]]
+gate = "A"
+
+[[slot]]
+name = "middle"
+n = "VGND"
+n_break = true
+p = "VPWR"
+
+[[slot]]
+name = "middle_right"
+n = "VGND"
+p = "VPWR"
+p_contact = "none"
+
+[[slot]]
+gate = "B"
+n_w = 0.42
+
+[[slot]]
+name = "right"
+n = "Z"
+p = "Z"
+
+[[slot]]
+name = "b_pad"
+pad = "B"
+
+[[wire]]
+net = "Y"
+path = [["left", "n_high"], ["left", "p_low"]]
+
+[[wire]]
+net = "Z"
+path = [["right", "n_high"], ["right", "p_low"]]

@@ -1,0 +1,48 @@
+# a split column that asks for a gate contact of its own
+cell = "case_split_gate_with_pad"
+ports = ["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"]
+outputs = ["Y"]
+
+[n]
+w = 0.65
+l = 0.15
+
+[p]
+w = 0.42
+l = 0.15
+
+[[slot]]
+name = "a_pad"
+pad = "A"
+
+[[slot]]
+name = "left"
+n = "Y"
+p = "Y"
+p_offset = 0.535
+
+[[slot]]
+name = "split"
+pad = true
+n_gate = "A"
+p_gate = "B"
+
+[[slot]]
+name = "right"
+n = "VGND"
+p = "VPWR"
+
+[[slot]]
+name = "b_pad"
+pad = "B"
+level = "high"
+
+[[wire]]
+net = "Y"
+path = [["left", "n_high"], ["left", "p"]]
+
+[[cutout]]
+layer = "psdm"
+from = "b_pad"
+to = "b_pad"
+edge = 1.895

@@ -1,0 +1,60 @@
+# a strap whose mcon lands where no li1 of its net reaches the track
+cell = "case_strap_without_li1"
+ports = ["A", "VGND", "VNB", "VPB", "VPWR", "X"]
+outputs = ["X"]
+internal = ["inner"]
+
+[n]
+w = 0.65
+l = 0.15
+
+[p]
+w = 1.0
+l = 0.15
+
+[[slot]]
+name = "a_pad"
+pad = "A"
+
+[[slot]]
+name = "rails_a"
+n = "VGND"
+p = "VPWR"
+
+[[slot]]
+gate = "A"
+
+[[slot]]
+name = "out_a"
+n = "inner"
+p = "inner"
+
+[[slot]]
+name = "rails_b"
+n = "VGND"
+p = "VPWR"
+
+[[slot]]
+gate = "inner"
+
+[[slot]]
+name = "out_b"
+n = "X"
+p = "X"
+
+[[slot]]
+name = "inner_pad"
+pad = "inner"
+
+[[wire]]
+net = "inner"
+path = [["out_a", "n_high"], ["out_a", "p_low"]]
+
+[[wire]]
+net = "X"
+path = [["out_b", "n_high"], ["out_b", "p_low"]]
+
+[[strap]]
+net = "inner"
+track = 3
+slots = ["rails_b", "inner_pad"]
