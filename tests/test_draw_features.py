@@ -126,3 +126,26 @@ def test_features_draw_nothing_new_for_the_row_cells():
         assert not description.straps and not description.cutouts
         assert all(slot.level == "pad" and not slot.gates and not slot.offsets and not slot.breaks
                    for slot in description.slots)
+
+
+# Read refuses what it does not map, naming the first feature it meets
+UNMAPPED = {
+    "feature_split_gate.stick.toml": "a split gate at x = ",
+    "feature_strap.stick.toml": "a met1 strap, met1 (68/20)",
+    "feature_high_contact.stick.toml": "a gate contact at a second level, licon1 (66/44)",
+    "feature_offset.stick.toml": "a diffusion island offset from its band edge, diff (65/20)",
+    "feature_nsdm_cutout.stick.toml": "a cut-out in nsdm, nsdm (93/44)",
+}
+
+
+@pytest.mark.parametrize("case", sorted(UNMAPPED))
+def test_read_refuses_a_feature_it_does_not_map(case, tmp_path):
+    from ixora.layout import read
+
+    assert draw.main([str(CASES / case), "--template", str(ROOT / "templates" / "hd.toml"),
+                      "--rules", str(ROOT / "rules" / "sky130.tsv"), "--out", str(tmp_path)]) == 0
+    gds = next((tmp_path / "gds").glob("*.gds"))
+    with pytest.raises(read.ReadError) as caught:
+        read.read_cell(gds, ROOT / "cells" / "ixora__inv_1.spice", HD, TABLE)
+    print(f"read: {caught.value}", flush=True)
+    assert UNMAPPED[case] in str(caught.value) and "which Read does not map" in str(caught.value)

@@ -338,6 +338,7 @@ class Reader:
         return self.shapes.get(draw.LAYER[layer], [])
 
     def run(self):
+        self.refuse_unmapped()
         if self.layout.cell != self.schematic.cell:
             raise ReadError(f"{self.where}: holds cell {self.layout.cell}, the schematic {self.schematic.path} "
                             f"describes {self.schematic.cell}")
@@ -350,6 +351,61 @@ class Reader:
         self.connect()
         self.name_ports()
         self.match_devices()
+
+    # features of the stick format that Read does not map, in the order they are looked for
+    def refuse_unmapped(self):
+        for finding in (self.split_gate(), self.strap(), self.second_level(), self.offset_island(), self.cutout()):
+            if finding:
+                raise ReadError(f"{self.where}: {finding}, which Read does not map")
+
+    def split_gate(self):
+        gates = {"n": [], "p": []}
+        for rect in self.rects("poly"):
+            for diff in self.rects("diff"):
+                if rect.overlaps(diff):
+                    gates["n" if diff.y1 <= nm(self.plan.n_top) else "p"].append(rect)
+        for n_gate in gates["n"]:
+            for p_gate in gates["p"]:
+                if n_gate.center_x != p_gate.center_x:
+                    continue
+                spans = sorted((rect.y0, rect.y1) for rect in self.rects("poly")
+                               if rect.x0 <= n_gate.center_x <= rect.x1)
+                reach = n_gate.y1
+                for y0, y1 in spans:
+                    if y0 <= reach:
+                        reach = max(reach, y1)
+                if reach < p_gate.y0:
+                    return f"a split gate at x = {um(n_gate.center_x):.3f} um, its halves not joined by poly"
+        return None
+
+    def strap(self):
+        height, half = nm(self.tpl.height), nm(self.tpl.rail_width / 2)
+        for rect in self.rects("met1"):
+            if (rect.y0, rect.y1) not in ((-half, half), (height - half, height + half)):
+                return f"a met1 strap, {describe('met1', rect)}"
+        return None
+
+    def second_level(self):
+        pad = tuple(nm(y) for y in self.plan.pad_licon)
+        for rect in self.rects("licon1"):
+            on_diff = any(diff.contains(rect) for diff in self.rects("diff"))
+            if not on_diff and (rect.y0, rect.y1) != pad and any(rect.overlaps(poly) for poly in self.rects("poly")):
+                return f"a gate contact at a second level, {describe('licon1', rect)}"
+        return None
+
+    def offset_island(self):
+        n_top, p_bottom = nm(self.plan.n_top), nm(self.plan.p_bottom)
+        for rect in self.rects("diff"):
+            if rect.y1 <= n_top and rect.y1 != n_top or rect.y0 >= p_bottom and rect.y0 != p_bottom:
+                return f"a diffusion island offset from its band edge, {describe('diff', rect)}"
+        return None
+
+    def cutout(self):
+        for layer, band in (("nsdm", self.tpl.nsdm), ("psdm", self.tpl.psdm)):
+            for rect in self.rects(layer):
+                if (rect.y0, rect.y1) != (nm(band[0]), nm(band[1])):
+                    return f"a cut-out in {layer}, {describe(layer, rect)}"
+        return None
 
     # outline
     def read_boundary(self):
