@@ -149,3 +149,13 @@ def test_read_refuses_a_feature_it_does_not_map(case, tmp_path):
         read.read_cell(gds, ROOT / "cells" / "ixora__inv_1.spice", HD, TABLE)
     print(f"read: {caught.value}", flush=True)
     assert UNMAPPED[case] in str(caught.value) and "which Read does not map" in str(caught.value)
+
+
+def test_trial_master_latch_draws():
+    cell = drawn("trial_master_latch.stick.toml")
+    sites = round(cell.width / HD.site_width)
+    print(f"draw: trial master latch {cell.width:.3f} um, {sites} sites, {len(cell.devices)} devices "
+          f"(bound {cell.bound:.3f} um)", flush=True)
+    assert len(cell.devices) == 8
+    assert sorted(label[0] for label in cell.labels if label[1] == "li1") == ["D", "clkn", "clkp", "mb"]
+    assert len(boxes(cell, "met1")) == 2 + 4
