@@ -345,18 +345,25 @@ find the item in signoff/pending until that step is built.
      - high
      - The flip-flop's additions to the stick format hold per-island offsets from the band edge and nsdm or
        psdm cut-outs; Read refuses both.
-     - The stick cases of the flip-flop's step; signoff's drc, lvs and abutment on ixora__dfxtp_1.
-     - Not built. It comes with the flip-flop's Draw additions and stands in signoff/pending.
+     - tests/test_draw_features.py with the stick cases in tests/cases/sticks (feature_offset,
+       feature_high_contact, feature_nsdm_cutout, feature_split_gate and the trial master latch), and
+       signoff's drc, lvs and abutment on ixora__dfxtp_1 once it is drawn.
+     - Built in the Draw stage. A second contact level lies 0.54 um above the first (licon.8a on both and
+       poly.2 between them, so the two halves of a split gate can each be contacted in one column); a
+       contact there needs a psdm cut-out (licon.9) and any pMOS island it crosses raised clear of it. The
+       trial master latch, drawn with these features, passed signoff's drc and lvs in a configuration of its
+       own on 2026-12-20, which is not part of CI. The flip-flop's own checks stand in signoff/pending
+       (plan:cell:ixora__dfxtp_1).
    * - R4-4
      - The round trip covers every row cell, and Read refuses straps, split gates and contact levels, so the
        flip-flop fails the test once it lands.
      - medium
      - The round trip covers the row cells that the slice uses; a case holds that Read refuses the flip-flop
        and names the feature.
-     - tests/test_read.py, the round trip over inv, buf, nand2, nor2, a21oi and gdif1, and the refusal case of
-       the flip-flop's step.
-     - The round trip is built and passes for the six cells. The refusal case comes with the flip-flop's Draw
-       additions and stands in signoff/pending.
+     - tests/test_read.py, the round trip over inv, buf, nand2, nor2, a21oi and gdif1, and
+       tests/test_draw_features.py, which draws a case of each of a split gate, a strap, a second contact
+       level, an offset island and a cut-out and holds Read to refuse it, naming the feature.
+     - Fixed. Read looks for the five features first and names the first that it meets.
    * - R4-5
      - The retargeter's second step put the buffer on dp10 before the flip-flop, against the order of the
        specification.
