@@ -46,6 +46,19 @@ Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. While wo
 
 A stick description (`cells/NAME.stick.toml`) lists the cell's slots from left to right. A slot is a diffusion column with a net in the n and p rows, a gate (across both rows or one), a gate contact or a routing position. Every net that the description draws must be one of its `ports` or be listed in `internal`, and every port must be drawn, so a description that leaves an input or an output out of `ports` is refused when it is read. Wires name the slots and the levels (n_low, n, n_high, pad, p_low, p_mid, p, p_high) that they join. A gate contact can also list `tracks`, the consecutive met1 tracks over which its li1 runs up and down its column, and the list must hold the pad track (3). The column is one mcon wide and is spaced from other nets like any other shape, so a router can reach the input from each of those tracks. The Draw stage (`python3 -m ixora.layout.draw`) takes every height from the template and the rule table, builds the spacing constraints between the shapes of different slots, and places the slots by the longest path through them (the Compact stage, `ixora/layout/compact.py`, which keeps at least one 0.005 um grid step between any two shapes that a rule separates). It then writes the GDS with the kit's layers and the LEF. No module but the rule reader holds a design-rule value.
 
+For cells like the flip-flop, a description can also give:
+
+| Key | Where | What it draws |
+|---|---|---|
+| `n_offset`, `p_offset` | diffusion slot | the island that holds the slot, moved that far (um) from its band edge |
+| `n_break`, `p_break` | diffusion slot | the end of the island at this slot, so that the next island can have devices of another width |
+| `level = "high"` | gate contact | the contact at the second level, 0.54 um above the first on hd (licon.8a on both and poly.2 between them); it needs a psdm cut-out, and a pMOS island that its poly crosses must be raised clear of it |
+| `n_gate`, `p_gate` | gate slot | a split column, an nMOS and a pMOS of different nets, each half contacted by a pad slot, the two at different levels |
+| `[[strap]]` (net, track, slots) | cell | a met1 strap on a pin track, kept m1.2 from the rails, with an mcon on the li1 of its net in each slot it names |
+| `[[cutout]]` (layer, from, to, edge) | cell | nsdm or psdm cut back to the height `edge` (um) around the slots from `from` to `to`, licon.9 beyond their contacts |
+
+Read refuses a split gate, a strap, a contact at the second level, an offset island and a cut-out, naming the first that it meets. The trial master latch in tests/cases/sticks, a transmission gate, a forward inverter and a clocked feedback inverter drawn with these features, is 9 sites wide (`python3 -m pytest tests/test_draw_features.py` on 2026-12-20).
+
 The package has two parts with one direction of import: `ixora/layout` (rule table, templates, stick format, Compact, Draw, LEF, Read, the retargeter and the pin-access count) and `ixora/models` (ngspice set-up, characteriser, Liberty reader and writer, Verilog models). The comparison report and the block's netlist check sit above both.
 
 | File | Contents |
