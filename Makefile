@@ -100,6 +100,11 @@ bench: cells
 	$(SIGNOFF) extract signoff/ixora.toml ixora__gdif1_1 --to build/bench/extracted --out build/bench/extract
 	$(PYTHON) benches/gdi_bench.py --netlists build/bench/extracted --out build/bench/gdi_bench_extracted.md
 
+# flip-flop bench on the schematic of ixora__dfxtp_1, every corner, three at once
+.PHONY: dff-bench
+dff-bench: $(SETUP_STAMP)
+	$(call timed,dff-bench,$(PYTHON) benches/dff_bench.py -j 3 --work build/dff_bench/runs --out build/dff_bench/dff_bench.md)
+
 test: $(SETUP_STAMP)
 	$(call timed,pytest,$(PYTHON) -m pytest -q -rxs tests)
 

@@ -46,6 +46,8 @@ STAND_IN = {"sf": "ss", "fs": "ss"}
 RACE_SLEW = 1.5
 
 # limits
+# A sound cell moves Q by a millivolt or two through clock feedthrough and
+# the overlap of the clock phases, and a race moves it by the full swing.
 RAIL_FRACTION = 0.10
 RACE_LIMIT_MV = 5.0
 SLEW_TOLERANCE = 0.01
@@ -139,13 +141,22 @@ def clock_slews(path, cell=KIT_CELL):
     return indices[0]
 
 
+def slew_pair(index):
+    """The least and the greatest clock slew of an index, the fast and the capture slew."""
+    return min(index), max(index)
+
+
+def kit_liberty_dir(pdk_root):
+    return pathlib.Path(pdk_root) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lib"
+
+
 def plan_corner(corner, liberty_dir):
     """Clock slews and ramps of one corner from the kit's Liberty for it."""
     name, stand_in = liberty_name(corner)
     path = pathlib.Path(liberty_dir) / name
     index = clock_slews(path)
     header = read_kit_header(path)
-    slew_fast, slew_capture = min(index), max(index)
+    slew_fast, slew_capture = slew_pair(index)
     return Plan(corner, path, stand_in, slew_fast, slew_capture,
                 full_ramp(slew_fast, header, "rise"), full_ramp(slew_capture, header, "rise"),
                 full_ramp(RACE_SLEW, header, "fall"))
@@ -358,7 +369,7 @@ def main():
     combined = arguments.pdk_root / "sky130A" / "libs.tech" / "combined"
     lib = combined / "sky130.lib.spice"
     spinit = combined / "spinit"
-    liberty_dir = arguments.pdk_root / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lib"
+    liberty_dir = kit_liberty_dir(arguments.pdk_root)
     deck = arguments.deck.resolve()
     for path in (lib, spinit, deck):
         if not path.is_file():
