@@ -1,0 +1,180 @@
+# ixora__dfxtp_1 flip-flop datasheet
+
+ixora__dfxtp_1 is a positive-edge D flip-flop with the ports of the kit's sky130_fd_sc_hd__dfxtp_1, with which it is compared. It is a static master-slave design of 24 transistors. A local clock inverter pair makes the two clock phases, a transmission gate feeds each latch, and a clocked inverter closes each latch's loop, so every storage node is driven to a rail in both clock phases. An input inverter isolates D from the master's gate and an output inverter drives Q. The schematic is cells/ixora__dfxtp_1.spice. The cell has no layout yet.
+
+| Device | Model | W / L (um) | Connection |
+|---|---|---|---|
+| XCNN, XCNP | nfet_01v8, pfet_01v8_hvt | 0.42, 0.64 / 0.15 | clock inverter, CLK to clkn |
+| XCPN, XCPP | nfet_01v8, pfet_01v8_hvt | 0.42, 0.64 / 0.15 | clock inverter, clkn to clkp |
+| XDN, XDP | nfet_01v8, pfet_01v8_hvt | 0.42, 0.64 / 0.15 | input inverter, D to db |
+| XMTN, XMTP | nfet_01v8, pfet_01v8_hvt | 0.42, 0.42 / 0.15 | master transmission gate from db to m, gates clkn and clkp |
+| XMIN, XMIP | nfet_01v8, pfet_01v8_hvt | 0.42, 0.64 / 0.15 | master inverter, m to mb |
+| XMFN, XMCN | nfet_01v8 | 0.42 / 0.15 | master feedback pull-down to m, gates mb and clkp |
+| XMFP, XMCP | pfet_01v8_hvt | 0.42 / 0.15 | master feedback pull-up to m, gates mb and clkn |
+| XSTN, XSTP | nfet_01v8, pfet_01v8_hvt | 0.42, 0.42 / 0.15 | slave transmission gate from mb to s, gates clkp and clkn |
+| XSIN, XSIP | nfet_01v8, pfet_01v8_hvt | 0.42, 0.64 / 0.15 | slave inverter, s to sb |
+| XSFN, XSCN | nfet_01v8 | 0.42 / 0.15 | slave feedback pull-down to s, gates sb and clkn |
+| XSFP, XSCP | pfet_01v8_hvt | 0.42 / 0.15 | slave feedback pull-up to s, gates sb and clkp |
+| XQN, XQP | nfet_01v8, pfet_01v8_hvt | 0.65, 1.0 / 0.15 | output inverter, sb to Q |
+
+Every nMOS is nfet_01v8 at 0.42 um or wider, because the model has no bin under 0.42 um. Every pMOS is pfet_01v8_hvt, the pull-ups to VPWR included. Bulks are on VNB and VPB. In each feedback stack the clocked device sits next to the storage node.
+
+## Ports
+
+| Port | Direction | Use |
+|---|---|---|
+| CLK | input | clock, Q takes D on its rising edge |
+| D | input | data |
+| Q | output | the value of D at the last rising edge of CLK |
+| VPWR, VGND | supply | power and ground rails |
+| VPB, VNB | bulk | n-well and p-substrate, tied to the rails by the row's tap cells |
+
+## Operation
+
+| CLK | Master latch (m, mb) | Slave latch (s, sb) | Q |
+|---|---|---|---|
+| 0 | transparent, m = !D through the master gate, feedback off | holding, feedback on | holds |
+| 1 | holding, feedback on | transparent, s = mb = D through the slave gate, feedback off | D as it was at the rising edge |
+
+In each phase a latch is either driven through its gate or held by its clocked inverter, never both, so no latch has to overpower its own feedback and no node is stored on its capacitance alone. While CLK moves, clkn switches one inverter delay before clkp. At a falling edge the master's nMOS and the slave's nMOS therefore conduct together for that delay. A new value reaches mb then, and the slave node s dips while its pull-up is still off, but the slave's feedback restores s before sb moves far. The race-through rows below give how far Q moves.
+
+## Testbench
+
+The deck benches/dff_bench.sp drives one instance with a clock and a data source, and Q drives one ixora__inv_1. It includes `../cells/ixora__dfxtp_1.spice` and `../cells/ixora__inv_1.spice`, so a folder that holds a netlist under the cell's name can replace the schematic. The corner runner benches/dff_bench.py sets the models, temperature, supply and the three clock ramps for each corner. Every corner is one `ngspice -b` run with one thread, in its own folder.
+
+The transient runs in this order:
+
+1. Lead-in. With D = 0, CLK pulses at 2, 6 and 12 ns on fast edges. The storage nodes are read at 11 ns (CLK low) and 15 ns (CLK high). The circuit is never measured from its DC operating point, because the slave latch can sit at its metastable point there.
+2. Capture of D = 1. D rises at 18 ns, and CLK rises at 24 ns at the capture slew. Q and the storage nodes are read 1 ns before CLK falls again, and the storage nodes once more 1.5 ns after that fall with D still 1.
+3. Capture of D = 0. D falls, and CLK rises again at the capture slew. Q is read 1 ns before D next moves.
+4. Race-through. Four times, CLK falls at a 1.5 ns slew while Q holds the opposite value of D, which moved 4 ns or 0.2 ns before CLK's falling 50 % point (rising and falling D, each at both times). A fast rising edge between the blocks loads the next value into Q and gives the fast clock-to-Q delays.
+
+| Figure | Definition |
+|---|---|
+| slew_capture, slew_race | CLK's 20 % to 80 % time on the first capture edge and the first race edge (ns) |
+| NODE_STATE, for m, mb, s and sb | the level of each storage node in each state and clock phase: d0_low, d0_high, d1_high, d1_low (V) |
+| q_capture1, q_capture0 | Q after the capture of D = 1 and D = 0 at the capture slew (V) |
+| tcq_rise_slow, tcq_fall_slow | CLK's rising 50 % point to Q's 50 % point at the capture slew (ns) |
+| tcq_rise_fast, tcq_fall_fast | the same at the fast slew (ns) |
+| race_rise_4ns, race_fall_0p2ns, race_rise_0p2ns, race_fall_4ns | Q's peak-to-peak from 4.5 ns before to 5 ns after CLK's falling 50 % point, named by D's edge and its lead (mV) |
+
+The clock slews are the kit's own index values of sky130_fd_sc_hd__dfxtp_1, read from the index_1 of its setup and hold tables in the kit's Liberty for the corner. The capture slew is the greatest value and the fast slew the least. The kit's slews run from 20 % to 80 % of the supply, so a straight edge takes 1 / 0.6 of the slew from rail to rail (2.5 ns for a 1.5 ns slew). The kit has no Liberty for the sf and fs processes. Their corners use the ss Liberty at the same temperature and supply (ss_n40C_1v60), whose index reaches 5.0 ns, the slower of the kit's two indices.
+
+| Corner | Model | Temperature | VDD | Kit Liberty read | Capture slew | Fast slew |
+|---|---|---|---|---|---|---|
+| tt | tt | 25 C | 1.80 V | tt_025C_1v80 | 1.5 ns | 0.01 ns |
+| ss | ss | -40 C | 1.60 V | ss_n40C_1v60 | 5.0 ns | 0.01 ns |
+| ss_hot | ss | 100 C | 1.60 V | ss_100C_1v60 | 5.0 ns | 0.01 ns |
+| sf_cold | sf | -40 C | 1.60 V | ss_n40C_1v60, standing in | 5.0 ns | 0.01 ns |
+| fs_cold | fs | -40 C | 1.60 V | ss_n40C_1v60, standing in | 5.0 ns | 0.01 ns |
+| ff | ff | -40 C | 1.95 V | ff_n40C_1v95 | 1.5 ns | 0.01 ns |
+
+The runner judges every corner against these limits:
+
+| Check | Limit |
+|---|---|
+| Q after each capture | within 10 % of VDD of its rail |
+| Q at the falling edge, every race block | at most 5 mV peak to peak |
+| Every storage node in every state and phase | within 10 % of VDD of a rail |
+| CLK's measured slews | within 1 % of the planned slews |
+
+Run it from the repository root with `PDK_ROOT` set. `make dff-bench` runs all six corners, three at once, into build/dff_bench/runs and writes the tables to build/dff_bench/dff_bench.md:
+
+```
+build/venv/bin/python benches/dff_bench.py -j 3 --work build/dff_bench/runs --out build/dff_bench/dff_bench.md
+```
+
+| Option | Use |
+|---|---|
+| `--deck FILE` | run this deck in place of benches/dff_bench.sp |
+| `--pdk-root DIR` | PDK root holding sky130A (default `$PDK_ROOT`) |
+| `--corner NAME` | run only this corner, can be repeated |
+| `-j N` | run N corners at once (default 1) |
+| `--netlists DIR` | take ixora__dfxtp_1.spice from DIR in place of cells/ |
+| `--work DIR` | place the run folders under DIR (default a temporary folder, removed after a clean run) |
+| `--keep` | keep the temporary folder after a clean run |
+| `--out FILE` | write the tables as markdown to FILE |
+
+The runner prints every figure of every corner as `name = value` lines. It exits non-zero, and writes no table, if a kit Liberty is missing or its clock index is garbled or differs between the tables, if ngspice fails or prints an error, if a measure fails, if a figure is missing or does not parse, or if a figure misses its limit.
+
+## Results
+
+The tables come from one run of `make dff-bench` on the schematic. Each corner took 5.6 to 6.9 s, and the whole run 13.6 s of wall time with three corners at once.
+
+**Capture**
+
+Made on 2026-12-20 at commit 5499e28 with 3 runs at once on a machine of 8 CPUs by `build/venv/bin/python benches/dff_bench.py -j 3 --work build/dff_bench/runs --out build/dff_bench/dff_bench.md` (`make dff-bench`).
+
+| Corner | VDD (V) | Q after D = 1 (V) | Q after D = 0 (V) | CLK to Q rise, capture slew (ns) | CLK to Q fall, capture slew (ns) | CLK to Q rise, fast slew (ns) | CLK to Q fall, fast slew (ns) |
+|---|---|---|---|---|---|---|---|
+| tt | 1.80 | 1.800 | 0.000 | 0.301 | 0.283 | 0.178 | 0.176 |
+| ss | 1.60 | 1.600 | 0.000 | 1.266 | 1.231 | 0.312 | 0.309 |
+| ss_hot | 1.60 | 1.600 | 0.000 | 0.854 | 0.770 | 0.293 | 0.279 |
+| sf_cold | 1.60 | 1.600 | 0.000 | 0.256 | 0.192 | 0.270 | 0.254 |
+| fs_cold | 1.60 | 1.600 | 0.000 | 1.334 | 1.297 | 0.218 | 0.217 |
+| ff | 1.95 | 1.950 | 0.000 | 0.128 | 0.112 | 0.127 | 0.124 |
+
+Q reaches its rail after both captures at every corner. At the 5.0 ns capture slew CLK takes 8.3 ns from rail to rail, and the delay from its 50 % point to Q's reaches 1.33 ns (fs_cold). At sf_cold the same slow edge gives a shorter delay than the fast one.
+
+**Movement of Q at the 1.5 ns falling clock edge (mV peak to peak)**
+
+Made on 2026-12-20 at commit 5499e28 with 3 runs at once on a machine of 8 CPUs by `build/venv/bin/python benches/dff_bench.py -j 3 --work build/dff_bench/runs --out build/dff_bench/dff_bench.md` (`make dff-bench`).
+
+| Corner | D rising 4 ns before | D falling 0.2 ns before | D rising 0.2 ns before | D falling 4 ns before |
+|---|---|---|---|---|
+| tt | 0.312 | 1.305 | 0.324 | 1.287 |
+| ss | 0.264 | 1.377 | 0.280 | 1.429 |
+| ss_hot | 0.367 | 1.249 | 0.389 | 1.251 |
+| sf_cold | 0.237 | 1.266 | 0.256 | 1.244 |
+| fs_cold | 0.237 | 1.315 | 0.255 | 1.276 |
+| ff | 0.242 | 1.269 | 0.285 | 1.230 |
+
+No value races through at any corner. Q moves by 1.43 mV at most, when D falls (so Q holds 1 and s dips during the phase overlap), against 0.39 mV at most when D rises. The lead of 4 ns or 0.2 ns changes the movement by less than 0.06 mV. The review of the plan saw under 0.5 mV on its own schematic flip-flop, so this cell's falling-D case moves about three times as far, still well under the 5 mV limit.
+
+**Storage nodes after the lead-in, farthest from a rail**
+
+Made on 2026-12-20 at commit 5499e28 with 3 runs at once on a machine of 8 CPUs by `build/venv/bin/python benches/dff_bench.py -j 3 --work build/dff_bench/runs --out build/dff_bench/dff_bench.md` (`make dff-bench`).
+
+| Corner | Node and state | Level (V) | Distance from the rail (% of VDD) |
+|---|---|---|---|
+| tt | s_d1_low | 1.7998 | 0.012 |
+| ss | s_d1_low | 1.5997 | 0.019 |
+| ss_hot | s_d1_low | 1.5996 | 0.026 |
+| sf_cold | s_d1_low | 1.5997 | 0.017 |
+| fs_cold | s_d1_low | 1.5998 | 0.012 |
+| ff | s_d1_low | 1.9499 | 0.006 |
+
+All 16 node readings lie within 0.03 % of VDD of a rail at every corner, against the 10 % limit.
+
+## Tests
+
+tests/test_dff_bench.py runs the bench at tt on the schematic as part of `make test`, and so of `make check`. It asserts the limits above at tt, and the runner must fail, with no table written, on each of these cases in tests/cases/dff_bench:
+
+| Case | Fault | Checks that fail at tt |
+|---|---|---|
+| slave_feedback_swapped | the slave's feedback is clocked in the wrong phase, so it fights the slave gate | q_capture1 (Q stays at 0) and s_d0_low, s_d1_low (s floats and is pushed past ground) |
+| master_phase_swapped | the master's gate and feedback are both clocked in the wrong phase, so both latches are transparent while CLK is high | all four race-through figures, each near the full swing |
+| slave_gate_missing | the slave transmission gate is left out | q_capture1 (Q stays at 0) |
+| never_crosses.sp | a deck whose measure never crosses | the run, on the failed measure and the missing figures |
+
+The test also checks each kind of figure against a second method:
+
+- The storage-node levels and both Q levels against an operating point of the cell in each state and clock phase, started with `.nodeset` from the lead-in's levels, within 10 mV.
+- The fast rising clock-to-Q delay against a hand estimate of 6.5 FO1 delays of the cell's inner inverter, from its four stages weighted by fanout, within a factor of 0.7 to 1.4.
+- The delays and both clock slews against the 50 % and 20 % to 80 % crossings read from the waveform, within 1 %.
+- The race-through figures against Q's peak-to-peak read from the waveform, within 5 %, and on the flow-through case against the full swing of VDD, within 10 %.
+
+The limits are also tested just past each edge, the Liberty reader on rising and falling indices and on missing, garbled and disagreeing tables, and the corner table against the kit's Liberty files.
+
+## Layout
+
+Its width estimate comes with the Draw stage's additions.
+
+## What was not run
+
+- The cell has no layout, so every figure is on the schematic, with no wiring capacitance.
+- Setup and hold times, the minimum pulse width, leakage, pin capacitance and energy were not measured. They come with the cell's Liberty.
+- Q drove only one ixora__inv_1, and D moved only at the kit's fastest slew (0.01 ns).
+- Race-through was tried only at the falling edge, where the slave closes. A hold race at the rising edge belongs to the hold measurement.
+- The sf_cold and fs_cold corners use the ss Liberty's clock index, because the kit has none of their own.
+- No mismatch or Monte Carlo run was made, and no corner beyond the six above.
