@@ -36,7 +36,7 @@ Every nMOS is nfet_01v8 at 0.42 um or wider, because the model has no bin under 
 | 0 | transparent, m = !D through the master gate, feedback off | holding, feedback on | holds |
 | 1 | holding, feedback on | transparent, s = mb = D through the slave gate, feedback off | D as it was at the rising edge |
 
-In each phase a latch is either driven through its gate or held by its clocked inverter, never both, so no latch has to overpower its own feedback and no node is stored on its capacitance alone. While CLK moves, clkn switches one inverter delay before clkp. At a falling edge the master's nMOS and the slave's nMOS therefore conduct together for that delay. A new value reaches mb then, and the slave node s dips while its pull-up is still off, but the slave's feedback restores s before sb moves far. The race-through rows below give how far Q moves.
+In each phase a latch is either driven through its gate or held by its clocked inverter, never both, so no latch has to overpower its own feedback and no node is stored on its capacitance alone. While CLK moves, clkn switches one inverter delay before clkp. At a falling edge the master's nMOS and the slave's nMOS therefore conduct together for that delay, and the new value that the master takes reaches s weakly. When s holds 1 it dips, because its feedback pull-up waits for clkp, and the feedback restores it before sb moves far. The race-through table under Results gives how far Q moves.
 
 ## Testbench
 
