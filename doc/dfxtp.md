@@ -174,7 +174,7 @@ The cell is not drawn yet. Its width is estimated from a trial of its master lat
 |---|---|
 | trial master latch width | 4.14 um, 9 sites (compaction bound 4.01 um) |
 | trial in the stick format before these features | 11 sites |
-| estimate for the whole flip-flop | about 20 sites: twice the latch and 2 sites for the clock inverter pair and the output inverter, the reckoning that gave 24 sites from the 11-site trial, and about one site more for this schematic's input inverter |
+| estimate for the whole flip-flop | about 21 sites: twice the latch and 2 sites for the clock inverter pair and the output inverter (the reckoning that gave 24 sites from the 11-site trial), and about one site more for this schematic's input inverter |
 | kit's sky130_fd_sc_hd__dfxtp_1 | 16 sites (7.36 um) |
 
 The trial's width is from `python3 -m pytest tests/test_draw_features.py -k trial` on 2026-12-20 at commit 60ebd34. On the same day the trial's GDS passed signoff's drc and lvs against tests/cases/sticks/trial_master_latch.spice in a configuration of its own, which is not part of CI. The trial's netlist differs from this cell's master latch only in taking D where the cell takes db. The estimate is not a layout: the cell's own width comes when it is drawn, and a miss against the kit's 16 sites will stand in signoff/pending.
