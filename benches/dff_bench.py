@@ -17,7 +17,6 @@ import time
 
 from ixora.models.characterize import full_ramp
 from ixora.models.liberty import LibertyError, parse, read_kit_header
-from ixora.models.ngspice import write_spiceinit
 
 BENCH_DIR = pathlib.Path(__file__).resolve().parent
 ROOT = BENCH_DIR.parent
@@ -167,47 +166,13 @@ def plan_corner(corner, liberty_dir):
 def run_deck(plan, deck, spinit, lib, folder, netlists=None, figures=None):
     started = time.monotonic()
     corner = plan.corner
+    params = (f"ramp_fast={plan.ramp_fast:.6g} ramp_capture={plan.ramp_capture:.6g} "
+              f"ramp_race={plan.ramp_race:.6g}")
+    text, errors = gdi_bench.simulate(corner, deck, spinit, lib, folder, netlists, "D flip-flop bench", params)
     folder = pathlib.Path(folder).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    write_spiceinit(spinit, folder)
-
-    # take each cell from the chosen netlists where they hold it
-    if netlists is not None:
-        text = deck.read_text()
-        cells = (deck.parent / ".." / "cells").resolve()
-
-        def include(match):
-            chosen = netlists / match.group(1)
-            return f".include {chosen if chosen.is_file() else cells / match.group(1)}"
-
-        deck = folder / "bench.sp"
-        deck.write_text(gdi_bench.INCLUDE.sub(include, text))
-
-    # Place the overrides after the include because ngspice keeps the last
-    # .param definition of a name.
-    wrapper = folder / "run.sp"
-    wrapper.write_text(
-        f"* D flip-flop bench at {corner.name}\n"
-        f".lib {lib} {corner.model}\n"
-        f".temp {corner.temp}\n"
-        f".include {deck}\n"
-        f".param vdd={corner.vdd}\n"
-        f".param ramp_fast={plan.ramp_fast:.6g} ramp_capture={plan.ramp_capture:.6g} "
-        f"ramp_race={plan.ramp_race:.6g}\n"
-        ".end\n"
-    )
-
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    log = folder / "ngspice.log"
-    errors = []
-    with log.open("w") as stream:
-        completed = subprocess.run(["ngspice", "-b", wrapper.name], cwd=folder, env=environment,
-                                   stdout=stream, stderr=subprocess.STDOUT)
-    if completed.returncode != 0:
-        errors.append(f"ngspice exited with {completed.returncode}")
 
     names = FIGURES if figures is None else figures
-    values, problems = gdi_bench.read_figures(log.read_text(errors="replace"), corner.vdd, names)
+    values, problems = gdi_bench.read_figures(text, corner.vdd, names)
     errors += problems
     failures = judge(values, corner.vdd, plan.slew_capture) if figures is None else []
     return Result(plan, values, errors, failures, time.monotonic() - started, folder)

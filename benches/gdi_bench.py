@@ -93,8 +93,8 @@ class Result:
     folder: pathlib.Path
 
 
-def run_deck(corner, deck, spinit, lib, folder, netlists, figures=None):
-    started = time.monotonic()
+def simulate(corner, deck, spinit, lib, folder, netlists, title, params=""):
+    """Run a deck at one corner in its own folder; the ngspice log and what went wrong."""
     folder = pathlib.Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     write_spiceinit(spinit, folder)
@@ -116,12 +116,13 @@ def run_deck(corner, deck, spinit, lib, folder, netlists, figures=None):
     # last .param definition of a name.
     wrapper = folder / "run.sp"
     wrapper.write_text(
-        f"* gdi bench at {corner.name}\n"
+        f"* {title} at {corner.name}\n"
         f".lib {lib} {corner.model}\n"
         f".temp {corner.temp}\n"
         f".include {deck}\n"
         f".param vdd={corner.vdd}\n"
-        ".end\n"
+        + (f".param {params}\n" if params else "")
+        + ".end\n"
     )
 
     environment = dict(os.environ, OMP_NUM_THREADS="1")
@@ -137,11 +138,15 @@ def run_deck(corner, deck, spinit, lib, folder, netlists, figures=None):
         )
         if completed.returncode != 0:
             errors.append(f"ngspice exited with {completed.returncode}")
+    return log.read_text(errors="replace"), errors
 
-    values, problems = read_figures(log.read_text(errors="replace"), corner.vdd,
-                                    FIGURES if figures is None else figures)
+
+def run_deck(corner, deck, spinit, lib, folder, netlists, figures=None):
+    started = time.monotonic()
+    text, errors = simulate(corner, deck, spinit, lib, folder, netlists, "gdi bench")
+    values, problems = read_figures(text, corner.vdd, FIGURES if figures is None else figures)
     errors += problems
-    return Result(corner, values, errors, time.monotonic() - started, folder)
+    return Result(corner, values, errors, time.monotonic() - started, pathlib.Path(folder).resolve())
 
 
 def read_figures(text, vdd, names):
