@@ -24,6 +24,7 @@ REFUSED = {
     "strap_off_pin_tracks.stick.toml": (DrawError, "strap of inner on track 7, which is not a pin track"),
     "strap_without_li1.stick.toml": (DrawError, "strap of inner: no li1 of inner covers track 3 in slot rails_b"),
     "cutout_outside_band.stick.toml": (DrawError, "a psdm cut-out edge at 1.2 um lies outside its band"),
+    "split_half_without_contact.stick.toml": (DrawError, "the p half of split gate split (B) has no gate contact"),
     "split_gate_with_pad.stick.toml": (StickError, "a split gate names n_gate and p_gate, with no gate, rows or pad"),
     "level_unknown.stick.toml": (StickError, "level must be one of ('pad', 'high')"),
     "cutout_unknown_layer.stick.toml": (StickError, "layer must be one of ('nsdm', 'psdm')"),

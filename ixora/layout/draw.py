@@ -382,6 +382,13 @@ class Layout:
             if slot.tracks:
                 self.pad_column(slot, pad_li)
 
+        # each half of a split gate needs a contact of its own
+        for slot in stick.slots:
+            for row in slot.gates:
+                if (slot.index, row) not in reached:
+                    raise DrawError(f"{stick.path}: the {row} half of split gate {slot.name} ({slot.gates[row]}) "
+                                    f"has no gate contact")
+
         # wires
         for wire in stick.wires:
             for (a_slot, a_level), (b_slot, b_level) in zip(wire.points, wire.points[1:]):
