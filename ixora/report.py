@@ -394,6 +394,37 @@ def shortfalls(pairs, figures, corners):
 
 # the run
 
+def kit_headers(corners, kit_folder):
+    """The kit's Liberty and its header at each corner."""
+    headers = {}
+    for corner in corners:
+        kit_liberty = kit_folder / f"{KIT}__{corner.label}.lib"
+        headers[corner.name] = (kit_liberty, liberty.read_kit_header(kit_liberty))
+    return headers
+
+
+def submit_points(pool, runs, netlists, headers, loads, lib, spinit, options, out):
+    """Start the report point of each (spec, corner, ports) in the pool."""
+    futures = {}
+    for spec, corner, ports in runs:
+        kit_liberty, header = headers[corner.name]
+        folder = out / "work" / corner.name / spec.name
+        future = pool.submit(characterize.characterize_cell, spec, corner, netlists / f"{spec.name}.spice", ports,
+                             lib, spinit, kit_liberty, header, folder, options=options,
+                             indices=([SLEW_NS], [loads[corner.name]]))
+        futures[future] = (spec, corner)
+    return futures
+
+
+def collect_points(futures):
+    results = {}
+    for future in concurrent.futures.as_completed(futures):
+        spec, corner = futures[future]
+        results[(spec.name, corner.name)] = future.result()
+        print(f"report: {spec.name} at {corner.name} done", flush=True)
+    return results
+
+
 def measure(pairs, corners, out, jobs, config, library_folder):
     lib, spinit, kit_folder = characterize.kit_paths()
     kit = kit_root()
@@ -406,14 +437,9 @@ def measure(pairs, corners, out, jobs, config, library_folder):
     names = [pair.own for pair in pairs] + [pair.kit for pair in pairs] + sorted(KIT_ONLY)
     netlists = characterize.extract(config, names, out)
 
-    loads = {}
-    headers = {}
-    kit_texts = {}
-    for corner in corners:
-        loads[corner.name] = report_load(Path(library_folder) / f"ixora__{corner.label}.lib")
-        kit_liberty = kit_folder / f"{KIT}__{corner.label}.lib"
-        headers[corner.name] = (kit_liberty, liberty.read_kit_header(kit_liberty))
-        kit_texts[corner.name] = kit_liberty.read_text()
+    headers = kit_headers(corners, kit_folder)
+    loads = {corner.name: report_load(Path(library_folder) / f"ixora__{corner.label}.lib") for corner in corners}
+    kit_texts = {corner.name: headers[corner.name][0].read_text() for corner in corners}
 
     jobs_list = []
     for corner in corners:
@@ -428,25 +454,14 @@ def measure(pairs, corners, out, jobs, config, library_folder):
             ports = characterize.check_netlist(netlists / f"{name}.spice", name, expected)
             jobs_list.append((spec, corner, ports))
 
-    results = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = {}
-        for spec, corner, ports in jobs_list:
-            kit_liberty, header = headers[corner.name]
-            folder = out / "work" / corner.name / spec.name
-            future = pool.submit(characterize.characterize_cell, spec, corner, netlists / f"{spec.name}.spice",
-                                 ports, lib, spinit, kit_liberty, header, folder, options=options,
-                                 indices=([SLEW_NS], [loads[corner.name]]))
-            futures[future] = (spec, corner)
+        futures = submit_points(pool, jobs_list, netlists, headers, loads, lib, spinit, options, out)
         b_futures = {}
         for corner in corners:
             kit_liberty, header = headers[corner.name]
             b_futures[corner.name] = pool.submit(b_driven, corner, lib, spinit, netlists, loads[corner.name],
                                                  header, options, out / "work" / corner.name / "gdif1_b_driven")
-        for future in concurrent.futures.as_completed(futures):
-            spec, corner = futures[future]
-            results[(spec.name, corner.name)] = future.result()
-            print(f"report: {spec.name} at {corner.name} done", flush=True)
+        results = collect_points(futures)
         driven = {name: future.result() for name, future in b_futures.items()}
 
     # the ramp-driven B arc of the Liberty at each driven edge's slew
@@ -488,28 +503,12 @@ def measure_slice(names, corners, out, jobs, config, liberty_folder, lef_folder,
         expected = characterize.subckt_ports(spec.schematic, spec.name)
         ports[spec.name] = characterize.check_netlist(netlists / f"{spec.name}.spice", spec.name, expected)
 
-    loads = {}
-    headers = {}
-    for corner in corners:
-        loads[corner.name] = report_load(Path(liberty_folder) / f"{SLICE_PREFIX}{corner.label}.lib", SLICE_LOAD_CELL)
-        kit_liberty = kit_folder / f"{KIT}__{corner.label}.lib"
-        headers[corner.name] = (kit_liberty, liberty.read_kit_header(kit_liberty))
-
-    results = {}
+    headers = kit_headers(corners, kit_folder)
+    loads = {corner.name: report_load(Path(liberty_folder) / f"{SLICE_PREFIX}{corner.label}.lib", SLICE_LOAD_CELL)
+             for corner in corners}
+    runs = [(spec, corner, ports[spec.name]) for corner in corners for spec in specs]
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = {}
-        for corner in corners:
-            kit_liberty, header = headers[corner.name]
-            for spec in specs:
-                folder = out / "work" / corner.name / spec.name
-                future = pool.submit(characterize.characterize_cell, spec, corner, netlists / f"{spec.name}.spice",
-                                     ports[spec.name], lib, spinit, kit_liberty, header, folder, options=options,
-                                     indices=([SLEW_NS], [loads[corner.name]]))
-                futures[future] = (spec, corner)
-        for future in concurrent.futures.as_completed(futures):
-            spec, corner = futures[future]
-            results[(spec.name, corner.name)] = future.result()
-            print(f"report: {spec.name} at {corner.name} done", flush=True)
+        results = collect_points(submit_points(pool, runs, netlists, headers, loads, lib, spinit, options, out))
 
     figures = {}
     for (name, corner_name), result in results.items():
