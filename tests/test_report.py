@@ -234,7 +234,6 @@ def test_b_driven_delay_against_the_liberty_arc(kit, extracted, tmp_path):
         assert BAND[0] < ratio < BAND[1], f"ratio {ratio:.3f}"
 
 
-
 # the slice table
 
 SLICE_LINES = """draw: ixora__inv_1 1.380 x 2.720 um, 2 devices

@@ -159,14 +159,19 @@ class _Tokens:
             arguments.append(token)
 
 
+def _lef_text(path, note=""):
+    """Text of a LEF file, or the error that names it."""
+    try:
+        return path.read_text()
+    except FileNotFoundError:
+        raise PinAccessError(f"{path}: LEF file missing{note}") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise PinAccessError(f"{path}: cannot read LEF{note}: {error}") from None
+
+
 def _macro_lines(path, cell):
     path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise PinAccessError(f"{path}: LEF file missing (cell {cell})") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise PinAccessError(f"{path}: cannot read LEF (cell {cell}): {error}") from None
+    text = _lef_text(path, f" (cell {cell})")
 
     # find the one MACRO line of the cell
     header = re.compile(rf"^[ \t]*MACRO[ \t]+{re.escape(cell)}[ \t]*(#.*)?$", re.MULTILINE)
@@ -298,12 +303,7 @@ def lef_pins(path, cell):
 def lef_macros(path):
     """Every MACRO of a LEF file, in file order, with the library statements around them read too"""
     path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise PinAccessError(f"{path}: LEF file missing") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise PinAccessError(f"{path}: cannot read LEF: {error}") from None
+    text = _lef_text(path)
     tokens = _Tokens(text.splitlines(), 1, path, None)
 
     macros = {}

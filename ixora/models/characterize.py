@@ -153,8 +153,6 @@ def find_arcs(spec):
     return arcs
 
 
-
-
 # inputs of the run
 
 def read_cells(path, schematic_pattern="cells/{cell}.spice", names=None, prefix=ROW_PREFIX,
@@ -522,8 +520,6 @@ def point_of(words, where, arc, slew, load, vdd, header, lead_in, static):
         energy -= load * 1e-12 * vdd * (v_end - v_start)
     charge = -(q_input - static_input)
     return Point(delay, slew_out, energy, charge, window, int(tries))
-
-
 
 
 def state_text(state):
