@@ -324,8 +324,9 @@ find the item in signoff/pending until that step is built.
      - signoff's goals check on signoff/ixora_dp10.toml, and the width and compaction bound that ``make slice``
        prints for each cell.
      - Met for the four static cells on their LEF size (inv 1.02 um, nand2 and nor2 1.36 um, a21oi 2.04 um,
-       ``make slice``), checked by tests/test_retarget.py. signoff's own figure for a block is the bounding box
-       of all layers (R4-7), so its goals rows stand open as tool rows. gdif1 comes with the next step.
+       ``make slice`` on 2026-12-20 at commit ff2801d), checked by tests/test_retarget.py. signoff's own
+       figure for a block is the bounding box of all layers (R4-7), so its goals rows stand open as tool
+       rows. gdif1 is 3.06 um against 2.72 um (same run), a miss in signoff/pending.
    * - R4-2
      - With poly.2 removed, nand2's A and B gates stay 0.27 um apart, because the p-row Y contact between them
        is held by licon.11a, so a fault naming drc on the dp10 nand2 would be missed.
@@ -335,10 +336,10 @@ find the item in signoff/pending until that step is built.
      - The ``[[fault]]`` of signoff/ixora_dp10.toml (tests/faults/drop_poly_space.patch, built by
        ``make slice``), which must fail drc on ixora_dp10__a21oi_1 at poly.2.
      - Fixed. On dp10 the a21oi's gates are held apart by its pins, not by poly.2, but its A1 and A2 gate
-       contacts are held by poly.2 with the four-pin plan of templates/dp10.toml (inputs on tracks 2 to 4):
-       without the row the closest poly shapes of two nets sit 0.08 um apart, and the fault run fails drc.
-       Of the four-pin plans that keep a21oi at 2.04 um, the plan with its inputs on tracks 5 to 3 leaves no
-       shape held by poly.2, so with it the fault could not show.
+       contacts are held by poly.2 with the four-pin plan of templates/dp10.toml (inputs on tracks 2 to 4),
+       and the fault run of ``signoff run signoff/ixora_dp10.toml`` on 2026-12-20 fails drc at poly.2 on
+       it. Of the four-pin plans that keep a21oi at 2.04 um, the plan with its inputs on tracks 5 to 3
+       leaves no shape held by poly.2, so with it the fault could not show.
    * - R4-3
      - On hd exactly one 0.17 um poly contact fits between the diffusion bands, so the flip-flop's gate
        contacts at more than one level cannot be drawn.
@@ -375,7 +376,8 @@ find the item in signoff/pending until that step is built.
    * - R4-6
      - The dp10 width quantum (0.34 um) is under the least mcon pitch (0.36 um), so no lattice of rail mcons is
        the same for every placement. A nand2 under an inv one column over, sharing VPWR, puts two rail mcons
-       0.17 um apart, under ct.2. Each cell alone passes drc.
+       0.17 um apart, under ct.2 (tests/test_retarget.py on the cells of 2026-12-20 before the fix). Each
+       cell alone passes drc.
      - high
      - A slice cell draws its li1 and met1 rails but no mcon between them, and labels both, so signoff takes
        them as pieces of one port that the level above joins (``joined``). The tiler draws the rail mcons on
@@ -387,7 +389,8 @@ find the item in signoff/pending until that step is built.
    * - R4-7
      - signoff measures a cell with ``row = false`` by the bounding box of every drawn layer. The dp10
        template centres rails, tap strips, implants and nwell on the bit boundaries, so the figure takes in
-       what the cell shares with its neighbours: 5.467 um2 for a 1.02 um inverter whose area is 3.468 um2.
+       what the cell shares with its neighbours: 5.467 um2 for a 1.02 um inverter whose area is 3.468 um2
+       (``signoff run signoff/ixora_dp10.toml`` on 2026-12-20 at commit ff2801d).
      - medium
      - None in the design: the shared halves are what the plan's template asks for. The goal rows stand in
        signoff/pending as tool rows, and a test of the LEF size against the locked goals stands in.
@@ -404,7 +407,8 @@ find the item in signoff/pending until that step is built.
        signoff/pending).
    * - R4-9
      - On dp10 the hvtp band of a cell with an lvt device was cut through to the rail, as on hd, so two such
-       cells across VPWR left narrow hvtp between their gaps: the test array failed hvtp.1 at (42.125, 17.0).
+       cells across VPWR left narrow hvtp between their gaps: the test array failed hvtp.1 at (42.125, 17.0)
+       in ``signoff run signoff/ixora_dp10.toml --only drc,lvs,lef`` on 2026-12-20.
      - high
      - Where the band above the lvtn's keep-out is at least hvtp.1 high, it stays whole across the cell, so
        the hvtp of two mirrored bits meets with no gap. On dp10 the p band starts at 1.81 um, which leaves
@@ -413,7 +417,8 @@ find the item in signoff/pending until that step is built.
      - Fixed.
    * - R4-10
      - signoff's logic check builds its model of a cell from every input, and on the test array's 415 inputs
-       it held over 4 GB after 5 minutes with no result, even with two configured vectors.
+       it held over 4 GB after 5 minutes with no result, even with two configured vectors
+       (``signoff run signoff/ixora_dp10.toml --only logic`` on 2026-12-20, stopped by a 300 s time-out).
      - medium
      - The array's ``[[cell]]`` names a bench and its reason in place of the logic check: the tiler writes a
        deck that drives every input of the extracted array low and then high, and the spec row
