@@ -376,8 +376,7 @@ find the item in signoff/pending until that step is built.
    * - R4-6
      - The dp10 width quantum (0.34 um) is under the least mcon pitch (0.36 um), so no lattice of rail mcons is
        the same for every placement. A nand2 under an inv one column over, sharing VPWR, puts two rail mcons
-       0.17 um apart, under ct.2 (tests/test_retarget.py on the cells of 2026-12-20 before the fix). Each
-       cell alone passes drc.
+       0.17 um apart (one column of 0.34 um less one 0.17 um mcon), under ct.2. Each cell alone passes drc.
      - high
      - A slice cell draws its li1 and met1 rails but no mcon between them, and labels both, so signoff takes
        them as pieces of one port that the level above joins (``joined``). The tiler draws the rail mcons on
