@@ -453,16 +453,20 @@ class Layout:
     def pad_column(self, slot, pad_li):
         """Li1 of a gate contact up and down its column, over the met1 tracks that the slot names."""
         rules, tpl, stick = self.rules, self.tpl, self.stick
-        if tpl.pad_track not in slot.tracks:
-            raise DrawError(f"{stick.path}: pad {slot.name} tracks {list(slot.tracks)} leave out "
-                            f"the pad track {tpl.pad_track}")
         outside = sorted(set(slot.tracks) - set(tpl.pin_tracks))
         if outside:
             raise DrawError(f"{stick.path}: pad {slot.name} names tracks {outside}, which are not pin tracks "
                             f"{list(tpl.pin_tracks)} of the template")
 
-        # cover an mcon centred on the first and the last track
+        # the column must start at a track whose mcon the contact's own li1 touches
         reach = rules.value("ct.1") / 2 + rules.enclosure("li1", "mcon")
+        touched = [k for k in tpl.pin_tracks
+                   if tpl.track_y(k) - reach <= pad_li[1] + 1e-9 and tpl.track_y(k) + reach >= pad_li[0] - 1e-9]
+        if not set(touched) & set(slot.tracks):
+            raise DrawError(f"{stick.path}: pad {slot.name} tracks {list(slot.tracks)} leave out every track that "
+                            f"its contact at level {slot.level} touches {touched}")
+
+        # cover an mcon centred on the first and the last track
         half = max(rules.value("li.1") / 2, reach)
         bottom = min(tpl.snap_down(tpl.track_y(slot.tracks[0]) - reach), pad_li[0])
         top = max(tpl.snap_up(tpl.track_y(slot.tracks[-1]) + reach), pad_li[1])
