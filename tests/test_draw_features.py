@@ -121,8 +121,16 @@ def test_nsdm_cut_out_leaves_the_band_around_it():
     assert all(box[2] - box[0] >= TABLE.width("nsdm") - 1e-9 for box in nsdm)
 
 
-def test_features_draw_nothing_new_for_the_row_cells():
-    for path in sorted((ROOT / "cells").glob("*.stick.toml")):
+# the flip-flop is the one row cell drawn with these features
+FEATURED = {"ixora__dfxtp_1.stick.toml"}
+
+
+def test_features_draw_nothing_new_for_the_combinational_cells():
+    paths = sorted((ROOT / "cells").glob("*.stick.toml"))
+    assert FEATURED <= {path.name for path in paths}
+    for path in paths:
+        if path.name in FEATURED:
+            continue
         description = stick.load(path, HD)
         assert not description.straps and not description.cutouts
         assert all(slot.level == "pad" and not slot.gates and not slot.offsets and not slot.breaks
@@ -160,3 +168,14 @@ def test_trial_master_latch_draws():
     assert len(cell.devices) == 8
     assert sorted(label[0] for label in cell.labels if label[1] == "li1") == ["D", "clkn", "clkp", "mb"]
     assert len(boxes(cell, "met1")) == 2 + 4
+
+
+def test_read_refuses_the_flip_flop(tmp_path):
+    from ixora.layout import read
+
+    assert draw.main([str(ROOT / "cells" / "ixora__dfxtp_1.stick.toml"), "--template", str(ROOT / "templates" / "hd.toml"),
+                      "--rules", str(ROOT / "rules" / "sky130.tsv"), "--out", str(tmp_path)]) == 0
+    with pytest.raises(read.ReadError) as caught:
+        read.read_cell(tmp_path / "gds" / "ixora__dfxtp_1.gds", ROOT / "cells" / "ixora__dfxtp_1.spice", HD, TABLE)
+    print(f"read: {caught.value}", flush=True)
+    assert "which Read does not map" in str(caught.value)

@@ -458,13 +458,14 @@ class Layout:
             raise DrawError(f"{stick.path}: pad {slot.name} names tracks {outside}, which are not pin tracks "
                             f"{list(tpl.pin_tracks)} of the template")
 
-        # the column must start at a track whose mcon the contact's own li1 touches
+        # the list holds every track that the contact's own li1 already reaches (the pad track at the first level)
         reach = rules.value("ct.1") / 2 + rules.enclosure("li1", "mcon")
-        touched = [k for k in tpl.pin_tracks
-                   if tpl.track_y(k) - reach <= pad_li[1] + 1e-9 and tpl.track_y(k) + reach >= pad_li[0] - 1e-9]
-        if not set(touched) & set(slot.tracks):
-            raise DrawError(f"{stick.path}: pad {slot.name} tracks {list(slot.tracks)} leave out every track that "
-                            f"its contact at level {slot.level} touches {touched}")
+        covered = [k for k in tpl.pin_tracks
+                   if tpl.track_y(k) - reach >= pad_li[0] - 1e-9 and tpl.track_y(k) + reach <= pad_li[1] + 1e-9]
+        missing = [k for k in covered if k not in slot.tracks]
+        if missing:
+            raise DrawError(f"{stick.path}: pad {slot.name} tracks {list(slot.tracks)} leave out track "
+                            f"{', '.join(map(str, missing))}, which its contact's li1 at level {slot.level} covers")
 
         # cover an mcon centred on the first and the last track
         half = max(rules.value("li.1") / 2, reach)
