@@ -37,6 +37,10 @@ RETARGET_LINE = re.compile(r"retarget: (\S+) width (\d+\.\d+) um, compaction bou
 # LEF sizes are on the 0.005 um grid
 SIZE_TOLERANCE = 0.0005
 
+# sequential cells, compared by their layout and schematic only until they have a Liberty
+SEQUENTIAL = [("ixora__dfxtp_1", "sky130_fd_sc_hd__dfxtp_1", ("CLK", "D"))]
+SPECIAL_MODEL = "sky130_fd_pr__special_nfet_01v8"
+
 
 class ReportError(Exception):
     pass
@@ -58,6 +62,17 @@ class Figures:
     delays: dict            # (pin, output edge) -> s
     energy: dict            # pin -> rise plus fall internal energy, J
     leakage: float          # mean over input states, W
+
+
+@dataclasses.dataclass
+class Sequential:
+    own: str
+    kit: str
+    widths: tuple           # own, kit LEF SIZE width, um
+    areas: tuple            # own, kit LEF SIZE area, um2
+    transistors: tuple      # own, kit
+    special: tuple          # own, kit devices of SPECIAL_MODEL
+    access: dict            # input pin -> (own, kit) tracks
 
 
 @dataclasses.dataclass
@@ -110,8 +125,8 @@ def kit_spec(liberty_text, cell, spice):
     return characterize.CellSpec(cell, functions[0], cell, inputs, outputs[0])
 
 
-def transistor_count(spice, cell):
-    """Devices of a subcircuit, with parallel fingers of one transistor counted once."""
+def devices_of(spice, cell):
+    """Devices of a subcircuit as (model, gate, bulk, drain and source, sizes), parallel fingers once."""
     devices = set()
     inside = False
     if not Path(spice).is_file():
@@ -132,7 +147,17 @@ def transistor_count(spice, cell):
             devices.add((model, gate, bulk, tuple(sorted((drain, source))), sizes))
     if not devices:
         raise ReportError(f"{spice}: no device in {cell}")
-    return len(devices)
+    return devices
+
+
+def transistor_count(spice, cell):
+    """Devices of a subcircuit, with parallel fingers of one transistor counted once."""
+    return len(devices_of(spice, cell))
+
+
+def model_count(spice, cell, model):
+    """Devices of one model in a subcircuit, counted as transistor_count counts them."""
+    return sum(1 for device in devices_of(spice, cell) if device[0] == model)
 
 
 def report_load(liberty_path, load_cell=LOAD_CELL):
@@ -230,6 +255,78 @@ def slice_cells(names, retargeted, goals, pitch, slice_lef, row_lef):
         cells.append(SliceCell(name, row, width, round(width * height, 6), row_width,
                                round(row_width * row_height, 6), goals[name], pitch, retargeted[name]))
     return cells
+
+
+# the flip-flop beside the kit's, from layout and schematic
+
+def sequential_figures(own, kit, inputs, own_lef, own_gds, own_spice, kit_lef, kit_spice):
+    """Size, transistors and input pin access of an own sequential cell and its kit cell."""
+    try:
+        own_width, own_height = lef_size(own_lef, own)
+        kit_width, kit_height = lef_size(kit_lef, kit)
+        own_access = pin_access.from_lef(own_lef, own)
+        drawn_access = pin_access.from_gds(own_gds, own)
+        kit_access = pin_access.from_lef(kit_lef, kit)
+    except pin_access.PinAccessError as error:
+        raise ReportError(str(error)) from None
+
+    # refuse a LEF whose pins reach other tracks than the drawn li1, so that one count holds for both
+    if own_access != drawn_access:
+        raise ReportError(f"{own}: pin access {own_access} in {own_lef} but {drawn_access} in {own_gds}")
+    access = {}
+    for pin in inputs:
+        if pin not in own_access or pin not in kit_access:
+            raise ReportError(f"{own} or {kit}: no input pin {pin} in the LEF")
+        access[pin] = (own_access[pin], kit_access[pin])
+
+    return Sequential(own, kit, (own_width, kit_width),
+                      (round(own_width * own_height, 6), round(kit_width * kit_height, 6)),
+                      (transistor_count(own_spice, own), transistor_count(kit_spice, kit)),
+                      (model_count(own_spice, own, SPECIAL_MODEL), model_count(kit_spice, kit, SPECIAL_MODEL)),
+                      access)
+
+
+def sequential_rows(cells):
+    rows = ["| Cell | Kit cell | Width (um) | Area (um2) | Transistors | special_nfet_01v8 devices "
+            "| Input pin access (tracks) |",
+            "|---|---|---|---|---|---|---|"]
+    for cell in cells:
+        access = ", ".join(f"{pin} {own} / {kit}" for pin, (own, kit) in cell.access.items())
+        rows.append(f"| {cell.own} | {cell.kit} | {cell.widths[0]:.3f} / {cell.widths[1]:.3f} "
+                    f"| {cell.areas[0]:.2f} / {cell.areas[1]:.2f} ({ratio(*cell.areas)}) "
+                    f"| {cell.transistors[0]} / {cell.transistors[1]} | {cell.special[0]} / {cell.special[1]} "
+                    f"| {access} |")
+    return rows
+
+
+def sequential_shortfalls(cells):
+    """Each figure in which an own sequential cell is larger or reaches fewer tracks than its kit cell."""
+    found = []
+    for cell in cells:
+        if cell.areas[0] > cell.areas[1] + 1e-9:
+            found.append(f"{cell.own}: area {cell.areas[0]:.4f} um2 against {cell.areas[1]:.4f} um2 of {cell.kit}")
+        for pin, (own, kit) in cell.access.items():
+            if own < kit:
+                found.append(f"{cell.own}: pin {pin} reaches {own} tracks against {kit} of {cell.kit} {pin}")
+    return found
+
+
+def sequential_section(cells, own_lef, own_gds, command, today, commit):
+    lines = ["## Flip-flop beside the kit's", "",
+             f"{', '.join(cell.own for cell in cells)} has no Liberty yet, because the characteriser has no "
+             f"clocked arcs yet, so no delay, energy or leakage is given for it and it is not simulated here. "
+             f"Its layout and schematic are compared with the kit cell's. Figures are own / kit, with the ratio "
+             f"own / kit in parentheses.", ""]
+    lines += sequential_rows(cells)
+    lines += ["",
+              f"Width and area are the LEF's SIZE, read for the own cell from {own_lef}, which the `make cells` "
+              f"of this run drew. Transistors are counted as in the summaries, in the own schematic and in the "
+              f"kit's netlist, and the special_nfet_01v8 column gives how many of them are of the model "
+              f"{SPECIAL_MODEL}. Pin access follows the definition of the summaries and is given for each input. "
+              f"The own cell's pins are counted in both its LEF and its GDS ({own_gds}), and the report refuses "
+              f"the cell when the two counts differ. The table was made by `{command}` on {today} at commit "
+              f"{commit}.", ""]
+    return lines
 
 
 # simulation at the report point
@@ -582,7 +679,7 @@ def slice_section(cells, figures, loads, log, corners):
     return lines
 
 
-def document(pairs, figures, loads, driven, corners, command, commit, slice_parts):
+def document(pairs, figures, loads, driven, corners, command, commit, slice_parts, sequential_parts):
     today = datetime.date.today().isoformat()
     first = corners[0]
     lines = [f"<!-- Generated by {GENERATOR}; do not edit. -->",
@@ -632,8 +729,11 @@ def document(pairs, figures, loads, driven, corners, command, commit, slice_part
     lines += access_rows(pairs, figures)
     lines += ["", "## Kit cells with no own cell yet", ""]
     lines += kit_only_rows(figures, [corner.name for corner in corners])
+    lines += [""]
+    lines += sequential_section(*sequential_parts, command, today, commit)
     found = shortfalls(pairs, figures, [corner.name for corner in corners])
-    lines += ["", "## Where the row cells fall short", ""]
+    found += sequential_shortfalls(sequential_parts[0])
+    lines += ["## Where the row cells fall short", ""]
     lines += [f"- {item}" for item in found] or ["- none"]
     lines += ["", "Each of these stands in signoff/pending as a goal not met.", ""]
     lines += slice_section(*slice_parts, corners)
@@ -641,6 +741,7 @@ def document(pairs, figures, loads, driven, corners, command, commit, slice_part
               "Only the tt and ss corners are compared. " +
               " ".join(f"{kit} is characterised but has no own cell beside it ({reason})."
                        for kit, reason in KIT_ONLY.items()) +
+              " The flip-flop is not simulated, because it has no Liberty yet."
               " Delays are read at one point, not over the tables, and energy is not split by side state. Pin "
               "access is counted by the stated definition only; OpenROAD's own pin-access analysis was not run on "
               "the cells. The slice cells are compared with their row cells only, not with the kit's cells, their "
@@ -659,6 +760,8 @@ def main(argv=None):
                         help="what make slice printed in the run that drew the slice cells")
     parser.add_argument("--slice-lef", default="build/dp10/lef", help="folder of that run's slice LEF")
     parser.add_argument("--slice-liberty", default="build/dp10/lib", help="folder of that run's slice Liberty")
+    parser.add_argument("--row-lef", default="build/hd/lef", help="folder of the LEF that make cells wrote")
+    parser.add_argument("--row-gds", default="build/hd/gds", help="folder of the GDS that make cells wrote")
     parser.add_argument("--out", default="build/report")
     parser.add_argument("--doc", default="doc/results.md")
     parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
@@ -684,6 +787,17 @@ def main(argv=None):
             print(f"report: {cell.cell} width {line.width:.3f} um, compaction bound {line.bound:.3f} um, "
                   f"{line.seconds:.2f} s, from {args.slice_log}", flush=True)
 
+        # read the flip-flop's layout and schematic figures before any simulation
+        kit = kit_root()
+        sequential = [sequential_figures(own, kit_cell, inputs, Path(args.row_lef) / f"{own}.lef",
+                                         Path(args.row_gds) / f"{own}.gds", Path("cells") / f"{own}.spice",
+                                         kit / "lef" / f"{KIT}.lef", kit / "spice" / f"{KIT}.spice")
+                      for own, kit_cell, inputs in SEQUENTIAL]
+        for cell in sequential:
+            print(f"report: {cell.own} {cell.widths[0]:.3f} um wide, {cell.transistors[0]} transistors, "
+                  f"{cell.kit} {cell.widths[1]:.3f} um, {cell.transistors[1]} transistors of which "
+                  f"{cell.special[1]} {SPECIAL_MODEL}", flush=True)
+
         figures, loads, driven = measure(pairs, corners, out, args.jobs, args.config, args.liberty)
         slice_figures, slice_loads = measure_slice(names, corners, out / "dp10", args.jobs, args.slice_config,
                                                    args.slice_liberty, args.slice_lef, args.library)
@@ -692,7 +806,8 @@ def main(argv=None):
         commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
                                 text=True).stdout.strip() or "unknown"
         text, found = document(pairs, figures, loads, driven, corners, "make report", commit,
-                               (cells, figures, slice_loads, args.slice_log))
+                               (cells, figures, slice_loads, args.slice_log),
+                               (sequential, args.row_lef, args.row_gds))
     except (ReportError, characterize.CharacterizeError, liberty.LibertyError, pin_access.PinAccessError) as error:
         print(f"report: {error}", file=sys.stderr)
         return 1

@@ -9,6 +9,7 @@ from pathlib import Path
 import pytest
 
 from ixora import report
+from ixora.layout import pin_access
 from ixora.models import characterize, liberty
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -19,13 +20,19 @@ INVERTER = "ixora__inv_1"
 # a ratio strictly inside this band leaves it when the figure is doubled or halved
 BAND = (1 / math.sqrt(2), math.sqrt(2))
 
+# the hd row height in um, the height of every row cell and kit cell here
+ROW_HEIGHT = 2.72
+FLIP_FLOP = "ixora__dfxtp_1"
+KIT_FLIP_FLOP = "sky130_fd_sc_hd__dfxtp_1"
+
 DELAY_ITEM = re.compile(r"the table gives [-0-9.]+ ps at slew ([0-9.]+) ps \(a straight ramp\), "
                         r"load ([0-9.]+) fF; ngspice ([-0-9.]+) ps")
 LVS_ITEM = re.compile(r"^(\d+) devices and \d+ ports match$")
 
 
 def own_cells():
-    return [pair.own for pair in report.read_pairs(ROOT / "cells" / "library.toml")]
+    pairs = report.read_pairs(ROOT / "cells" / "library.toml")
+    return [pair.own for pair in pairs] + [own for own, _, _ in report.SEQUENTIAL]
 
 
 def signoff_items(check):
@@ -400,3 +407,134 @@ def test_slice_section_names_its_run_and_the_cell_over_its_goal(order):
     assert "layout's bounding box" in text and "9.87 fF at tt, 9.15 fF at ss" in text
     assert [line for line in lines if line.startswith("- ")] == [
         "- ixora_dp10__gdif1_1: 10.404 um2 against its goal of 9.248 um2 (3.060 um wide against 2.720 um)"]
+
+
+# the flip-flop beside the kit's
+
+@pytest.mark.parametrize("model, expected", [(report.SPECIAL_MODEL, 1), ("sky130_fd_pr__nfet_01v8", 3)])
+def test_devices_are_counted_by_model(model, expected):
+    count = report.model_count(CASES / "models.spice", "case_models", model)
+    print(f"report: case_models counts {count} of {model}", flush=True)
+    assert count == expected
+
+
+@pytest.mark.parametrize("name", ["absent.spice", "models.spice"])
+def test_model_count_of_a_missing_netlist_or_cell_fails(name):
+    with pytest.raises(report.ReportError) as error:
+        report.model_count(CASES / name, "case_nothing", report.SPECIAL_MODEL)
+    print(f"report: {name} is refused: {error.value}", flush=True)
+
+
+def test_kit_flip_flop_counts():
+    spice = report.kit_root() / "spice" / "sky130_fd_sc_hd.spice"
+    count = report.transistor_count(spice, KIT_FLIP_FLOP)
+    special = report.model_count(spice, KIT_FLIP_FLOP, report.SPECIAL_MODEL)
+    print(f"report: {KIT_FLIP_FLOP} counts {count} transistors, {special} of {report.SPECIAL_MODEL}", flush=True)
+    assert (count, special) == (24, 4)
+
+
+def flip_flop_paths():
+    """Own LEF, GDS and schematic of the flip-flop and the kit's LEF and netlist, each checked to exist."""
+    kit = report.kit_root()
+    paths = {"own_lef": ROOT / "build" / "hd" / "lef" / f"{FLIP_FLOP}.lef",
+             "own_gds": ROOT / "build" / "hd" / "gds" / f"{FLIP_FLOP}.gds",
+             "own_spice": ROOT / "cells" / f"{FLIP_FLOP}.spice",
+             "kit_lef": kit / "lef" / "sky130_fd_sc_hd.lef",
+             "kit_spice": kit / "spice" / "sky130_fd_sc_hd.spice"}
+    missing = [str(path) for path in paths.values() if not path.is_file()]
+    assert not missing, f"missing {', '.join(missing)}: run make cells first"
+    return paths
+
+
+def flip_flop_figures(**paths):
+    return report.sequential_figures(FLIP_FLOP, KIT_FLIP_FLOP, ("CLK", "D"), **paths)
+
+
+def test_flip_flop_area_against_width_by_hand():
+    # a second LEF reader gives the width, and the area is that width times the row height
+    paths = flip_flop_paths()
+    cell = flip_flop_figures(**paths)
+    for side, path, name, area in (("own", paths["own_lef"], FLIP_FLOP, cell.areas[0]),
+                                   ("kit", paths["kit_lef"], KIT_FLIP_FLOP, cell.areas[1])):
+        macro = next(macro for macro in pin_access.lef_macros(path) if macro.cell == name)
+        width = macro.size[0]
+        print(f"report: {name} {width:.3f} um x {ROW_HEIGHT} um = {width * ROW_HEIGHT:.4f} um2 by hand, "
+              f"{area:.4f} um2 in the report", flush=True)
+        assert area == pytest.approx(width * ROW_HEIGHT, abs=1e-6), side
+
+
+@pytest.mark.parametrize("which, replacement", [
+    ("kit_lef", "absent.lef"),
+    ("kit_spice", "absent.spice"),
+    ("kit_lef", "own_lef"),
+    ("kit_spice", "own_spice"),
+], ids=["no kit LEF", "no kit netlist", "kit LEF without the cell", "kit netlist without the cell"])
+def test_missing_kit_netlist_or_lef_fails(tmp_path, which, replacement):
+    paths = flip_flop_paths()
+    paths[which] = paths[replacement] if replacement in paths else tmp_path / replacement
+    with pytest.raises(report.ReportError) as error:
+        flip_flop_figures(**paths)
+    print(f"report: {which} as {paths[which]} is refused: {error.value}", flush=True)
+    assert str(paths[which]) in str(error.value)
+
+
+def test_lef_pins_that_differ_from_the_gds_fail(tmp_path):
+    paths = flip_flop_paths()
+    text = paths["own_lef"].read_text()
+
+    # keep only the CLK rectangle that crosses the pad track
+    lines = text.splitlines(keepends=True)
+    start = lines.index("  PIN CLK\n")
+    rects = [k for k in range(start, lines.index("  END CLK\n", start)) if lines[k].strip().startswith("RECT")]
+    assert len(rects) > 1, "CLK has one rectangle only"
+    changed = "".join(line for k, line in enumerate(lines) if k not in rects[1:])
+    paths["own_lef"] = tmp_path / f"{FLIP_FLOP}.lef"
+    paths["own_lef"].write_text(changed)
+    with pytest.raises(report.ReportError) as error:
+        flip_flop_figures(**paths)
+    print(f"report: a LEF with one CLK rectangle of {len(rects)} is refused: {error.value}", flush=True)
+    assert "CLK" in str(error.value)
+
+
+def sequential_case(own_area=31.28, own_tracks=(3, 3)):
+    return report.Sequential(FLIP_FLOP, KIT_FLIP_FLOP, (own_area / ROW_HEIGHT, 7.36), (own_area, 20.0192), (24, 24),
+                             (0, 4), {"CLK": (own_tracks[0], 2), "D": (own_tracks[1], 3)})
+
+
+def test_flip_flop_row_from_made_up_figures():
+    rows = report.sequential_rows([sequential_case()])
+    for line in rows:
+        print(f"report: {line}", flush=True)
+    header = [item.strip() for item in rows[0].strip("|").split("|")]
+    items = dict(zip(header, (item.strip() for item in rows[2].strip("|").split("|"))))
+    assert len(rows) == 3 and len(items) == len(header) == 7
+    assert items["Cell"] == FLIP_FLOP and items["Kit cell"] == KIT_FLIP_FLOP
+    assert items["Width (um)"] == "11.500 / 7.360"
+    assert items["Area (um2)"] == "31.28 / 20.02 (1.56)"
+    assert items["Transistors"] == "24 / 24"
+    assert items["special_nfet_01v8 devices"] == "0 / 4"
+    assert items["Input pin access (tracks)"] == "CLK 3 / 2, D 3 / 3"
+
+
+@pytest.mark.parametrize("own_area, own_tracks, expected", [
+    (31.28, (3, 3), ["area"]),
+    (20.0192, (3, 3), []),
+    (20.0, (3, 3), []),
+    (20.0192, (1, 3), ["pin CLK"]),
+    (20.0192, (3, 2), ["pin D"]),
+    (20.0193, (2, 4), ["area"]),
+])
+def test_larger_or_less_reachable_flip_flop_is_listed_short(own_area, own_tracks, expected):
+    found = report.sequential_shortfalls([sequential_case(own_area, own_tracks)])
+    print(f"report: area {own_area}, tracks {own_tracks}: {found}", flush=True)
+    assert len(found) == len(expected) and all(word in item for word, item in zip(expected, found))
+
+
+def test_flip_flop_section_says_it_has_no_liberty_and_names_its_run():
+    lines = report.sequential_section([sequential_case()], "build/hd/lef", "build/hd/gds", "make report",
+                                      "2026-12-21", "abc1234")
+    text = "\n".join(lines)
+    print(f"report:\n{text}", flush=True)
+    assert sum(line.startswith(f"| {FLIP_FLOP} ") for line in lines) == 1
+    assert "has no Liberty yet" in text and "no delay, energy or leakage is given" in text
+    assert "made by `make report` on 2026-12-21 at commit abc1234" in text
