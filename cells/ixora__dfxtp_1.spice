@@ -2,9 +2,9 @@
 .subckt ixora__dfxtp_1 CLK D VGND VNB VPB VPWR Q
 * clock inverter pair
 XCNN clkn CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XCNP clkn CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
-XCPN clkp clkn VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XCPP clkp clkn VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
+XCNP clkn CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XCPN clkp clkn VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XCPP clkp clkn VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
 
 * input inverter
 XDN db D VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
