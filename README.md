@@ -2,7 +2,7 @@
 
 ixora-shift is a SKY130 standard-cell library for datapath teams, with a Python layout retargeter that moves its cells into pitch-matched datapath slices. Every cell is drawn once on the 2.72 um row of sky130_fd_sc_hd from a stick description, checked against a schematic written by hand, and signed off there.
 
-This release holds the five central row cells and a buffer:
+This release holds the five central row cells, a buffer and a D flip-flop:
 
 | Cell | Function | Transistors | Width (sites of 0.46 um) | Kit cell compared |
 |---|---|---|---|---|
@@ -12,8 +12,9 @@ This release holds the five central row cells and a buffer:
 | ixora__nor2_1 | Y = !(A \| B) | 4 | 3 | sky130_fd_sc_hd__nor2_1 |
 | ixora__a21oi_1 | Y = !((A1 & A2) \| B1) | 6 | 4 | sky130_fd_sc_hd__a21oi_1 |
 | ixora__gdif1_1 | Y = !(!A & B), a GDI stage with a restoring inverter and a swing assist | 5 | 6 | sky130_fd_sc_hd__nand2b_1 |
+| ixora__dfxtp_1 | Q = D at the rising edge of CLK | 24 | 20 | sky130_fd_sc_hd__dfxtp_1 |
 
-The widths are those of `make cells`. Every cell but gdif1 and the buffer meets the area of the kit cell it is compared with. gdif1 needs 6 sites where its locked goal allows 5, because the swing assist adds a poly column, and the buffer needs 4 sites against the kit's 3. Both goals stand open in signoff/pending. The buffer is there so that synthesis can map a block onto the row cells alone, because ABC's mapper stopped when the libraries it was given held no buffer, and ABC left out the kit's library, whose buffers were usable, once its inverters were dont_use. Every port is on li1, the rails are met1 with li1 under them, and each cell has the ports VGND, VNB, VPB and VPWR as the kit's cells do. The cells have no well taps, so you place the kit's `sky130_fd_sc_hd__tapvpwrvgnd_1` in every row. gdif1's LEF declares `SYMMETRY Y`, so a placer puts it only in N rows: its lvt pass device leaves a gap in hvtp at the n-well edge, and two such gaps facing each other across a shared n-well break hvtp.1 or hvtp.2.
+The widths are those of `make cells`. Every cell but gdif1 and the buffer meets the area of the kit cell it is compared with. gdif1 needs 6 sites where its locked goal allows 5, because the swing assist adds a poly column, and the buffer needs 4 sites against the kit's 3. Both goals stand open in signoff/pending. The flip-flop needs 20 sites against the kit's 16, and its goal stands open there too, with the bound that the Draw stage gives. The buffer is there so that synthesis can map a block onto the row cells alone, because ABC's mapper stopped when the libraries it was given held no buffer, and ABC left out the kit's library, whose buffers were usable, once its inverters were dont_use. Every port is on li1, the rails are met1 with li1 under them, and each cell has the ports VGND, VNB, VPB and VPWR as the kit's cells do. The cells have no well taps, so you place the kit's `sky130_fd_sc_hd__tapvpwrvgnd_1` in every row. gdif1's LEF declares `SYMMETRY Y`, so a placer puts it only in N rows: its lvt pass device leaves a gap in hvtp at the n-well edge, and two such gaps facing each other across a shared n-well break hvtp.1 or hvtp.2.
 
 ## Building
 
@@ -29,7 +30,7 @@ These targets are also useful on their own:
 | Command | What it does |
 |---|---|
 | `make setup` | makes build/venv and installs the Python packages there only |
-| `make lib` | extracts the cells with `signoff extract`, characterises them with ngspice into Liberty at tt and ss in build/lib, and writes Verilog models from the tt Liberty into build/lib/verilog |
+| `make lib` | extracts the combinational cells (LIB_CELLS in the Makefile) with `signoff extract`, characterises them with ngspice into Liberty at tt and ss in build/lib, and writes Verilog models from the tt Liberty into build/lib/verilog |
 | `make slice` | retargets the slice's row cells onto dp10 into build/dp10 (gds, lef, spice and the recovered sticks in read/), printing each cell's width, compaction bound and time, and tiles the dp10 test array into build/dp10/array |
 | `make slice-lib` | does the same for the slice cells of `make slice`, into build/dp10/lib and build/dp10/lib/verilog |
 | `make slice-bench` | writes the GDI bench deck for the slice cell ixora_dp10__gdif1_1 into build/dp10/bench |
@@ -45,7 +46,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. While wo
 
 ## How a cell is drawn
 
-A stick description (`cells/NAME.stick.toml`) lists the cell's slots from left to right. A slot is a diffusion column with a net in the n and p rows, a gate (across both rows or one), a gate contact or a routing position. Every net that the description draws must be one of its `ports` or be listed in `internal`, and every port must be drawn, so a description that leaves an input or an output out of `ports` is refused when it is read. Wires name the slots and the levels (n_low, n, n_high, pad, p_low, p_mid, p, p_high) that they join. A gate contact can also list `tracks`, the consecutive met1 tracks over which its li1 runs up and down its column, and the list must hold the pad track (3). The column is one mcon wide and is spaced from other nets like any other shape, so a router can reach the input from each of those tracks. The Draw stage (`python3 -m ixora.layout.draw`) takes every height from the template and the rule table, builds the spacing constraints between the shapes of different slots, and places the slots by the longest path through them (the Compact stage, `ixora/layout/compact.py`, which keeps at least one 0.005 um grid step between any two shapes that a rule separates). It then writes the GDS with the kit's layers and the LEF. No module but the rule reader holds a design-rule value.
+A stick description (`cells/NAME.stick.toml`) lists the cell's slots from left to right. A slot is a diffusion column with a net in the n and p rows, a gate (across both rows or one), a gate contact or a routing position. Every net that the description draws must be one of its `ports` or be listed in `internal`, and every port must be drawn, so a description that leaves an input or an output out of `ports` is refused when it is read. Wires name the slots and the levels (n_low, n, n_high, pad, p_low, p_mid, p, p_high) that they join. A gate contact can also list `tracks`, the consecutive met1 tracks over which its li1 runs up and down its column, and the list must hold every track that the contact's own li1 already covers (the pad track 3 at the first contact level, none at the second). The column is one mcon wide and is spaced from other nets like any other shape, so a router can reach the input from each of those tracks. The Draw stage (`python3 -m ixora.layout.draw`) takes every height from the template and the rule table, builds the spacing constraints between the shapes of different slots, and places the slots by the longest path through them (the Compact stage, `ixora/layout/compact.py`, which keeps at least one 0.005 um grid step between any two shapes that a rule separates). It then writes the GDS with the kit's layers and the LEF. No module but the rule reader holds a design-rule value.
 
 For cells like the flip-flop, a description can also give:
 
