@@ -8,6 +8,7 @@ import datetime
 import importlib.util
 import os
 import pathlib
+import re
 import shlex
 import shutil
 import subprocess
@@ -17,11 +18,13 @@ import time
 
 from ixora.models.characterize import full_ramp
 from ixora.models.liberty import LibertyError, parse, read_kit_header
+from ixora.models.ngspice import write_spiceinit
 
 BENCH_DIR = pathlib.Path(__file__).resolve().parent
 ROOT = BENCH_DIR.parent
 DEFAULT_DECK = BENCH_DIR / "dff_bench.sp"
 CELL = "ixora__dfxtp_1"
+LOAD_CELL = "ixora__inv_1"
 KIT_CELL = "sky130_fd_sc_hd__dfxtp_1"
 
 
@@ -59,6 +62,10 @@ DELAY_FIGURES = ["tcq_rise_slow", "tcq_fall_slow", "tcq_rise_fast", "tcq_fall_fa
 RACE_FIGURES = ["race_rise_4ns", "race_fall_0p2ns", "race_rise_0p2ns", "race_fall_4ns"]
 SLEW_FIGURES = ["slew_capture", "slew_race"]
 FIGURES = ["vdd", *SLEW_FIGURES, *NODE_FIGURES, *CAPTURE_FIGURES, *DELAY_FIGURES, *RACE_FIGURES]
+
+# what signoff sets for a command bench
+SIGNOFF_VARIABLES = ["SIGNOFF_CORNER", "SIGNOFF_PROCESS", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_HEADER",
+                     "SIGNOFF_NETLIST", "SIGNOFF_DIR"]
 
 
 @dataclasses.dataclass(frozen=True)
@@ -163,12 +170,16 @@ def plan_corner(corner, liberty_dir):
 
 # one corner
 
+def ramp_parameters(plan):
+    return (f"ramp_fast={plan.ramp_fast:.6g} ramp_capture={plan.ramp_capture:.6g} "
+            f"ramp_race={plan.ramp_race:.6g}")
+
+
 def run_deck(plan, deck, spinit, lib, folder, netlists=None, figures=None):
     started = time.monotonic()
     corner = plan.corner
-    params = (f"ramp_fast={plan.ramp_fast:.6g} ramp_capture={plan.ramp_capture:.6g} "
-              f"ramp_race={plan.ramp_race:.6g}")
-    text, errors = gdi_bench.simulate(corner, deck, spinit, lib, folder, netlists, "D flip-flop bench", params)
+    text, errors = gdi_bench.simulate(corner, deck, spinit, lib, folder, netlists, "D flip-flop bench",
+                                      ramp_parameters(plan))
     folder = pathlib.Path(folder).resolve()
 
     names = FIGURES if figures is None else figures
@@ -195,18 +206,23 @@ def worst_node(figures, vdd):
     return worst
 
 
+def slew_failures(figures, slew_capture):
+    """CLK's measured slews that miss the planned ones, as sentences."""
+    failures = []
+    for name, wanted in (("slew_capture", slew_capture), ("slew_race", RACE_SLEW)):
+        if name in figures and abs(figures[name] - wanted) > SLEW_TOLERANCE * wanted:
+            failures.append(f"{name} is {figures[name]:.4g} ns against {wanted:g} ns")
+    return failures
+
+
 def judge(figures, vdd, slew_capture):
     """What the figures of one corner miss, as sentences; none when they pass.
 
     A figure that is missing is left to the reader, which reports it as an
     error, so a broken run still shows which checks its other figures miss.
     """
-    failures = []
-
     # clock edges as planned
-    for name, wanted in (("slew_capture", slew_capture), ("slew_race", RACE_SLEW)):
-        if name in figures and abs(figures[name] - wanted) > SLEW_TOLERANCE * wanted:
-            failures.append(f"{name} is {figures[name]:.4g} ns against {wanted:g} ns")
+    failures = slew_failures(figures, slew_capture)
 
     # Q at the right rail after each capture
     for name, rail in (("q_capture1", vdd), ("q_capture0", 0.0)):
@@ -223,6 +239,123 @@ def judge(figures, vdd, slew_capture):
         if name in figures and rail_gap(figures[name], vdd) > RAIL_FRACTION:
             failures.append(f"{name} is {figures[name]:.4f} V, {rail_gap(figures[name], vdd):.1%} of VDD from a rail")
     return failures
+
+
+# sign-off mode
+
+class SignoffError(Exception):
+    pass
+
+
+def signoff_corner(environment):
+    """The corner, header, netlist and run folder that signoff hands a command bench."""
+    missing = [name for name in SIGNOFF_VARIABLES if not environment.get(name)]
+    if missing:
+        raise SignoffError(f"{', '.join(missing)} not set, as signoff sets them for a command bench")
+    try:
+        corner = gdi_bench.Corner(environment["SIGNOFF_CORNER"], environment["SIGNOFF_PROCESS"],
+                                  float(environment["SIGNOFF_TEMP"]), float(environment["SIGNOFF_VDD"]))
+    except ValueError as error:
+        raise SignoffError(f"SIGNOFF_TEMP or SIGNOFF_VDD is not a number: {error}") from None
+    header, netlist, folder = (pathlib.Path(environment[name])
+                               for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
+    for path in (header, netlist):
+        if not path.is_file():
+            raise SignoffError(f"{path} not found")
+    if not folder.is_dir():
+        raise SignoffError(f"{folder} is not a folder")
+    return corner, header, netlist, folder
+
+
+def holds_cell(netlist, cell):
+    return re.search(rf"(?im)^\.subckt\s+{re.escape(cell)}\s", pathlib.Path(netlist).read_text()) is not None
+
+
+def signoff_deck(text, corner, header, netlist, load, parameters, source):
+    """The bench deck with the corner's header, the netlist in place of the schematic, and the load.
+
+    load is None where the netlist holds the load cell itself.
+    """
+    lines = text.splitlines()
+    includes = {}
+    for k, line in enumerate(lines):
+        if match := gdi_bench.INCLUDE.match(line):
+            includes.setdefault(match.group(1), []).append(k)
+    for name in (f"{CELL}.spice", f"{LOAD_CELL}.spice"):
+        if len(includes.get(name, [])) != 1:
+            raise gdi_bench.DeckError(f"{source}: {len(includes.get(name, []))} includes of ../cells/{name}, not one")
+    lines[includes[f"{CELL}.spice"][0]] = f'.include "{netlist}"'
+    lines[includes[f"{LOAD_CELL}.spice"][0]] = (f'.include "{load}"' if load
+                                                else f"* {LOAD_CELL} is taken from the netlist above")
+
+    # Set vdd and the ramps after the deck's defaults, because ngspice keeps
+    # the last .param of a name.
+    ends = [k for k, line in enumerate(lines) if line.strip().lower() == ".end"]
+    if not ends:
+        raise gdi_bench.DeckError(f"{source}: no .end")
+    lines[ends[-1]:ends[-1]] = [f".param vdd={corner.vdd:g} {parameters}"]
+
+    lines[0] = f"* D flip-flop bench for {CELL} at {corner.name}, written by benches/dff_bench.py from {source}"
+    lines[1:1] = [f'.include "{header}"']
+    return "\n".join(lines) + "\n"
+
+
+def run_signoff(deck, environment):
+    """Run the deck once at signoff's corner on its netlist; the plan, the figures and the load's source."""
+    corner, header, netlist, folder = signoff_corner(environment)
+    if not environment.get("PDK_ROOT"):
+        raise SignoffError("PDK_ROOT not set")
+    spinit = pathlib.Path(environment["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined" / "spinit"
+    if not spinit.is_file():
+        raise SignoffError(f"{spinit} not found")
+    plan = plan_corner(corner, kit_liberty_dir(environment["PDK_ROOT"]))
+
+    # take the load from the netlist where signoff extracted it too
+    load = None if holds_cell(netlist, LOAD_CELL) else ROOT / "cells" / f"{LOAD_CELL}.spice"
+    source = os.path.relpath(deck, ROOT)
+    text = signoff_deck(deck.read_text(), corner, header, netlist, load, ramp_parameters(plan), source)
+    written = folder / "dff_bench.sp"
+    written.write_text(text)
+
+    # run on one thread
+    write_spiceinit(spinit, folder)
+    log = folder / "ngspice.log"
+    with log.open("w") as stream:
+        completed = subprocess.run(["ngspice", "-b", written.name], cwd=folder, stdout=stream,
+                                   stderr=subprocess.STDOUT, env=dict(environment, OMP_NUM_THREADS="1"))
+    errors = [f"ngspice exited with {completed.returncode}"] if completed.returncode else []
+    figures, problems = gdi_bench.read_figures(log.read_text(errors="replace"), corner.vdd, FIGURES)
+    errors += problems + slew_failures(figures, plan.slew_capture)
+    if errors:
+        raise SignoffError("; ".join(errors) + f"; see {log}")
+    return plan, figures, load or netlist
+
+
+def signoff_figures(figures, vdd):
+    """Figures that one limit holds at every corner: distances from a rail in % of VDD, Q's movement in mV."""
+    _, gap = worst_node(figures, vdd)
+    return {
+        "q_capture1_gap_pct": 100 * abs(vdd - figures["q_capture1"]) / vdd,
+        "q_capture0_gap_pct": 100 * abs(figures["q_capture0"]) / vdd,
+        "node_gap_pct": 100 * gap,
+        "race_mv": max(figures[name] for name in RACE_FIGURES),
+    }
+
+
+def signoff_main(deck):
+    try:
+        plan, figures, load = run_signoff(deck, os.environ)
+    except (SignoffError, LibertyError, gdi_bench.DeckError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    vdd = plan.corner.vdd
+    source = plan.liberty.name + (" (stand-in)" if plan.stand_in else "")
+    print(f"corner {plan.corner.name}: clock index from {source}, {LOAD_CELL} from {load}")
+    print("\n".join(f"{name} = {figures[name]:.6g}" for name in FIGURES))
+    name, _ = worst_node(figures, vdd)
+    print(f"storage node farthest from a rail: {name}")
+    print("\n".join(f"{name} = {value:.6g}" for name, value in signoff_figures(figures, vdd).items()))
+    return 0
 
 
 # report
@@ -322,11 +455,23 @@ def parse_arguments():
     parser.add_argument("--netlists", type=pathlib.Path,
                         help=f"folder whose {CELL}.spice replaces the schematic in cells/, such as an extracted netlist")
     parser.add_argument("--out", type=pathlib.Path, help="write the markdown tables to this file")
-    return parser.parse_args()
+    parser.add_argument("--signoff", action="store_true",
+                        help="run once at the corner that signoff sets in SIGNOFF_*, on $SIGNOFF_NETLIST, "
+                             "in $SIGNOFF_DIR, and print the sign-off figures")
+    arguments = parser.parse_args()
+    if arguments.signoff:
+        given = [option for option, value in (("--corner", arguments.corner), ("--work", arguments.work),
+                                              ("--keep", arguments.keep), ("--netlists", arguments.netlists),
+                                              ("--out", arguments.out), ("-j", arguments.jobs != 1)) if value]
+        if given:
+            parser.error(f"--signoff takes its corner, netlist and folder from signoff, not {', '.join(given)}")
+    return arguments
 
 
 def main():
     arguments = parse_arguments()
+    if arguments.signoff:
+        return signoff_main(arguments.deck.resolve())
 
     # check inputs
     if arguments.pdk_root is None:

@@ -2,6 +2,8 @@
 
 * Models and temperature are not loaded here. The corner runner dff_bench.py
 * supplies .lib and .temp and sets vdd and the three ramps after this file.
+* Under signoff (dff_bench.py --signoff) it writes a copy that includes
+* signoff's header for the models and signoff's netlist for the schematic.
 * Each ramp is the 0 to 100 % time of a straight edge. The defaults are tt's,
 * the kit's 0.01 ns and 1.5 ns slews between 20 % and 80 %.
 .param vdd=1.8

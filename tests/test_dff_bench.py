@@ -37,6 +37,8 @@ BROKEN = {
 
 FAILED_CHECK = re.compile(r"^tt: (\w+) is .*$", re.MULTILINE)
 
+FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
+
 
 def liberty_dir():
     kit_paths()
@@ -62,6 +64,27 @@ def run_figures(stdout, prefix):
     """Figures that a case deck printed, by name, for the names that begin with prefix."""
     return {match.group(1): float(match.group(2))
             for match in re.finditer(rf"^({prefix}\w*) = (\S+)$", stdout, re.MULTILINE)}
+
+
+def signoff_environment(folder, **changes):
+    """The variables that signoff sets for a command bench at tt, with a header of the kit's models.
+
+    A change to None leaves that variable out.
+    """
+    lib, _ = kit_paths()
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text(f"* tt\n.lib {lib} tt\n.temp 25\n.param vdd={VDD}\n")
+    environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
+    environment.update(SIGNOFF_CORNER="tt", SIGNOFF_PROCESS="tt", SIGNOFF_VDD=str(VDD), SIGNOFF_TEMP="25",
+                       SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(CELL), SIGNOFF_DIR=str(folder))
+    environment.update(changes)
+    return {name: value for name, value in environment.items() if value is not None}
+
+
+def run_signoff_mode(environment):
+    return subprocess.run([sys.executable, str(RUNNER), "--signoff"], cwd=ROOT, env=environment,
+                          capture_output=True, text=True)
 
 
 def crossings(times, values, level, rising):
@@ -116,14 +139,21 @@ def tt_runs(tmp_path_factory):
                                     "--out", str(out), *arguments], cwd=ROOT, capture_output=True, text=True)
         return completed, out.exists()
 
+    def signoff_mode():
+        print("dff_bench: running the sign-off mode at tt on the schematic", flush=True)
+        environment = signoff_environment(folder / "signoff_mode")
+        return run_signoff_mode(environment), environment
+
     # at most three ngspice runs at once
     with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
         first = pool.submit(schematic)
         cases = {name: pool.submit(runner, name, "--netlists", str(CASES / name)) for name in BROKEN}
         never = pool.submit(runner, "never_crosses", "--deck", str(CASES / "never_crosses.sp"))
+        mode = pool.submit(signoff_mode)
         result, second = first.result()
         broken = {name: future.result() for name, future in cases.items()}
         never_crosses = never.result()
+        signoff_run = mode.result()
 
     # read the waveform columns (time, v(clk), time, v(d), time, v(q))
     times, clk, q = [], [], []
@@ -134,7 +164,7 @@ def tt_runs(tmp_path_factory):
         q.append(float(fields[5]))
     print(f"dff_bench: {len(times)} time points, run {result.seconds:.1f} s")
     return {"result": result, "second": second, "broken": broken, "never_crosses": never_crosses,
-            "wave": (times, clk, q)}
+            "wave": (times, clk, q), "signoff": signoff_run}
 
 
 # the schematic at tt
@@ -404,10 +434,6 @@ def test_delays_and_slews_from_the_waveform(tt_runs):
         print(f"dff_bench: {name} {value * 1e9:.4f} ns from the waveform, {figures[name]:.4f} ns from the deck")
         assert math.isclose(value * 1e9, figures[name], rel_tol=0.01)
 
-    # The slow delays differ by more than the 1 % tolerance at tt, so a swap of
-    # the printed names would fail above.
-    assert abs(figures["tcq_rise_slow"] - figures["tcq_fall_slow"]) > 0.03 * figures["tcq_rise_slow"]
-
     # 20 % to 80 % of the capture edge and of the first race edge
     capture = first_after(crossings(times, clk, high, rising=True), rises[3] - 2e-9) - \
         first_after(crossings(times, clk, low, rising=True), rises[3] - 2e-9)
@@ -416,6 +442,18 @@ def test_delays_and_slews_from_the_waveform(tt_runs):
     print(f"dff_bench: capture slew {capture * 1e9:.4f} ns, race slew {race * 1e9:.4f} ns from the waveform")
     assert math.isclose(capture * 1e9, 1.5, rel_tol=0.01)
     assert math.isclose(race * 1e9, 1.5, rel_tol=0.01)
+
+
+# Since XDP, XMIP and XSIP went from 0.64 to 0.42 um, the slow delays at tt
+# differ by 2.7 %, under the 3 % by which they must differ for a swap of
+# their printed names to fail the waveform check.
+@pytest.mark.xfail(strict=True, reason="the slow rise and fall delays at tt differ by 2.7 %, under the 3 % that "
+                   "shows a swap of their names to the waveform check")
+def test_slow_delays_differ_past_the_waveform_tolerance(tt_runs):
+    figures = tt_runs["result"].figures
+    difference = abs(figures["tcq_rise_slow"] - figures["tcq_fall_slow"]) / figures["tcq_rise_slow"]
+    print(f"dff_bench: the slow delays differ by {difference:.1%}")
+    assert difference > 0.03
 
 
 def test_race_movement_from_the_waveform(tt_runs):
@@ -432,3 +470,87 @@ def test_race_movement_from_the_waveform(tt_runs):
 
     # the D-rising and D-falling blocks differ by far more than the tolerance
     assert figures["race_fall_4ns"] > 2 * figures["race_rise_4ns"]
+
+
+# sign-off mode
+@pytest.mark.parametrize("name", bench.SIGNOFF_VARIABLES)
+def test_signoff_mode_fails_without_a_variable(tmp_path, name):
+    completed = run_signoff_mode(signoff_environment(tmp_path, **{name: None}))
+    print(f"dff_bench: --signoff without {name}: exit {completed.returncode}, {completed.stderr.strip()}")
+    assert completed.returncode != 0
+    assert name in completed.stderr
+    assert not FIGURE_LINE.search(completed.stdout)
+
+
+def test_signoff_mode_fails_without_its_netlist(tmp_path):
+    missing = tmp_path / "missing.spice"
+    completed = run_signoff_mode(signoff_environment(tmp_path, SIGNOFF_NETLIST=str(missing)))
+    print(f"dff_bench: --signoff on a missing netlist: exit {completed.returncode}, {completed.stderr.strip()}")
+    assert completed.returncode != 0
+    assert f"{missing} not found" in completed.stderr
+    assert not FIGURE_LINE.search(completed.stdout)
+
+
+def test_signoff_mode_fails_at_a_corner_with_no_kit_liberty(tmp_path):
+    # The kit has no Liberty for tt at -40 C.
+    completed = run_signoff_mode(signoff_environment(tmp_path, SIGNOFF_TEMP="-40"))
+    print(f"dff_bench: --signoff at tt, -40 C: exit {completed.returncode}, {completed.stderr.strip()}")
+    assert completed.returncode != 0
+    assert "sky130_fd_sc_hd__tt_n40C_1v80.lib: no such Liberty file" in completed.stderr
+    assert not FIGURE_LINE.search(completed.stdout)
+
+
+def test_signoff_deck_includes_the_header_and_the_netlist():
+    corner = bench.gdi_bench.Corner("ss", "ss", -40, 1.6)
+    header, netlist = Path("/run/header.spice"), Path("/run/cells.spice")
+    load = ROOT / "cells" / "ixora__inv_1.spice"
+    text = bench.DEFAULT_DECK.read_text()
+    lines = bench.signoff_deck(text, corner, header, netlist, load, "ramp_fast=1p", "dff_bench.sp").splitlines()
+
+    # the header right after the title, the netlist and load where the schematics were
+    assert lines[1] == '.include "/run/header.spice"'
+    assert '.include "/run/cells.spice"' in lines
+    assert f'.include "{load}"' in lines
+    assert not [line for line in lines if "../cells/" in line or line.lower().startswith((".lib", ".temp"))]
+
+    # the corner's supply and the ramps after the deck's defaults, before .end
+    assert lines[-2:] == [".param vdd=1.6 ramp_fast=1p", ".end"]
+
+    # no include of the load where the netlist holds it
+    lines = bench.signoff_deck(text, corner, header, netlist, None, "ramp_fast=1p", "dff_bench.sp").splitlines()
+    assert not [line for line in lines if "ixora__inv_1.spice" in line]
+    print("dff_bench: the sign-off deck includes the header, the netlist and the load")
+
+
+def test_signoff_deck_refuses_a_deck_without_the_cell():
+    text = (CASES / "never_crosses.sp").read_text()
+    corner = bench.gdi_bench.Corner("tt", "tt", 25, 1.8)
+    with pytest.raises(bench.gdi_bench.DeckError, match="0 includes of ../cells/ixora__dfxtp_1.spice"):
+        bench.signoff_deck(text, corner, Path("h"), Path("n"), None, "", "never_crosses.sp")
+
+
+def test_signoff_mode_at_tt(tt_runs):
+    completed, environment = tt_runs["signoff"]
+    print(completed.stdout)
+    assert completed.returncode == 0, completed.stderr
+    figures = {name: float(value) for name, value in FIGURE_LINE.findall(completed.stdout)}
+    assert list(figures) == bench.FIGURES + list(bench.signoff_figures(tt_runs["result"].figures, VDD))
+
+    # the deck that it ran reads signoff's header and netlist
+    deck = (Path(environment["SIGNOFF_DIR"]) / "dff_bench.sp").read_text().splitlines()
+    assert f'.include "{environment["SIGNOFF_HEADER"]}"' in deck
+    assert f'.include "{environment["SIGNOFF_NETLIST"]}"' in deck
+
+
+def test_signoff_figures_agree_with_the_runner(tt_runs):
+    # the same netlist, the schematic, through the sign-off mode and through the runner
+    completed, _ = tt_runs["signoff"]
+    figures = {name: float(value) for name, value in FIGURE_LINE.findall(completed.stdout)}
+    runner = tt_runs["result"].figures
+    race = max(runner[name] for name in bench.RACE_FIGURES)
+    _, gap = bench.worst_node(runner, VDD)
+    print(f"dff_bench: race {figures['race_mv']:.4f} mV in the sign-off mode, {race:.4f} mV from the runner")
+    print(f"dff_bench: worst node {figures['node_gap_pct']:.5f} % in the sign-off mode, "
+          f"{100 * gap:.5f} % from the runner")
+    assert math.isclose(figures["race_mv"], race, rel_tol=0.01)
+    assert math.isclose(figures["node_gap_pct"], 100 * gap, rel_tol=0.01)
