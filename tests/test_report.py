@@ -366,7 +366,14 @@ def test_locked_goals_of_the_slice_cells():
         goals = report.read_goals("signoff/ixora_dp10.toml")
         names, _, _ = characterize.read_library("signoff/ixora_dp10.toml")
     print(f"report: goals {goals}", flush=True)
-    assert sorted(goals) == sorted(names)
+    assert set(names) <= set(goals)
+
+    # a goal locked before its cell is drawn stands in signoff/pending as a plan row
+    pending = (ROOT / "signoff" / "pending").read_text().splitlines()
+    for cell in sorted(set(goals) - set(names)):
+        rows = [line for line in pending if line.startswith(f"ixora_dp10:goals:{cell}.area_um2 ")]
+        print(f"report: goal of {cell} without a cell, pending {rows}", flush=True)
+        assert len(rows) == 1 and rows[0].split(None, 1)[1].startswith("plan:")
     assert goals["ixora_dp10__inv_1"] == 4.624 and goals["ixora_dp10__gdif1_1"] == 9.248
 
 
