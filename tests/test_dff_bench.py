@@ -404,8 +404,8 @@ def test_clock_to_q_agrees_with_a_hand_estimate(tt_runs):
     print(f"dff_bench: FO1 {fo1 * 1e3:.2f} ps x {weight:.2f} = {estimate:.4f} ns, bench {measured:.4f} ns, "
           f"ratio {ratio:.3f}")
 
-    # At tt the bench is within 5 % of the estimate, so these bounds hold it
-    # and a factor of 2 either way fails.
+    # At tt the bench is 17 % under the estimate, so these bounds hold it and
+    # a factor of 2 either way fails.
     assert 0.7 < ratio < 1.4
 
 
@@ -444,10 +444,11 @@ def test_delays_and_slews_from_the_waveform(tt_runs):
     assert math.isclose(race * 1e9, 1.5, rel_tol=0.01)
 
 
-# Since XDP, XMIP and XSIP went from 0.64 to 0.42 um, the slow delays at tt
-# differ by 2.7 %, under the 3 % by which they must differ for a swap of
-# their printed names to fail the waveform check.
-@pytest.mark.xfail(strict=True, reason="the slow rise and fall delays at tt differ by 2.7 %, under the 3 % that "
+# Since the input, master and slave inverters' pMOS went to 0.42 um and the
+# clock inverters were resized, the slow delays at tt differ by 2.3 %, under
+# the 3 % by which they must differ for a swap of their printed names to fail
+# the waveform check.
+@pytest.mark.xfail(strict=True, reason="the slow rise and fall delays at tt differ by 2.3 %, under the 3 % that "
                    "shows a swap of their names to the waveform check")
 def test_slow_delays_differ_past_the_waveform_tolerance(tt_runs):
     figures = tt_runs["result"].figures

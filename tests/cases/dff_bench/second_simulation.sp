@@ -15,7 +15,7 @@ XL1 q1 0 0 vpwr vpwr y1 ixora__inv_1
 * chain of the flip-flop's inner inverter, each stage loaded by the next
 .subckt fo1_stage in out vpwr
 XN out in 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XP out in vpwr vpwr sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
+XP out in vpwr vpwr sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 .ends
 VIN a0 0 PWL(0 0 1n 0 1.02n {vdd} 3n {vdd} 3.02n 0)
 XF1 a0 a1 vpwr fo1_stage
