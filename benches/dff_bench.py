@@ -300,15 +300,15 @@ def signoff_deck(text, corner, header, netlist, load, parameters, source):
     return "\n".join(lines) + "\n"
 
 
-def run_signoff(deck, environment):
+def run_signoff(deck, environment, pdk_root):
     """Run the deck once at signoff's corner on its netlist; the plan, the figures and the load's source."""
     corner, header, netlist, folder = signoff_corner(environment)
-    if not environment.get("PDK_ROOT"):
-        raise SignoffError("PDK_ROOT not set")
-    spinit = pathlib.Path(environment["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined" / "spinit"
+    if pdk_root is None:
+        raise SignoffError("set PDK_ROOT or pass --pdk-root")
+    spinit = pathlib.Path(pdk_root) / "sky130A" / "libs.tech" / "combined" / "spinit"
     if not spinit.is_file():
         raise SignoffError(f"{spinit} not found")
-    plan = plan_corner(corner, kit_liberty_dir(environment["PDK_ROOT"]))
+    plan = plan_corner(corner, kit_liberty_dir(pdk_root))
 
     # take the load from the netlist where signoff extracted it too
     load = None if holds_cell(netlist, LOAD_CELL) else ROOT / "cells" / f"{LOAD_CELL}.spice"
@@ -342,9 +342,9 @@ def signoff_figures(figures, vdd):
     }
 
 
-def signoff_main(deck):
+def signoff_main(deck, pdk_root):
     try:
-        plan, figures, load = run_signoff(deck, os.environ)
+        plan, figures, load = run_signoff(deck, os.environ, pdk_root)
     except (SignoffError, LibertyError, gdi_bench.DeckError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -471,7 +471,7 @@ def parse_arguments():
 def main():
     arguments = parse_arguments()
     if arguments.signoff:
-        return signoff_main(arguments.deck.resolve())
+        return signoff_main(arguments.deck.resolve(), arguments.pdk_root)
 
     # check inputs
     if arguments.pdk_root is None:

@@ -94,7 +94,7 @@ build/venv/bin/python benches/dff_bench.py -j 3 --work build/dff_bench/runs --ou
 | `--work DIR` | place the run folders under DIR (default a temporary folder, removed after a clean run) |
 | `--keep` | keep the temporary folder after a clean run |
 | `--out FILE` | write the tables as markdown to FILE |
-| `--signoff` | run once at the corner that signoff sets, on its netlist (see In sign-off below), with no other option but `--deck` |
+| `--signoff` | run once at the corner that signoff sets, on its netlist (see In sign-off below), with no other option but `--deck` and `--pdk-root` |
 
 The runner prints every figure of every corner as `name = value` lines. It exits non-zero, and writes no table, if a kit Liberty is missing or its clock index is garbled or differs between the tables, if ngspice fails or prints an error, if a measure fails, if a figure is missing or does not parse, or if a figure misses its limit.
 
@@ -113,7 +113,7 @@ The mode prints every figure of the runner and four more, each of which one limi
 | race_mv | dfxtp_race | the greatest of the four race-through figures (mV) | at most 5 |
 | node_gap_pct | dfxtp_storage | the distance from a rail of the storage reading farthest from one, of the 16 after the lead-in (% of VDD) | at most 10 |
 
-The limits are the runner's own. The mode judges no limit itself, because the spec rows do. It exits non-zero and prints no figure if a SIGNOFF_* variable or PDK_ROOT is not set, if the header or the netlist is missing, if the kit has no Liberty for the corner, if the deck does not include the two cells' schematics, if ngspice fails or prints an error, if a measure fails, if a figure is missing or does not parse, or if a clock slew misses its plan by more than 1 %.
+The limits are the runner's own. The mode judges no limit itself, because the spec rows do. It exits non-zero and prints no figure if a SIGNOFF_* variable is not set or the PDK root is not given, if the header or the netlist is missing, if the kit has no Liberty for the corner, if the deck does not include the two cells' schematics, if ngspice fails or prints an error, if a measure fails, if a figure is missing or does not parse, or if a clock slew misses its plan by more than 1 %.
 
 To run the bench by hand, use `signoff sim signoff/ixora.toml dff` (optionally with `--corner tt`). It extracts the cells from build/hd/gds, so run `make cells` first.
 
