@@ -38,8 +38,14 @@ cells: $(SETUP_STAMP) $(STICKS) ixora/layout/*.py rules/sky130.tsv templates/hd.
 # beside and across the rails from each other
 SLICE_CELLS := ixora__inv_1 ixora__nand2_1 ixora__nor2_1 ixora__a21oi_1 ixora__gdif1_1
 
-slice: cells templates/dp10.toml
-	$(call timed,slice,$(PYTHON) -m ixora.layout.retarget $(SLICE_CELLS:%=build/hd/gds/%.gds) \
+SLICE_STICKS := $(SLICE_CELLS:%=cells/%.stick.toml)
+
+# Draw only the row cells that the slice uses, so that a rule-table fault planted for the slice is judged
+# on them alone.
+slice: $(SETUP_STAMP) $(SLICE_STICKS) ixora/layout/*.py rules/sky130.tsv templates/hd.toml templates/dp10.toml
+	$(call timed,slice,$(PYTHON) -m ixora.layout.draw $(SLICE_STICKS) --template templates/hd.toml --rules rules/sky130.tsv \
+	  --out build/hd \
+	  && $(PYTHON) -m ixora.layout.retarget $(SLICE_CELLS:%=build/hd/gds/%.gds) \
 	  --schematic $(SLICE_CELLS:%=cells/%.spice) --template templates/dp10.toml --rules rules/sky130.tsv --out build/dp10 \
 	  && $(PYTHON) -m ixora.layout.tile build/dp10/array/plan.toml --test-array $(SLICE_CELLS:ixora__%=ixora_dp10__%) \
 	     --template templates/dp10.toml --cells build/dp10 --out build/dp10/array)

@@ -42,7 +42,7 @@ GARBLED = {
     "tracks_not_consecutive.stick.toml": (StickError, "tracks must be consecutive and rising"),
     "tracks_not_numbers.stick.toml": (StickError, "tracks must be a list of track numbers"),
     "tracks_without_pad.stick.toml": (StickError, "tracks need a gate contact (pad = true)"),
-    "tracks_miss_pad_track.stick.toml": (DrawError, "tracks [4, 5] leave out track 3, which its contact's li1 at level pad covers"),
+    "tracks_miss_pad_track.stick.toml": (DrawError, "leave out the pad track 3"),
     "tracks_off_template.stick.toml": (DrawError, "names tracks [7], which are not pin tracks"),
     "tracks_crowd_contact.stick.toml": (DrawError, "needs 4 sites"),
 }

@@ -458,14 +458,12 @@ class Layout:
             raise DrawError(f"{stick.path}: pad {slot.name} names tracks {outside}, which are not pin tracks "
                             f"{list(tpl.pin_tracks)} of the template")
 
-        # the list holds every track that the contact's own li1 already reaches (the pad track at the first level)
+        # A first-level contact lies on the pad track, so its list holds that track. A second-level contact
+        # lies between tracks, and the column joins it from whichever tracks the list names.
+        if slot.level == "pad" and tpl.pad_track not in slot.tracks:
+            raise DrawError(f"{stick.path}: pad {slot.name} tracks {list(slot.tracks)} leave out "
+                            f"the pad track {tpl.pad_track}")
         reach = rules.value("ct.1") / 2 + rules.enclosure("li1", "mcon")
-        covered = [k for k in tpl.pin_tracks
-                   if tpl.track_y(k) - reach >= pad_li[0] - 1e-9 and tpl.track_y(k) + reach <= pad_li[1] + 1e-9]
-        missing = [k for k in covered if k not in slot.tracks]
-        if missing:
-            raise DrawError(f"{stick.path}: pad {slot.name} tracks {list(slot.tracks)} leave out track "
-                            f"{', '.join(map(str, missing))}, which its contact's li1 at level {slot.level} covers")
 
         # cover an mcon centred on the first and the last track
         half = max(rules.value("li.1") / 2, reach)

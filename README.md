@@ -46,7 +46,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. While wo
 
 ## How a cell is drawn
 
-A stick description (`cells/NAME.stick.toml`) lists the cell's slots from left to right. A slot is a diffusion column with a net in the n and p rows, a gate (across both rows or one), a gate contact or a routing position. Every net that the description draws must be one of its `ports` or be listed in `internal`, and every port must be drawn, so a description that leaves an input or an output out of `ports` is refused when it is read. Wires name the slots and the levels (n_low, n, n_high, pad, p_low, p_mid, p, p_high) that they join. A gate contact can also list `tracks`, the consecutive met1 tracks over which its li1 runs up and down its column, and the list must hold every track that the contact's own li1 already covers (the pad track 3 at the first contact level, none at the second). The column is one mcon wide and is spaced from other nets like any other shape, so a router can reach the input from each of those tracks. The Draw stage (`python3 -m ixora.layout.draw`) takes every height from the template and the rule table, builds the spacing constraints between the shapes of different slots, and places the slots by the longest path through them (the Compact stage, `ixora/layout/compact.py`, which keeps at least one 0.005 um grid step between any two shapes that a rule separates). It then writes the GDS with the kit's layers and the LEF. No module but the rule reader holds a design-rule value.
+A stick description (`cells/NAME.stick.toml`) lists the cell's slots from left to right. A slot is a diffusion column with a net in the n and p rows, a gate (across both rows or one), a gate contact or a routing position. Every net that the description draws must be one of its `ports` or be listed in `internal`, and every port must be drawn, so a description that leaves an input or an output out of `ports` is refused when it is read. Wires name the slots and the levels (n_low, n, n_high, pad, p_low, p_mid, p, p_high) that they join. A gate contact can also list `tracks`, the consecutive met1 tracks over which its li1 runs up and down its column, and at the first contact level the list must hold the pad track (3). A contact at the second level lies between tracks, and its column joins it from the tracks that the list names. The column is one mcon wide and is spaced from other nets like any other shape, so a router can reach the input from each of those tracks. The Draw stage (`python3 -m ixora.layout.draw`) takes every height from the template and the rule table, builds the spacing constraints between the shapes of different slots, and places the slots by the longest path through them (the Compact stage, `ixora/layout/compact.py`, which keeps at least one 0.005 um grid step between any two shapes that a rule separates). It then writes the GDS with the kit's layers and the LEF. No module but the rule reader holds a design-rule value.
 
 For cells like the flip-flop, a description can also give:
 
