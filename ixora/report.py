@@ -323,6 +323,8 @@ def sequential_section(cells, own_lef, own_gds, command, today, commit):
               f"of this run drew. Transistors are counted as in the summaries, in the own schematic and in the "
               f"kit's netlist, and the special_nfet_01v8 column gives how many of them are of the model "
               f"{SPECIAL_MODEL}. Pin access follows the definition of the summaries and is given for each input. "
+              f"It counts li1 only, and the flip-flop's own met1 straps cover some of those tracks, as its "
+              f"datasheet states. "
               f"The own cell's pins are counted in both its LEF and its GDS ({own_gds}), and the report refuses "
               f"the cell when the two counts differ. The table was made by `{command}` on {today} at commit "
               f"{commit}.", ""]

@@ -209,16 +209,30 @@ The sign-off mode is tested with short runs of its own. It must exit non-zero an
 
 ## Layout
 
-The cell is not drawn yet. Its width is estimated from a trial of its master latch (a transmission gate, the forward inverter and the clocked feedback inverter, 8 devices at W 0.42 um), drawn from the stick description tests/cases/sticks/trial_master_latch.stick.toml with the Draw stage's features for this cell: the two transmission-gate and feedback columns are split gates, each p half contacted at the second contact level in a psdm cut-out over a pMOS island raised 0.535 um from its band edge, and the clock phases, m and mb run on four met1 straps.
+The cell is drawn by the Draw stage from cells/ixora__dfxtp_1.stick.toml (`make cells`) and is 20 sites wide (9.20 um) against the kit's 16 (7.36 um). Its slots run from left to right in four groups, one n island and one p island per group but for the last two, which share theirs:
 
-| Figure | Value |
-|---|---|
-| trial master latch width | 4.14 um, 9 sites (compaction bound 4.01 um) |
-| trial in the stick format before these features | 11 sites |
-| estimate for the whole flip-flop | about 21 sites: twice the latch and 2 sites for the clock inverter pair and the output inverter (the reckoning that gave 24 sites from the 11-site trial), and about one site more for this schematic's input inverter |
-| kit's sky130_fd_sc_hd__dfxtp_1 | 16 sites (7.36 um) |
+| Group | Columns from left to right | Devices |
+|---|---|---|
+| clock and input inverters | clkn, CLK gate, rails, D gate, db | XCNN, XCNP, XDN, XDP |
+| master latch | transmission gate, m, feedback gate, stack, mb gate, rails, m gate, mb | XMTN to XMCP, XMIN, XMIP |
+| slave latch | transmission gate, s, feedback gate, stack, sb gate, rails, s gate, sb | XSTN to XSCP, XSIN, XSIP |
+| clkn inverter and output inverter | clkp, clkn gate, rails, sb gate, Q | XCPN, XCPP, XQN, XQP |
 
-The trial's width is from `python3 -m pytest tests/test_draw_features.py -k trial` on 2026-12-20 at commit 60ebd34. On the same day the trial's GDS passed signoff's drc and lvs against tests/cases/sticks/trial_master_latch.spice in a configuration of its own, which is not part of CI. The trial's netlist differs from this cell's master latch only in taking D where the cell takes db. The estimate is not a layout: the cell's own width comes when it is drawn, and a miss against the kit's 16 sites will stand in signoff/pending.
+The four clocked columns (both transmission gates and both feedback devices) are split gates. The n half of each takes its gate contact at the first level, between the diffusion bands, and the p half at the second level, 0.54 um higher. The pMOS islands of the first three groups are therefore raised 0.535 um from their band edge, and one psdm cut-out runs over every second-level contact. The clock phases run on met1 straps, clkn on track 3 and clkp on track 5, and m, s and sb each run on a short strap on track 1. Straps on adjacent tracks cannot overlap, because a strap is 0.23 um across its track (the L1M1 via pad) and m1.2 asks 0.14 um between them, so the cell has three strap tracks at most. The master transmission gate and the slave feedback have their clkn half on the first level and their clkp half on the second, so both contacts stand on the gate's own column and reach their straps directly. The master feedback and the slave transmission gate have the opposite halves, so each needs two contact columns 0.34 um apart.
+
+The layout sets the widths of the clock, input, master and slave inverters in the device table, because a raised pMOS island can be at most 0.565 um wide on hd and the clkn inverter shares its island with the output inverter.
+
+| Figure | ixora__dfxtp_1 | sky130_fd_sc_hd__dfxtp_1 |
+|---|---|---|
+| Width | 9.20 um, 20 sites | 7.36 um, 16 sites |
+| Area | 25.02 um2 | 20.02 um2 |
+| Least width from the Draw stage | 9.130 um | |
+| Transistors | 24 | 24 |
+| Input pin access, by the comparison report's definition (tracks) | CLK 3, D 3 | CLK 2, D 3 |
+
+The least width is the Compact stage's bound, which `python3 -m ixora.layout.draw` gives when the description allows 16 sites (make cells on 2026-12-21 at commit f289b78). The pin access counts the met1 tracks on which an mcon fits inside the pin's li1 (`python3 -m ixora.layout.pin_access`). It does not see the cell's own met1: the clkn strap on track 3 passes over both CLK and D, so a router reaches either input from track 5 only, because a via on track 4 would come within m1.2 of the strap. The kit cell's figures come from its LEF.
+
+`signoff run signoff/ixora.toml --only drc,lvs,pex,lef,original,abutment,logic` passed on the cell on 2026-12-21 at commit f289b78, with the functional Verilog model cells/ixora__dfxtp_1.v, which has no specify block. The cell has no Liberty yet, so signoff's liberty and arcs items for it stand in signoff/pending, and the routed block does not use it yet.
 
 ## What was not run
 
