@@ -6,7 +6,7 @@ pitch-matched datapath slice, as the plan (ixora-shift architecture) describes. 
 against that plan from Design review of the architecture (DR1 to DR10), from a second reading of the plan
 (R2-1 to R2-3), from the review of the swing assist (DR11 to DR13) and from the review of the characteriser
 the routed block and the comparison report (R3-1 to R3-11), from the review of the retargeter (R4-1 to R4-5)
-and from building the retargeter and the slice cells (R4-6 to R4-10), each with its fix, the test or run that covers it and its status in this repository. When the
+from building the retargeter and the slice cells (R4-6 to R4-10) and from drawing the flip-flop (R6-1 to R6-4), each with its fix, the test or run that covers it and its status in this repository. When the
 covering test belongs to a later step of the plan (ixora-shift architecture, section Order of work), you will
 find the item in signoff/pending until that step is built.
 
@@ -426,3 +426,42 @@ find the item in signoff/pending until that step is built.
      - The spec row array_outputs of signoff/ixora_dp10.toml; tests/test_tile.py checks each cell's level
        at both input levels.
      - Stands in for the logic check of the array only.
+   * - R6-1
+     - A met1 strap is 0.23 um across its track (the L1M1 via pad) and m1.2 asks 0.14 um, so straps on
+       adjacent tracks cannot overlap in x. The flip-flop's first description, with straps on tracks 1 to 4,
+       was refused by the Compact stage ("met1 of clkn crosses met1 of m").
+     - medium
+     - At most three straps stand side by side, on tracks that are not adjacent: clkn on 3, clkp on 5, and m,
+       s and sb end to end on 1.
+     - The Compact stage's crossing refusal; signoff's drc on ixora__dfxtp_1.
+     - Fixed in the flip-flop's description.
+   * - R6-2
+     - The stick format asked every gate contact's track list to hold the pad track 3, which a second-level
+       contact does not touch, so a p half could reach the strap on track 5 only by a column down over the
+       first level, where it blocks the contact of the n half in the same column. With the poly.2 fault
+       planted, a rule that named the tracks covered by the contact's own li1 also refused the flip-flop,
+       because the second level then moves down onto track 4.
+     - medium
+     - Only a first-level contact must list the pad track. A second-level contact's column joins it from
+       whichever tracks it names.
+     - tests/test_draw.py (tracks_miss_pad_track); ``make cells`` on the flip-flop.
+     - Fixed.
+   * - R6-3
+     - With clkn on track 3 and clkp on track 5, the master feedback and the slave transmission gate (n half
+       clkp, p half clkn) each need two gate-contact columns 0.34 um apart, and every node joins its n and p
+       contacts by an li1 column, so about 17 li1 columns at 0.34 um stand across the cell. The flip-flop is
+       20 sites wide against the kit's 16, with a bound of 9.130 um from the Compact stage.
+     - medium
+     - None designed. The miss stands in signoff/pending with the measured width and the bound.
+     - signoff's goals check on ixora__dfxtp_1.area_um2.
+     - Open.
+   * - R6-4
+     - A pMOS island raised clear of the second contact level is at most 0.565 um wide on hd, so the
+       schematic's 0.64 um pMOS of the CLK, input, master and slave inverters would each have needed an island
+       of their own, about one site each.
+     - low
+     - Those pMOS are 0.42 um wide on the raised island, and the clkn inverter has the output inverter's
+       widths so that both share one island. The flip-flop bench was run again on the resized schematic at all
+       six corners.
+     - Bench ``dff`` of signoff/ixora.toml on the extracted cell at six corners; ``make dff-bench``.
+     - Fixed. Race-through stays under 1.6 mV at every corner.
