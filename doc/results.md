@@ -12,7 +12,7 @@
 | ixora__a21oi_1 | sky130_fd_sc_hd__a21oi_1 | 5.00 / 5.00 (1.00) | 6 / 6 | 279.0 / 279.9 (1.00) | 15.15 / 15.32 (0.99) | 1.51 / 1.51 (1.00) | A1 3 / 3, A2 2 / 1, B1 2 / 2 |
 | ixora__gdif1_1 | sky130_fd_sc_hd__nand2b_1 | 7.51 / 6.26 (1.20) | 5 / 6 | 158.5 / 219.0 (0.72) | 11.69 / 20.34 (0.57) | 1122.67 / 3.51 (319.78) | A 2 / 1, B 3 / 1 |
 
-Each row cell is compared with the kit cell it replaces, simulated the same way on both sides: the netlist that `signoff extract` writes, one ngspice run per cell and corner with the characteriser's deck, at an input slew of 0.1 ns into the A inputs of 4 ixora__inv_1 (10.10 fF at tt, 9.38 fF at ss). Figures are own / kit, with the ratio own / kit in parentheses. The tables were made by `make report` on 2026-12-21 at commit 048fd10.
+Each row cell is compared with the kit cell it replaces, simulated the same way on both sides: the netlist that `signoff extract` writes, one ngspice run per cell and corner with the characteriser's deck, at an input slew of 0.1 ns into the A inputs of 4 ixora__inv_1 (10.10 fF at tt, 9.38 fF at ss). Figures are own / kit, with the ratio own / kit in parentheses. The tables were made by `make report` on 2026-12-21 at commit 8a48a99.
 
 ## Summary at ss (ss, -40 C, 1.60 V)
 
@@ -105,9 +105,9 @@ ixora__dfxtp_1 has no Liberty yet, because the characteriser has no clocked arcs
 
 | Cell | Kit cell | Width (um) | Area (um2) | Transistors | special_nfet_01v8 devices | Input pin access (tracks) |
 |---|---|---|---|---|---|---|
-| ixora__dfxtp_1 | sky130_fd_sc_hd__dfxtp_1 | 10.120 / 7.360 | 27.53 / 20.02 (1.37) | 24 / 24 | 0 / 4 | CLK 3 / 2, D 3 / 3 |
+| ixora__dfxtp_1 | sky130_fd_sc_hd__dfxtp_1 | 9.200 / 7.360 | 25.02 / 20.02 (1.25) | 24 / 24 | 0 / 4 | CLK 3 / 2, D 3 / 3 |
 
-Width and area are the LEF's SIZE, read for the own cell from build/hd/lef, which the `make cells` of this run drew. Transistors are counted as in the summaries, in the own schematic and in the kit's netlist, and the special_nfet_01v8 column gives how many of them are of the model sky130_fd_pr__special_nfet_01v8. Pin access follows the definition of the summaries and is given for each input. The own cell's pins are counted in both its LEF and its GDS (build/hd/gds), and the report refuses the cell when the two counts differ. The table was made by `make report` on 2026-12-21 at commit 048fd10.
+Width and area are the LEF's SIZE, read for the own cell from build/hd/lef, which the `make cells` of this run drew. Transistors are counted as in the summaries, in the own schematic and in the kit's netlist, and the special_nfet_01v8 column gives how many of them are of the model sky130_fd_pr__special_nfet_01v8. Pin access follows the definition of the summaries and is given for each input. It counts li1 only, and the flip-flop's own met1 straps cover some of those tracks, as its datasheet states. The own cell's pins are counted in both its LEF and its GDS (build/hd/gds), and the report refuses the cell when the two counts differ. The table was made by `make report` on 2026-12-21 at commit 8a48a99.
 
 ## Where the row cells fall short
 
@@ -117,7 +117,7 @@ Width and area are the LEF's SIZE, read for the own cell from build/hd/lef, whic
 - ixora__gdif1_1: B to output rise, delay 152.5 ps against 149.8 ps of sky130_fd_sc_hd__nand2b_1 at tt
 - ixora__gdif1_1: B to output fall, delay 186.3 ps against 138.5 ps of sky130_fd_sc_hd__nand2b_1 at ss
 - ixora__gdif1_1: B to output rise, delay 247.2 ps against 246.2 ps of sky130_fd_sc_hd__nand2b_1 at ss
-- ixora__dfxtp_1: area 27.5264 um2 against 20.0192 um2 of sky130_fd_sc_hd__dfxtp_1
+- ixora__dfxtp_1: area 25.0240 um2 against 20.0192 um2 of sky130_fd_sc_hd__dfxtp_1
 
 Each of these stands in signoff/pending as a goal not met.
 
@@ -127,11 +127,11 @@ Each slice cell is compared with the row cell that it was retargeted from (ixora
 
 | Cell | Width (um) | Area (um2) | Goal area (um2) | Compaction bound (um) | Retarget time (s) | Worst delay at tt (ps) | Rise + fall energy at tt (fJ) | Worst delay at ss (ps) | Rise + fall energy at ss (fJ) |
 |---|---|---|---|---|---|---|---|---|---|
-| ixora_dp10__inv_1 | 1.020 / 1.380 | 3.468 / 3.754 (0.92) | 4.624 (1.36 um wide) | 0.940 | 0.03 | 135.8 / 137.2 (0.99) | 6.01 / 5.86 (1.02) | 219.8 / 222.4 (0.99) | 4.92 / 4.80 (1.02) |
-| ixora_dp10__nand2_1 | 1.360 / 1.380 | 4.624 / 3.754 (1.23) | 4.624 (1.36 um wide) | 1.360 | 0.07 | 148.2 / 149.7 (0.99) | 9.88 / 9.75 (1.01) | 242.3 / 245.3 (0.99) | 7.70 / 7.60 (1.01) |
-| ixora_dp10__nor2_1 | 1.360 / 1.380 | 4.624 / 3.754 (1.23) | 4.624 (1.36 um wide) | 1.360 | 0.07 | 245.2 / 247.8 (0.99) | 10.74 / 10.55 (1.02) | 451.2 / 456.4 (0.99) | 7.93 / 7.78 (1.02) |
+| ixora_dp10__inv_1 | 1.020 / 1.380 | 3.468 / 3.754 (0.92) | 4.624 (1.36 um wide) | 0.940 | 0.05 | 135.8 / 137.2 (0.99) | 6.01 / 5.86 (1.02) | 219.8 / 222.4 (0.99) | 4.92 / 4.80 (1.02) |
+| ixora_dp10__nand2_1 | 1.360 / 1.380 | 4.624 / 3.754 (1.23) | 4.624 (1.36 um wide) | 1.360 | 0.10 | 148.2 / 149.7 (0.99) | 9.88 / 9.75 (1.01) | 242.3 / 245.3 (0.99) | 7.70 / 7.60 (1.01) |
+| ixora_dp10__nor2_1 | 1.360 / 1.380 | 4.624 / 3.754 (1.23) | 4.624 (1.36 um wide) | 1.360 | 0.10 | 245.2 / 247.8 (0.99) | 10.74 / 10.55 (1.02) | 451.2 / 456.4 (0.99) | 7.93 / 7.78 (1.02) |
 | ixora_dp10__a21oi_1 | 2.040 / 1.840 | 6.936 / 5.005 (1.39) | 6.936 (2.04 um wide) | 2.000 | 0.22 | 278.8 / 279.0 (1.00) | 15.46 / 15.15 (1.02) | 512.9 / 513.3 (1.00) | 11.19 / 10.74 (1.04) |
-| ixora_dp10__gdif1_1 | 3.060 / 2.760 | 10.404 / 7.507 (1.39) | 9.248 (2.72 um wide) | 2.735 | 0.29 | 157.0 / 158.5 (0.99) | 11.82 / 11.69 (1.01) | 254.4 / 257.1 (0.99) | 8.48 / 8.37 (1.01) |
+| ixora_dp10__gdif1_1 | 3.060 / 2.760 | 10.404 / 7.507 (1.39) | 9.248 (2.72 um wide) | 2.735 | 0.25 | 157.0 / 158.5 (0.99) | 11.82 / 11.69 (1.01) | 254.4 / 257.1 (0.99) | 8.48 / 8.37 (1.01) |
 
 Width and area are the LEF's SIZE. The area that signoff itself gives a block is its layout's bounding box, which takes in the shared halves of the rails, taps and nwell, so it is not the figure here. The width, compaction bound (the right edge of the cell's shapes before rounding to the 0.34 um quantum) and retarget time are the retargeter's own lines from the `make slice` run within this `make report` (kept in build/report/slice.log). That run drew the layout, LEF and slice Liberty used here, and the report refuses a LEF whose width differs from the retargeter's line.
 
