@@ -12,7 +12,7 @@ import time
 import tomllib
 from pathlib import Path
 
-from ixora.models import liberty, liberty_writer
+from ixora.models import liberty, liberty_writer, sequential
 from ixora.models.ngspice import write_spiceinit
 
 SUPPLIES = ["VGND", "VNB", "VPB", "VPWR"]
@@ -78,6 +78,13 @@ class CellSpec:
     supplies: tuple = tuple(SUPPLIES)
     schematic: Path = None
     lef: Path = None
+    clock: str = None           # a flip-flop's clocked_on pin
+    next_state: str = None      # and its data pin
+    storage: tuple = ()         # and its storage nodes, by their schematic names
+
+    @property
+    def sequential(self):
+        return self.clock is not None
 
 
 @dataclasses.dataclass
@@ -185,9 +192,27 @@ def read_cells(path, schematic_pattern="cells/{cell}.spice", names=None, prefix=
             raise CharacterizeError(f"{name}: schematic {schematic} has no port {', '.join(missing)}")
         inputs = [port for port in ports if port not in SUPPLIES and port != output]
         supplies = tuple(port for port in SUPPLIES if port in ports)
-        specs.append(CellSpec(name, entry["function"], entry["kit"], inputs, output, supplies, schematic,
-                              Path(lef_pattern.format(cell=name))))
+        spec = CellSpec(name, entry["function"], entry["kit"], inputs, output, supplies, schematic,
+                        Path(lef_pattern.format(cell=name)))
+        if "clocked_on" in entry or "next_state" in entry:
+            spec = flip_flop_spec(spec, entry, path)
+        specs.append(spec)
     return specs
+
+
+def flip_flop_spec(spec, entry, path):
+    """A cell entry with clocked_on, next_state and storage: a positive-edge D flip-flop."""
+    where = f"{spec.name}: {path}"
+    clock, data, storage = entry.get("clocked_on"), entry.get("next_state"), entry.get("storage")
+    if clock not in spec.inputs or data not in spec.inputs:
+        raise CharacterizeError(f"{where} names clocked_on {clock} and next_state {data}, "
+                                f"which must be inputs of {', '.join(spec.inputs)}")
+    if sorted(spec.inputs) != sorted([clock, data]):
+        raise CharacterizeError(f"{where}: a flip-flop has the inputs {clock} and {data} alone, "
+                                f"not {', '.join(spec.inputs)}")
+    if not storage or not all(isinstance(node, str) and node for node in storage):
+        raise CharacterizeError(f"{where}: a flip-flop lists its storage nodes")
+    return dataclasses.replace(spec, clock=clock, next_state=data, storage=tuple(storage))
 
 
 def read_library(config):
@@ -578,6 +603,74 @@ def characterize_cell(spec, corner, netlist, ports, lib, spinit, kit_liberty, he
     return CellResult(spec, corner, arcs, tables, leakage, index_1, index_2, time.monotonic() - started)
 
 
+# flip-flops
+
+@dataclasses.dataclass
+class FlipFlopResult:
+    spec: CellSpec
+    corner: Corner
+    figures: sequential.Result
+    indices: sequential.Indices
+    seconds: float
+
+
+def flip_flop_indices(kit_liberty, spec, indices=None):
+    """The kit cell's delay and constraint indices; indices given in their place must lie within them."""
+    slews, loads = liberty.read_kit_indices(kit_liberty, spec.kit)
+    clock_slews, data_slews = liberty.read_kit_constraint_indices(kit_liberty, spec.kit)
+    kit = sequential.Indices(slews, loads, clock_slews, data_slews)
+    if indices is None:
+        return kit
+    for name in ("delay_slews", "loads", "clock_slews", "data_slews"):
+        values, bounds = getattr(indices, name), getattr(kit, name)
+        outside = [value for value in values if not bounds[0] <= value <= bounds[-1]]
+        if outside or not values:
+            raise CharacterizeError(f"{spec.name}: {name.replace('_', ' ')} {', '.join(f'{v:g}' for v in outside)} "
+                                    f"outside the kit index of {spec.kit}, {bounds[0]:g} to {bounds[-1]:g}")
+    return indices
+
+
+def netlist_nets(path):
+    """Every word of a netlist's element lines but parameters, a superset of its nets."""
+    path = Path(path)
+    if not path.is_file():
+        raise CharacterizeError(f"netlist {path} not found")
+    nets = set()
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words and words[0][0].lower() in "xrcmv":
+            nets.update(word for word in words[1:] if "=" not in word)
+    return nets
+
+
+def characterize_flip_flop(spec, corner, netlist, ports, lib, spinit, kit_liberty, header, folder, options="",
+                           selection=None, indices=None):
+    """One flip-flop at one corner in one ngspice run; indices replace the kit cell's, within them."""
+    started = time.monotonic()
+    indices = flip_flop_indices(kit_liberty, spec, indices)
+    kit_delay = liberty.read_kit_delay(kit_liberty, spec.kit, spec.output)
+    missing = [node for node in spec.storage if node not in netlist_nets(netlist)]
+    if missing:
+        raise CharacterizeError(f"{spec.name}: netlist {netlist} has no storage node {', '.join(missing)}")
+    try:
+        deck = sequential.write_deck(spec, corner, ports, Path(netlist).resolve(), lib, header, indices, kit_delay,
+                                     options=options, selection=selection)
+    except sequential.SequentialError as error:
+        raise CharacterizeError(f"{spec.name} at {corner.name}: {error}") from error
+    completed = run_ngspice(folder, deck, spinit)
+    tail = "\n".join(completed.stdout.splitlines()[-20:])
+    try:
+        figures = sequential.parse_output(completed.stdout, spec, corner.vdd, header, indices, kit_delay, selection)
+    except sequential.SequentialError as error:
+        message = f"{spec.name} at {corner.name}: {error}"
+        if completed.returncode != 0:
+            message += f" (ngspice exited with {completed.returncode})\n{tail}"
+        raise CharacterizeError(message) from error
+    if completed.returncode != 0:
+        raise CharacterizeError(f"{spec.name} at {corner.name}: ngspice exited with {completed.returncode}\n{tail}")
+    return FlipFlopResult(spec, corner, figures, indices, time.monotonic() - started)
+
+
 # the whole library
 
 def kit_paths():
@@ -635,11 +728,13 @@ def characterize(specs, corners, netlists, out, jobs, options="", prefix=ROW_PRE
     failures = []
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
         futures = {}
-        for corner in corners:
-            kit_liberty, header = headers[corner.name]
-            for spec in specs:
+        # start the flip-flops first, whose runs are the longest
+        for spec in sorted(specs, key=lambda spec: not spec.sequential):
+            for corner in corners:
+                kit_liberty, header = headers[corner.name]
                 folder = out / "work" / corner.name / spec.name
-                future = pool.submit(characterize_cell, spec, corner, Path(netlists) / f"{spec.name}.spice",
+                runner = characterize_flip_flop if spec.sequential else characterize_cell
+                future = pool.submit(runner, spec, corner, Path(netlists) / f"{spec.name}.spice",
                                      ports[spec.name], lib, spinit, kit_liberty, header, folder,
                                      options=options)
                 futures[future] = (spec, corner)
@@ -652,9 +747,8 @@ def characterize(specs, corners, netlists, out, jobs, options="", prefix=ROW_PRE
                 print(f"characterize: {spec.name} at {corner.name}: FAILED", flush=True)
                 continue
             results[(spec.name, corner.name)] = result
-            points = sum(len(arc.states) for arc in result.arcs) * len(result.index_1) * len(result.index_2)
-            print(f"characterize: {spec.name} at {corner.name}: {len(result.arcs)} arcs, {points} points, "
-                  f"{result.seconds:.1f} s", flush=True)
+            print(f"characterize: {spec.name} at {corner.name}: {run_summary(result)}, {result.seconds:.1f} s",
+                  flush=True)
     print(f"characterize: {len(futures)} ngspice starts, wall time {time.monotonic() - started:.1f} s", flush=True)
     if failures:
         raise CharacterizeError("\n".join(failures))
@@ -672,6 +766,15 @@ def characterize(specs, corners, netlists, out, jobs, options="", prefix=ROW_PRE
         partial.replace(path)
         print(f"characterize: wrote {path}", flush=True)
     return targets
+
+
+def run_summary(result):
+    if isinstance(result, FlipFlopResult):
+        figures = result.figures
+        return (f"{len(figures.delays)} delay points, {len(figures.constraints)} setup and hold points and "
+                f"{len(figures.pulses)} pulse widths in {figures.trials} trials")
+    points = sum(len(arc.states) for arc in result.arcs) * len(result.index_1) * len(result.index_2)
+    return f"{len(result.arcs)} arcs, {points} points"
 
 
 def main(argv=None):

@@ -111,6 +111,81 @@ def read_kit_indices(path, cell):
     return index_1, index_2
 
 
+def kit_cell(path, cell):
+    """Group of one cell of a kit Liberty file, read on its own."""
+    path = Path(path)
+    if not path.is_file():
+        raise LibertyError(f"{path}: no such Liberty file")
+    text = path.read_text()
+    start = text.find(f'cell ("{cell}")')
+    if start < 0:
+        raise LibertyError(f"{path}: no cell {cell}")
+    opening = text.find("{", start)
+    depth = 0
+    for position in range(opening, len(text)):
+        if text[position] == "{":
+            depth += 1
+        elif text[position] == "}":
+            depth -= 1
+            if depth == 0:
+                library = parse(f"library (kit) {{\n{text[start:position + 1]}\n}}\n", f"{path} cell {cell}")
+                return library.find("cell", cell)[0]
+    raise LibertyError(f"{path}: cell {cell} is not closed")
+
+
+def index_of(group, name, source):
+    try:
+        return [float(value) for value in group.complex[name][0][0].split(",")]
+    except (KeyError, IndexError, ValueError) as error:
+        raise LibertyError(f"{source}: {group.kind} has no readable {name}") from error
+
+
+def read_kit_constraint_indices(path, cell, clock="CLK", data="D"):
+    """Clock slews (index_1) and data slews (index_2) of a kit flip-flop's setup and hold tables, in ns.
+
+    Every setup and hold table and the clock's minimum pulse width must share them."""
+    group = kit_cell(path, cell)
+    source = f"{path} {cell}"
+    found = []
+    for pin, kinds in ((data, ("setup_rising", "hold_rising")), (clock, ("min_pulse_width",))):
+        pins = group.find("pin", pin)
+        if not pins:
+            raise LibertyError(f"{source}: no pin {pin}")
+        for kind in kinds:
+            timings = [timing for timing in pins[0].find("timing") if timing.attributes.get("timing_type") == kind]
+            if len(timings) != 1:
+                raise LibertyError(f"{source}: pin {pin} has {len(timings)} {kind} groups, not one")
+            for edge in ("rise_constraint", "fall_constraint"):
+                tables = timings[0].find(edge)
+                if len(tables) != 1:
+                    raise LibertyError(f"{source}: {pin} {kind} has no {edge}")
+                where = f"{source} {pin} {kind} {edge}"
+                index_2 = index_of(tables[0], "index_2", where) if kind != "min_pulse_width" else None
+                found.append((where, index_of(tables[0], "index_1", where), index_2))
+    clock_index = found[0][1]
+    data_index = found[0][2]
+    for where, index_1, index_2 in found:
+        if index_1 != clock_index or (index_2 is not None and index_2 != data_index):
+            raise LibertyError(f"{where}: its index differs from the setup table's")
+    return clock_index, data_index
+
+
+def read_kit_delay(path, cell, pin="Q"):
+    """Greatest cell_rise or cell_fall of a kit cell's output at its first slew and load, in ns."""
+    group = kit_cell(path, cell)
+    pins = group.find("pin", pin)
+    if not pins:
+        raise LibertyError(f"{path} {cell}: no pin {pin}")
+    values = []
+    for timing in pins[0].find("timing"):
+        for kind in ("cell_rise", "cell_fall"):
+            for table in timing.find(kind):
+                values.append(table_of(table).values[0][0])
+    if not values:
+        raise LibertyError(f"{path} {cell}: pin {pin} has no delay table")
+    return max(values)
+
+
 # table lookup
 
 @dataclasses.dataclass
@@ -255,9 +330,14 @@ def index_text(values):
 
 
 def write_table(lines, indent, kind, template, index_1, index_2, rows):
+    """A table group; with index_2 None, a one-dimensional table whose rows are one list of values."""
     pad = " " * indent
     lines.append(f'{pad}{kind} ("{template}") {{')
     lines.append(f'{pad}    index_1 ("{index_text(index_1)}");')
+    if index_2 is None:
+        lines.append(f'{pad}    values ("{index_text(rows)}");')
+        lines.append(f"{pad}}}")
+        return
     lines.append(f'{pad}    index_2 ("{index_text(index_2)}");')
     body = ", \\\n".join(f'{pad}        "{index_text(row)}"' for row in rows)
     lines.append(f"{pad}    values ( \\\n{body});")
