@@ -63,8 +63,7 @@ slice-bench: slice
 	  --cell ixora_dp10__gdif1_1 --schematic build/dp10/spice/ixora_dp10__gdif1_1.spice
 
 # Liberty at tt and ss from the extracted cells, and Verilog models from the tt Liberty
-# The flip-flop is left out until the characteriser has its clocked arcs.
-LIB_CELLS := ixora__inv_1 ixora__buf_1 ixora__nand2_1 ixora__nor2_1 ixora__a21oi_1 ixora__gdif1_1
+LIB_CELLS := ixora__inv_1 ixora__buf_1 ixora__nand2_1 ixora__nor2_1 ixora__a21oi_1 ixora__gdif1_1 ixora__dfxtp_1
 
 lib: cells cells/library.toml
 	$(call timed,lib,$(PYTHON) -m ixora.models.characterize --config signoff/ixora.toml --cells cells/library.toml \
