@@ -80,7 +80,7 @@ block: cells lib
 	rm -rf build/block
 	$(call timed,block,$(BLOCK_FLOW))
 	$(BLOCK_FLOW) elapsed
-	$(PYTHON) -m ixora.block_cells build/block/results/sky130hd/ixora_block/base/6_final.v --cells cells/library.toml
+	$(PYTHON) -m ixora.block_cells build/block/results/sky130hd/ixora_block/base/6_final.v --cells cells/library.toml --registers 16
 	IXORA_ROOT=$(CURDIR) sta -exit block/sta.tcl > build/block/sta.txt
 	@grep -E "^worst slack|period_min" build/block/sta.txt
 

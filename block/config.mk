@@ -13,9 +13,10 @@ export ADDITIONAL_LEFS = $(sort $(wildcard $(IXORA_ROOT)/build/hd/lef/*.lef))
 export ADDITIONAL_LIBS = $(IXORA_ROOT)/build/lib/ixora__tt_025C_1v80.lib
 export ADDITIONAL_GDS = $(sort $(wildcard $(IXORA_ROOT)/build/hd/gds/*.gds))
 
-# Keep every kit cell that holds logic out of the block, so that synthesis maps onto the row cells.
-# Buffers, clock buffers, delay buffers, ties, diodes, taps, fills, decaps and plain D flip-flops stay
-# usable, because repair_design, buffer_ports and clock-tree synthesis need buffers.
+# Keep every kit cell that holds logic or state out of the block, so that synthesis maps onto the row
+# cells and every register onto ixora__dfxtp_1. Buffers, clock buffers, delay buffers, ties, diodes,
+# taps, fills and decaps stay usable, because repair_design, buffer_ports and clock-tree synthesis need
+# buffers.
 export DONT_USE_CELLS = \
     sky130_fd_sc_hd__a2* sky130_fd_sc_hd__a3* sky130_fd_sc_hd__a4* sky130_fd_sc_hd__and* \
     sky130_fd_sc_hd__o2* sky130_fd_sc_hd__o3* sky130_fd_sc_hd__o4* sky130_fd_sc_hd__or* \
@@ -24,7 +25,7 @@ export DONT_USE_CELLS = \
     sky130_fd_sc_hd__mux* sky130_fd_sc_hd__maj3* sky130_fd_sc_hd__fa_* sky130_fd_sc_hd__fah* \
     sky130_fd_sc_hd__ha_* sky130_fd_sc_hd__ebufn* sky130_fd_sc_hd__einv* \
     sky130_fd_sc_hd__dlclkp* sky130_fd_sc_hd__sdlclkp* sky130_fd_sc_hd__dlr* sky130_fd_sc_hd__dlx* \
-    sky130_fd_sc_hd__edfx* sky130_fd_sc_hd__sedfx* sky130_fd_sc_hd__sdf* \
+    sky130_fd_sc_hd__df* sky130_fd_sc_hd__edfx* sky130_fd_sc_hd__sedfx* sky130_fd_sc_hd__sdf* \
     sky130_fd_sc_hd__macro_sparecell*
 
 # no kit adder cells

@@ -7,11 +7,12 @@ import sys
 import tomllib
 from pathlib import Path
 
-# kit cells that hold no logic the row library replaces
+# kit cells that hold no logic the row library replaces; flip-flops and latches are not among them
 KIT_ALLOWED = re.compile(
     r"^sky130_fd_sc_hd__(buf|bufbuf|clkbuf|clkdlybuf4s\d+|dlygate4sd\d|dlymetal6s\ds|conb|diode|tapvpwrvgnd"
-    r"|fill|decap|df[a-z]+)_\d+$")
+    r"|fill|decap)_\d+$")
 KIT_PREFIX = "sky130_fd_sc_hd__"
+FLIP_FLOP = "ixora__dfxtp_1"
 
 KEYWORDS = {"module", "endmodule", "input", "output", "inout", "wire", "reg", "assign", "supply0", "supply1"}
 INSTANCE = re.compile(r"^\s*([A-Za-z_][\w$]*)\s+(\\\S+|[A-Za-z_][\w$\[\]]*)\s*\(")
@@ -77,6 +78,7 @@ def main(argv=None):
     parser.add_argument("netlist")
     parser.add_argument("--top", default="ixora_block")
     parser.add_argument("--cells", default="cells/library.toml")
+    parser.add_argument("--registers", type=int, help="register bits of the RTL, each an ixora__dfxtp_1")
     args = parser.parse_args(argv)
     try:
         counts = read_cells(args.netlist, args.top)
@@ -87,6 +89,8 @@ def main(argv=None):
     for cell, count in sorted(counts.items()):
         print(f"block_cells: {count:5d} {cell}")
     found = problems(counts, own)
+    if args.registers is not None and counts[FLIP_FLOP] != args.registers:
+        found.append(f"{counts[FLIP_FLOP]} {FLIP_FLOP} for {args.registers} register bits")
     for problem in found:
         print(f"block_cells: {problem}", file=sys.stderr)
     print(f"block_cells: {sum(counts.values())} cells, {'FAIL' if found else 'pass'}")

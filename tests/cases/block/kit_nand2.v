@@ -5,7 +5,7 @@ module ixora_block (clk, a, y);
   output y;
   wire n1, n2, n3, n4, n5, n6, n7, lo;
 
-  sky130_fd_sc_hd__dfxtp_1 \a_q$_DFF_P_ (.CLK(clk), .D(a), .Q(n1));
+  ixora__dfxtp_1 \a_q$_DFF_P_ (.CLK(clk), .D(a), .Q(n1));
   sky130_fd_sc_hd__buf_4 input1 (.A(n1), .X(n2));
   sky130_fd_sc_hd__clkbuf_2 clkbuf_0_clk (.A(clk), .X(n7));
   sky130_fd_sc_hd__conb_1 tie (.LO(lo));
