@@ -58,13 +58,14 @@ def kit():
         header = liberty.read_kit_header(kit_liberty)
         spec = specs[FLIP_FLOP]
         indices = characterize.flip_flop_indices(kit_liberty, spec)
-        kit_delay = liberty.read_kit_delay(kit_liberty, spec.kit)
+        kit_timing = sequential.KitTiming(liberty.read_kit_delay(kit_liberty, spec.kit),
+                                          tuple(liberty.read_kit_transitions(kit_liberty, spec.kit)))
     except (characterize.CharacterizeError, liberty.LibertyError) as error:
         pytest.fail(str(error))
     print(f"sequential: tt is {corner}, clock slews {indices.clock_slews} ns, data slews {indices.data_slews} ns",
           flush=True)
     return dict(lib=lib, spinit=spinit, corner=corner, options=options, kit_liberty=kit_liberty, header=header,
-                spec=spec, indices=indices, kit_delay=kit_delay)
+                spec=spec, indices=indices, kit_timing=kit_timing)
 
 
 @pytest.fixture(scope="module")
@@ -104,7 +105,7 @@ def product_run(kit, netlist, ports, folder, selection, label):
 
 def sweep_deck(kit, netlist, ports):
     """The product's deck for one setup point, its bisection, and then a sweep of the same trial around it."""
-    plan = sequential.make_plan(kit["corner"].vdd, kit["header"], kit["indices"], kit["kit_delay"])
+    plan = sequential.make_plan(kit["corner"].vdd, kit["header"], kit["indices"], kit["kit_timing"])
     point = sequential.constraint_point(plan, kit["spec"], kit["header"], kit["indices"], *SWEEP_POINT)
     lines = sequential.deck_head(kit["spec"], kit["corner"], ports, netlist, kit["lib"], kit["options"])
     lines += point.preamble
@@ -534,7 +535,7 @@ def case_selection():
 
 def parse_case(kit, text):
     return sequential.parse_output(text, kit["spec"], kit["corner"].vdd, kit["header"], kit["indices"],
-                                   kit["kit_delay"], case_selection())
+                                   kit["kit_timing"], case_selection())
 
 
 def test_complete_output_case_reads(kit):
@@ -576,7 +577,8 @@ def test_garbled_result_line_fails(kit, old, new, message):
     ("B C setup rise 0 0 short 3.5E-10 3.41E-10 1e30 1.8", "passes at its short end"),
     ("B C hold fall 2 1 long 1e30 3.41E-10 1e30 0.0", "fails at its long end"),
     ("F P low 1 2 1e30 1e30 0.9", "reference clock-to-Q failed"),
-], ids=["storage", "short_end", "long_end", "reference"])
+    ("U delay fall 0 6 1.43", "Q is at 1.43 V, more than 2 % of VDD from its rail, before the measurement 'delay fall"),
+], ids=["storage", "short_end", "long_end", "reference", "q_unsettled"])
 def test_stop_line_names_the_point(kit, line, message):
     text = output_case().replace("END", line)
     with pytest.raises(sequential.SequentialError, match=message) as caught:

@@ -648,19 +648,20 @@ def characterize_flip_flop(spec, corner, netlist, ports, lib, spinit, kit_libert
     """One flip-flop at one corner in one ngspice run; indices replace the kit cell's, within them."""
     started = time.monotonic()
     indices = flip_flop_indices(kit_liberty, spec, indices)
-    kit_delay = liberty.read_kit_delay(kit_liberty, spec.kit, spec.output)
+    kit = sequential.KitTiming(liberty.read_kit_delay(kit_liberty, spec.kit, spec.output),
+                               tuple(liberty.read_kit_transitions(kit_liberty, spec.kit, spec.output)))
     missing = [node for node in spec.storage if node not in netlist_nets(netlist)]
     if missing:
         raise CharacterizeError(f"{spec.name}: netlist {netlist} has no storage node {', '.join(missing)}")
     try:
-        deck = sequential.write_deck(spec, corner, ports, Path(netlist).resolve(), lib, header, indices, kit_delay,
+        deck = sequential.write_deck(spec, corner, ports, Path(netlist).resolve(), lib, header, indices, kit,
                                      options=options, selection=selection)
     except sequential.SequentialError as error:
         raise CharacterizeError(f"{spec.name} at {corner.name}: {error}") from error
     completed = run_ngspice(folder, deck, spinit)
     tail = "\n".join(completed.stdout.splitlines()[-20:])
     try:
-        figures = sequential.parse_output(completed.stdout, spec, corner.vdd, header, indices, kit_delay, selection)
+        figures = sequential.parse_output(completed.stdout, spec, corner.vdd, header, indices, kit, selection)
     except sequential.SequentialError as error:
         message = f"{spec.name} at {corner.name}: {error}"
         if completed.returncode != 0:

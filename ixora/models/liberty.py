@@ -170,6 +170,19 @@ def read_kit_constraint_indices(path, cell, clock="CLK", data="D"):
     return clock_index, data_index
 
 
+def read_kit_transitions(path, cell, pin="Q"):
+    """Greatest rise or fall transition of a kit cell's output at its first slew, at each load, in ns."""
+    group = kit_cell(path, cell)
+    pins = group.find("pin", pin)
+    if not pins:
+        raise LibertyError(f"{path} {cell}: no pin {pin}")
+    rows = [table_of(table).values[0] for timing in pins[0].find("timing")
+            for kind in ("rise_transition", "fall_transition") for table in timing.find(kind)]
+    if not rows or any(len(row) != len(rows[0]) for row in rows):
+        raise LibertyError(f"{path} {cell}: pin {pin} has no transition tables of one size")
+    return [max(column) for column in zip(*rows)]
+
+
 def read_kit_delay(path, cell, pin="Q"):
     """Greatest cell_rise or cell_fall of a kit cell's output at its first slew and load, in ns."""
     group = kit_cell(path, cell)

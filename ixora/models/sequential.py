@@ -18,6 +18,11 @@ RESOLUTION = 0.5e-12
 # settling time of each lead-in phase, in clock-to-Q delays of the kit cell at its first slew and load
 SETTLE_FACTOR = 3.0
 
+# A delay point waits this many of the kit cell's output transitions at its load before its clock edge, so
+# that Q has reached its rail after the lead-in: with the lead-in alone, Q started its fall at tt into
+# 0.162 pF from 1.43 V.
+LOAD_SETTLE_FACTOR = 4.0
+
 # lead-in: CLK's first edge starts here (s), and a trial's first event follows the storage check by GAP
 LEAD = 0.1e-9
 GAP = 10e-12
@@ -32,6 +37,11 @@ WINDOW_MARGIN = 20e-12
 RETRY_GROWTH = 3.0
 TRIES = 4
 STEPS_PER_WINDOW = 500
+
+# A delay point caps its step at this share of Q's transition too, the one of the point a slew lower at the
+# same load, or the kit cell's in the first row: with 500 steps alone, the 20 % to 80 % time of Q rising at
+# ss after a 5 ns clock slew into 0.5 fF came out 17 % long against 3000 steps.
+EDGE_STEP_SHARE = 0.2
 
 # Constraint and pulse trials cap their step at half that share of the window: at tt with 10 ps slews the
 # bisected setup moved by under 0.5 ps against 500 and 2000 steps, and a trial took 30 % less time.
@@ -57,6 +67,7 @@ class Plan:
     vdd: float
     fast: float         # 0 to 100 % time of the lead-in's edges
     settle: float       # length of each lead-in phase
+    transitions: tuple  # the kit cell's output transition at each load
 
     @property
     def lead_end(self):
@@ -81,6 +92,12 @@ class Plan:
     def start(self):
         return self.check + GAP
 
+    def delay_check(self, j):
+        return self.check + LOAD_SETTLE_FACTOR * self.transitions[j]
+
+    def delay_start(self, j):
+        return self.start + LOAD_SETTLE_FACTOR * self.transitions[j]
+
 
 @dataclasses.dataclass
 class Selection:
@@ -100,6 +117,13 @@ class Selection:
     def wants(self, part, key):
         chosen = getattr(self, part)
         return chosen is None or key in chosen
+
+
+@dataclasses.dataclass(frozen=True)
+class KitTiming:
+    """The kit cell's clock-to-Q delay at its first slew and load, and its output transition at each load (ns)."""
+    delay: float
+    transitions: tuple
 
 
 @dataclasses.dataclass
@@ -163,11 +187,25 @@ def storage_check(plan, nodes, at, tag):
     return lines
 
 
-def run_window(tstop, steps=STEPS_PER_WINDOW):
-    """Transient to tstop (a vector name), with the step capped at a share of the window."""
-    return [f"let tmax = {tstop} / {steps}",
-            f'set tstop = "$&{tstop}"',
-            "tran $&tmax $tstop 0 $&tmax"]
+def output_check(plan, rail, at, tag):
+    """Stop the run unless Q is within SETTLED of VDD of its start rail before a measurement."""
+    return ["let qstart = -1",
+            f"meas tran qstart find v(q) at={at}",
+            f"if abs(qstart - {rail:.6g}) > {SETTLED * plan.vdd:.6g}",
+            f'  echo "U {tag} $&qstart"',
+            "  quit",
+            "end"]
+
+
+def run_window(tstop, steps=STEPS_PER_WINDOW, finest=None):
+    """Transient to tstop (a vector name), with the step capped at a share of the window, or at finest.
+
+    finest is an expression in seconds."""
+    lines = [f"let tmax = {tstop} / {steps}"]
+    if finest is not None:
+        lines += [f"let finest = {finest}", "if tmax > finest", "  let tmax = finest", "end"]
+    return lines + [f'set tstop = "$&{tstop}"',
+                    "tran $&tmax $tstop 0 $&tmax"]
 
 
 def judge_q(plan, q_edge, limit):
@@ -197,10 +235,10 @@ def judge_q(plan, q_edge, limit):
 
 # the deck
 
-def write_deck(spec, corner, ports, netlist, lib, header, indices, kit_delay, options="", selection=None):
-    """One ngspice deck for every figure of a flip-flop at one corner."""
+def write_deck(spec, corner, ports, netlist, lib, header, indices, kit, options="", selection=None):
+    """One ngspice deck for every figure of a flip-flop at one corner; kit is the kit cell's KitTiming."""
     selection = selection or Selection()
-    plan = make_plan(corner.vdd, header, indices, kit_delay)
+    plan = make_plan(corner.vdd, header, indices, kit)
     lines = deck_head(spec, corner, ports, netlist, lib, options)
     lines += leakage_lines(plan, spec, selection)
     lines += delay_lines(plan, spec, header, indices, selection)
@@ -249,9 +287,12 @@ def node_of(port):
     return port.lower()
 
 
-def make_plan(vdd, header, indices, kit_delay):
+def make_plan(vdd, header, indices, kit):
+    if len(kit.transitions) != len(indices.loads):
+        raise SequentialError(f"{len(kit.transitions)} kit transitions for {len(indices.loads)} loads")
     fast = liberty_ramp(indices.clock_slews[0], header, "rise")
-    return Plan(vdd, fast, SETTLE_FACTOR * kit_delay * 1e-9)
+    transitions = tuple(transition * 1e-9 for transition in kit.transitions)
+    return Plan(vdd, fast, SETTLE_FACTOR * kit.delay * 1e-9, transitions)
 
 
 def liberty_ramp(slew, header, edge):
@@ -300,38 +341,39 @@ def delay_lines(plan, spec, header, indices, selection):
                 (END, level(1 - old, vdd))]
         lines += [f"* CLK to Q {out_edge}", f"alter @vd[pwl] = {pwl(data)}"]
         for j in range(len(indices.loads)):
-            lines.append(f"set est{j} = {FIRST_GUESS:g}")
+            lines += [f"set est{j} = {FIRST_GUESS:g}", f"set edge{j} = {plan.transitions[j]:.6g}"]
         for i, slew in enumerate(indices.delay_slews):
             ramp = liberty_ramp(slew, header, "rise")
-            clock = lead_in(plan) + [(plan.start, 0), (plan.start + ramp, vdd), (END, vdd)]
-            lines.append(f"alter @vclk[pwl] = {pwl(clock)}")
             for j, load in enumerate(indices.loads):
                 if not selection.wants("delays", (out_edge, i, j)):
                     continue
+                start, check = plan.delay_start(j), plan.delay_check(j)
+                clock = lead_in(plan) + [(start, 0), (start + ramp, vdd), (END, vdd)]
+                lines.append(f"alter @vclk[pwl] = {pwl(clock)}")
                 if i == 0 and j > 0:
                     scale, previous = load / indices.loads[j - 1], f"$est{j - 1}"
                 else:
                     scale, previous = 1.0, f"$est{j}"
                 tag = f"{out_edge} {i} {j}"
                 lines += [f"alter @cload[capacitance] = {load * 1e-12:.6g}",
-                          f"let window = {plan.start + ramp + WINDOW_MARGIN:.10g} + {WINDOW_FACTOR * scale:.6g} * "
+                          f"let window = {start + ramp + WINDOW_MARGIN:.10g} + {WINDOW_FACTOR * scale:.6g} * "
                           f"{previous}",
                           'set window = "$&window"',
                           "set tries = 0",
                           "set ok = 0",
                           "while $ok = 0",
                           "  let window = $window"]
-                lines += ["  " + line for line in run_window("window")]
-                lines += ["  " + line for line in storage_check(plan, spec.storage, f"{plan.check:.10g}",
-                                                                  f"delay {tag}")]
+                lines += ["  " + line for line in run_window("window", finest=f"{EDGE_STEP_SHARE:g} * $edge{j}")]
+                lines += ["  " + line for line in storage_check(plan, spec.storage, f"{check:.10g}", f"delay {tag}")]
+                lines += ["  " + line for line in output_check(plan, level(old, vdd), f"{check:.10g}", f"delay {tag}")]
                 lines += ["  let tdel = 1e30",
                           "  let tslew = 1e30",
-                          f"  meas tran tdel trig v(clk) val={half:.6g} rise=1 td={plan.check:.10g} "
-                          f"targ v(q) val={half:.6g} {out_edge}=1 td={plan.check:.10g}",
-                          f"  meas tran tslew trig v(q) val={first:.6g} {out_edge}=1 td={plan.check:.10g} "
-                          f"targ v(q) val={second:.6g} {out_edge}=1 td={plan.check:.10g}",
-                          f"  meas tran qsupply integ i(vpwr) from={plan.start:.10g}",
-                          f"  meas tran vstart find v(q) at={plan.start:.10g}",
+                          f"  meas tran tdel trig v(clk) val={half:.6g} rise=1 td={check:.10g} "
+                          f"targ v(q) val={half:.6g} {out_edge}=1 td={check:.10g}",
+                          f"  meas tran tslew trig v(q) val={first:.6g} {out_edge}=1 td={check:.10g} "
+                          f"targ v(q) val={second:.6g} {out_edge}=1 td={check:.10g}",
+                          f"  meas tran qsupply integ i(vpwr) from={start:.10g}",
+                          f"  meas tran vstart find v(q) at={start:.10g}",
                           "  let vend = v(q)[length(v(q)) - 1]",
                           "  let ok = 0",
                           f"  if tdel < 1e29 & tslew < 1e29 & abs(vend - {rail:.6g}) < {SETTLED * vdd:.6g}",
@@ -342,6 +384,7 @@ def delay_lines(plan, spec, header, indices, selection):
                           "  if $ok = 1",
                           "    let next = tdel + tslew",
                           f'    set est{j} = "$&next"',
+                          f'    set edge{j} = "$&tslew"',
                           "  else",
                           "    let tries = $tries + 1",
                           '    set tries = "$&tries"',
@@ -374,6 +417,7 @@ def clock_power_lines(plan, spec, header, indices, selection):
                       f"let tstop = {stop:.10g}"]
             lines += run_window("tstop")
             lines += storage_check(plan, spec.storage, f"{plan.check:.10g}", f"clock power {bit} {i}")
+            lines += output_check(plan, level(bit, vdd), f"{plan.check:.10g}", f"clock power {bit} {i}")
             lines += edge_integrals(first, second, stop, "vclk")
             lines += [f'echo "K {bit} {i} $&qsupply1 $&qpin1 $&qsupply2 $&qpin2 $&vq"', "destroy all"]
     return lines
@@ -399,6 +443,7 @@ def data_power_lines(plan, spec, header, indices, selection):
                       f"let tstop = {stop:.10g}"]
             lines += run_window("tstop")
             lines += storage_check(plan, spec.storage, f"{plan.check:.10g}", f"data power {c} {q} {i}")
+            lines += output_check(plan, level(q, vdd), f"{plan.check:.10g}", f"data power {c} {q} {i}")
             lines += edge_integrals(first, second, stop, "vd")
             lines += [f'echo "E {c} {q} {i} $&qsupply1 $&qpin1 $&qsupply2 $&qpin2 $&vq"', "destroy all"]
     return lines
@@ -474,6 +519,7 @@ def pulse_lines(plan, spec, header, indices, selection):
                 body.append(f"let tstop = tback + 4 * $tref + {WINDOW_MARGIN:.10g}")
             body += run_window("tstop", TRIAL_STEPS)
             body += storage_check(plan, spec.storage, f"{plan.check:.10g}", f"pulse {tag}")
+            body += output_check(plan, level(q_old, vdd), f"{plan.check:.10g}", f"pulse {tag}")
             body += judge_q(plan, q_edge, limit)
             body += ['set trial = "$&width"', "destroy all"]
             return body
@@ -524,11 +570,11 @@ def constraint_point(plan, spec, header, indices, kind, edge, i, j):
     before, after = (0, 1) if edge == "rise" else (1, 0)
     if kind == "setup":
         # D takes the new value before the edge, and Q follows it
-        q_edge = edge
+        q_edge, q_old = edge, before
         head = [(0, level(before, vdd))]
     else:
         # D holds the value that Q takes until after the edge; the lead-in stores the other one
-        q_edge = "fall" if edge == "rise" else "rise"
+        q_edge, q_old = ("fall" if edge == "rise" else "rise"), after
         head = [(0, level(after, vdd)), (plan.pre, level(after, vdd)), (plan.pre + plan.fast, level(before, vdd))]
     data = head + [("$&dstart", level(before, vdd)), ("$&dend", level(after, vdd)), (END, level(after, vdd))]
     tag = f"{kind} {edge} {i} {j}"
@@ -555,6 +601,7 @@ def constraint_point(plan, spec, header, indices, kind, edge, i, j):
                          "end"]
         body += run_window("tstop", TRIAL_STEPS)
         body += storage_check(plan, spec.storage, f"{plan.check:.10g}", tag)
+        body += output_check(plan, level(q_old, vdd), f"{plan.check:.10g}", tag)
         body += judge_q(plan, q_edge, limit)
         body += ['set trial = "$&offset"', "destroy all"]
         return body
@@ -645,6 +692,9 @@ def read_lines(text, indices):
             tag, node, value = " ".join(rest[:-2]), rest[-2], rest[-1]
             raise SequentialError(f"storage node {node} is at {value} V, more than {RAIL_SHARE * 100:g} % of VDD from "
                                   f"either rail, before the measurement '{tag}'")
+        if letter == "U" and len(rest) >= 2:
+            raise SequentialError(f"Q is at {rest[-1]} V, more than {SETTLED * 100:g} % of VDD from its rail, before "
+                                  f"the measurement '{' '.join(rest[:-1])}'")
         if letter in ("F", "B") and len(rest) >= 2 and rest[0] in ("C", "P"):
             kind = rest[0]
             try:
@@ -680,10 +730,10 @@ def read_lines(text, indices):
     return found, ended
 
 
-def parse_output(text, spec, vdd, header, indices, kit_delay, selection=None):
+def parse_output(text, spec, vdd, header, indices, kit, selection=None):
     """Figures of a flip-flop deck's standard output; every selected point must have its line."""
     selection = selection or Selection()
-    plan = make_plan(vdd, header, indices, kit_delay)
+    plan = make_plan(vdd, header, indices, kit)
     found, ended = read_lines(text, indices)
 
     def take(letter, key, where, count):
@@ -725,7 +775,7 @@ def parse_output(text, spec, vdd, header, indices, kit_delay, selection=None):
         ramp = liberty_ramp(indices.delay_slews[i], header, "rise")
         before, after = static(f"0{new}{1 - new}", where), static(f"1{new}{new}", where)
         middle = ramp / 2
-        static_charge = before[0] * middle + after[0] * (window - plan.start - middle)
+        static_charge = before[0] * middle + after[0] * (window - plan.delay_start(j) - middle)
         energy = -vdd * (supply - static_charge)
         if out_edge == "rise":
             energy -= indices.loads[j] * 1e-12 * vdd * (v_end - v_start)
