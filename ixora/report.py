@@ -4,15 +4,17 @@ import argparse
 import concurrent.futures
 import dataclasses
 import datetime
+import itertools
 import os
 import re
 import subprocess
 import sys
+import time
 import tomllib
 from pathlib import Path
 
 from ixora.layout import pin_access
-from ixora.models import characterize, liberty, liberty_writer, verilog
+from ixora.models import characterize, liberty, liberty_writer, sequential, verilog
 
 GENERATOR = "ixora/report.py (make report)"
 
@@ -37,9 +39,28 @@ RETARGET_LINE = re.compile(r"retarget: (\S+) width (\d+\.\d+) um, compaction bou
 # LEF sizes are on the 0.005 um grid
 SIZE_TOLERANCE = 0.0005
 
-# sequential cells, compared by their layout and schematic only until they have a Liberty
+# sequential cells, each beside its kit cell by layout, schematic and timing at the report point
 SEQUENTIAL = [("ixora__dfxtp_1", "sky130_fd_sc_hd__dfxtp_1", ("CLK", "D"))]
 SPECIAL_MODEL = "sky130_fd_pr__special_nfet_01v8"
+
+# Storage nodes of the kit's dfxtp_1 as they are named in the netlist that `signoff extract` writes for it:
+# the master latch's node a_466_413 and its inverter's output a_634_159, and the slave latch's node a_891_413
+# and its inverter's output a_1059_315, which drives Q's inverter.
+KIT_STORAGE = {"sky130_fd_sc_hd__dfxtp_1": ("a_466_413", "a_634_159", "a_891_413", "a_1059_315")}
+
+# a flip-flop's timing figures: CLK to Q by Q's edge, setup and hold by D's edge
+TIMING_FIGURES = [("delay", "rise"), ("delay", "fall"), ("setup", "rise"), ("setup", "fall"), ("hold", "rise"),
+                  ("hold", "fall")]
+
+# the characteriser runs every setup and hold at the first load of its index
+CONSTRAINT_LOAD = 0
+
+# the kit reference of the constraint method, at this corner, split over this many ngspice processes
+REFERENCE_CORNER = "tt"
+REFERENCE_PROCESSES = 3
+
+# a kit table point agrees with the method when the printed difference is at most this
+REFERENCE_WITHIN_PS = 20.0
 
 
 class ReportError(Exception):
@@ -76,6 +97,30 @@ class Sequential:
 
 
 @dataclasses.dataclass
+class ReferencePoint:
+    kind: str               # setup or hold
+    edge: str               # D's edge
+    clock_slew: float       # ns
+    data_slew: float        # ns
+    measured: float         # s
+    kit: float              # s, the kit's table
+
+    @property
+    def difference(self):
+        return self.measured - self.kit
+
+
+@dataclasses.dataclass
+class Reference:
+    cell: str
+    corner: str
+    load: float             # pF, at which the constraints ran
+    points: list            # ReferencePoint, in the kit table's order
+    processes: int
+    seconds: float          # wall time of the processes
+
+
+@dataclasses.dataclass
 class Retargeted:
     cell: str
     width: float            # um
@@ -103,8 +148,11 @@ def kit_root():
 
 
 def read_pairs(library):
+    """The combinational cells and their kit cells; the flip-flops have a section of their own."""
     pairs = []
     for entry in tomllib.loads(Path(library).read_text()).get("cell", []):
+        if "clocked_on" in entry:
+            continue
         pairs.append(Pair(entry["name"], entry["kit"], entry.get("kit_pins", {})))
     return pairs
 
@@ -311,12 +359,55 @@ def sequential_shortfalls(cells):
     return found
 
 
-def sequential_section(cells, own_lef, own_gds, command, today, commit):
+def figure_text(kind, edge):
+    if kind == "delay":
+        return f"CLK to Q {edge}"
+    return f"{kind} of D {edge}"
+
+
+def timing_rows(cells, timing, corners):
+    """Own / kit timing of each flip-flop at each corner; CLK to Q with its ratio."""
+    header = ["Cell", "Kit cell", "Corner", "CLK to Q, Q rise (ps)", "CLK to Q, Q fall (ps)", "Setup, D rise (ps)",
+              "Setup, D fall (ps)", "Hold, D rise (ps)", "Hold, D fall (ps)"]
+    rows = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    for cell in cells:
+        for corner in corners:
+            own, kit = timing[(cell.own, corner)], timing[(cell.kit, corner)]
+            items = [cell.own, cell.kit, corner]
+            for figure in TIMING_FIGURES:
+                text = f"{own[figure] * 1e12:.1f} / {kit[figure] * 1e12:.1f}"
+
+                # Setup and hold have no ratio, because either can be negative.
+                if figure[0] == "delay":
+                    text += f" ({ratio(own[figure], kit[figure])})"
+                items.append(text)
+            rows.append("| " + " | ".join(items) + " |")
+    return rows
+
+
+def timing_shortfalls(cells, timing, corners):
+    """Each timing figure in which an own flip-flop is slower than its kit cell.
+
+    A longer setup or hold asks more of the path into D, so for them too the greater value is the slower."""
+    found = []
+    for cell in cells:
+        for corner in corners:
+            own, kit = timing[(cell.own, corner)], timing[(cell.kit, corner)]
+            for figure in TIMING_FIGURES:
+                if own[figure] > kit[figure]:
+                    found.append(f"{cell.own}: {figure_text(*figure)}, {own[figure] * 1e12:.1f} ps against "
+                                 f"{kit[figure] * 1e12:.1f} ps of {cell.kit} at {corner}")
+    return found
+
+
+def sequential_section(cells, own_lef, own_gds, timing, loads, command, today, commit):
+    """The flip-flops' size and timing beside the kit's; loads give each corner's (constraint, delay) load in pF."""
+    corners = list(loads)
+    storage = ", ".join(f"{cell.kit}: {', '.join(KIT_STORAGE[cell.kit])}" for cell in cells)
     lines = ["## Flip-flop beside the kit's", "",
-             f"{', '.join(cell.own for cell in cells)} has no Liberty yet, because the characteriser has no "
-             f"clocked arcs yet, so no delay, energy or leakage is given for it and it is not simulated here. "
-             f"Its layout and schematic are compared with the kit cell's. Figures are own / kit, with the ratio "
-             f"own / kit in parentheses.", ""]
+             f"{', '.join(cell.own for cell in cells)} is compared with the kit's cell by its layout and schematic "
+             f"and by its timing at the report point. Figures are own / kit, with the ratio own / kit in "
+             f"parentheses.", ""]
     lines += sequential_rows(cells)
     lines += ["",
               f"Width and area are the LEF's SIZE, read for the own cell from {own_lef}, which the `make cells` "
@@ -326,8 +417,65 @@ def sequential_section(cells, own_lef, own_gds, command, today, commit):
               f"It counts li1 only, and the flip-flop's own met1 straps cover some of those tracks, as its "
               f"datasheet states. "
               f"The own cell's pins are counted in both its LEF and its GDS ({own_gds}), and the report refuses "
-              f"the cell when the two counts differ. The table was made by `{command}` on {today} at commit "
-              f"{commit}.", ""]
+              f"the cell when the two counts differ.", ""]
+    lines += timing_rows(cells, timing, corners)
+    constraint_loads = ", ".join(f"{loads[corner][0] * 1e3:.2f} fF at {corner}" for corner in corners)
+    delay_loads = ", ".join(f"{loads[corner][1] * 1e3:.2f} fF at {corner}" for corner in corners)
+    lines += ["",
+              f"Both cells are extracted by `signoff extract` and simulated by the flip-flop characteriser, one "
+              f"ngspice run per cell and corner. CLK to Q runs from CLK's rising 50 % point to Q's, at a clock "
+              f"slew of {SLEW_NS:g} ns into the A inputs of {FANOUT} {LOAD_CELL} ({delay_loads}), the load of the "
+              f"summaries. Setup and hold of D, for a rising and a falling D, are the shortest offsets of D's 50 % "
+              f"point from CLK's at which Q's delay is at most {sequential.PUSH_OUT * 100:g} % longer than with D "
+              f"long settled (the kit's violation_delay_degrade_pct), bisected at a clock and data slew of "
+              f"{SLEW_NS:g} ns. Their load is the one at which the characteriser runs every setup and hold, the "
+              f"first load of the kit's index ({constraint_loads}). The kit cell's storage nodes, which the "
+              f"characteriser holds at a rail before each measurement, are named as in its extracted netlist "
+              f"({storage}). The characteriser's netlist check refuses the model {SPECIAL_MODEL}, so the kit "
+              f"cell's extracted netlist is held to the ports of the kit's netlist only. "
+              f"The tables were made by `{command}` on {today} at commit {commit}.", ""]
+    return lines
+
+
+def reference_rows(reference):
+    rows = ["| Constraint | D edge | Clock slew (ns) | Data slew (ns) | This method (ps) | Kit table (ps) "
+            "| Difference (ps) |",
+            "|---|---|---|---|---|---|---|"]
+    for point in reference.points:
+        rows.append(f"| {point.kind} | {point.edge} | {point.clock_slew:g} | {point.data_slew:g} "
+                    f"| {point.measured * 1e12:.1f} | {point.kit * 1e12:.1f} | {point.difference * 1e12:+.1f} |")
+    return rows
+
+
+def agreement(points, within_ps=REFERENCE_WITHIN_PS):
+    """How many points differ by at most within_ps, and the point of the largest difference in size.
+
+    Count on the difference as printed, to 0.1 ps, so that the count agrees with the table."""
+    if not points:
+        raise ReportError("no reference point to compare")
+    count = sum(1 for point in points if round(abs(point.difference) * 1e12, 1) <= within_ps)
+    largest = max(points, key=lambda point: abs(point.difference))
+    return count, largest
+
+
+def reference_section(reference, command, today, commit):
+    count, largest = agreement(reference.points)
+    lines = [f"## Setup and hold of the kit's {reference.cell.removeprefix(KIT + '__')} by this method", "",
+             f"The characteriser that gives the flip-flop's setup and hold was also run on {reference.cell}, "
+             f"extracted by `signoff extract`, at every point of the kit's {reference.corner} setup and hold "
+             f"tables (clock slew by data slew) at the load of {reference.load * 1e3:.2f} fF. Each value stands "
+             f"beside the kit's own Liberty value, and the difference is this method's less the kit's. It is a "
+             f"figure for reading the method by, and the report does not fail on its size.", ""]
+    lines += reference_rows(reference)
+    lines += ["",
+              f"{count} of {len(reference.points)} points lie within {REFERENCE_WITHIN_PS:g} ps of the kit's table, "
+              f"and the largest difference is {largest.difference * 1e12:+.1f} ps ({largest.kind} of D "
+              f"{largest.edge} at a clock slew of {largest.clock_slew:g} ns and a data slew of "
+              f"{largest.data_slew:g} ns).",
+              "",
+              f"The {len(reference.points)} points ran in {reference.processes} ngspice processes at once, each "
+              f"with a share of them, and took {reference.seconds:.0f} s of wall time. They were run by "
+              f"`{command}` on {today} at commit {commit}.", ""]
     return lines
 
 
@@ -619,6 +767,205 @@ def measure_slice(names, corners, out, jobs, config, liberty_folder, lef_folder,
     return figures, loads
 
 
+# flip-flops at the report point, and the kit reference of the constraint method
+
+def flip_flop_specs(library, kit_spice):
+    """The own flip-flops of SEQUENTIAL from the cell list, each with a spec of its kit cell."""
+    own = {spec.name: spec for spec in characterize.read_cells(library)}
+    pairs = []
+    for name, kit, _ in SEQUENTIAL:
+        spec = own.get(name)
+        if spec is None or not spec.sequential:
+            raise ReportError(f"{library} has no flip-flop {name}")
+        if spec.kit != kit:
+            raise ReportError(f"{library} compares {name} with {spec.kit}, not {kit}")
+        if kit not in KIT_STORAGE:
+            raise ReportError(f"{kit}: no storage nodes named for the kit cell")
+        kit_spec = dataclasses.replace(spec, name=kit, kit=kit, storage=KIT_STORAGE[kit], schematic=Path(kit_spice),
+                                       lef=None)
+        pairs.append((spec, kit_spec))
+    return pairs
+
+
+def kit_flip_flop_ports(netlist, cell, kit_spice):
+    """Ports of a kit flip-flop's extracted netlist, which must be those of the kit's netlist.
+
+    The characteriser's netlist check refuses the model special_nfet_01v8, which four devices of the kit's
+    dfxtp_1 use, so only the ports are checked here."""
+    ports = characterize.subckt_ports(Path(netlist), cell)
+    expected = characterize.subckt_ports(Path(kit_spice), cell)
+    if ports != expected:
+        raise ReportError(f"{cell}: extracted netlist {netlist} has the ports {' '.join(ports)}, "
+                          f"not {' '.join(expected)}")
+    return ports
+
+
+def point_indices(kit_liberty, kit, load):
+    """Indices of a flip-flop's report point, and the position of the report's load (pF) in their loads.
+
+    The characteriser refuses a load index of another length than the kit's, and waits for Q and caps its
+    step by the kit cell's output transition at the same position of the kit's index. The report's load
+    therefore takes the place of the kit's nearest load, past the first, at which every setup and hold runs."""
+    _, loads = liberty.read_kit_indices(kit_liberty, kit)
+    position = min(range(1, len(loads)), key=lambda j: abs(loads[j] - load))
+    values = loads[:position] + [load] + loads[position + 1:]
+    if values != sorted(values) or len(set(values)) != len(values):
+        raise ReportError(f"{kit}: the report's load {load:g} pF does not fit into the kit's load index "
+                          f"{', '.join(f'{value:g}' for value in loads)}")
+    return sequential.Indices([SLEW_NS], values, [SLEW_NS], [SLEW_NS]), position
+
+
+def point_selection(position, constraints=True):
+    """CLK to Q into the report's load, and setup and hold at the first slews; every leakage state, which
+    the delay points' energy reads."""
+    delays = {(edge, 0, position) for edge in sequential.EDGES}
+    kept = {(kind, edge, 0, 0) for kind in sequential.KINDS for edge in sequential.EDGES} if constraints else set()
+    return sequential.Selection.only(leakage=None, delays=delays, constraints=kept)
+
+
+def point_timing(figures, position, where):
+    """The figures of TIMING_FIGURES from a report point's run, in s."""
+    timing = {}
+    for kind, edge in TIMING_FIGURES:
+        if kind == "delay":
+            value = figures.delays.get((edge, 0, position))
+            value = value[0] if value is not None else None
+        else:
+            value = figures.constraints.get((kind, edge, 0, 0))
+        if value is None:
+            raise ReportError(f"{where}: the run gave no {figure_text(kind, edge)}")
+        timing[(kind, edge)] = value
+    return timing
+
+
+def flip_flop_point(spec, corner, netlist, ports, load, headers, lib, spinit, options, folder, constraints=True):
+    """One flip-flop at one corner at the report point, in one ngspice run; its result and the position of
+    the report's load."""
+    kit_liberty, header = headers[corner.name]
+    indices, position = point_indices(kit_liberty, spec.kit, load)
+    result = characterize.characterize_flip_flop(spec, corner, netlist, ports, lib, spinit, kit_liberty, header,
+                                                 folder, options=options,
+                                                 selection=point_selection(position, constraints), indices=indices)
+    return result, position
+
+
+def kit_constraint_tables(path, cell, data="D"):
+    """The kit cell's setup and hold tables of D against CLK rising, by (kind, D edge), in ns."""
+    try:
+        group = liberty.kit_cell(path, cell)
+    except liberty.LibertyError as error:
+        raise ReportError(str(error)) from None
+    pins = group.find("pin", data)
+    if not pins:
+        raise ReportError(f"{path} {cell}: no pin {data}")
+    tables = {}
+    for kind in sequential.KINDS:
+        timings = [timing for timing in pins[0].find("timing") if timing.attributes.get("timing_type") == f"{kind}_rising"]
+        if len(timings) != 1:
+            raise ReportError(f"{path} {cell}: pin {data} has {len(timings)} {kind}_rising groups, not one")
+        for edge in sequential.EDGES:
+            found = timings[0].find(f"{edge}_constraint")
+            if len(found) != 1:
+                raise ReportError(f"{path} {cell}: {kind}_rising of {data} has no {edge}_constraint")
+            try:
+                tables[(kind, edge)] = liberty.table_of(found[0])
+            except liberty.LibertyError as error:
+                raise ReportError(f"{path} {cell}: {kind}_rising {edge}_constraint: {error}") from None
+    return tables
+
+
+def reference_points(measured, tables):
+    """Every point of the kit's tables beside the value measured there; measured is keyed by
+    (kind, D edge, clock slew, data slew) in ns and holds seconds."""
+    points = []
+    for (kind, edge), table in tables.items():
+        for i, clock_slew in enumerate(table.index_1):
+            for j, data_slew in enumerate(table.index_2):
+                value = measured.get((kind, edge, clock_slew, data_slew))
+                if value is None:
+                    raise ReportError(f"no measured {kind} of D {edge} at a clock slew of {clock_slew:g} ns and a "
+                                      f"data slew of {data_slew:g} ns, a point of the kit's table")
+                points.append(ReferencePoint(kind, edge, clock_slew, data_slew, value, table.values[i][j] * 1e-9))
+    return points
+
+
+def reference_selections(indices, count=REFERENCE_PROCESSES):
+    """Every setup and hold point of the indices over count selections, dealt by the sum of its slew
+    positions, so that each process gets a share of the slow clock and data slews."""
+    parts = [set() for _ in range(count)]
+    for kind, edge, i, j in itertools.product(sequential.KINDS, sequential.EDGES, range(len(indices.clock_slews)),
+                                              range(len(indices.data_slews))):
+        parts[(i + j) % count].add((kind, edge, i, j))
+    return [sequential.Selection.only(constraints=part) for part in parts]
+
+
+def measure_reference(spec, corner, netlist, ports, headers, lib, spinit, options, folder, jobs):
+    """The kit flip-flop's setup and hold at every point of its constraint tables, over a few processes."""
+    kit_liberty, header = headers[corner.name]
+    indices = characterize.flip_flop_indices(kit_liberty, spec)
+    selections = reference_selections(indices)
+    started = time.monotonic()
+    measured = {}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=min(jobs, len(selections))) as pool:
+        futures = [pool.submit(characterize.characterize_flip_flop, spec, corner, netlist, ports, lib, spinit,
+                               kit_liberty, header, folder / f"part{k}", options=options, selection=selection)
+                   for k, selection in enumerate(selections)]
+        for k, future in enumerate(futures):
+            result = future.result()
+            for (kind, edge, i, j), value in result.figures.constraints.items():
+                measured[(kind, edge, result.indices.clock_slews[i], result.indices.data_slews[j])] = value
+            print(f"report: {spec.name} reference part {k} at {corner.name}: {len(result.figures.constraints)} "
+                  f"points in {result.figures.trials} trials, {result.seconds:.1f} s", flush=True)
+    seconds = time.monotonic() - started
+    points = reference_points(measured, kit_constraint_tables(kit_liberty, spec.kit))
+    return Reference(spec.name, corner.name, indices.loads[0], points, len(selections), seconds)
+
+
+def measure_flip_flops(corners, out, jobs, config, loads, library="cells/library.toml"):
+    """Each flip-flop and its kit cell at the report point at every corner, and the kit reference."""
+    lib, spinit, kit_folder = characterize.kit_paths()
+    kit_spice = kit_root() / "spice" / f"{KIT}.spice"
+    options = characterize.read_spice_options(config)
+    pairs = flip_flop_specs(library, kit_spice)
+
+    # extract the own and kit flip-flops alike, and check their ports before any simulation
+    netlists = characterize.extract(config, [spec.name for pair in pairs for spec in pair], out)
+    ports = {}
+    for own, kit in pairs:
+        ports[own.name] = characterize.check_netlist(netlists / f"{own.name}.spice", own.name,
+                                                     characterize.subckt_ports(own.schematic, own.name))
+        ports[kit.name] = kit_flip_flop_ports(netlists / f"{kit.name}.spice", kit.name, kit_spice)
+    headers = kit_headers(corners, kit_folder)
+
+    # the report point of every cell at every corner
+    timing = {}
+    point_loads = {}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = {}
+        for corner in corners:
+            for spec in (spec for pair in pairs for spec in pair):
+                future = pool.submit(flip_flop_point, spec, corner, netlists / f"{spec.name}.spice", ports[spec.name],
+                                     loads[corner.name], headers, lib, spinit, options,
+                                     out / "work" / corner.name / spec.name)
+                futures[future] = (spec, corner)
+        for future in concurrent.futures.as_completed(futures):
+            spec, corner = futures[future]
+            result, position = future.result()
+            where = f"{spec.name} at {corner.name}"
+            timing[(spec.name, corner.name)] = point_timing(result.figures, position, where)
+            point_loads[corner.name] = (result.indices.loads[CONSTRAINT_LOAD], result.indices.loads[position])
+            print(f"report: {where} done, {result.figures.trials} trials, {result.seconds:.1f} s", flush=True)
+
+    # the kit reference, once the report points have freed the processes
+    corner = next((corner for corner in corners if corner.name == REFERENCE_CORNER), None)
+    if corner is None:
+        raise ReportError(f"no corner {REFERENCE_CORNER} for the kit reference")
+    references = [measure_reference(kit, corner, netlists / f"{kit.name}.spice", ports[kit.name], headers, lib, spinit,
+                                     options, out / "work" / corner.name / f"{kit.name}_reference", jobs)
+                  for _, kit in pairs]
+    return timing, {corner.name: point_loads[corner.name] for corner in corners}, references
+
+
 def slice_rows(cells, figures, corners):
     """Slice / row figures of each slice cell, with the ratio slice / row."""
     header = ["Cell", "Width (um)", "Area (um2)", "Goal area (um2)", "Compaction bound (um)", "Retarget time (s)"]
@@ -681,7 +1028,16 @@ def slice_section(cells, figures, loads, log, corners):
     return lines
 
 
-def document(pairs, figures, loads, driven, corners, command, commit, slice_parts, sequential_parts):
+def pending_rows(path, prefix):
+    """Rows of a pending list whose key starts with prefix."""
+    path = Path(path)
+    if not path.is_file():
+        raise ReportError(f"{path}: no pending list")
+    return [line for line in path.read_text().splitlines() if line.startswith(prefix)]
+
+
+def document(pairs, figures, loads, driven, corners, command, commit, slice_parts, sequential_parts,
+             pending="signoff/pending"):
     today = datetime.date.today().isoformat()
     first = corners[0]
     lines = [f"<!-- Generated by {GENERATOR}; do not edit. -->",
@@ -732,18 +1088,29 @@ def document(pairs, figures, loads, driven, corners, command, commit, slice_part
     lines += ["", "## Kit cells with no own cell yet", ""]
     lines += kit_only_rows(figures, [corner.name for corner in corners])
     lines += [""]
-    lines += sequential_section(*sequential_parts, command, today, commit)
+    cells, own_lef, own_gds, timing, point_loads, references = sequential_parts
+    lines += sequential_section(cells, own_lef, own_gds, timing, point_loads, command, today, commit)
+    for reference in references:
+        lines += reference_section(reference, command, today, commit)
     found = shortfalls(pairs, figures, [corner.name for corner in corners])
-    found += sequential_shortfalls(sequential_parts[0])
+    found += sequential_shortfalls(cells)
+    late = timing_shortfalls(cells, timing, list(point_loads))
     lines += ["## Where the row cells fall short", ""]
-    lines += [f"- {item}" for item in found] or ["- none"]
-    lines += ["", "Each of these stands in signoff/pending as a goal not met.", ""]
+    lines += [f"- {item}" for item in found + late] or ["- none"]
+    lines += ["", "Each shortfall of area or of a combinational cell's delay stands in signoff/pending as a goal not "
+              "met."]
+    unlisted = [cell.own for cell in cells if not pending_rows(pending, f"goal:report:{cell.own}/")]
+    if late and unlisted:
+        lines[-1] += f" signoff/pending has no goal:report row for the timing of {', '.join(unlisted)}."
+    lines.append("")
     lines += slice_section(*slice_parts, corners)
     lines += ["## What was not run", "",
               "Only the tt and ss corners are compared. " +
               " ".join(f"{kit} is characterised but has no own cell beside it ({reason})."
                        for kit, reason in KIT_ONLY.items()) +
-              " The flip-flop is not simulated, because it has no Liberty yet."
+              " The flip-flops are compared by CLK to Q, setup and hold at one point, not by energy, leakage or "
+              "pulse width, and the kit reference of the setup and hold method is run at "
+              f"{REFERENCE_CORNER} only."
               " Delays are read at one point, not over the tables, and energy is not split by side state. Pin "
               "access is counted by the stated definition only; OpenROAD's own pin-access analysis was not run on "
               "the cells. The slice cells are compared with their row cells only, not with the kit's cells, their "
@@ -801,6 +1168,14 @@ def main(argv=None):
                   f"{cell.special[1]} {SPECIAL_MODEL}", flush=True)
 
         figures, loads, driven = measure(pairs, corners, out, args.jobs, args.config, args.liberty)
+        timing, point_loads, references = measure_flip_flops(corners, out / "dff", args.jobs, args.config, loads,
+                                                             args.library)
+        for reference in references:
+            count, largest = agreement(reference.points)
+            print(f"report: {reference.cell} reference at {reference.corner}: {count} of {len(reference.points)} "
+                  f"points within {REFERENCE_WITHIN_PS:g} ps of the kit's table, largest difference "
+                  f"{largest.difference * 1e12:+.1f} ps, {reference.processes} processes, {reference.seconds:.1f} s",
+                  flush=True)
         slice_figures, slice_loads = measure_slice(names, corners, out / "dp10", args.jobs, args.slice_config,
                                                    args.slice_liberty, args.slice_lef, args.library)
         figures.update(slice_figures)
@@ -809,7 +1184,7 @@ def main(argv=None):
                                 text=True).stdout.strip() or "unknown"
         text, found = document(pairs, figures, loads, driven, corners, "make report", commit,
                                (cells, figures, slice_loads, args.slice_log),
-                               (sequential, args.row_lef, args.row_gds))
+                               (sequential, args.row_lef, args.row_gds, timing, point_loads, references))
     except (ReportError, characterize.CharacterizeError, liberty.LibertyError, pin_access.PinAccessError) as error:
         print(f"report: {error}", file=sys.stderr)
         return 1

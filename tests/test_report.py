@@ -1,6 +1,7 @@
 # Comparison report tests
 
 import contextlib
+import itertools
 import json
 import math
 import re
@@ -10,7 +11,7 @@ import pytest
 
 from ixora import report
 from ixora.layout import pin_access
-from ixora.models import characterize, liberty
+from ixora.models import characterize, liberty, sequential
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "report"
@@ -537,11 +538,295 @@ def test_larger_or_less_reachable_flip_flop_is_listed_short(own_area, own_tracks
     assert len(found) == len(expected) and all(word in item for word, item in zip(expected, found))
 
 
-def test_flip_flop_section_says_it_has_no_liberty_and_names_its_run():
-    lines = report.sequential_section([sequential_case()], "build/hd/lef", "build/hd/gds", "make report",
-                                      "2026-12-21", "abc1234")
+def timing_case(delays=(310e-12, 300e-12), setup=(70e-12, 110e-12), hold=(-30e-12, -35e-12)):
+    """Made-up timing of one cell: CLK to Q by Q's edge, setup and hold by D's edge, in s."""
+    return {("delay", "rise"): delays[0], ("delay", "fall"): delays[1], ("setup", "rise"): setup[0],
+            ("setup", "fall"): setup[1], ("hold", "rise"): hold[0], ("hold", "fall"): hold[1]}
+
+
+def timing_table():
+    return {(FLIP_FLOP, "tt"): timing_case(),
+            (KIT_FLIP_FLOP, "tt"): timing_case((290e-12, 320e-12), (50e-12, 103e-12), (-28e-12, -47e-12)),
+            (FLIP_FLOP, "ss"): timing_case((620e-12, 580e-12), (150e-12, 210e-12), (-60e-12, -70e-12)),
+            (KIT_FLIP_FLOP, "ss"): timing_case((600e-12, 600e-12), (150e-12, 200e-12), (-50e-12, -80e-12))}
+
+
+def test_flip_flop_timing_rows_from_made_up_figures():
+    rows = report.timing_rows([sequential_case()], timing_table(), ["tt", "ss"])
+    for line in rows:
+        print(f"report: {line}", flush=True)
+    header = [item.strip() for item in rows[0].strip("|").split("|")]
+    tt, ss = ({name: item.strip() for name, item in zip(header, row.strip("|").split("|"))} for row in rows[2:])
+    assert len(rows) == 4 and len(header) == 9
+    assert (tt["Cell"], tt["Kit cell"], tt["Corner"], ss["Corner"]) == (FLIP_FLOP, KIT_FLIP_FLOP, "tt", "ss")
+    assert tt["CLK to Q, Q rise (ps)"] == "310.0 / 290.0 (1.07)"
+    assert tt["CLK to Q, Q fall (ps)"] == "300.0 / 320.0 (0.94)"
+    assert tt["Setup, D rise (ps)"] == "70.0 / 50.0"
+    assert tt["Setup, D fall (ps)"] == "110.0 / 103.0"
+    assert tt["Hold, D rise (ps)"] == "-30.0 / -28.0"
+    assert tt["Hold, D fall (ps)"] == "-35.0 / -47.0"
+    assert ss["CLK to Q, Q fall (ps)"] == "580.0 / 600.0 (0.97)"
+    assert ss["Hold, D fall (ps)"] == "-70.0 / -80.0"
+
+
+@pytest.mark.parametrize("figure", report.TIMING_FIGURES, ids=lambda figure: " ".join(figure))
+@pytest.mark.parametrize("step, listed", [(1e-15, True), (0.0, False), (-1e-15, False)],
+                         ids=["own just slower", "equal", "kit just slower"])
+def test_flip_flop_timing_just_past_the_kit_is_listed_short(figure, step, listed):
+    # every figure equal but one, which stands a step from the kit's at ss
+    kit = timing_case((600e-12, 580e-12), (150e-12, 200e-12), (-50e-12, -80e-12))
+    own = dict(kit)
+    own[figure] = kit[figure] + step
+    table = {(FLIP_FLOP, "tt"): timing_case(), (KIT_FLIP_FLOP, "tt"): timing_case(),
+             (FLIP_FLOP, "ss"): own, (KIT_FLIP_FLOP, "ss"): kit}
+    found = report.timing_shortfalls([sequential_case()], table, ["tt", "ss"])
+    print(f"report: {figure} own {own[figure]!r} against kit {kit[figure]!r}: {found}", flush=True)
+    expected = [f"{FLIP_FLOP}: {report.figure_text(*figure)}, {kit[figure] * 1e12:.1f} ps against "
+                f"{kit[figure] * 1e12:.1f} ps of {KIT_FLIP_FLOP} at ss"] if listed else []
+    assert found == expected
+
+
+@pytest.mark.parametrize("own_first", [True, False], ids=["own slower", "kit slower"])
+def test_flip_flop_timing_shortfall_in_both_orders(own_first):
+    slow, fast = timing_case((320e-12, 330e-12), (90e-12, 130e-12), (-10e-12, -20e-12)), timing_case()
+    own, kit = (slow, fast) if own_first else (fast, slow)
+    table = {(FLIP_FLOP, "tt"): own, (KIT_FLIP_FLOP, "tt"): kit}
+    found = report.timing_shortfalls([sequential_case()], table, ["tt"])
+    print(f"report: own slower {own_first}: {found}", flush=True)
+    assert len(found) == (6 if own_first else 0)
+    assert all(item.endswith(f"of {KIT_FLIP_FLOP} at tt") for item in found)
+
+
+def reference_point(difference_ps, kit_ps=50.0, kind="setup", edge="rise", clock=0.01, data=0.01):
+    return report.ReferencePoint(kind, edge, clock, data, (kit_ps + difference_ps) * 1e-12, kit_ps * 1e-12)
+
+
+@pytest.mark.parametrize("differences, within", [
+    ([20.0, -20.0, 19.9, 0.0], 4),
+    ([20.1, -20.1, 20.05, 5.0], 1),
+    ([20.0, 20.1], 1),
+    ([20.1, 20.0], 1),
+], ids=["at the bound", "just past", "in order", "reversed"])
+def test_reference_count_within_20_ps(differences, within):
+    # each figure on a kit value that makes the difference inexact in binary
+    points = [reference_point(difference, kit) for difference, kit in zip(differences, [50.8, 103.3, -46.8, 141.0])]
+    count, _ = report.agreement(points)
+    print(f"report: differences {[f'{point.difference * 1e12:.4f}' for point in points]} ps: {count} within "
+          f"{report.REFERENCE_WITHIN_PS:g} ps", flush=True)
+    assert count == within
+
+
+@pytest.mark.parametrize("differences, largest", [
+    ([30.0, -50.0], -50.0),
+    ([-50.0, 30.0], -50.0),
+    ([50.0, -30.0], 50.0),
+    ([-30.0, 50.0], 50.0),
+    ([-12.0, -71.0, 3.0], -71.0),
+], ids=["negative last", "negative first", "positive first", "positive last", "all negative"])
+def test_reference_largest_difference_in_both_orders(differences, largest):
+    points = [reference_point(difference, clock=0.01 * (k + 1)) for k, difference in enumerate(differences)]
+    _, point = report.agreement(points)
+    print(f"report: differences {differences} ps: largest {point.difference * 1e12:+.1f} ps at clock slew "
+          f"{point.clock_slew:g} ns", flush=True)
+    assert point.difference * 1e12 == pytest.approx(largest)
+    assert point.clock_slew == pytest.approx(0.01 * (differences.index(largest) + 1))
+
+
+def test_no_reference_point_fails():
+    with pytest.raises(report.ReportError) as error:
+        report.agreement([])
+    print(f"report: no point is refused: {error.value}", flush=True)
+
+
+CONSTRAINT_CASES = CASES / "constraints.lib"
+
+
+def case_measured(tables, shift=1e-12):
+    """A measured value shift away from each point of the tables, keyed as the report keys them."""
+    return {(kind, edge, clock, data): table.values[i][j] * 1e-9 + shift
+            for (kind, edge), table in tables.items()
+            for i, clock in enumerate(table.index_1) for j, data in enumerate(table.index_2)}
+
+
+def test_reference_points_from_a_case_table():
+    tables = report.kit_constraint_tables(CONSTRAINT_CASES, "case_dff")
+    points = report.reference_points(case_measured(tables), tables)
+    for point in points:
+        print(f"report: {point}", flush=True)
+    assert len(points) == 16
+    assert [(point.kind, point.edge) for point in points[::4]] == [("setup", "rise"), ("setup", "fall"),
+                                                                   ("hold", "rise"), ("hold", "fall")]
+    hold = next(point for point in points if (point.kind, point.edge, point.clock_slew, point.data_slew)
+                == ("hold", "fall", 0.5, 1.5))
+    assert hold.kit == pytest.approx(-0.14e-9) and hold.difference == pytest.approx(1e-12)
+
+
+@pytest.mark.parametrize("cell", ["case_no_hold", "case_no_fall", "case_short_row", "case_absent"])
+def test_missing_or_garbled_kit_table_fails(cell):
+    with pytest.raises(report.ReportError) as error:
+        report.kit_constraint_tables(CONSTRAINT_CASES, cell)
+    print(f"report: {cell} is refused: {error.value}", flush=True)
+
+
+@pytest.mark.parametrize("key", [("setup", "rise", 0.01, 0.01), ("hold", "fall", 0.5, 1.5)])
+def test_missing_reference_point_fails(key):
+    tables = report.kit_constraint_tables(CONSTRAINT_CASES, "case_dff")
+    measured = case_measured(tables)
+    del measured[key]
+    with pytest.raises(report.ReportError) as error:
+        report.reference_points(measured, tables)
+    print(f"report: without {key} the reference is refused: {error.value}", flush=True)
+
+
+def test_reference_selections_share_every_point_once():
+    indices = sequential.Indices([0.1], [0.0005], [0.01, 0.5, 1.5], [0.01, 0.5, 1.5])
+    selections = report.reference_selections(indices)
+    parts = [selection.constraints for selection in selections]
+    for part in parts:
+        print(f"report: part of {len(part)} points: {sorted(part)}", flush=True)
+    everything = set(itertools.product(sequential.KINDS, sequential.EDGES, range(3), range(3)))
+    assert len(parts) == report.REFERENCE_PROCESSES and sum(len(part) for part in parts) == 36
+    assert set().union(*parts) == everything
+    assert all({i for _, _, i, _ in part} == {j for _, _, _, j in part} == {0, 1, 2} for part in parts)
+    assert all(not selection.delays and not selection.leakage and not selection.pulses for selection in selections)
+
+
+def reference_case(differences):
+    points = [reference_point(difference, kind=kind, edge=edge)
+              for difference, (kind, edge) in zip(differences, itertools.cycle(itertools.product(
+                  sequential.KINDS, sequential.EDGES)))]
+    return report.Reference(KIT_FLIP_FLOP, "tt", 0.0005, points, 3, 21.4)
+
+
+def test_reference_section_counts_and_names_its_run():
+    lines = report.reference_section(reference_case([12.0, -71.0, 25.0, 3.5]), "make report", "2026-12-21",
+                                     "abc1234")
     text = "\n".join(lines)
     print(f"report:\n{text}", flush=True)
-    assert sum(line.startswith(f"| {FLIP_FLOP} ") for line in lines) == 1
-    assert "has no Liberty yet" in text and "no delay, energy or leakage is given" in text
+    assert lines[0] == "## Setup and hold of the kit's dfxtp_1 by this method"
+    assert sum(line.startswith("| setup |") or line.startswith("| hold |") for line in lines) == 4
+    assert "| setup | fall | 0.01 | 0.01 | -21.0 | 50.0 | -71.0 |" in lines
+    assert "2 of 4 points lie within 20 ps of the kit's table, and the largest difference is -71.0 ps" in text
+    assert "3 ngspice processes" in text and "took 21 s of wall time" in text
+    assert "by `make report` on 2026-12-21 at commit abc1234" in text
+    assert "does not fail on its size" in text
+
+
+def point_case(values, constraints, position=3):
+    delays = {(edge, 0, position): (value, 3e-11, 1e-15) for edge, value in values.items()}
+    return sequential.Result(delays, {}, {}, {}, {}, constraints, {}, 0)
+
+
+@pytest.mark.parametrize("drop", [("delay", "fall"), ("hold", "rise")], ids=lambda figure: " ".join(figure))
+def test_report_point_without_a_figure_fails(drop):
+    values = {"rise": 3.1e-10, "fall": 3.0e-10}
+    constraints = {(kind, edge, 0, 0): 5e-11 for kind in sequential.KINDS for edge in sequential.EDGES}
+    assert report.point_timing(point_case(values, constraints), 3, "case")[("delay", "fall")] == 3.0e-10
+    if drop[0] == "delay":
+        del values[drop[1]]
+    else:
+        del constraints[(*drop, 0, 0)]
+    with pytest.raises(report.ReportError) as error:
+        report.point_timing(point_case(values, constraints), 3, "case")
+    print(f"report: without {drop} the point is refused: {error.value}", flush=True)
+
+
+def test_flip_flop_section_gives_timing_and_names_its_run():
+    loads = {"tt": (0.0005, 0.0101), "ss": (0.0005, 0.00938)}
+    lines = report.sequential_section([sequential_case()], "build/hd/lef", "build/hd/gds", timing_table(), loads,
+                                      "make report", "2026-12-21", "abc1234")
+    text = "\n".join(lines)
+    print(f"report:\n{text}", flush=True)
+    assert sum(line.startswith(f"| {FLIP_FLOP} ") for line in lines) == 3
+    assert "10.10 fF at tt, 9.38 fF at ss" in text and "0.50 fF at tt, 0.50 fF at ss" in text
+    assert "a_466_413, a_634_159, a_891_413, a_1059_315" in text
+    assert "no Liberty" not in text
     assert "made by `make report` on 2026-12-21 at commit abc1234" in text
+
+
+def test_pairs_leave_out_the_flip_flop():
+    pairs = report.read_pairs(ROOT / "cells" / "library.toml")
+    print(f"report: pairs {[pair.own for pair in pairs]}", flush=True)
+    assert FLIP_FLOP not in [pair.own for pair in pairs] and len(pairs) == 6
+
+
+# the flip-flops simulated
+
+@pytest.fixture(scope="module")
+def flip_flops(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("dff")
+    with contextlib.chdir(ROOT):
+        netlists = characterize.extract("signoff/ixora.toml", [FLIP_FLOP, KIT_FLIP_FLOP], folder)
+    return netlists
+
+
+def test_kit_storage_nodes_are_its_latch_inverters(flip_flops):
+    # each named pair is an inverter in the extracted netlist, and the last node drives Q's inverter
+    devices = report.devices_of(flip_flops / f"{KIT_FLIP_FLOP}.spice", KIT_FLIP_FLOP)
+    nodes = report.KIT_STORAGE[KIT_FLIP_FLOP]
+
+    def inverter(gate, out):
+        found = {model.split("__")[1][:4] for model, device_gate, _, ends, _ in devices
+                 if device_gate == gate and out in ends and ({"VPWR", "VGND"} & set(ends))}
+        return found == {"nfet", "pfet"}
+
+    pairs = [(nodes[0], nodes[1]), (nodes[2], nodes[3]), (nodes[3], "Q")]
+    for gate, out in pairs:
+        print(f"report: {KIT_FLIP_FLOP} {gate} drives {out} through an inverter: {inverter(gate, out)}", flush=True)
+    assert all(inverter(gate, out) for gate, out in pairs)
+
+
+def test_kit_flip_flop_ports_must_be_the_kits(flip_flops, tmp_path):
+    kit_spice = report.kit_root() / "spice" / f"{report.KIT}.spice"
+    netlist = flip_flops / f"{KIT_FLIP_FLOP}.spice"
+    ports = report.kit_flip_flop_ports(netlist, KIT_FLIP_FLOP, kit_spice)
+    print(f"report: {KIT_FLIP_FLOP} extracted with ports {ports}", flush=True)
+    assert ports == ["CLK", "D", "VGND", "VNB", "VPB", "VPWR", "Q"]
+    swapped = tmp_path / "swapped.spice"
+    swapped.write_text(netlist.read_text().replace(" CLK D VGND", " D CLK VGND", 1))
+    with pytest.raises(report.ReportError) as error:
+        report.kit_flip_flop_ports(swapped, KIT_FLIP_FLOP, kit_spice)
+    print(f"report: swapped CLK and D are refused: {error.value}", flush=True)
+
+
+def test_flip_flop_delay_against_its_liberty(kit, flip_flops, tmp_path):
+    # the committed Liberty's CLK to Q table, interpolated at the report point, is a second simulation over a grid
+    corners, options, specs, lib, spinit, kit_folder = kit
+    corner = corners["tt"]
+    liberty_path = ROOT / "lib" / f"ixora__{corner.label}.lib"
+    load = report.report_load(liberty_path)
+    headers = report.kit_headers([corner], kit_folder)
+    netlist = flip_flops / f"{FLIP_FLOP}.spice"
+    ports = characterize.check_netlist(netlist, FLIP_FLOP, characterize.subckt_ports(specs[FLIP_FLOP].schematic,
+                                                                                     FLIP_FLOP))
+    result, position = report.flip_flop_point(specs[FLIP_FLOP], corner, netlist, ports, load, headers, lib, spinit,
+                                              options, tmp_path / "run", constraints=False)
+    assert result.indices.loads[position] == load
+    timing = next(group for group in liberty.read(liberty_path).find("cell", FLIP_FLOP)[0].find("pin", "Q")[0]
+                  .find("timing") if group.attributes.get("related_pin") == "CLK")
+    for edge in ("rise", "fall"):
+        table = liberty.table_of(timing.find(f"cell_{edge}")[0]).lookup(report.SLEW_NS, load) * 1e-9
+        mine = result.figures.delays[(edge, 0, position)][0]
+        ratio = mine / table
+        print(f"report: {FLIP_FLOP} CLK to Q {edge} at tt, {report.SLEW_NS} ns into {load * 1e3:.2f} fF: "
+              f"{mine * 1e12:.1f} ps here, {table * 1e12:.1f} ps in the Liberty, ratio {ratio:.3f}", flush=True)
+        assert abs(ratio - 1) < 0.05, f"ratio {ratio:.3f}"
+
+
+@pytest.mark.parametrize("load, position", [(0.0101, 3), (0.0236, 4), (0.0002, None), (0.0005, None)],
+                         ids=["report load", "a kit load", "below the first", "the first"])
+def test_report_load_takes_the_nearest_kit_load(kit, load, position):
+    corners, options, specs, lib, spinit, kit_folder = kit
+    kit_liberty = kit_folder / f"sky130_fd_sc_hd__{corners['tt'].label}.lib"
+    _, loads = liberty.read_kit_indices(kit_liberty, KIT_FLIP_FLOP)
+    if position is None:
+        with pytest.raises(report.ReportError) as error:
+            report.point_indices(kit_liberty, KIT_FLIP_FLOP, load)
+        print(f"report: a load of {load} pF is refused: {error.value}", flush=True)
+        return
+    indices, found = report.point_indices(kit_liberty, KIT_FLIP_FLOP, load)
+    print(f"report: a load of {load} pF takes position {found} of {indices.loads}", flush=True)
+    assert found == position and indices.loads[found] == load
+    assert [value for j, value in enumerate(indices.loads) if j != found] == loads[:found] + loads[found + 1:]
+    assert indices.loads[report.CONSTRAINT_LOAD] == loads[0]
+    assert indices.delay_slews == indices.clock_slews == indices.data_slews == [report.SLEW_NS]
