@@ -43,11 +43,13 @@ STEPS_PER_WINDOW = 500
 # ss after a 5 ns clock slew into 0.5 fF came out 17 % long against 3000 steps.
 EDGE_STEP_SHARE = 0.2
 
-# Constraint and pulse trials cap their step at half that share of the window: at tt with 10 ps slews the
-# bisected setup moved by under 0.5 ps against 500 and 2000 steps, and a trial took 30 % less time.
+# Constraint and pulse trials cap their step at 1/250 of the window rather than 1/500: at tt with 10 ps slews
+# the bisected setup moved by under 0.5 ps against 500 and 2000 steps, and a trial took 30 % less time.
 TRIAL_STEPS = 250
 
-# leakage: each state is held this long, and its currents averaged over the second half
+# Leakage: each state is held this long and its currents are averaged over the second half, because a node
+# between two off devices settles over milliseconds (at tt, CLK = D = Q = 1 drew 15.3 pW 100 us after its
+# lead-in and 21.0 pW after 10 ms and after 1 s).
 LEAK_STOP = 1.0
 LEAK_FROM = 0.5
 LEAK_STEPS = 50

@@ -15,6 +15,8 @@ The other four locked corners (ss_hot, sf_cold, fs_cold and ff) have no Liberty.
 
 The characteriser (`python3 -m ixora.models.characterize`) takes its cells, their schematics and their LEF from the `[library]` of a sign-off configuration, which is signoff/ixora.toml for the row cells and signoff/ixora_dp10.toml for the slice cells. It runs `signoff extract` on that configuration, so the netlist that is characterised is the one that signoff's own checks simulate (C-only extraction of the drawn layout). Each netlist is checked before any simulation: its subcircuit must have exactly the schematic's ports, every device must be one of the kit's 1.8 V MOSFETs, and every other line must be a capacitor. The characteriser then starts one ngspice process per cell and corner, with one thread, its own run folder under the out folder's work/, and the kit's combined models and spinit. A control loop in that process runs every arc, side state and table point, and the standard output carries one result line per point. It prints one line per cell and corner as each finishes, and at the end the number of ngspice starts and the wall time.
 
+The flip-flop ixora__dfxtp_1 runs in the same way, one ngspice process for each corner, but every one of its measurements starts from a clocked lead-in, as the section The flip-flop describes. The rest of this section is about the combinational cells.
+
 The arcs and side states come from the cell's function in cells/library.toml. An input edge is an arc wherever toggling that input moves the output, and every state of the other inputs that lets it is simulated. The table value is that of the slowest side state at each point, so the tables hold for any state that the arc's (absent) `when` allows. Delay, slew and internal energy are each the greatest over the side states.
 
 | Item | How it is made |
@@ -42,9 +44,153 @@ The tap strips tie a slice cell's bulks to its rails inside the cell, so its sch
 
 The run stops before any simulation, and leaves no Liberty of the library's names, for a cell that has no row cell in cells/library.toml, no schematic or no LEF. A configuration in which a `[[cell]]` sets its own schematic or LEF is refused, because the characteriser reads only the patterns of `[library]`.
 
+## The flip-flop
+
+ixora__dfxtp_1 is characterised by `make lib` together with the combinational cells, in one ngspice process for each corner. That process runs every lead-in, delay point, bisection and leakage state of the corner, and moves the CLK and D sources between runs with `alter`, because a process for each step would spend most of its time loading the kit's models. Its entry in cells/library.toml gives what a flip-flop needs besides its kit cell and output:
+
+| Key | Value | Use |
+|---|---|---|
+| `function` | IQ | Q's function, the state of the `ff` group |
+| `clocked_on` | CLK | the clock, on whose rising edge Q takes the next state |
+| `next_state` | D | the data input |
+| `storage` | m, mb, s, sb | the latch nodes, by the schematic's names, which `signoff extract` keeps |
+
+The cell's Liberty holds these groups:
+
+| Group | Pin | Tables |
+|---|---|---|
+| `ff ("IQ","IQ_N")` | cell | clocked_on CLK, next_state D |
+| `timing`, rising_edge, non_unate | Q, related to CLK | cell_rise, cell_fall, rise_transition, fall_transition, 7 x 7 on the kit cell's delay grid |
+| `internal_power` | Q, related to CLK | rise_power, fall_power, 7 x 7 |
+| `internal_power` | CLK and D | rise_power, fall_power over the input slew, 7 values |
+| `timing`, setup_rising and hold_rising | D, related to CLK | rise_constraint (D rising) and fall_constraint (D falling), 3 x 3, clock slew as index_1 and D's slew as index_2 |
+| `timing`, min_pulse_width | CLK | rise_constraint (CLK high) and fall_constraint (CLK low), 3 values over the clock slew |
+| `leakage_power` | cell | one for each state of CLK, D and Q |
+
+The constraint groups carry `violation_delay_degrade_pct : 10`, which the library declares with a `define`, as the kit's Liberty does.
+
+### Lead-in
+
+No measurement of the flip-flop starts from a DC operating point. A latch holds its state only through its feedback, so an operating point gives one of its two states at most, or its metastable point. On the extracted cell with this ngspice, the operating point at tt with CLK = 0 and D = 1 came out with Q at 0 V, so the state with Q = 1 could not be reached that way at all. Every transient therefore begins with a clocked lead-in:
+
+1. D holds the value to be stored from time 0. CLK rises at 0.1 ns on the kit's fastest edge (0.01 ns slew), stays high for one settling time and falls.
+2. One settling time later, D (or CLK, for a state with CLK high) moves into the start state of the measurement on the same fast edge.
+3. One more settling time later (for a leakage state, when its averaging begins), every storage node is read. A node that lies more than 10 % of VDD from both rails stops the run with an error that names the node and the measurement. Q must also lie within 2 % of VDD of its rail, else the run stops too.
+
+The settling time is three times the kit cell's clock-to-Q delay at its first slew and load (0.81 ns at tt and 1.83 ns at ss). A delay point waits a further four times the kit cell's output transition at its load before its clock edge, so that Q has reached its rail even into the largest load.
+
+### Clock to Q
+
+Each point of the 7 x 7 grid is one transient: the lead-in stores the old value, D takes the new one, and CLK rises as a straight ramp whose 20 % to 80 % time is the table's slew. Thresholds, load and the growing window are those of the combinational cells. The step is capped at 1/500 of the window and also at a fifth of Q's transition at the same load one slew lower (the kit cell's in the first row), because the lead-in makes the window long against a fast output edge.
+
+### Setup and hold
+
+A constraint is the kit's definition, a 10 % push-out of Q's delay. At every table point a reference run is made first, with D long settled, at the point's clock slew, D slew and the kit's least load (0.5 fF). A trial then passes when all of these hold:
+
+- Q's delay from CLK's 50 % point to its own 50 % point is at most 1.10 times the reference's,
+- Q ends within 10 % of VDD of the right rail,
+- Q crosses 50 % of VDD no more than once after the storage nodes are read.
+
+The offset that is bisected runs from D's 50 % point to CLK's for setup and from CLK's to D's for hold, so that a longer offset is always the safer one. For setup, D takes the new value and Q follows it. For hold, the lead-in stores one value, D moves to the other well before the edge, and the trial moves D back after (or before) the edge, so Q must take the value that D held across the edge. rise_constraint is D rising and fall_constraint is D falling in both groups.
+
+The bracket reaches half the clock ramp plus half the D ramp plus one settling time either side of the edge. Its long end must pass and its short end must fail, else the run stops with an error that names the kind, D's edge, the clock slew and the data slew. The bisection then halves the bracket until it is 0.5 ps wide, and the table takes its passing end. Each trial caps its step at 1/250 of its window.
+
+The tables are 3 x 3 on the kit cell's own constraint index for the corner, read from its setup and hold tables, which must all agree with each other and with its minimum pulse width table. An index given in place of the kit's is refused if any of its values lies outside the kit's.
+
+| Corner | Clock slews (index_1, ns) | D slews (index_2, ns) |
+|---|---|---|
+| tt | 0.01, 0.5, 1.5 | 0.01, 0.5, 1.5 |
+| ss | 0.01, 2.5, 5.0 | 0.01, 2.5, 5.0 |
+
+### Minimum pulse width
+
+The high pulse (rise_constraint) is bisected as a CLK pulse of width w between its 50 % points after a lead-in with CLK low, and the low pulse (fall_constraint) as a low pulse after a lead-in that leaves CLK high. In both, D has taken the new value before the pulse, and the trial passes by the same three rules, with the delay taken from the rising edge of the pulse. A pulse narrower than its ramp turns back before it reaches the rail, with the same 50 % points, so at slow slews the width can be shorter than the ramp. Each phase is run with Q rising and with Q falling, and the table holds the greater width. The bracket runs from 0 to the ramp plus one settling time, and the reference uses a pulse two settling times longer.
+
+### Pin capacitance, energy and leakage
+
+| Figure | How it is made |
+|---|---|
+| CLK energy | a rising and a falling CLK edge with D equal to Q, so that Q does not move, the greater of D = Q = 0 and D = Q = 1 |
+| D energy | D toggles and returns with Q still, the greatest over CLK and Q |
+| Q energy | a rising CLK edge that moves Q, less the CLK rise energy at the same slew with D at Q's new value, and less the load's C V^2 when Q rises, so that Q's and CLK's rise_power together give the whole edge |
+| pin capacitance | charge into the pin over its swing at the fourth slew of the delay table, the greatest over the states |
+| leakage | each state of CLK, D and Q reached by a lead-in, held for 1 s so that the nodes between two off devices settle, and its currents averaged over the second half; power from VPWR and from the inputs held high, and the mean of the eight states as the cell's figure |
+
+Energies are taken from VPWR over each edge's window, less the leakage of the states before and after the edge.
+
+### Figures
+
+The figures come from `taskset -c 0,1 make lib` on 2026-12-21 at commit cee5f14, which wrote the committed Liberty (the two runs of the flip-flop took 75.1 s at tt and 70.6 s at ss, in 772 and 837 trials).
+
+| Figure | tt | ss |
+|---|---|---|
+| CLK to Q, rise / fall, at the kit's first slew and load (ps) | 341.7 / 342.9 | 668.8 / 627.1 |
+| CLK to Q, rise / fall, at 0.1 ns into four ixora__inv_1 inputs (ps) | 451.6 / 435.3 | 841.2 / 745.8 |
+| Q transition, rise / fall, at 0.1 ns into four ixora__inv_1 inputs (ps) | 125.3 / 75.2 | 213.1 / 99.7 |
+| CLK capacitance (fF) | 1.630 | 1.535 |
+| D capacitance (fF) | 1.617 | 1.531 |
+| CLK energy, rise / fall, at the first slew (fJ) | 19.80 / 27.06 | 15.52 / 21.14 |
+| D energy, rise / fall, at the first slew (fJ) | 12.06 / 17.38 | 9.49 / 13.42 |
+| Q energy, rise / fall, at the first slew and load (fJ) | 20.05 / 20.80 | 15.77 / 16.17 |
+| Minimum pulse width high, at the three clock slews (ps) | 179.1, 339.3, 487.8 | 399.7, 1597.4, 2514.1 |
+| Minimum pulse width low, at the three clock slews (ps) | 327.6, 632.6, 1176.2 | 682.9, 3122.7, 5306.1 |
+| Leakage, mean and range of the eight states (pW) | 17.40 (12.93 to 23.37) | 3.76 (2.88 to 5.20) |
+
+Setup and hold at tt:
+
+| Clock slew (ns) | D slew (ns) | Setup, D rising (ps) | Setup, D falling (ps) | Hold, D rising (ps) | Hold, D falling (ps) |
+|---|---|---|---|---|---|
+| 0.01 | 0.01 | 76.1 | 129.2 | -29.8 | -41.1 |
+| 0.01 | 0.5 | 187.8 | 350.3 | -125.2 | -247.7 |
+| 0.01 | 1.5 | 255.7 | 675.6 | -163.7 | -522.0 |
+| 0.5 | 0.01 | -6.9 | 10.8 | 31.3 | 65.6 |
+| 0.5 | 0.5 | 92.1 | 228.8 | -60.5 | -147.8 |
+| 0.5 | 1.5 | 149.2 | 553.3 | -100.6 | -434.3 |
+| 1.5 | 0.01 | -17.4 | -68.1 | 33.8 | 133.7 |
+| 1.5 | 0.5 | 79.1 | 150.7 | -57.1 | -76.7 |
+| 1.5 | 1.5 | 125.2 | 473.6 | -96.1 | -374.7 |
+
+Setup and hold at ss:
+
+| Clock slew (ns) | D slew (ns) | Setup, D rising (ps) | Setup, D falling (ps) | Hold, D rising (ps) | Hold, D falling (ps) |
+|---|---|---|---|---|---|
+| 0.01 | 0.01 | 165.3 | 324.3 | -48.8 | -71.4 |
+| 0.01 | 2.5 | 843.7 | 1758.9 | -660.2 | -1376.5 |
+| 0.01 | 5.0 | 1293.1 | 2976.7 | -1001.5 | -2388.1 |
+| 2.5 | 0.01 | -360.3 | -420.7 | 409.2 | 561.5 |
+| 2.5 | 2.5 | 303.2 | 992.1 | -205.4 | -798.7 |
+| 2.5 | 5.0 | 726.7 | 2196.5 | -604.4 | -1965.8 |
+| 5.0 | 0.01 | -627.5 | -869.5 | 670.7 | 965.9 |
+| 5.0 | 2.5 | 22.7 | 537.3 | 43.9 | -408.5 |
+| 5.0 | 5.0 | 445.8 | 1735.6 | -330.7 | -1587.0 |
+
+For every pair of a D rising edge's setup and hold (and likewise falling), the setup plus the hold is not negative, so no table point claims that D may move on both sides of the same instant.
+
+`signoff run signoff/ixora.toml --only liberty,arcs,logic,rebuilt` passed on this Liberty on 2026-12-21 at commit cee5f14. Its arcs check simulates the flip-flop's setup, hold and both pulse widths at the kit's first clock slew (and its second D slew), and at both corners the cell worked 5 % beyond each table value and was disturbed 30 % short of it.
+
+### Run time
+
+`taskset -c 0,1 make lib` took 141.8 s in that run (14 ngspice starts, 138.0 s of characterisation), against 88.2 s without the flip-flop (CI time budget, the line of `make lib`). The characteriser starts the flip-flop's two runs first, because they are the longest, and the combinational cells fill the two cores after them.
+
+### Tests
+
+tests/test_characterize_sequential.py runs the flip-flop's points at tt on the extracted cell, three ngspice runs at a time, each in its own folder on one thread (about 41 s on 2 cores). It holds:
+
+| Case | What it shows |
+|---|---|
+| setup against a swept curve | the bisected setup of D rising at 10 ps slews lies within 1 ps of the point where Q's delay, swept over setup offsets in 0.5 ps steps in the same deck, crosses 1.10 times the reference (76.07 against 75.95 ps) |
+| lead-in with CLK = 0 and D = 1 | Q stands at its rail after the lead-in with either stored value, and no storage node stops the run |
+| planted short end | a patch to a copy of the package that puts the bracket's short end at its long end stops the run, naming setup, D rising, 0.01 ns and 0.01 ns |
+| index range | the kit's own constraint index is accepted, and one just past either end of it, for the clock or D, is refused |
+| storage limit | stand-in netlists with node m at 9 % and 11 % of VDD pass and stop the run, naming m |
+| worst of two | the Verilog model takes the greater setup and hold of D rising and falling in both orders, and writes a negative hold as 0; the writer takes the greater of two values in both orders |
+| result lines | a missing line of each kind, a garbled number, a short line, an unset vector, a missing end and each stop line fail with the point named |
+| pulse width | the low pulse at the slowest clock slew, simulated again in a deck of its own 5 % above and below the table value, works above it and fails below it |
+| leakage | the state CLK = 0, D = 1, Q = 1 agrees within 5 % with an operating point started with `.nodeset` from the levels of a separate lead-in (15.30 against 15.27 pW) |
+
 ## Verilog models
 
-`python3 -m ixora.models.verilog` writes one model per cell from the tt Liberty of its library. The model's function is the Liberty function, and each specify path gives the rise and fall delays of the tables at 0.1 ns input slew into the capacitance of four inv_1 inputs of the same library. That load is 10.10 fF at tt for the row cells (ixora__inv_1) and 9.87 fF for the slice cells (ixora_dp10__inv_1, through `--load-cell`). The lookup refuses a slew or load outside the table's indices.
+`python3 -m ixora.models.verilog` writes one model per cell from the tt Liberty of its library. The model's function is the Liberty function, and each specify path gives the rise and fall delays of the tables at 0.1 ns input slew into the capacitance of four inv_1 inputs of the same library. The flip-flop's model stores D in Q at CLK's rising edge, and its specify block gives (CLK => Q) at the same point and a $setup and a $hold of D, each the greater of D rising and D falling at 0.1 ns on both the clock and D. A hold that is negative there is written as 0, because $hold takes no negative limit (at tt the worse hold there is -36.0 ps, so the model's is 0, and its setup is 148 ps). That load is 10.10 fF at tt for the row cells (ixora__inv_1) and 9.87 fF for the slice cells (ixora_dp10__inv_1, through `--load-cell`). The lookup refuses a slew or load outside the table's indices.
 
 ## Figures at the specify point
 
@@ -77,4 +223,4 @@ gdif1's leakage is dominated by one state. With A = 1 and B = 1 the lvt pass pMO
 
 ## What the views do not hold
 
-The Liberty has no internal power on input pins for input edges that do not move the output, no conditional (`when`) timing arcs, and no output max_transition beyond the table's last slew. Only tt and ss are characterised. The comparison with the kit cells in area, delay, energy and pin access is a separate report, for the row cells only.
+The Liberty has no internal power on input pins for input edges that do not move the output, no conditional (`when`) timing arcs, and no output max_transition beyond the table's last slew. Only tt and ss are characterised. The comparison with the kit cells in area, delay, energy and pin access is a separate report, for the row cells only. The flip-flop's constraints are taken at the kit's least load alone, its constraint arcs have no `when`, it has no recovery or removal because it has no set or reset, and its D pin has no energy table for edges that move Q.
