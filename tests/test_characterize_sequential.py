@@ -451,6 +451,20 @@ def test_constraint_point_past_the_kit_index_is_refused(kit, name, factor):
     assert f"{values[position]:g}" in str(caught.value)
 
 
+@pytest.mark.parametrize("at, expected", [(0.1, 1.0), (0.4, 6.0), (0.3, 4.0)], ids=["first", "last", "between"])
+def test_kit_transition_at_a_given_load(at, expected):
+    # the kit's transition at a load of an index given in place of the kit's, linear between its loads
+    value = characterize.between([0.1, 0.2, 0.4], [1.0, 2.0, 6.0], at)
+    print(f"sequential: transition at {at} is {value}", flush=True)
+    assert value == pytest.approx(expected, abs=1e-12)
+
+
+@pytest.mark.parametrize("at", [0.0999, 0.4001], ids=["below_first", "past_last"])
+def test_kit_transition_outside_its_loads_is_refused(at):
+    with pytest.raises(characterize.CharacterizeError, match="outside the index"):
+        characterize.between([0.1, 0.2, 0.4], [1.0, 2.0, 6.0], at)
+
+
 # worst of two states or sides
 
 @pytest.mark.parametrize("values", [[0.12, 0.16], [0.16, 0.12]], ids=["rise_first", "fall_first"])

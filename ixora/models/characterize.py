@@ -630,6 +630,17 @@ def flip_flop_indices(kit_liberty, spec, indices=None):
     return indices
 
 
+def between(index, values, at):
+    """Value at a point within an index, linear between its neighbours."""
+    if at in index:
+        return values[index.index(at)]
+    for k in range(len(index) - 1):
+        if index[k] <= at <= index[k + 1]:
+            share = (at - index[k]) / (index[k + 1] - index[k])
+            return values[k] + share * (values[k + 1] - values[k])
+    raise CharacterizeError(f"{at:g} lies outside the index {index[0]:g} to {index[-1]:g}")
+
+
 def netlist_nets(path):
     """Every word of a netlist's element lines but parameters, a superset of its nets."""
     path = Path(path)
@@ -648,8 +659,10 @@ def characterize_flip_flop(spec, corner, netlist, ports, lib, spinit, kit_libert
     """One flip-flop at one corner in one ngspice run; indices replace the kit cell's, within them."""
     started = time.monotonic()
     indices = flip_flop_indices(kit_liberty, spec, indices)
+    _, kit_loads = liberty.read_kit_indices(kit_liberty, spec.kit)
+    transitions = liberty.read_kit_transitions(kit_liberty, spec.kit, spec.output)
     kit = sequential.KitTiming(liberty.read_kit_delay(kit_liberty, spec.kit, spec.output),
-                               tuple(liberty.read_kit_transitions(kit_liberty, spec.kit, spec.output)))
+                               tuple(between(kit_loads, transitions, load) for load in indices.loads))
     missing = [node for node in spec.storage if node not in netlist_nets(netlist)]
     if missing:
         raise CharacterizeError(f"{spec.name}: netlist {netlist} has no storage node {', '.join(missing)}")
