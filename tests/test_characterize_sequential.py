@@ -429,6 +429,52 @@ def test_short_end_patch_says_it_is_a_test_bug():
     assert "deliberate test bug" in first, first
 
 
+# cell list
+
+FLIP_FLOP_ENTRY = """[[cell]]
+name = "ixora__dfxtp_1"
+function = "IQ"
+kit = "sky130_fd_sc_hd__dfxtp_1"
+output = "Q"
+clocked_on = "CLK"
+next_state = "D"
+storage = ["m", "mb", "s", "sb"]
+"""
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('storage = ["m", "mb", "s", "sb"]\n', "", "lists its storage nodes"),
+    ('clocked_on = "CLK"', 'clocked_on = "CK"', "names clocked_on CK"),
+    ('next_state = "D"', 'next_state = "Q"', "next_state Q"),
+], ids=["no_storage", "unknown_clock", "output_as_data"])
+def test_incomplete_flip_flop_entry_is_refused(old, new, message, tmp_path):
+    assert old in FLIP_FLOP_ENTRY
+    path = tmp_path / "library.toml"
+    path.write_text(FLIP_FLOP_ENTRY.replace(old, new))
+    with pytest.raises(characterize.CharacterizeError, match=message) as caught:
+        characterize.read_cells(path, str(ROOT / "cells" / "{cell}.spice"))
+    print(f"sequential: {caught.value}", flush=True)
+
+
+def test_complete_flip_flop_entry_reads(tmp_path):
+    path = tmp_path / "library.toml"
+    path.write_text(FLIP_FLOP_ENTRY)
+    spec = characterize.read_cells(path, str(ROOT / "cells" / "{cell}.spice"))[0]
+    print(f"sequential: {spec.name} clocked on {spec.clock}, next state {spec.next_state}, storage {spec.storage}",
+          flush=True)
+    assert (spec.sequential, spec.clock, spec.next_state, spec.storage) == (True, "CLK", "D", ("m", "mb", "s", "sb"))
+
+
+def test_storage_node_missing_from_the_netlist_is_refused(kit, tmp_path):
+    spec = dataclasses.replace(kit["spec"], storage=("m", "mb", "s", "sb", "nokit"))
+    netlist = CASES / "storage_inside" / f"{FLIP_FLOP}.spice"
+    with pytest.raises(characterize.CharacterizeError, match="has no storage node nokit") as caught:
+        characterize.characterize_flip_flop(spec, kit["corner"], netlist, [], kit["lib"], kit["spinit"],
+                                            kit["kit_liberty"], kit["header"], tmp_path)
+    print(f"sequential: {caught.value}", flush=True)
+    assert not (tmp_path / "deck.sp").exists(), "a deck was written before the netlist check"
+
+
 # table range
 
 def test_kit_constraint_index_is_accepted(kit):
