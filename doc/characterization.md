@@ -174,14 +174,15 @@ For every pair of a D rising edge's setup and hold (and likewise falling), the s
 
 ### Tests
 
-tests/test_characterize_sequential.py runs the flip-flop's points at tt on the extracted cell, three ngspice runs at a time, each in its own folder on one thread (about 41 s on 2 cores). It holds:
+tests/test_characterize_sequential.py runs the flip-flop's points at tt on the extracted cell, three ngspice runs at a time, each in its own folder on one thread (41 s and 60 s in two runs with `taskset -c 0,1` on 2026-12-21, the second while other jobs loaded the machine). It holds:
 
 | Case | What it shows |
 |---|---|
 | setup against a swept curve | the bisected setup of D rising at 10 ps slews lies within 1 ps of the point where Q's delay, swept over setup offsets in 0.5 ps steps in the same deck, crosses 1.10 times the reference (76.07 against 75.95 ps) |
 | lead-in with CLK = 0 and D = 1 | Q stands at its rail after the lead-in with either stored value, and no storage node stops the run |
 | planted short end | a patch to a copy of the package that puts the bracket's short end at its long end stops the run, naming setup, D rising, 0.01 ns and 0.01 ns |
-| index range | the kit's own constraint index is accepted, and one just past either end of it, for the clock or D, is refused |
+| index range | the kit's own constraint index is accepted, and one just past either end of it, for the clock or D, is refused; an index given in place of the kit's takes the kit's output transition at its loads, and a load outside the kit's is refused |
+| cell entry | an entry without storage nodes, with a clock that is no input or with the output as data is refused, and so is a storage node that the netlist lacks |
 | storage limit | stand-in netlists with node m at 9 % and 11 % of VDD pass and stop the run, naming m |
 | worst of two | the Verilog model takes the greater setup and hold of D rising and falling in both orders, and writes a negative hold as 0; the writer takes the greater of two values in both orders |
 | result lines | a missing line of each kind, a garbled number, a short line, an unset vector, a missing end and each stop line fail with the point named |
