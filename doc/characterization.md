@@ -81,7 +81,7 @@ The settling time is three times the kit cell's clock-to-Q delay at its first sl
 
 ### Clock to Q
 
-Each point of the 7 x 7 grid is one transient: the lead-in stores the old value, D takes the new one, and CLK rises as a straight ramp whose 20 % to 80 % time is the table's slew. Thresholds, load and the growing window are those of the combinational cells. The step is capped at 1/500 of the window and also at a fifth of Q's transition at the same load one slew lower (the kit cell's in the first row), because the lead-in makes the window long against a fast output edge.
+Each point of the 7 x 7 grid is one transient. The lead-in stores the old value, D takes the new one, and CLK rises as a straight ramp whose 20 % to 80 % time is the table's slew. Thresholds, load and the growing window are those of the combinational cells. The step is capped at 1/500 of the window and also at a fifth of Q's transition at the same load one slew lower (the kit cell's in the first row), because the lead-in makes the window long against a fast output edge.
 
 ### Setup and hold
 
@@ -114,7 +114,7 @@ The high pulse (rise_constraint) is bisected as a CLK pulse of width w between i
 | D energy | D toggles and returns with Q still, the greatest over CLK and Q |
 | Q energy | a rising CLK edge that moves Q, less the CLK rise energy at the same slew with D at Q's new value, and less the load's C V^2 when Q rises, so that Q's and CLK's rise_power together give the whole edge |
 | pin capacitance | charge into the pin over its swing at the fourth slew of the delay table, the greatest over the states |
-| leakage | each state of CLK, D and Q reached by a lead-in, held for 1 s so that the nodes between two off devices settle, and its currents averaged over the second half; power from VPWR and from the inputs held high, and the mean of the eight states as the cell's figure |
+| leakage | each state of CLK, D and Q reached by a lead-in, held for 1 s so that the nodes between two off devices settle, and its currents averaged over the second half. The power is that of VPWR and of the inputs held high, and the cell's figure is the mean of the eight states. |
 
 Energies are taken from VPWR over each edge's window, less the leakage of the states before and after the edge.
 
@@ -181,17 +181,19 @@ tests/test_characterize_sequential.py runs the flip-flop's points at tt on the e
 | setup against a swept curve | the bisected setup of D rising at 10 ps slews lies within 1 ps of the point where Q's delay, swept over setup offsets in 0.5 ps steps in the same deck, crosses 1.10 times the reference (76.07 against 75.95 ps) |
 | lead-in with CLK = 0 and D = 1 | Q stands at its rail after the lead-in with either stored value, and no storage node stops the run |
 | planted short end | a patch to a copy of the package that puts the bracket's short end at its long end stops the run, naming setup, D rising, 0.01 ns and 0.01 ns |
-| index range | the kit's own constraint index is accepted, and one just past either end of it, for the clock or D, is refused; an index given in place of the kit's takes the kit's output transition at its loads, and a load outside the kit's is refused |
+| index range | the kit's own constraint index is accepted, and one just past either end of it, for the clock or D, is refused. An index given in place of the kit's takes the kit's output transition at its loads, and a load outside the kit's is refused |
 | cell entry | an entry without storage nodes, with a clock that is no input or with the output as data is refused, and so is a storage node that the netlist lacks |
 | storage limit | stand-in netlists with node m at 9 % and 11 % of VDD pass and stop the run, naming m |
-| worst of two | the Verilog model takes the greater setup and hold of D rising and falling in both orders, and writes a negative hold as 0; the writer takes the greater of two values in both orders |
+| worst of two | the Verilog model takes the greater setup and hold of D rising and falling in both orders, and writes a negative hold as 0. The writer takes the greater of two values in both orders. |
 | result lines | a missing line of each kind, a garbled number, a short line, an unset vector, a missing end and each stop line fail with the point named |
 | pulse width | the low pulse at the slowest clock slew, simulated again in a deck of its own 5 % above and below the table value, works above it and fails below it |
 | leakage | the state CLK = 0, D = 1, Q = 1 agrees within 5 % with an operating point started with `.nodeset` from the levels of a separate lead-in (15.30 against 15.27 pW) |
 
 ## Verilog models
 
-`python3 -m ixora.models.verilog` writes one model per cell from the tt Liberty of its library. The model's function is the Liberty function, and each specify path gives the rise and fall delays of the tables at 0.1 ns input slew into the capacitance of four inv_1 inputs of the same library. The flip-flop's model stores D in Q at CLK's rising edge, and its specify block gives (CLK => Q) at the same point and a $setup and a $hold of D, each the greater of D rising and D falling at 0.1 ns on both the clock and D. A hold that is negative there is written as 0, because $hold takes no negative limit (at tt the worse hold there is -36.0 ps, so the model's is 0, and its setup is 148 ps). That load is 10.10 fF at tt for the row cells (ixora__inv_1) and 9.87 fF for the slice cells (ixora_dp10__inv_1, through `--load-cell`). The lookup refuses a slew or load outside the table's indices.
+`python3 -m ixora.models.verilog` writes one model per cell from the tt Liberty of its library. The model's function is the Liberty function, and each specify path gives the rise and fall delays of the tables at 0.1 ns input slew into the capacitance of four inv_1 inputs of the same library. That load is 10.10 fF at tt for the row cells (ixora__inv_1) and 9.87 fF for the slice cells (ixora_dp10__inv_1, through `--load-cell`). The lookup refuses a slew or load outside the table's indices.
+
+The flip-flop's model stores D in Q at CLK's rising edge. Its specify block gives (CLK => Q) at the same point, and a $setup and a $hold of D, each the greater of D rising and D falling at 0.1 ns on both the clock and D. A hold that is negative there is written as 0, because $hold takes no negative limit. At tt the greater hold there is -36.0 ps, so the model's is 0, and its setup is 148 ps.
 
 ## Figures at the specify point
 
