@@ -52,8 +52,9 @@ KIT_STORAGE = {"sky130_fd_sc_hd__dfxtp_1": ("a_466_413", "a_634_159", "a_891_413
 TIMING_FIGURES = [("delay", "rise"), ("delay", "fall"), ("setup", "rise"), ("setup", "fall"), ("hold", "rise"),
                   ("hold", "fall")]
 
-# the characteriser runs every setup and hold at the first load of its index
-CONSTRAINT_LOAD = 0
+# the report point's loads: the characteriser runs every setup and hold at the first, and CLK to Q runs
+# into the second
+CONSTRAINT_LOAD, DELAY_LOAD = 0, 1
 
 # the kit reference of the constraint method, at this corner, split over this many ngspice processes
 REFERENCE_CORNER = "tt"
@@ -801,34 +802,25 @@ def kit_flip_flop_ports(netlist, cell, kit_spice):
 
 
 def point_indices(kit_liberty, kit, load):
-    """Indices of a flip-flop's report point, and the position of the report's load (pF) in their loads.
-
-    The characteriser refuses a load index of another length than the kit's, and waits for Q and caps its
-    step by the kit cell's output transition at the same position of the kit's index. The report's load
-    therefore takes the place of the kit's nearest load, past the first, at which every setup and hold runs."""
+    """Indices of a flip-flop's report point: the kit's first load, then the report's load in pF."""
     _, loads = liberty.read_kit_indices(kit_liberty, kit)
-    position = min(range(1, len(loads)), key=lambda j: abs(loads[j] - load))
-    values = loads[:position] + [load] + loads[position + 1:]
-    if values != sorted(values) or len(set(values)) != len(values):
-        raise ReportError(f"{kit}: the report's load {load:g} pF does not fit into the kit's load index "
-                          f"{', '.join(f'{value:g}' for value in loads)}")
-    return sequential.Indices([SLEW_NS], values, [SLEW_NS], [SLEW_NS]), position
+    return sequential.Indices([SLEW_NS], [loads[0], load], [SLEW_NS], [SLEW_NS])
 
 
-def point_selection(position, constraints=True):
+def point_selection(constraints=True):
     """CLK to Q into the report's load, and setup and hold at the first slews; every leakage state, which
     the delay points' energy reads."""
-    delays = {(edge, 0, position) for edge in sequential.EDGES}
+    delays = {(edge, 0, DELAY_LOAD) for edge in sequential.EDGES}
     kept = {(kind, edge, 0, 0) for kind in sequential.KINDS for edge in sequential.EDGES} if constraints else set()
     return sequential.Selection.only(leakage=None, delays=delays, constraints=kept)
 
 
-def point_timing(figures, position, where):
+def point_timing(figures, where):
     """The figures of TIMING_FIGURES from a report point's run, in s."""
     timing = {}
     for kind, edge in TIMING_FIGURES:
         if kind == "delay":
-            value = figures.delays.get((edge, 0, position))
+            value = figures.delays.get((edge, 0, DELAY_LOAD))
             value = value[0] if value is not None else None
         else:
             value = figures.constraints.get((kind, edge, 0, 0))
@@ -839,14 +831,11 @@ def point_timing(figures, position, where):
 
 
 def flip_flop_point(spec, corner, netlist, ports, load, headers, lib, spinit, options, folder, constraints=True):
-    """One flip-flop at one corner at the report point, in one ngspice run; its result and the position of
-    the report's load."""
+    """One flip-flop at one corner at the report point, in one ngspice run."""
     kit_liberty, header = headers[corner.name]
-    indices, position = point_indices(kit_liberty, spec.kit, load)
-    result = characterize.characterize_flip_flop(spec, corner, netlist, ports, lib, spinit, kit_liberty, header,
-                                                 folder, options=options,
-                                                 selection=point_selection(position, constraints), indices=indices)
-    return result, position
+    return characterize.characterize_flip_flop(spec, corner, netlist, ports, lib, spinit, kit_liberty, header,
+                                               folder, options=options, selection=point_selection(constraints),
+                                               indices=point_indices(kit_liberty, spec.kit, load))
 
 
 def kit_constraint_tables(path, cell, data="D"):
@@ -950,10 +939,10 @@ def measure_flip_flops(corners, out, jobs, config, loads, library="cells/library
                 futures[future] = (spec, corner)
         for future in concurrent.futures.as_completed(futures):
             spec, corner = futures[future]
-            result, position = future.result()
+            result = future.result()
             where = f"{spec.name} at {corner.name}"
-            timing[(spec.name, corner.name)] = point_timing(result.figures, position, where)
-            point_loads[corner.name] = (result.indices.loads[CONSTRAINT_LOAD], result.indices.loads[position])
+            timing[(spec.name, corner.name)] = point_timing(result.figures, where)
+            point_loads[corner.name] = (result.indices.loads[CONSTRAINT_LOAD], result.indices.loads[DELAY_LOAD])
             print(f"report: {where} done, {result.figures.trials} trials, {result.seconds:.1f} s", flush=True)
 
     # the kit reference, once the report points have freed the processes
@@ -1101,7 +1090,7 @@ def document(pairs, figures, loads, driven, corners, command, commit, slice_part
               "met."]
     unlisted = [cell.own for cell in cells if not pending_rows(pending, f"goal:report:{cell.own}/")]
     if late and unlisted:
-        lines[-1] += f" signoff/pending has no goal:report row for the timing of {', '.join(unlisted)}."
+        lines[-1] += f" The timing of {', '.join(unlisted)} has no goal:report row there."
     lines.append("")
     lines += slice_section(*slice_parts, corners)
     lines += ["## What was not run", "",
@@ -1115,7 +1104,7 @@ def document(pairs, figures, loads, driven, corners, command, commit, slice_part
               "access is counted by the stated definition only; OpenROAD's own pin-access analysis was not run on "
               "the cells. The slice cells are compared with their row cells only, not with the kit's cells, their "
               "pin access is not counted here, and gdif1's driven-B bench is run on the row cell only.", ""]
-    return "\n".join(lines), found
+    return "\n".join(lines), found + late
 
 
 def main(argv=None):

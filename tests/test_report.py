@@ -712,8 +712,8 @@ def test_reference_section_counts_and_names_its_run():
     assert "does not fail on its size" in text
 
 
-def point_case(values, constraints, position=3):
-    delays = {(edge, 0, position): (value, 3e-11, 1e-15) for edge, value in values.items()}
+def point_case(values, constraints):
+    delays = {(edge, 0, report.DELAY_LOAD): (value, 3e-11, 1e-15) for edge, value in values.items()}
     return sequential.Result(delays, {}, {}, {}, {}, constraints, {}, 0)
 
 
@@ -721,13 +721,13 @@ def point_case(values, constraints, position=3):
 def test_report_point_without_a_figure_fails(drop):
     values = {"rise": 3.1e-10, "fall": 3.0e-10}
     constraints = {(kind, edge, 0, 0): 5e-11 for kind in sequential.KINDS for edge in sequential.EDGES}
-    assert report.point_timing(point_case(values, constraints), 3, "case")[("delay", "fall")] == 3.0e-10
+    assert report.point_timing(point_case(values, constraints), "case")[("delay", "fall")] == 3.0e-10
     if drop[0] == "delay":
         del values[drop[1]]
     else:
         del constraints[(*drop, 0, 0)]
     with pytest.raises(report.ReportError) as error:
-        report.point_timing(point_case(values, constraints), 3, "case")
+        report.point_timing(point_case(values, constraints), "case")
     print(f"report: without {drop} the point is refused: {error.value}", flush=True)
 
 
@@ -799,34 +799,38 @@ def test_flip_flop_delay_against_its_liberty(kit, flip_flops, tmp_path):
     netlist = flip_flops / f"{FLIP_FLOP}.spice"
     ports = characterize.check_netlist(netlist, FLIP_FLOP, characterize.subckt_ports(specs[FLIP_FLOP].schematic,
                                                                                      FLIP_FLOP))
-    result, position = report.flip_flop_point(specs[FLIP_FLOP], corner, netlist, ports, load, headers, lib, spinit,
-                                              options, tmp_path / "run", constraints=False)
-    assert result.indices.loads[position] == load
+    result = report.flip_flop_point(specs[FLIP_FLOP], corner, netlist, ports, load, headers, lib, spinit, options,
+                                    tmp_path / "run", constraints=False)
+    assert result.indices.loads[report.DELAY_LOAD] == load
     timing = next(group for group in liberty.read(liberty_path).find("cell", FLIP_FLOP)[0].find("pin", "Q")[0]
                   .find("timing") if group.attributes.get("related_pin") == "CLK")
     for edge in ("rise", "fall"):
         table = liberty.table_of(timing.find(f"cell_{edge}")[0]).lookup(report.SLEW_NS, load) * 1e-9
-        mine = result.figures.delays[(edge, 0, position)][0]
+        mine = result.figures.delays[(edge, 0, report.DELAY_LOAD)][0]
         ratio = mine / table
         print(f"report: {FLIP_FLOP} CLK to Q {edge} at tt, {report.SLEW_NS} ns into {load * 1e3:.2f} fF: "
               f"{mine * 1e12:.1f} ps here, {table * 1e12:.1f} ps in the Liberty, ratio {ratio:.3f}", flush=True)
         assert abs(ratio - 1) < 0.05, f"ratio {ratio:.3f}"
 
 
-@pytest.mark.parametrize("load, position", [(0.0101, 3), (0.0236, 4), (0.0002, None), (0.0005, None)],
-                         ids=["report load", "a kit load", "below the first", "the first"])
-def test_report_load_takes_the_nearest_kit_load(kit, load, position):
+def test_report_point_indices(kit):
     corners, options, specs, lib, spinit, kit_folder = kit
     kit_liberty = kit_folder / f"sky130_fd_sc_hd__{corners['tt'].label}.lib"
     _, loads = liberty.read_kit_indices(kit_liberty, KIT_FLIP_FLOP)
-    if position is None:
-        with pytest.raises(report.ReportError) as error:
-            report.point_indices(kit_liberty, KIT_FLIP_FLOP, load)
-        print(f"report: a load of {load} pF is refused: {error.value}", flush=True)
-        return
-    indices, found = report.point_indices(kit_liberty, KIT_FLIP_FLOP, load)
-    print(f"report: a load of {load} pF takes position {found} of {indices.loads}", flush=True)
-    assert found == position and indices.loads[found] == load
-    assert [value for j, value in enumerate(indices.loads) if j != found] == loads[:found] + loads[found + 1:]
-    assert indices.loads[report.CONSTRAINT_LOAD] == loads[0]
+    indices = report.point_indices(kit_liberty, KIT_FLIP_FLOP, 0.0101)
+    print(f"report: report point indices {indices}", flush=True)
+    assert indices.loads[report.CONSTRAINT_LOAD] == loads[0] and indices.loads[report.DELAY_LOAD] == 0.0101
     assert indices.delay_slews == indices.clock_slews == indices.data_slews == [report.SLEW_NS]
+    selection = report.point_selection()
+    assert selection.delays == {("rise", 0, report.DELAY_LOAD), ("fall", 0, report.DELAY_LOAD)}
+    assert selection.constraints == {(kind, edge, 0, 0) for kind in sequential.KINDS for edge in sequential.EDGES}
+    assert selection.leakage is None and not selection.pulses
+
+
+def test_pending_rows_by_key_and_a_missing_list(tmp_path):
+    rows = report.pending_rows(ROOT / "signoff" / "pending", "goal:report:ixora__gdif1_1/")
+    print(f"report: {len(rows)} goal:report rows of ixora__gdif1_1 in signoff/pending", flush=True)
+    assert len(rows) == 2
+    with pytest.raises(report.ReportError) as error:
+        report.pending_rows(tmp_path / "pending", "goal:report:")
+    print(f"report: a missing pending list is refused: {error.value}", flush=True)
