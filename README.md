@@ -14,7 +14,7 @@ This release holds the five central row cells, a buffer and a D flip-flop:
 | ixora__gdif1_1 | Y = !(!A & B), a GDI stage with a restoring inverter and a swing assist | 5 | 6 | sky130_fd_sc_hd__nand2b_1 |
 | ixora__dfxtp_1 | Q = D at the rising edge of CLK | 24 | 20 | sky130_fd_sc_hd__dfxtp_1 |
 
-The widths are those of `make cells`. Every cell but gdif1 and the buffer meets the area of the kit cell it is compared with. gdif1 needs 6 sites where its locked goal allows 5, because the swing assist adds a poly column, and the buffer needs 4 sites against the kit's 3. Both goals stand open in signoff/pending. The flip-flop needs 20 sites against the kit's 16, and its goal stands open there too, with the bound that the Draw stage gives. The buffer is there so that synthesis can map a block onto the row cells alone, because ABC's mapper stopped when the libraries it was given held no buffer, and ABC left out the kit's library, whose buffers were usable, once its inverters were dont_use. Every port is on li1, the rails are met1 with li1 under them, and each cell has the ports VGND, VNB, VPB and VPWR as the kit's cells do. The cells have no well taps, so you place the kit's `sky130_fd_sc_hd__tapvpwrvgnd_1` in every row. gdif1's LEF declares `SYMMETRY Y`, so a placer puts it only in N rows: its lvt pass device leaves a gap in hvtp at the n-well edge, and two such gaps facing each other across a shared n-well break hvtp.1 or hvtp.2.
+The widths are those of `make cells`. Every cell but gdif1 and the buffer meets the area of the kit cell it is compared with. gdif1 needs 6 sites where its locked goal allows 5, because the swing assist adds a poly column, and the buffer needs 4 sites against the kit's 3. Both goals stand open in signoff/pending. The flip-flop needs 20 sites against the kit's 16, and its goal stands open there too, with the bound that the Draw stage gives. The routed block uses it for every register, with every kit flip-flop and latch in DONT_USE. The buffer is there so that synthesis can map a block onto the row cells alone, because ABC's mapper stopped when the libraries it was given held no buffer, and ABC left out the kit's library, whose buffers were usable, once its inverters were dont_use. Every port is on li1, the rails are met1 with li1 under them, and each cell has the ports VGND, VNB, VPB and VPWR as the kit's cells do. The cells have no well taps, so you place the kit's `sky130_fd_sc_hd__tapvpwrvgnd_1` in every row. gdif1's LEF declares `SYMMETRY Y`, so a placer puts it only in N rows: its lvt pass device leaves a gap in hvtp at the n-well edge, and two such gaps facing each other across a shared n-well break hvtp.1 or hvtp.2.
 
 ## Building
 
@@ -30,7 +30,7 @@ These targets are also useful on their own:
 | Command | What it does |
 |---|---|
 | `make setup` | makes build/venv and installs the Python packages there only |
-| `make lib` | extracts the combinational cells (LIB_CELLS in the Makefile) with `signoff extract`, characterises them with ngspice into Liberty at tt and ss in build/lib, and writes Verilog models from the tt Liberty into build/lib/verilog |
+| `make lib` | extracts the row cells (LIB_CELLS in the Makefile) with `signoff extract`, characterises them with ngspice into Liberty at tt and ss in build/lib (the flip-flop with its clock-to-Q arcs, 3 x 3 setup and hold tables, minimum pulse widths, pin energy and leakage per state, each from a clocked lead-in), and writes Verilog models from the tt Liberty into build/lib/verilog |
 | `make slice` | retargets the slice's row cells onto dp10 into build/dp10 (gds, lef, spice and the recovered sticks in read/), printing each cell's width, compaction bound and time, and tiles the dp10 test array into build/dp10/array |
 | `make slice-lib` | does the same for the slice cells of `make slice`, into build/dp10/lib and build/dp10/lib/verilog |
 | `make slice-bench` | writes the GDI bench deck for the slice cell ixora_dp10__gdif1_1 into build/dp10/bench |
@@ -122,6 +122,8 @@ It prints a line for each cell and fails (exit 1), naming the cell, the pin and 
 ## Tests
 
 `make test` runs the project's own tests with pytest: the rule-table reader, the Compact stage (a two-gate stack that keeps poly.2, and one grid step when the rule is missing), Read (the round trip of the six row cells and its refusals), the retargeter (template and pin-plan cases, the slice schematic, the band check, the pin's column choice, and the slice cells' LEF size against the locked goals), the pin-track test (its cases of misplaced, misshapen and garbled pins, a GDS that disagrees with its LEF, and the freshly built slice cells), the tiler (its plan cases, the pairs that the test array's plan covers, the mirrored placement, the rail mcons of the slice and the array's schematic from its plan), the rule that every pMOS with a terminal on VPWR is pfet_01v8_hvt, the Draw stage on good and broken stick descriptions (with one listed miss, a same-net li1 notch under li.3 that the Draw stage does not see, held as a strict xfail), the Draw stage's features for the flip-flop (each drawn, each misuse refused, Read's refusal of each, and the trial master latch), the GDI bench's reader, its deck for the slice cell and its cross-checks (the restorer's trip point and VIL against a second simulation, and the B-falling restore time at tt against a hand estimate from the assist's current), the GDI study's transistor count, lead-in spread and leakage reader, the comparison report (its tables and picks from made-up figures, the slice table with the retarget log it reads, and cross-checks of its delays against signoff's arcs figure, a hand RC estimate and the slice Liberty), and the characteriser: its refusal of a missing or garbled netlist and of a point that never crosses (with no Liberty left behind), the slice cells' row cells, supplies and Liberty supply pins and the refusal of a slice cell with no schematic or LEF, the side-state picker, the table range, the Liberty reader and the Verilog writer, and cross-checks of the inverter's pin capacitance against its gate area (on the row cell's run and on the committed slice Liberty) and of its energy against C V^2, with gdif1's lead-in spread. Checks that `signoff` makes (DRC, LVS, abutment, LEF, extraction, logic, Liberty and arcs) are not repeated there.
+
+It also tests the flip-flop's characteriser (tests/test_characterize_sequential.py): a setup point at tt against a swept push-out curve of the same deck, Q at a rail after the lead-in with CLK = 0 and D = 1, a planted bracket that passes at its short end, a constraint index just past the kit's, the storage-node limit on two stand-in netlists, the worst of two sides in the Verilog model and the pulse table, missing and garbled result lines, and cross-checks of the minimum pulse width against a second simulation just above and below it and of one leakage state against an operating point with `.nodeset`.
 
 `make test` also runs the flip-flop's bench at tt on the schematic of ixora__dfxtp_1 (tests/test_dff_bench.py) with its limits, three planted faults, a failing measure and cross-checks of each kind of figure, with one listed miss (the slow rise and fall delays at tt are 2.3 % apart, where the waveform check needs 3 % to catch a swap of their names, held as a strict xfail). It also tests the bench's sign-off mode: its refusals of a missing SIGNOFF_* variable, a missing netlist and a corner with no kit Liberty, the deck it writes, and two of its figures at tt against the runner's. The same bench runs on the extracted cell at all six corners as bench `dff` of signoff/ixora.toml, whose spec rows hold capture of both values at the corner's slowest kit clock slew, Q's movement at a 1.5 ns falling clock edge and every storage node within 10 % of VDD of a rail after the clocked lead-in. The flip-flop's datasheet, with its layout, is in doc/.
 

@@ -232,12 +232,12 @@ The layout sets the widths of the clock, input, master and slave inverters in th
 
 The least width is the Compact stage's bound, which `python3 -m ixora.layout.draw` gives when the description allows 16 sites (make cells on 2026-12-21 at commit f289b78). The pin access counts the met1 tracks on which an mcon fits inside the pin's li1 (`python3 -m ixora.layout.pin_access`). It does not see the cell's own met1: the clkn strap on track 3 passes over both CLK and D, so a router reaches either input from track 5 only, because a via on track 4 would come within m1.2 of the strap. The kit cell's figures come from its LEF.
 
-`signoff run signoff/ixora.toml --only drc,lvs,pex,lef,original,abutment,logic` passed on the cell on 2026-12-21 at commit f289b78, with the functional Verilog model cells/ixora__dfxtp_1.v, which has no specify block. The cell has no Liberty yet, so signoff's liberty and arcs items for it stand in signoff/pending, and the routed block does not use it yet.
+`signoff run signoff/ixora.toml --only drc,lvs,pex,lef,original,abutment,logic` passed on the cell on 2026-12-21 at commit f289b78. The cell's Liberty, its clocked arcs and its Verilog model with specify delays are described in the document Liberty and Verilog views of the row and slice cells, section The flip-flop, and the routed block uses the cell for every register (the document Routed block).
 
 ## What was not run
 
 - Only the figures of the sign-off bench were taken on the extracted cell. The tables from `make dff-bench` are on the schematic, with no wiring capacitance.
-- Setup and hold times, the minimum pulse width, leakage, pin capacitance and energy were not measured. They come with the cell's Liberty.
+- The bench measures no setup or hold time, pulse width, leakage, pin capacitance or energy. The characteriser measures them for the cell's Liberty.
 - Q drove only one ixora__inv_1, and D moved only at the kit's fastest slew (0.01 ns).
 - Race-through was tried only at the falling edge, where the slave closes. A hold race at the rising edge belongs to the hold measurement.
 - The sf_cold and fs_cold corners use the ss Liberty's clock index, because the kit has none of their own.
