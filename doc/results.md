@@ -12,7 +12,7 @@
 | ixora__a21oi_1 | sky130_fd_sc_hd__a21oi_1 | 5.00 / 5.00 (1.00) | 6 / 6 | 279.0 / 279.9 (1.00) | 15.15 / 15.32 (0.99) | 1.51 / 1.51 (1.00) | A1 3 / 3, A2 2 / 1, B1 2 / 2 |
 | ixora__gdif1_1 | sky130_fd_sc_hd__nand2b_1 | 7.51 / 6.26 (1.20) | 5 / 6 | 158.5 / 219.0 (0.72) | 11.69 / 20.34 (0.57) | 1122.67 / 3.51 (319.78) | A 2 / 1, B 3 / 1 |
 
-Each row cell is compared with the kit cell it replaces, simulated the same way on both sides: the netlist that `signoff extract` writes, one ngspice run per cell and corner with the characteriser's deck, at an input slew of 0.1 ns into the A inputs of 4 ixora__inv_1 (10.10 fF at tt, 9.38 fF at ss). Figures are own / kit, with the ratio own / kit in parentheses. The tables were made by `make report` on 2026-12-21 at commit 8a48a99.
+Each row cell is compared with the kit cell it replaces, simulated the same way on both sides: the netlist that `signoff extract` writes, one ngspice run per cell and corner with the characteriser's deck, at an input slew of 0.1 ns into the A inputs of 4 ixora__inv_1 (10.10 fF at tt, 9.38 fF at ss). Figures are own / kit, with the ratio own / kit in parentheses. The tables were made by `make report` on 2026-12-21 at commit c60bfbd.
 
 ## Summary at ss (ss, -40 C, 1.60 V)
 
@@ -101,13 +101,67 @@ The Liberty columns read the ramp-driven B arc of the freshly built Liberty at t
 
 ## Flip-flop beside the kit's
 
-ixora__dfxtp_1 has no Liberty yet, because the characteriser has no clocked arcs yet, so no delay, energy or leakage is given for it and it is not simulated here. Its layout and schematic are compared with the kit cell's. Figures are own / kit, with the ratio own / kit in parentheses.
+ixora__dfxtp_1 is compared with the kit's cell by its layout and schematic and by its timing at the report point. Figures are own / kit, with the ratio own / kit in parentheses.
 
 | Cell | Kit cell | Width (um) | Area (um2) | Transistors | special_nfet_01v8 devices | Input pin access (tracks) |
 |---|---|---|---|---|---|---|
 | ixora__dfxtp_1 | sky130_fd_sc_hd__dfxtp_1 | 9.200 / 7.360 | 25.02 / 20.02 (1.25) | 24 / 24 | 0 / 4 | CLK 3 / 2, D 3 / 3 |
 
-Width and area are the LEF's SIZE, read for the own cell from build/hd/lef, which the `make cells` of this run drew. Transistors are counted as in the summaries, in the own schematic and in the kit's netlist, and the special_nfet_01v8 column gives how many of them are of the model sky130_fd_pr__special_nfet_01v8. Pin access follows the definition of the summaries and is given for each input. It counts li1 only, and the flip-flop's own met1 straps cover some of those tracks, as its datasheet states. The own cell's pins are counted in both its LEF and its GDS (build/hd/gds), and the report refuses the cell when the two counts differ. The table was made by `make report` on 2026-12-21 at commit 8a48a99.
+Width and area are the LEF's SIZE, read for the own cell from build/hd/lef, which the `make cells` of this run drew. Transistors are counted as in the summaries, in the own schematic and in the kit's netlist, and the special_nfet_01v8 column gives how many of them are of the model sky130_fd_pr__special_nfet_01v8. Pin access follows the definition of the summaries and is given for each input. It counts li1 only, and the flip-flop's own met1 straps cover some of those tracks, as its datasheet states. The own cell's pins are counted in both its LEF and its GDS (build/hd/gds), and the report refuses the cell when the two counts differ.
+
+| Cell | Kit cell | Corner | CLK to Q, Q rise (ps) | CLK to Q, Q fall (ps) | Setup, D rise (ps) | Setup, D fall (ps) | Hold, D rise (ps) | Hold, D fall (ps) |
+|---|---|---|---|---|---|---|---|---|
+| ixora__dfxtp_1 | sky130_fd_sc_hd__dfxtp_1 | tt | 452.5 / 380.6 (1.19) | 436.7 / 363.4 (1.20) | 74.2 / 71.8 | 134.6 / 123.2 | -37.6 / -40.4 | -51.9 / -48.1 |
+| ixora__dfxtp_1 | sky130_fd_sc_hd__dfxtp_1 | ss | 841.3 / 665.4 (1.26) | 748.4 / 651.4 (1.15) | 136.7 / 135.3 | 324.7 / 260.2 | -58.6 / -68.4 | -80.6 / -64.0 |
+
+Both cells are extracted by `signoff extract` and simulated by the flip-flop characteriser, one ngspice run per cell and corner. CLK to Q runs from CLK's rising 50 % point to Q's, at a clock slew of 0.1 ns into the A inputs of 4 ixora__inv_1 (10.10 fF at tt, 9.38 fF at ss), the load of the summaries. Setup and hold of D, for a rising and a falling D, are the shortest offsets of D's 50 % point from CLK's at which Q's delay is at most 10 % longer than with D long settled (the kit's violation_delay_degrade_pct), bisected at a clock and data slew of 0.1 ns. Their load is the one at which the characteriser runs every setup and hold, the first load of the kit's index (0.50 fF at tt, 0.50 fF at ss). The kit cell's storage nodes, which the characteriser holds at a rail before each measurement, are named as in its extracted netlist (sky130_fd_sc_hd__dfxtp_1: a_466_413, a_634_159, a_891_413, a_1059_315). The characteriser's netlist check refuses the model sky130_fd_pr__special_nfet_01v8, so the kit cell's extracted netlist is held to the ports of the kit's netlist only. The tables were made by `make report` on 2026-12-21 at commit c60bfbd.
+
+## Setup and hold of the kit's dfxtp_1 by this method
+
+The characteriser that gives the flip-flop's setup and hold was also run on sky130_fd_sc_hd__dfxtp_1, extracted by `signoff extract`, at every point of the kit's tt setup and hold tables (clock slew by data slew) at the load of 0.50 fF. Each value stands beside the kit's own Liberty value, and the difference is this method's less the kit's. It is a figure for reading the method by, and the report does not fail on its size.
+
+| Constraint | D edge | Clock slew (ns) | Data slew (ns) | This method (ps) | Kit table (ps) | Difference (ps) |
+|---|---|---|---|---|---|---|
+| setup | rise | 0.01 | 0.01 | 70.0 | 50.8 | +19.2 |
+| setup | rise | 0.01 | 0.5 | 183.3 | 165.0 | +18.3 |
+| setup | rise | 0.01 | 1.5 | 252.2 | 243.5 | +8.7 |
+| setup | rise | 0.5 | 0.01 | -1.5 | -18.1 | +16.6 |
+| setup | rise | 0.5 | 0.5 | 97.4 | 83.8 | +13.6 |
+| setup | rise | 0.5 | 1.5 | 154.6 | 147.7 | +7.0 |
+| setup | rise | 1.5 | 0.01 | -8.1 | -45.4 | +37.3 |
+| setup | rise | 1.5 | 0.5 | 86.4 | 50.4 | +36.0 |
+| setup | rise | 1.5 | 1.5 | 134.1 | 110.6 | +23.4 |
+| setup | fall | 0.01 | 0.01 | 112.7 | 103.3 | +9.4 |
+| setup | fall | 0.01 | 0.5 | 335.2 | 318.8 | +16.5 |
+| setup | fall | 0.01 | 1.5 | 666.6 | 620.7 | +45.9 |
+| setup | fall | 0.5 | 0.01 | 8.1 | -10.8 | +18.9 |
+| setup | fall | 0.5 | 0.5 | 226.8 | 199.8 | +27.0 |
+| setup | fall | 0.5 | 1.5 | 552.7 | 498.0 | +54.7 |
+| setup | fall | 1.5 | 0.01 | -64.3 | -96.7 | +32.4 |
+| setup | fall | 1.5 | 0.5 | 152.8 | 109.0 | +43.8 |
+| setup | fall | 1.5 | 1.5 | 476.8 | 403.6 | +73.2 |
+| hold | rise | 0.01 | 0.01 | -30.6 | -28.5 | -2.1 |
+| hold | rise | 0.01 | 0.5 | -126.7 | -131.7 | +5.0 |
+| hold | rise | 0.01 | 1.5 | -164.7 | -185.8 | +21.1 |
+| hold | rise | 0.5 | 0.01 | 25.9 | 35.6 | -9.7 |
+| hold | rise | 0.5 | 0.5 | -65.3 | -60.3 | -5.0 |
+| hold | rise | 0.5 | 1.5 | -103.6 | -114.4 | +10.8 |
+| hold | rise | 1.5 | 0.01 | 27.5 | 57.9 | -30.5 |
+| hold | rise | 1.5 | 0.5 | -63.1 | -35.4 | -27.7 |
+| hold | rise | 1.5 | 1.5 | -100.5 | -89.6 | -11.0 |
+| hold | fall | 0.01 | 0.01 | -35.0 | -46.8 | +11.8 |
+| hold | fall | 0.01 | 0.5 | -235.6 | -251.3 | +15.6 |
+| hold | fall | 0.01 | 1.5 | -503.1 | -517.8 | +14.7 |
+| hold | fall | 0.5 | 0.01 | 64.4 | 63.6 | +0.8 |
+| hold | fall | 0.5 | 0.5 | -145.4 | -140.8 | -4.6 |
+| hold | fall | 0.5 | 1.5 | -427.7 | -414.7 | -13.0 |
+| hold | fall | 1.5 | 0.01 | 126.1 | 140.9 | -14.8 |
+| hold | fall | 1.5 | 0.5 | -78.8 | -59.8 | -19.0 |
+| hold | fall | 1.5 | 1.5 | -370.7 | -334.9 | -35.7 |
+
+23 of 36 points lie within 20 ps of the kit's table, and the largest difference is +73.2 ps (setup of D fall at a clock slew of 1.5 ns and a data slew of 1.5 ns).
+
+The 36 points ran in 3 ngspice processes at once, each with a share of them, and took 20 s of wall time. They were run by `make report` on 2026-12-21 at commit c60bfbd.
 
 ## Where the row cells fall short
 
@@ -118,8 +172,18 @@ Width and area are the LEF's SIZE, read for the own cell from build/hd/lef, whic
 - ixora__gdif1_1: B to output fall, delay 186.3 ps against 138.5 ps of sky130_fd_sc_hd__nand2b_1 at ss
 - ixora__gdif1_1: B to output rise, delay 247.2 ps against 246.2 ps of sky130_fd_sc_hd__nand2b_1 at ss
 - ixora__dfxtp_1: area 25.0240 um2 against 20.0192 um2 of sky130_fd_sc_hd__dfxtp_1
+- ixora__dfxtp_1: CLK to Q rise, 452.5 ps against 380.6 ps of sky130_fd_sc_hd__dfxtp_1 at tt
+- ixora__dfxtp_1: CLK to Q fall, 436.7 ps against 363.4 ps of sky130_fd_sc_hd__dfxtp_1 at tt
+- ixora__dfxtp_1: setup of D rise, 74.2 ps against 71.8 ps of sky130_fd_sc_hd__dfxtp_1 at tt
+- ixora__dfxtp_1: setup of D fall, 134.6 ps against 123.2 ps of sky130_fd_sc_hd__dfxtp_1 at tt
+- ixora__dfxtp_1: hold of D rise, -37.6 ps against -40.4 ps of sky130_fd_sc_hd__dfxtp_1 at tt
+- ixora__dfxtp_1: CLK to Q rise, 841.3 ps against 665.4 ps of sky130_fd_sc_hd__dfxtp_1 at ss
+- ixora__dfxtp_1: CLK to Q fall, 748.4 ps against 651.4 ps of sky130_fd_sc_hd__dfxtp_1 at ss
+- ixora__dfxtp_1: setup of D rise, 136.7 ps against 135.3 ps of sky130_fd_sc_hd__dfxtp_1 at ss
+- ixora__dfxtp_1: setup of D fall, 324.7 ps against 260.2 ps of sky130_fd_sc_hd__dfxtp_1 at ss
+- ixora__dfxtp_1: hold of D rise, -58.6 ps against -68.4 ps of sky130_fd_sc_hd__dfxtp_1 at ss
 
-Each of these stands in signoff/pending as a goal not met.
+Each shortfall of area or of a combinational cell's delay stands in signoff/pending as a goal not met. The timing of ixora__dfxtp_1 has no goal:report row there.
 
 ## Slice cells beside their row cells
 
@@ -128,10 +192,10 @@ Each slice cell is compared with the row cell that it was retargeted from (ixora
 | Cell | Width (um) | Area (um2) | Goal area (um2) | Compaction bound (um) | Retarget time (s) | Worst delay at tt (ps) | Rise + fall energy at tt (fJ) | Worst delay at ss (ps) | Rise + fall energy at ss (fJ) |
 |---|---|---|---|---|---|---|---|---|---|
 | ixora_dp10__inv_1 | 1.020 / 1.380 | 3.468 / 3.754 (0.92) | 4.624 (1.36 um wide) | 0.940 | 0.05 | 135.8 / 137.2 (0.99) | 6.01 / 5.86 (1.02) | 219.8 / 222.4 (0.99) | 4.92 / 4.80 (1.02) |
-| ixora_dp10__nand2_1 | 1.360 / 1.380 | 4.624 / 3.754 (1.23) | 4.624 (1.36 um wide) | 1.360 | 0.10 | 148.2 / 149.7 (0.99) | 9.88 / 9.75 (1.01) | 242.3 / 245.3 (0.99) | 7.70 / 7.60 (1.01) |
-| ixora_dp10__nor2_1 | 1.360 / 1.380 | 4.624 / 3.754 (1.23) | 4.624 (1.36 um wide) | 1.360 | 0.10 | 245.2 / 247.8 (0.99) | 10.74 / 10.55 (1.02) | 451.2 / 456.4 (0.99) | 7.93 / 7.78 (1.02) |
-| ixora_dp10__a21oi_1 | 2.040 / 1.840 | 6.936 / 5.005 (1.39) | 6.936 (2.04 um wide) | 2.000 | 0.22 | 278.8 / 279.0 (1.00) | 15.46 / 15.15 (1.02) | 512.9 / 513.3 (1.00) | 11.19 / 10.74 (1.04) |
-| ixora_dp10__gdif1_1 | 3.060 / 2.760 | 10.404 / 7.507 (1.39) | 9.248 (2.72 um wide) | 2.735 | 0.25 | 157.0 / 158.5 (0.99) | 11.82 / 11.69 (1.01) | 254.4 / 257.1 (0.99) | 8.48 / 8.37 (1.01) |
+| ixora_dp10__nand2_1 | 1.360 / 1.380 | 4.624 / 3.754 (1.23) | 4.624 (1.36 um wide) | 1.360 | 0.09 | 148.2 / 149.7 (0.99) | 9.88 / 9.75 (1.01) | 242.3 / 245.3 (0.99) | 7.70 / 7.60 (1.01) |
+| ixora_dp10__nor2_1 | 1.360 / 1.380 | 4.624 / 3.754 (1.23) | 4.624 (1.36 um wide) | 1.360 | 0.08 | 245.2 / 247.8 (0.99) | 10.74 / 10.55 (1.02) | 451.2 / 456.4 (0.99) | 7.93 / 7.78 (1.02) |
+| ixora_dp10__a21oi_1 | 2.040 / 1.840 | 6.936 / 5.005 (1.39) | 6.936 (2.04 um wide) | 2.000 | 0.21 | 278.8 / 279.0 (1.00) | 15.46 / 15.15 (1.02) | 512.9 / 513.3 (1.00) | 11.19 / 10.74 (1.04) |
+| ixora_dp10__gdif1_1 | 3.060 / 2.760 | 10.404 / 7.507 (1.39) | 9.248 (2.72 um wide) | 2.735 | 0.21 | 157.0 / 158.5 (0.99) | 11.82 / 11.69 (1.01) | 254.4 / 257.1 (0.99) | 8.48 / 8.37 (1.01) |
 
 Width and area are the LEF's SIZE. The area that signoff itself gives a block is its layout's bounding box, which takes in the shared halves of the rails, taps and nwell, so it is not the figure here. The width, compaction bound (the right edge of the cell's shapes before rounding to the 0.34 um quantum) and retarget time are the retargeter's own lines from the `make slice` run within this `make report` (kept in build/report/slice.log). That run drew the layout, LEF and slice Liberty used here, and the report refuses a LEF whose width differs from the retargeter's line.
 
@@ -143,4 +207,4 @@ Slice cells over their goal:
 
 ## What was not run
 
-Only the tt and ss corners are compared. sky130_fd_sc_hd__o21ai_0 is characterised but has no own cell beside it (ixora__o21ai_1 is not drawn yet). The flip-flop is not simulated, because it has no Liberty yet. Delays are read at one point, not over the tables, and energy is not split by side state. Pin access is counted by the stated definition only; OpenROAD's own pin-access analysis was not run on the cells. The slice cells are compared with their row cells only, not with the kit's cells, their pin access is not counted here, and gdif1's driven-B bench is run on the row cell only.
+Only the tt and ss corners are compared. sky130_fd_sc_hd__o21ai_0 is characterised but has no own cell beside it (ixora__o21ai_1 is not drawn yet). The flip-flops are compared by CLK to Q, setup and hold at one point, not by energy, leakage or pulse width, and the kit reference of the setup and hold method is run at tt only. Delays are read at one point, not over the tables, and energy is not split by side state. Pin access is counted by the stated definition only; OpenROAD's own pin-access analysis was not run on the cells. The slice cells are compared with their row cells only, not with the kit's cells, their pin access is not counted here, and gdif1's driven-B bench is run on the row cell only.
