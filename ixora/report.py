@@ -1086,8 +1086,7 @@ def document(pairs, figures, loads, driven, corners, command, commit, slice_part
     late = timing_shortfalls(cells, timing, list(point_loads))
     lines += ["## Where the row cells fall short", ""]
     lines += [f"- {item}" for item in found + late] or ["- none"]
-    lines += ["", "Each shortfall of area or of a combinational cell's delay stands in signoff/pending as a goal not "
-              "met."]
+    lines += ["", "Each shortfall of area or of a cell's timing stands in signoff/pending as a goal not met."]
     unlisted = [cell.own for cell in cells if not pending_rows(pending, f"goal:report:{cell.own}/")]
     if late and unlisted:
         lines[-1] += f" The timing of {', '.join(unlisted)} has no goal:report row there."
