@@ -17,7 +17,7 @@ import tempfile
 import time
 
 from ixora.models.characterize import full_ramp
-from ixora.models.liberty import LibertyError, parse, read_kit_header
+from ixora.models.liberty import LibertyError, cell_text, parse, read_kit_header
 from ixora.models.ngspice import write_spiceinit
 
 BENCH_DIR = pathlib.Path(__file__).resolve().parent
@@ -98,23 +98,6 @@ def liberty_name(corner):
     temp = f"n{-corner.temp:02g}" if corner.temp < 0 else f"{corner.temp:03g}"
     vdd = f"{corner.vdd:.2f}".replace(".", "v")
     return f"sky130_fd_sc_hd__{process}_{temp}C_{vdd}.lib", process != corner.model
-
-
-def cell_text(text, cell, source):
-    """The group of one cell in a Liberty text, from its name to its closing brace."""
-    start = text.find(f'cell ("{cell}")')
-    if start < 0:
-        raise LibertyError(f"{source}: no cell {cell}")
-    opening = text.find("{", start)
-    depth = 0
-    for position in range(opening, len(text)):
-        if text[position] == "{":
-            depth += 1
-        elif text[position] == "}":
-            depth -= 1
-            if depth == 0:
-                return text[start:position + 1]
-    raise LibertyError(f"{source}: cell {cell} is not closed")
 
 
 def clock_slews(path, cell=KIT_CELL):

@@ -13,7 +13,7 @@ import tomllib
 from pathlib import Path
 
 from ixora.models import liberty, liberty_writer, sequential
-from ixora.models.ngspice import write_spiceinit
+from ixora.models.ngspice import deck_head, node, write_spiceinit
 
 SUPPLIES = ["VGND", "VNB", "VPB", "VPWR"]
 
@@ -325,14 +325,6 @@ def check_netlist(path, cell, expected_ports):
 
 # deck
 
-def node(port):
-    if port in ("VPWR", "VPB"):
-        return "vpwr"
-    if port in ("VGND", "VNB"):
-        return "0"
-    return port.lower()
-
-
 def full_ramp(slew, header, edge):
     """0 to 100 % time in seconds of a straight ramp whose thresholds span slew (ns)."""
     return slew * 1e-9 * header.derate / (header.slew_high(edge) - header.slew_low(edge))
@@ -351,13 +343,7 @@ def write_deck(spec, corner, ports, netlist, lib, arcs, index_1, index_2, header
                options=""):
     """ngspice deck with one control loop over arcs, side states and table points."""
     vdd = corner.vdd
-    lines = [f"* {spec.name} characterisation at {corner.name}",
-             f".lib {lib} {corner.process}",
-             f".include {netlist}",
-             f".temp {corner.temp:g}",
-             f"vpwr vpwr 0 {vdd:g}"]
-    if options:
-        lines.append(f".options {options}")
+    lines = deck_head(spec.name, corner, netlist, lib, options)
     lines += [source_line(pin, 0, vdd) for pin in spec.inputs]
     lines.append(f"xdut {' '.join(node(port) for port in ports)} {spec.name}")
     lines.append(f"cload {spec.output.lower()} 0 1e-15")

@@ -111,15 +111,11 @@ def read_kit_indices(path, cell):
     return index_1, index_2
 
 
-def kit_cell(path, cell):
-    """Group of one cell of a kit Liberty file, read on its own."""
-    path = Path(path)
-    if not path.is_file():
-        raise LibertyError(f"{path}: no such Liberty file")
-    text = path.read_text()
+def cell_text(text, cell, source):
+    """The group of one cell in a Liberty text, from its name to its closing brace."""
     start = text.find(f'cell ("{cell}")')
     if start < 0:
-        raise LibertyError(f"{path}: no cell {cell}")
+        raise LibertyError(f"{source}: no cell {cell}")
     opening = text.find("{", start)
     depth = 0
     for position in range(opening, len(text)):
@@ -128,9 +124,17 @@ def kit_cell(path, cell):
         elif text[position] == "}":
             depth -= 1
             if depth == 0:
-                library = parse(f"library (kit) {{\n{text[start:position + 1]}\n}}\n", f"{path} cell {cell}")
-                return library.find("cell", cell)[0]
-    raise LibertyError(f"{path}: cell {cell} is not closed")
+                return text[start:position + 1]
+    raise LibertyError(f"{source}: cell {cell} is not closed")
+
+
+def kit_cell(path, cell):
+    """Group of one cell of a kit Liberty file, read on its own."""
+    path = Path(path)
+    if not path.is_file():
+        raise LibertyError(f"{path}: no such Liberty file")
+    library = parse(f"library (kit) {{\n{cell_text(path.read_text(), cell, path)}\n}}\n", f"{path} cell {cell}")
+    return library.find("cell", cell)[0]
 
 
 def index_of(group, name, source):

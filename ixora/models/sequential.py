@@ -3,6 +3,8 @@
 import dataclasses
 import itertools
 
+from ixora.models import ngspice
+
 # A constraint holds when Q's 50 % delay is at most this share longer than the reference's.
 PUSH_OUT = 0.10
 
@@ -254,22 +256,15 @@ def write_deck(spec, corner, ports, netlist, lib, header, indices, kit, options=
 
 def deck_head(spec, corner, ports, netlist, lib, options=""):
     """Title, models, sources, the cell and the start of the control section."""
-    vdd = corner.vdd
     clock, data, out = spec.clock.lower(), spec.next_state.lower(), spec.output.lower()
     if (clock, data) != ("clk", "d") or out != "q":
         raise SequentialError(f"{spec.name}: the flip-flop deck drives CLK and D and reads Q, "
                               f"not {spec.clock}, {spec.next_state} and {spec.output}")
     nodes = ["clk", "d", "q"] + [f"xdut.{name}" for name in spec.storage]
-    lines = [f"* {spec.name} characterisation at {corner.name}",
-             f".lib {lib} {corner.process}",
-             f".include {netlist}",
-             f".temp {corner.temp:g}",
-             f"vpwr vpwr 0 {vdd:g}"]
-    if options:
-        lines.append(f".options {options}")
+    lines = ngspice.deck_head(spec.name, corner, netlist, lib, options)
     lines += ["vclk clk 0 pwl(0 0 1 0)",
               "vd d 0 pwl(0 0 1 0)",
-              f"xdut {' '.join(node_of(port) for port in ports)} {spec.name}",
+              f"xdut {' '.join(ngspice.node(port) for port in ports)} {spec.name}",
               "cload q 0 1e-15",
               ".control",
               "set noaskquit",
@@ -279,14 +274,6 @@ def deck_head(spec, corner, ports, netlist, lib, options=""):
 
 def deck_tail():
     return ['echo "END"', ".endc", ".end", ""]
-
-
-def node_of(port):
-    if port in ("VPWR", "VPB"):
-        return "vpwr"
-    if port in ("VGND", "VNB"):
-        return "0"
-    return port.lower()
 
 
 def make_plan(vdd, header, indices, kit):
