@@ -36,7 +36,7 @@ These targets are also useful on their own:
 | `make slice-bench` | writes the GDI bench deck for the slice cell ixora_dp10__gdif1_1 into build/dp10/bench |
 | `make views` | copies the freshly built LEF, Liberty and Verilog into lef/, lib/ and verilog/, the committed views |
 | `make block` | routes the block in block/ with OpenROAD-flow-scripts on sky130hd into build/block, checks its netlist for kit logic cells and times it with OpenSTA |
-| `make report` | characterises the row cells and the kit cells they are compared with at one point, counts their pin access and transistors, does the same for the slice cells beside their row cells with their widths, goals, compaction bounds and retarget times, and writes the comparison into doc/results.md |
+| `make report` | characterises the row cells and the kit cells they are compared with at one point (the flip-flop and the kit's dfxtp_1 by clock-to-Q, setup and hold, with the kit cell's setup and hold at every tt index point beside its own tables as a reference for the method), counts their pin access and transistors, does the same for the slice cells beside their row cells with their widths, goals, compaction bounds and retarget times, and writes the comparison into doc/results.md |
 | `make bench` | extracts gdif1 with `signoff extract` into build/bench and runs the GDI bench on it at the six corners |
 | `make dff-bench` | runs the flip-flop bench on the schematic of ixora__dfxtp_1 at the six corners, three at once, and writes its tables into build/dff_bench |
 
@@ -121,7 +121,7 @@ It prints a line for each cell and fails (exit 1), naming the cell, the pin and 
 
 ## Tests
 
-`make test` runs the project's own tests with pytest: the rule-table reader, the Compact stage (a two-gate stack that keeps poly.2, and one grid step when the rule is missing), Read (the round trip of the six row cells and its refusals), the retargeter (template and pin-plan cases, the slice schematic, the band check, the pin's column choice, and the slice cells' LEF size against the locked goals), the pin-track test (its cases of misplaced, misshapen and garbled pins, a GDS that disagrees with its LEF, and the freshly built slice cells), the tiler (its plan cases, the pairs that the test array's plan covers, the mirrored placement, the rail mcons of the slice and the array's schematic from its plan), the rule that every pMOS with a terminal on VPWR is pfet_01v8_hvt, the Draw stage on good and broken stick descriptions (with one listed miss, a same-net li1 notch under li.3 that the Draw stage does not see, held as a strict xfail), the Draw stage's features for the flip-flop (each drawn, each misuse refused, Read's refusal of each, and the trial master latch), the GDI bench's reader, its deck for the slice cell and its cross-checks (the restorer's trip point and VIL against a second simulation, and the B-falling restore time at tt against a hand estimate from the assist's current), the GDI study's transistor count, lead-in spread and leakage reader, the comparison report (its tables and picks from made-up figures, the slice table with the retarget log it reads, and cross-checks of its delays against signoff's arcs figure, a hand RC estimate and the slice Liberty), and the characteriser: its refusal of a missing or garbled netlist and of a point that never crosses (with no Liberty left behind), the slice cells' row cells, supplies and Liberty supply pins and the refusal of a slice cell with no schematic or LEF, the side-state picker, the table range, the Liberty reader and the Verilog writer, and cross-checks of the inverter's pin capacitance against its gate area (on the row cell's run and on the committed slice Liberty) and of its energy against C V^2, with gdif1's lead-in spread. Checks that `signoff` makes (DRC, LVS, abutment, LEF, extraction, logic, Liberty and arcs) are not repeated there.
+`make test` runs the project's own tests with pytest: the rule-table reader, the Compact stage (a two-gate stack that keeps poly.2, and one grid step when the rule is missing), Read (the round trip of the six row cells and its refusals), the retargeter (template and pin-plan cases, the slice schematic, the band check, the pin's column choice, and the slice cells' LEF size against the locked goals), the pin-track test (its cases of misplaced, misshapen and garbled pins, a GDS that disagrees with its LEF, and the freshly built slice cells), the tiler (its plan cases, the pairs that the test array's plan covers, the mirrored placement, the rail mcons of the slice and the array's schematic from its plan), the rule that every pMOS with a terminal on VPWR is pfet_01v8_hvt, the Draw stage on good and broken stick descriptions (with one listed miss, a same-net li1 notch under li.3 that the Draw stage does not see, held as a strict xfail), the Draw stage's features for the flip-flop (each drawn, each misuse refused, Read's refusal of each, and the trial master latch), the GDI bench's reader, its deck for the slice cell and its cross-checks (the restorer's trip point and VIL against a second simulation, and the B-falling restore time at tt against a hand estimate from the assist's current), the GDI study's transistor count, lead-in spread and leakage reader, the comparison report (its tables and picks from made-up figures, the slice table with the retarget log it reads, the flip-flop's tables and the kit reference's count, and cross-checks of its delays against signoff's arcs figure, a hand RC estimate, the slice Liberty and, for the flip-flop's clock-to-Q, the row Liberty), and the characteriser: its refusal of a missing or garbled netlist and of a point that never crosses (with no Liberty left behind), the slice cells' row cells, supplies and Liberty supply pins and the refusal of a slice cell with no schematic or LEF, the side-state picker, the table range, the Liberty reader and the Verilog writer, and cross-checks of the inverter's pin capacitance against its gate area (on the row cell's run and on the committed slice Liberty) and of its energy against C V^2, with gdif1's lead-in spread. Checks that `signoff` makes (DRC, LVS, abutment, LEF, extraction, logic, Liberty and arcs) are not repeated there.
 
 It also tests the flip-flop's characteriser (tests/test_characterize_sequential.py): a setup point at tt against a swept push-out curve of the same deck, Q at a rail after the lead-in with CLK = 0 and D = 1, a planted bracket that passes at its short end, a constraint index just past the kit's, the storage-node limit on two stand-in netlists, the worst of two sides in the Verilog model and the pulse table, missing and garbled result lines, and cross-checks of the minimum pulse width against a second simulation just above and below it and of one leakage state against an operating point with `.nodeset`.
 
