@@ -46,7 +46,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. While wo
 
 ## How a cell is drawn
 
-A stick description (`cells/NAME.stick.toml`) lists the cell's slots from left to right. A slot is a diffusion column with a net in the n and p rows, a gate (across both rows or one), a gate contact or a routing position. Every net that the description draws must be one of its `ports` or be listed in `internal`, and every port must be drawn, so a description that leaves an input or an output out of `ports` is refused when it is read. Wires name the slots and the levels (n_low, n, n_high, pad, p_low, p_mid, p, p_high) that they join. A gate contact can also list `tracks`, the consecutive met1 tracks over which its li1 runs up and down its column, and at the first contact level the list must hold the pad track (3). A contact at the second level lies between tracks, and its column joins it from the tracks that the list names. The column is one mcon wide and is spaced from other nets like any other shape, so a router can reach the input from each of those tracks. The Draw stage (`python3 -m ixora.layout.draw`) takes every height from the template and the rule table, builds the spacing constraints between the shapes of different slots, and places the slots by the longest path through them (the Compact stage, `ixora/layout/compact.py`, which keeps at least one 0.005 um grid step between any two shapes that a rule separates). It then writes the GDS with the kit's layers and the LEF. No module but the rule reader holds a design-rule value.
+A stick description (`cells/NAME.stick.toml`) lists the cell's slots from left to right. A slot is a diffusion column with a net in the n and p rows, a gate (across both rows or one), a gate contact or a routing position. Every net that the description draws must be one of its `ports` or be listed in `internal`, and every port must be drawn, so a description that leaves an input or an output out of `ports` is refused when it is read. Wires name the slots and the levels (n_low, n, n_high, pad, p_low, p_mid, p, p_high) that they join. A gate contact can also list `tracks`, the consecutive met1 tracks over which its li1 runs up and down its column, and at the first contact level the list must hold the pad track (3). A contact at the second level lies between tracks, and its column joins it from the tracks that the list names. The column is one mcon wide and is spaced from other nets like any other shape, so a router can reach the input from each of those tracks. The Draw stage (`build/venv/bin/python -m ixora.layout.draw`) takes every height from the template and the rule table, builds the spacing constraints between the shapes of different slots, and places the slots by the longest path through them (the Compact stage, `ixora/layout/compact.py`, which keeps at least one 0.005 um grid step between any two shapes that a rule separates). It then writes the GDS with the kit's layers and the LEF. No module but the rule reader holds a design-rule value.
 
 For cells like the flip-flop, a description can also give:
 
@@ -59,7 +59,7 @@ For cells like the flip-flop, a description can also give:
 | `[[strap]]` (net, track, slots) | cell | a met1 strap on a pin track, kept m1.2 from the rails, with an mcon on the li1 of its net in each slot it names |
 | `[[cutout]]` (layer, from, to, edge) | cell | nsdm or psdm cut back to the height `edge` (um) around the slots from `from` to `to`, licon.9 beyond their contacts |
 
-Read refuses a split gate, a strap, a contact at the second level, an offset island and a cut-out, naming the first that it meets. The trial master latch in tests/cases/sticks, a transmission gate, a forward inverter and a clocked feedback inverter drawn with these features, is 9 sites wide (`python3 -m pytest tests/test_draw_features.py` on 2026-12-20).
+Read refuses a split gate, a strap, a contact at the second level, an offset island and a cut-out, naming the first that it meets. The trial master latch in tests/cases/sticks, a transmission gate, a forward inverter and a clocked feedback inverter drawn with these features, is 9 sites wide (`build/venv/bin/python -m pytest tests/test_draw_features.py` on 2026-12-20).
 
 The package has two parts with one direction of import: `ixora/layout` (rule table, templates, stick format, Compact, Draw, LEF, Read, the retargeter and the pin-access count) and `ixora/models` (ngspice set-up, characteriser, Liberty reader and writer, Verilog models). The comparison report and the block's netlist check sit above both.
 
@@ -89,7 +89,7 @@ The same bench runs on the extracted slice cell ixora_dp10__gdif1_1 as bench `gd
 
 The retargeter moves a row cell into the dp10 slice template, a bit pitch of 3.40 um (10 met1 tracks) with a width quantum of 0.34 um, one vertical track. It reads the row cell's GDS and schematic, never its stick description:
 
-    python3 -m ixora.layout.retarget build/hd/gds/ixora__nand2_1.gds --schematic cells/ixora__nand2_1.spice \
+    build/venv/bin/python -m ixora.layout.retarget build/hd/gds/ixora__nand2_1.gds --schematic cells/ixora__nand2_1.spice \
         --template templates/dp10.toml --rules rules/sky130.tsv --out build/dp10
 
 Read (`ixora/layout/read.py`) turns the GDS back into the stick description that the Draw stage takes, matches its devices to the schematic by net, W, L and model, draws it again on hd and refuses the cell unless the result equals the GDS shape for shape. It writes what it recovered into build/dp10/read. The Draw stage then places the same slots on dp10 and writes build/dp10/gds, build/dp10/lef (CLASS BLOCK) and build/dp10/spice, the row schematic under the slice cell's name with the bulks on the rails. `make slice` does this for the cells below and prints each cell's width, its compaction bound (the right edge of its shapes before rounding to the quantum) and the time it took.
@@ -111,7 +111,7 @@ A slice cell differs from its row cell in three ways:
 
 The pin-track test checks the built slice cells against the template and the rule table:
 
-    python3 -m ixora.layout.pin_tracks --template templates/dp10.toml build/dp10/lef/*.lef --gds build/dp10/gds/*.gds
+    build/venv/bin/python -m ixora.layout.pin_tracks --template templates/dp10.toml build/dp10/lef/*.lef --gds build/dp10/gds/*.gds
 
 It prints a line for each cell and fails (exit 1), naming the cell, the pin and its offset in um, when a signal pin is not centred on a pin track, when its met1 is not as high across its track or is shorter along it than the pad that ct.1, m1.4, m1.5 and m1.6 give (the rule table is read with `--rules`), or when two pins of a cell share a track. It also fails when the met1 under a pin's label in the GDS differs from the pin in the LEF, and on any LEF or GDS that it cannot read. The fault in tests/faults/pin_off_track.patch draws pin A of ixora_dp10__nand2_1 half a track above its track, and the test then fails on that pin.
 

@@ -230,7 +230,7 @@ The layout sets the widths of the clock, input, master and slave inverters in th
 | Transistors | 24 | 24 |
 | Input pin access, by the comparison report's definition (tracks) | CLK 3, D 3 | CLK 2, D 3 |
 
-The least width is the Compact stage's bound, which `python3 -m ixora.layout.draw` gives when the description allows 16 sites (make cells on 2026-12-21 at commit f289b78). The pin access counts the met1 tracks on which an mcon fits inside the pin's li1 (`python3 -m ixora.layout.pin_access`). It does not see the cell's own met1: the clkn strap on track 3 passes over both CLK and D, so a router reaches either input from track 5 only, because a via on track 4 would come within m1.2 of the strap. The kit cell's figures come from its LEF.
+The least width is the Compact stage's bound, which `build/venv/bin/python -m ixora.layout.draw` gives when the description allows 16 sites (make cells on 2026-12-21 at commit f289b78). The pin access counts the met1 tracks on which an mcon fits inside the pin's li1 (`build/venv/bin/python -m ixora.layout.pin_access`). It does not see the cell's own met1: the clkn strap on track 3 passes over both CLK and D, so a router reaches either input from track 5 only, because a via on track 4 would come within m1.2 of the strap. The kit cell's figures come from its LEF.
 
 `signoff run signoff/ixora.toml --only drc,lvs,pex,lef,original,abutment,logic` passed on the cell on 2026-12-21 at commit f289b78. The cell's Liberty, its clocked arcs and its Verilog model with specify delays are described in the document Liberty and Verilog views of the row and slice cells, section The flip-flop, and the routed block uses the cell for every register (the document Routed block).
 
