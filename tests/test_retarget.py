@@ -15,9 +15,9 @@ from ixora.layout.draw import DrawError
 from ixora.layout.template import TemplateError
 
 ROOT = Path(__file__).resolve().parent.parent
-HD = template.load(ROOT / "templates" / "hd.toml")
-DP10 = template.load(ROOT / "templates" / "dp10.toml")
 TABLE = rules.load(ROOT / "rules" / "sky130.tsv")
+HD = template.load(ROOT / "templates" / "hd.toml")
+DP10 = template.load(ROOT / "templates" / "dp10.toml", TABLE)
 CASES = ROOT / "tests" / "cases"
 LIMITS = ROOT / "signoff" / "ixora_dp10.limits.toml"
 SLICE_CELLS = ("ixora__inv_1", "ixora__nand2_1", "ixora__nor2_1", "ixora__a21oi_1", "ixora__gdif1_1")
@@ -29,9 +29,35 @@ TEMPLATES = {
     "plan_same_count.toml": (TemplateError, "two pin plans for cells of 2 pins"),
     "plan_not_numbers.toml": (TemplateError, "must be a list of track numbers"),
     "met1_without_plan.toml": (TemplateError, "met1 pins need a pin plan"),
-    "nwell_short_of_ntap.toml": (DrawError, "too low to enclose the ntap"),
-    "nsdm_too_low.toml": (DrawError, "too low for the psdm around the ptap"),
-    "psdm_too_high.toml": (DrawError, "too high for the nsdm around the ntap"),
+    "wells_typed.toml": (TemplateError, "wells: a slice template states no well, implant or hvtp edge"),
+    "nwell_short_of_ntap.toml": (TemplateError, "wells: a slice template states no well, implant or hvtp edge"),
+    "nsdm_too_low.toml": (TemplateError, "wells: a slice template states no well, implant or hvtp edge"),
+    "psdm_too_high.toml": (TemplateError, "wells: a slice template states no well, implant or hvtp edge"),
+    "height_off_tracks.toml": (TemplateError, r"height 3\.6 um is not a whole number of 0\.34 um tracks \(10\.59\); "
+                                              r"10 tracks are 3\.40 um and 11 tracks 3\.74 um"),
+    "pin_under_rail.toml": (TemplateError, r"tracks\.pins: track 9 at y = 3\.230 um lies under the VPWR rail, which "
+                                           r"its met1 pin overlaps by 0\.185 um; a pin or pad track of dp10 must be "
+                                           r"from 1 to 8"),
+    "pin_outside_bit.toml": (TemplateError, r"tracks\.pins: track 11 at y = 3\.910 um lies outside the bit "
+                                            r"\(0 to 3\.4 um\); a pin or pad track of dp10 must be from 1 to 8"),
+    "pad_under_rail.toml": (TemplateError, r"tracks\.pad: track 0 at y = 0\.170 um lies under the VGND rail, which "
+                                           r"its met1 pin overlaps by 0\.185 um; a pin or pad track of dp10 must be "
+                                           r"from 1 to 8"),
+    "pad_outside_bit.toml": (TemplateError, r"tracks\.pad: track 10 at y = 3\.570 um lies outside the bit "
+                                            r"\(0 to 3\.4 um\); a pin or pad track of dp10 must be from 1 to 8"),
+    "pad_too_low.toml": (TemplateError, r"tracks\.pad: pad track 2 leaves the n band 0\.140 um high "
+                                        r"\(0\.355 to 0\.495 um\), under difftap\.2 \(0\.42 um\); the pad track "
+                                        r"must be 3 or higher"),
+    "pad_too_high.toml": (TemplateError, r"tracks\.pad: pad track 7 leaves the p band 0\.240 um high "
+                                         r"\(2\.805 to 3\.045 um\), under difftap\.2 \(0\.42 um\); the pad track "
+                                         r"must be 6 or lower"),
+}
+
+# tap edges typed by hand before the loader computed them, each held to the band plan's own check
+TYPED_TAP_EDGES = {
+    "nwell_short_of_ntap.toml": "nwell ends at 3.660 um, too low to enclose the ntap",
+    "nsdm_too_low.toml": "nsdm starts at 0.205 um, too low for the psdm around the ptap",
+    "psdm_too_high.toml": "psdm ends at 3.195 um, too high for the nsdm around the ntap",
 }
 
 
@@ -62,15 +88,69 @@ def sliced(row_gds, tmp_path_factory):
 def test_broken_template_is_refused(case):
     error, message = TEMPLATES[case]
     with pytest.raises(error, match=message):
-        draw.plan_row(TABLE, template.load(CASES / "templates" / case))
+        draw.plan_row(TABLE, template.load(CASES / "templates" / case, TABLE))
     print(f"retarget: {case} refused", flush=True)
 
 
-def test_template_at_its_limits_loads():
-    tpl = template.load(CASES / "templates" / "nsdm_at_limit.toml")
+def typed_edges(case):
+    wells = tomllib.loads((CASES / "templates" / case).read_text())["wells"]
+    return dataclasses.replace(DP10, **{key: tuple(wells[key]) for key in ("nwell", "nsdm", "psdm", "hvtp")})
+
+
+@pytest.mark.parametrize("case", sorted(TYPED_TAP_EDGES))
+def test_typed_tap_edge_is_refused_by_the_band_plan(case):
+    with pytest.raises(DrawError, match=TYPED_TAP_EDGES[case]):
+        draw.plan_row(TABLE, typed_edges(case))
+    print(f"retarget: the edges of {case} refused by the band plan", flush=True)
+
+
+def test_tap_edge_at_its_limit_is_planned():
+    tpl = typed_edges("nsdm_at_limit.toml")
     plan = draw.plan_row(TABLE, tpl)
     print(f"retarget: nsdm at {tpl.nsdm[0]} um and nwell at {tpl.nwell[1]} um accepted", flush=True)
     assert plan.taps["VGND"][1] == (-0.21, 0.21)
+
+
+def test_slice_template_without_the_rule_table_draws_nothing():
+    tpl = template.load(ROOT / "templates" / "dp10.toml")
+    print(f"retarget: dp10 without the rule table has pin tracks {tpl.pin_tracks} and nwell {tpl.nwell}", flush=True)
+    assert tpl.nwell is None and tpl.pin_tracks == DP10.pin_tracks
+    with pytest.raises(DrawError, match="loaded without the rule table"):
+        draw.plan_row(TABLE, tpl)
+
+
+def test_tap_implant_edge_that_meets_no_rule_is_refused():
+    with pytest.raises(TemplateError, match=r"the nsdm bottom must lie at 0\.285 um or above \(psd\.5b\) and at "
+                                            r"0\.230 um or below \(nsd\.5a\); no edge meets both"):
+        template.load(ROOT / "templates" / "dp10.toml", CASES / "rules" / "ptap_implant_wide.tsv")
+    print("retarget: psd.5b of 0.2 um leaves no nsdm edge, refused", flush=True)
+
+
+def test_dp10_edges_from_the_rule_table():
+    # By hand from the pad track (4, y = 1.53 um): the mcon's li1 reaches 1.615, so the p band starts li.3
+    # higher at 1.785; the gate contact tops out under the same li1 less li.5 at 1.535 (1.365 to 1.535),
+    # psdm starts licon.9 above it at 1.645, nwell and hvtp difftap.8 under the p band at 1.605, the n band
+    # ends licon.14 under the contact at 1.175 and nsdm nsd.5a above that at 1.30. The tap implants split
+    # midway between psd.5b around the ptap (0.21) and nsd.5a under the n band (0.355 - 0.125 = 0.23), and
+    # nwell ends difftap.10 above the ntap (3.40 + 0.085 + 0.18).
+    edges = {key: getattr(DP10, key) for key in template.EDGES}
+    print(f"retarget: dp10 edges {edges}", flush=True)
+    assert edges == {"nwell": (1.605, 3.665), "nwell_overhang": 0.18, "nsdm": (0.22, 1.3), "psdm": (1.645, 3.18),
+                     "hvtp": (1.605, 3.4)}
+    plan = draw.plan_row(TABLE, DP10)
+    assert (plan.n_top, plan.p_bottom, plan.pad_licon) == (1.175, 1.785, (1.365, 1.535))
+
+
+@pytest.mark.parametrize("name, height, pins", [("dp11", 3.74, (2, 3, 4, 5, 6, 7, 8)),
+                                                ("dp12", 4.08, (2, 3, 4, 5, 6, 7, 8, 9))])
+def test_taller_pitch_keeps_the_band_plan_below_the_p_band(name, height, pins):
+    tpl = template.load(CASES / "templates" / f"{name}.toml", TABLE)
+    plan = draw.plan_row(TABLE, tpl)
+    print(f"retarget: {name} nwell {tpl.nwell}, psdm {tpl.psdm}, p band {plan.p_bottom} to {plan.p_ceiling}",
+          flush=True)
+    assert (tpl.height, tpl.pin_tracks) == (height, pins)
+    assert (tpl.nsdm, tpl.psdm[0], tpl.nwell[0]) == (DP10.nsdm, DP10.psdm[0], DP10.nwell[0])
+    assert tpl.nwell[1] == round(height + 0.265, 6) and plan.p_ceiling == round(height - 0.355, 6)
 
 
 def test_dp10_plan_from_the_rule_table():
@@ -158,17 +238,82 @@ def test_pin_goes_to_the_column_of_the_narrowest_cell(widths, monkeypatch):
 
 
 def test_device_wider_than_its_band_is_refused():
+    # the p band of dp10 runs from 1.785 to 3.045 um, 1.26 um
     cell = retarget.slice_stick(nand2(), DP10, draw.pin_tracks(nand2(), DP10))
     for slot in cell.slots:
         if slot.kind == "gate":
-            slot.width["p"] = 1.25
-    with pytest.raises(DrawError, match="wider than its band on dp10, and folding into fingers is not built"):
+            slot.width["p"] = 1.265
+    with pytest.raises(DrawError, match=r"ixora_dp10__nand2_1 .*each W 1\.265 um, are wider than the p band of dp10, "
+                                        r"1\.260 um high \(1\.785 to 3\.045 um\); folding into fingers is not built"):
         draw.layout(cell, TABLE, DP10, draw.pin_tracks(cell, DP10))
     for slot in cell.slots:
         if slot.kind == "gate":
-            slot.width["p"] = 1.2
+            slot.width["p"] = 1.26
     draw.layout(cell, TABLE, DP10, draw.pin_tracks(cell, DP10))
-    print("retarget: a 1.25 um pMOS refused on dp10, 1.2 um drawn", flush=True)
+    print("retarget: a 1.265 um pMOS refused on dp10, 1.26 um drawn", flush=True)
+
+
+def gdif1_slice(tpl, lvt_width=None, hvt_width=None):
+    gdif1 = stick.load(ROOT / "cells" / "ixora__gdif1_1.stick.toml", HD)
+    cell = retarget.slice_stick(gdif1, tpl, draw.pin_tracks(gdif1, tpl))
+    for slot in cell.slots:
+        if slot.kind == "gate" and "p" in slot.rows:
+            lvt = slot.model["p"].endswith("_lvt")
+            width = lvt_width if lvt else hvt_width
+            if width is not None:
+                slot.width["p"] = width
+    return cell
+
+
+def test_hvtp_band_under_hvtp1_above_the_lvt_cut_is_refused():
+    # On dp10 the cut above gdif1's lvtn tops out at p band 1.785 + W + lvtn.4b 0.18 + lvtn.9 0.38, so an
+    # lvt W of 0.675 um leaves exactly hvtp.1 (0.38 um) of band under the 3.40 um rail and 0.68 um leaves 0.375 um.
+    drawn = draw.layout(gdif1_slice(DP10, lvt_width=0.675), TABLE, DP10)
+    bands = sorted((y0, y1) for _, x0, y0, x1, y1 in drawn.shapes["hvtp"] if x0 == 0.0 and x1 == drawn.width)
+    print(f"retarget: gdif1 with a 0.675 um lvt pMOS, whole hvtp bands {bands}", flush=True)
+    assert (3.02, 3.4) in bands
+    cell = gdif1_slice(DP10, lvt_width=0.68)
+    with pytest.raises(DrawError, match=r"ixora_dp10__gdif1_1 .*the hvtp band above the lvtn keep-out runs from "
+                                        r"3\.025 um \(lvtn\.9 above the lvtn\) to 3\.400 um, 0\.375 um high, under "
+                                        r"hvtp\.1 \(0\.38 um\) on dp10"):
+        draw.layout(cell, TABLE, DP10)
+    print("retarget: a 0.68 um lvt pMOS refused on dp10", flush=True)
+
+
+def test_hvtp_band_is_still_cut_through_on_the_row():
+    drawn = draw.layout(stick.load(ROOT / "cells" / "ixora__gdif1_1.stick.toml", HD), TABLE, HD)
+    whole = [shape for shape in drawn.shapes["hvtp"] if shape[1] == 0.0 and shape[3] == drawn.width]
+    print(f"retarget: hd gdif1 hvtp {drawn.shapes['hvtp']}", flush=True)
+    assert not whole
+
+
+def test_nine_tracks_refuse_gdif1():
+    # At 9 tracks the p band is 0.92 um, under gdif1's 1.0 um hvt pMOS; with those narrowed to fit, the
+    # hvtp band above the lvt cut is refused instead of cut through.
+    dp9 = template.load(CASES / "templates" / "dp9.toml", TABLE)
+    with pytest.raises(DrawError, match=r"ixora_dp9__gdif1_1 .*sky130_fd_pr__pfet_01v8_hvt of gate B in slot gate_b, "
+                                        r".*each W 1 um, are wider than the p band of dp9, 0\.920 um high "
+                                        r"\(1\.785 to 2\.705 um\)"):
+        draw.layout(gdif1_slice(dp9), TABLE, dp9)
+    with pytest.raises(DrawError, match=r"ixora_dp9__gdif1_1 .*the hvtp band above the lvtn keep-out runs from "
+                                        r"2\.995 um \(lvtn\.9 above the lvtn\) to 3\.060 um, 0\.065 um high, under "
+                                        r"hvtp\.1 \(0\.38 um\) on dp9"):
+        draw.layout(gdif1_slice(dp9, hvt_width=0.9), TABLE, dp9)
+    print("retarget: gdif1 refused at 9 tracks, for its band and for its hvtp", flush=True)
+
+
+def test_lower_p_band_names_what_binds_the_contact():
+    # a p band 15 nm lower than dp10's (nwell and hvtp from 1.59 um) leaves a21oi's top contact in d2 5 nm short
+    lower = dataclasses.replace(DP10, nwell=(1.59, 3.665), hvtp=(1.59, 3.40))
+    a21oi = stick.load(ROOT / "cells" / "ixora__a21oi_1.stick.toml", HD)
+    cell = retarget.slice_stick(a21oi, lower, draw.pin_tracks(a21oi, lower))
+    assert draw.plan_row(TABLE, lower).p_bottom == 1.77
+    with pytest.raises(DrawError, match=r"ixora_dp10__a21oi_1 .*no licon fits in slot d2, row p, contact top: its "
+                                        r"window runs from 2\.545 um \(li\.3 from the p_mid wire at 2\.210 um\) to "
+                                        r"2\.710 um \(licon\.5c below the island's top at 2\.770 um\), 0\.165 um "
+                                        r"against licon\.1 \(0\.17 um\)"):
+        draw.layout(cell, TABLE, lower)
+    print("retarget: a21oi on a p band from 1.77 um refused, naming the p_mid wire and licon.5c", flush=True)
 
 
 # schematic of a slice cell
@@ -270,3 +415,37 @@ def test_missing_gds_fails_the_command(tmp_path):
     assert "GDS not found" in result.stderr
     assert not (tmp_path / "out" / "gds").exists()
 
+
+
+# other pitches by the command
+def retarget_command(row_gds, names, *options):
+    return [sys.executable, "-m", "ixora.layout.retarget", *(str(row_gds / f"{name}.gds") for name in names),
+            "--schematic", *(str(ROOT / "cells" / f"{name}.spice") for name in names),
+            "--rules", str(ROOT / "rules" / "sky130.tsv"), "--row-template", str(ROOT / "templates" / "hd.toml"),
+            *options]
+
+
+@pytest.mark.parametrize("name", ["dp11", "dp12"])
+def test_taller_pitch_retargets_the_slice_cells(row_gds, tmp_path, name):
+    # the case is dp10 with its name, height and pin tracks changed, and the folder follows its name
+    command = retarget_command(row_gds, SLICE_CELLS, "--template", str(CASES / "templates" / f"{name}.toml"))
+    result = subprocess.run(command, capture_output=True, text=True, cwd=tmp_path)
+    print(result.stdout, result.stderr, flush=True)
+    assert result.returncode == 0
+    tpl = template.load(CASES / "templates" / f"{name}.toml", TABLE)
+    for cell in SLICE_CELLS:
+        sliced = retarget.slice_name(cell, tpl)
+        assert f"retarget: {sliced} width " in result.stdout
+        assert (tmp_path / "build" / name / "gds" / f"{sliced}.gds").is_file()
+        assert lef_size(tmp_path / "build" / name / "lef" / f"{sliced}.lef", sliced)[1] == tpl.height
+
+
+def test_eight_tracks_refuse_the_inverter_by_name(row_gds, tmp_path):
+    command = retarget_command(row_gds, ["ixora__inv_1"], "--template", str(CASES / "templates" / "dp8.toml"),
+                               "--out", str(tmp_path / "dp8"))
+    result = subprocess.run(command, capture_output=True, text=True, cwd=ROOT)
+    print(result.stderr, flush=True)
+    assert result.returncode == 1
+    assert re.search(r"retarget: ixora_dp8__inv_1 \(.*\): the sky130_fd_pr__pfet_01v8_hvt of gate A in slot gate_a, "
+                     r"W 1 um, is wider than the p band of dp8, 0\.580 um high \(1\.785 to 2\.365 um\)", result.stderr)
+    assert not (tmp_path / "dp8" / "gds").exists()

@@ -76,6 +76,8 @@ class Drawn:
 
 
 def plan_row(rules, tpl):
+    if tpl.nwell is None:
+        raise DrawError(f"{tpl.name}: the template was loaded without the rule table, which its edges come from")
     licon = rules.value("licon.1")
     wire = rules.value("li.1")
     li_space = rules.space("li1")
@@ -97,7 +99,7 @@ def plan_row(rules, tpl):
 
     # diffusion bands
     n_top = min(licon_bottom - rules.space("licon1", "diff"), tpl.nsdm[1] - rules.enclosure("nsdm", "diff"),
-                pad_poly[0] - rules.space("poly", "diff"))
+                pad_poly[0] - rules.space("poly", "diff"), tpl.nwell[0] - rules.space("diff", "nwell"))
     p_bottom = max(tpl.psdm[0] + rules.enclosure("psdm", "diff"), tpl.nwell[0] + rules.enclosure("nwell", "diff"),
                    pad_poly[1] + rules.space("poly", "diff"))
     n_top, p_bottom = tpl.snap_down(n_top), tpl.snap_up(p_bottom)
@@ -157,36 +159,50 @@ def plan_taps(rules, tpl):
     return {"VGND": (ptap, ptap_implant, "psdm"), "VPWR": (ntap, ntap_implant, "nsdm")}
 
 
-def contact_window(rules, tpl, plan, row, net, option, bottom, top):
-    """Licon stack of a diffusion contact, empty where none fits, and its window."""
-    licon = rules.value("licon.1")
+def contact_limits(rules, tpl, plan, row, net, option, bottom, top):
+    """Lowest and highest licon edge of a diffusion contact, each with the rule or edge that sets it."""
     end = max(rules.value("licon.5c"), rules.value("licon.5a"))
     li_end = rules.enclosure("li1", "licon1")
     half = rules.value("li.1") / 2
     li_space = rules.space("li1")
-    low, high = bottom + end, top - end
+    lows = [(bottom + end, f"licon.5c above the island's bottom at {bottom:.3f} um")]
+    highs = [(top - end, f"licon.5c below the island's top at {top:.3f} um")]
     rail = stick_format.RAILS[row]
     if row == "n":
-        high = min(high, plan.n_li[1] - li_end)
+        highs.append((plan.n_li[1] - li_end, f"li.5 inside the n li1, which ends li.3 under the gate contact's "
+                                              f"li1 at {plan.n_li[1]:.3f} um"))
         if net != rail:
-            low = max(low, plan.n_li[0] + li_end)
+            lows.append((plan.n_li[0] + li_end, f"li.5 inside the n li1, which starts li.3 above the VGND rail's "
+                                                f"li1 at {plan.n_li[0]:.3f} um"))
     else:
-        low = max(low, plan.p_li[0] + li_end)
+        lows.append((plan.p_li[0] + li_end, f"li.5 inside the p li1, which starts li.3 above the gate contact's "
+                                            f"li1 at {plan.p_li[0]:.3f} um"))
         if net != rail:
-            high = min(high, plan.p_li[1] - li_end)
+            highs.append((plan.p_li[1] - li_end, f"li.5 inside the p li1, which ends li.3 under the VPWR rail's "
+                                                 f"li1 at {plan.p_li[1]:.3f} um"))
     levels = plan.levels
+
     # keep clear of the wire or pad that the option names
+    wire = f"li.3 from the {{}} wire at {{:.3f}} um"
     if option == "low":
-        high = min(high, levels[f"{row}_high"] - half - li_space - li_end)
+        highs.append((levels[f"{row}_high"] - half - li_space - li_end, wire.format(f"{row}_high", levels[f"{row}_high"])))
     if option == "short" and row == "n":
-        high = min(high, plan.tall_li[0] - li_space - li_end)
+        highs.append((plan.tall_li[0] - li_space - li_end, f"li.3 under a tall gate contact's li1 at {plan.tall_li[0]:.3f} um"))
     if option == "short" and row == "p":
-        low = max(low, plan.tall_li[1] + li_space + li_end)
+        lows.append((plan.tall_li[1] + li_space + li_end, f"li.3 above a tall gate contact's li1 at {plan.tall_li[1]:.3f} um"))
     if option == "high":
-        low = max(low, levels[f"{row}_low"] + half + li_space + li_end)
+        lows.append((levels[f"{row}_low"] + half + li_space + li_end, wire.format(f"{row}_low", levels[f"{row}_low"])))
     if option == "top":
-        low = max(low, levels["p_mid"] + half + li_space + li_end)
-    low, high = tpl.snap_up(low), tpl.snap_down(high)
+        lows.append((levels["p_mid"] + half + li_space + li_end, wire.format("p_mid", levels["p_mid"])))
+    low, low_reason = max(lows, key=lambda item: item[0])
+    high, high_reason = min(highs, key=lambda item: item[0])
+    return tpl.snap_up(low), low_reason, tpl.snap_down(high), high_reason
+
+
+def contact_window(rules, tpl, plan, row, net, option, bottom, top):
+    """Licon stack of a diffusion contact, empty where none fits, and its window."""
+    licon = rules.value("licon.1")
+    low, _, high, _ = contact_limits(rules, tpl, plan, row, net, option, bottom, top)
     if high - low < licon - 1e-9:
         return [], (low, high)
     pitch = licon + rules.space("licon1")
@@ -277,8 +293,13 @@ class Layout:
             if offset:
                 raise DrawError(f"{stick.path}: an island in row {row} offset by {offset:g} um reaches past its band "
                                 f"on {self.tpl.name}")
-            raise DrawError(f"{stick.path}: a {width:g} um device in row {row} is wider than its band on "
-                            f"{self.tpl.name}, and folding into fingers is not built")
+            low, high = (self.plan.n_floor, self.plan.n_top) if row == "n" else (self.plan.p_bottom, self.plan.p_ceiling)
+            devices = [f"the {stick.slots[g].model[row]} of gate {stick.slots[g].gate_net(row)} in slot "
+                       f"{stick.slots[g].name}" for g in island["gates"]] or [f"the {row} diffusion"]
+            size = f"W {width:g} um, is" if len(devices) == 1 else f"each W {width:g} um, are"
+            raise DrawError(f"{stick.cell} ({stick.path}): {', '.join(devices)}, {size} wider than the {row} band "
+                            f"of {self.tpl.name}, {high - low:.3f} um high ({low:.3f} to {high:.3f} um); "
+                            f"folding into fingers is not built")
         self.islands[(row, island["id"])] = island
 
     def build_features(self):
@@ -318,7 +339,11 @@ class Layout:
                     continue
                 stack, window = contact_window(rules, self.tpl, plan, row, net, option, bottom, top)
                 if not stack:
-                    raise DrawError(f"{stick.path}: no licon fits in slot {slot.name}, row {row}, contact {option}")
+                    low, low_reason, high, high_reason = contact_limits(rules, self.tpl, plan, row, net, option,
+                                                                         bottom, top)
+                    raise DrawError(f"{stick.cell} ({stick.path}): no licon fits in slot {slot.name}, row {row}, contact {option}: "
+                                    f"its window runs from {low:.3f} um ({low_reason}) to {high:.3f} um "
+                                    f"({high_reason}), {max(high - low, 0.0):.3f} um against licon.1 ({licon:g} um)")
                 li_end = rules.enclosure("li1", "licon1")
                 li_bottom, li_top = window[0] - li_end, window[1] + li_end
                 if net == stick_format.RAILS[row]:
@@ -731,10 +756,16 @@ class Layout:
             cut_top = max(cut_top, tpl.snap_up(feature.top + space))
 
         # Where the band above the cut is at least hvtp.1 high, keep it whole across the cell, so that
-        # the cell's hvtp meets its mirror image across the rail with no gap; otherwise cut the band through.
+        # the cell's hvtp meets its mirror image across the rail with no gap. A row cell cuts a lower band
+        # through; a slice cell is refused, because bits are mirrored across VPWR in every placement.
         if band[1] - cut_top >= rules.width("hvtp") - 1e-9:
             drawn.add("hvtp", "", 0.0, cut_top, self.width, band[1])
             band = (band[0], cut_top)
+        elif tpl.taps:
+            raise DrawError(f"{self.stick.cell} ({self.stick.path}): the hvtp band above the lvtn keep-out runs from "
+                            f"{cut_top:.3f} um (lvtn.9 above the lvtn) to {band[1]:.3f} um, "
+                            f"{max(band[1] - cut_top, 0.0):.3f} um high, under hvtp.1 ({rules.width('hvtp'):g} um) "
+                            f"on {tpl.name}; cut through, it would break the hvtp of two bits mirrored across VPWR")
         keep_out.sort()
         pieces, start = [], 0.0
         for x0, x1 in keep_out:
@@ -814,8 +845,8 @@ def write_gds(drawn, path):
 
 
 def build(stick_path, template_path, rules_path, out):
-    tpl = template_format.load(template_path)
     rules = rule_table.load(rules_path)
+    tpl = template_format.load(template_path, rules)
     stick = stick_format.load(stick_path, tpl)
     drawn = layout(stick, rules, tpl)
     out = Path(out)

@@ -1181,8 +1181,8 @@ def main(argv=None):
         parser.error(f"{len(options.gds)} GDS files need as many --schematic, not {len(options.schematic)}")
 
     try:
-        tpl = template_format.load(options.template)
         rules = rule_table.load(options.rules)
+        tpl = template_format.load(options.template, rules)
     except (template_format.TemplateError, rule_table.RuleError) as error:
         print(f"read: {error}", file=sys.stderr)
         return 1

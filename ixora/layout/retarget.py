@@ -90,10 +90,10 @@ def gate_areas(stick):
 
 def retarget(gds, schematic, template_path, rules_path, out, row_template_path, pins_text=""):
     started = time.monotonic()
-    tpl = template_format.load(template_path)
-    row_tpl = template_format.load(row_template_path)
     rules = rule_table.load(rules_path)
-    out = Path(out)
+    tpl = template_format.load(template_path, rules)
+    row_tpl = template_format.load(row_template_path, rules)
+    out = Path(out if out is not None else f"build/{tpl.name}")
 
     # read the row cell back into a stick description, and keep it for the reader
     stick = read.read_cell(gds, schematic, row_tpl, rules)
@@ -122,7 +122,7 @@ def main(argv=None):
     parser.add_argument("--template", default="templates/dp10.toml")
     parser.add_argument("--row-template", default="templates/hd.toml", help="the template the GDS was drawn on")
     parser.add_argument("--rules", default="rules/sky130.tsv")
-    parser.add_argument("--out", default="build/dp10")
+    parser.add_argument("--out", help="output folder, build/NAME after the template's name if not given")
     parser.add_argument("--pins", default="", help="pin tracks for one cell, as A=4,B=6,Y=5")
     options = parser.parse_args(argv)
     if len(options.schematic) != len(options.gds):

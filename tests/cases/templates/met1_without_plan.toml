@@ -29,15 +29,6 @@ pad = 4
 offset = 0.17
 pitch = 0.34
 
-# Bits alternate MX and share their rails, so every band here meets its mirror image across a
-# rail: nwell and hvtp across VPWR, the tap implants across both rails.
-[wells]
-nwell = [1.66, 3.665]
-nwell_overhang = 0.19
-nsdm = [0.22, 1.35]
-psdm = [1.70, 3.18]
-hvtp = [1.66, 3.40]
-
 # met1 pins: the track of each signal pin by its position in the port list (inputs, then the
 # output), one plan for each number of pins. The four-pin plan keeps the three inputs on tracks
 # 2 to 4 in port order, where a21oi's A1 and A2 gate contacts are held apart by poly.2.
