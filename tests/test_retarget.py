@@ -92,6 +92,39 @@ def test_broken_template_is_refused(case):
     print(f"retarget: {case} refused", flush=True)
 
 
+def dp10_with(tmp_path, old, new):
+    text = (ROOT / "templates" / "dp10.toml").read_text()
+    assert old in text
+    path = tmp_path / "dp10_case.toml"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("height = 3.40", "height = 3.405", r"height 3\.405 um is not a whole number of 0\.34 um tracks"),
+    ("pins = [2, 3, 4, 5, 6, 7]", "pins = [1, 2, 3, 4, 5, 6, 7, 8, 9]", r"tracks\.pins: track 9 at y = 3\.230 um"),
+    ("pad = 4", "pad = 2", r"tracks\.pad: pad track 2 leaves the n band"),
+    ("pad = 4", "pad = 7", r"tracks\.pad: pad track 7 leaves the p band"),
+], ids=["height_5nm_off", "track_9", "pad_2", "pad_7"])
+def test_just_past_a_limit_is_refused(tmp_path, old, new, message):
+    with pytest.raises(TemplateError, match=message):
+        template.load(dp10_with(tmp_path, old, new), TABLE)
+    print(f"retarget: {new} refused", flush=True)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("pins = [2, 3, 4, 5, 6, 7]", "pins = [1, 2, 3, 4, 5, 6, 7, 8]"),
+    ("pad = 4", "pad = 3"),
+    ("pad = 4", "pad = 6"),
+], ids=["tracks_1_to_8", "pad_3", "pad_6"])
+def test_at_a_limit_loads(tmp_path, old, new):
+    tpl = template.load(dp10_with(tmp_path, old, new), TABLE)
+    plan = draw.plan_row(TABLE, tpl)
+    print(f"retarget: {new} loads, n band {plan.n_floor} to {plan.n_top}, p band {plan.p_bottom} to "
+          f"{plan.p_ceiling}", flush=True)
+    assert min(plan.n_top - plan.n_floor, plan.p_ceiling - plan.p_bottom) >= 0.42 - 1e-9
+
+
 def typed_edges(case):
     wells = tomllib.loads((CASES / "templates" / case).read_text())["wells"]
     return dataclasses.replace(DP10, **{key: tuple(wells[key]) for key in ("nwell", "nsdm", "psdm", "hvtp")})

@@ -161,12 +161,12 @@ def plan_taps(rules, tpl):
 
 def contact_limits(rules, tpl, plan, row, net, option, bottom, top):
     """Lowest and highest licon edge of a diffusion contact, each with the rule or edge that sets it."""
-    end = max(rules.value("licon.5c"), rules.value("licon.5a"))
+    end, end_rule = max((rules.value("licon.5c"), "licon.5c"), (rules.value("licon.5a"), "licon.5a"))
     li_end = rules.enclosure("li1", "licon1")
     half = rules.value("li.1") / 2
     li_space = rules.space("li1")
-    lows = [(bottom + end, f"licon.5c above the island's bottom at {bottom:.3f} um")]
-    highs = [(top - end, f"licon.5c below the island's top at {top:.3f} um")]
+    lows = [(bottom + end, f"{end_rule} above the island's bottom at {bottom:.3f} um")]
+    highs = [(top - end, f"{end_rule} below the island's top at {top:.3f} um")]
     rail = stick_format.RAILS[row]
     if row == "n":
         highs.append((plan.n_li[1] - li_end, f"li.5 inside the n li1, which ends li.3 under the gate contact's "
@@ -183,17 +183,21 @@ def contact_limits(rules, tpl, plan, row, net, option, bottom, top):
     levels = plan.levels
 
     # keep clear of the wire or pad that the option names
-    wire = f"li.3 from the {{}} wire at {{:.3f}} um"
+    def wire(level):
+        return f"li.3 from the {level} wire at {levels[level]:.3f} um"
+
     if option == "low":
-        highs.append((levels[f"{row}_high"] - half - li_space - li_end, wire.format(f"{row}_high", levels[f"{row}_high"])))
+        highs.append((levels[f"{row}_high"] - half - li_space - li_end, wire(f"{row}_high")))
     if option == "short" and row == "n":
-        highs.append((plan.tall_li[0] - li_space - li_end, f"li.3 under a tall gate contact's li1 at {plan.tall_li[0]:.3f} um"))
+        highs.append((plan.tall_li[0] - li_space - li_end,
+                      f"li.3 under a tall gate contact's li1 at {plan.tall_li[0]:.3f} um"))
     if option == "short" and row == "p":
-        lows.append((plan.tall_li[1] + li_space + li_end, f"li.3 above a tall gate contact's li1 at {plan.tall_li[1]:.3f} um"))
+        lows.append((plan.tall_li[1] + li_space + li_end,
+                     f"li.3 above a tall gate contact's li1 at {plan.tall_li[1]:.3f} um"))
     if option == "high":
-        lows.append((levels[f"{row}_low"] + half + li_space + li_end, wire.format(f"{row}_low", levels[f"{row}_low"])))
+        lows.append((levels[f"{row}_low"] + half + li_space + li_end, wire(f"{row}_low")))
     if option == "top":
-        lows.append((levels["p_mid"] + half + li_space + li_end, wire.format("p_mid", levels["p_mid"])))
+        lows.append((levels["p_mid"] + half + li_space + li_end, wire("p_mid")))
     low, low_reason = max(lows, key=lambda item: item[0])
     high, high_reason = min(highs, key=lambda item: item[0])
     return tpl.snap_up(low), low_reason, tpl.snap_down(high), high_reason
@@ -293,7 +297,8 @@ class Layout:
             if offset:
                 raise DrawError(f"{stick.path}: an island in row {row} offset by {offset:g} um reaches past its band "
                                 f"on {self.tpl.name}")
-            low, high = (self.plan.n_floor, self.plan.n_top) if row == "n" else (self.plan.p_bottom, self.plan.p_ceiling)
+            plan = self.plan
+            low, high = (plan.n_floor, plan.n_top) if row == "n" else (plan.p_bottom, plan.p_ceiling)
             devices = [f"the {stick.slots[g].model[row]} of gate {stick.slots[g].gate_net(row)} in slot "
                        f"{stick.slots[g].name}" for g in island["gates"]] or [f"the {row} diffusion"]
             size = f"W {width:g} um, is" if len(devices) == 1 else f"each W {width:g} um, are"
@@ -341,9 +346,9 @@ class Layout:
                 if not stack:
                     low, low_reason, high, high_reason = contact_limits(rules, self.tpl, plan, row, net, option,
                                                                          bottom, top)
-                    raise DrawError(f"{stick.cell} ({stick.path}): no licon fits in slot {slot.name}, row {row}, contact {option}: "
-                                    f"its window runs from {low:.3f} um ({low_reason}) to {high:.3f} um "
-                                    f"({high_reason}), {max(high - low, 0.0):.3f} um against licon.1 ({licon:g} um)")
+                    raise DrawError(f"{stick.cell} ({stick.path}): no licon fits in slot {slot.name}, row {row}, "
+                                    f"contact {option}: its window runs from {low:.3f} um ({low_reason}) to "
+                                    f"{high:.3f} um ({high_reason}), {max(high - low, 0.0):.3f} um against licon.1 ({licon:g} um)")
                 li_end = rules.enclosure("li1", "licon1")
                 li_bottom, li_top = window[0] - li_end, window[1] + li_end
                 if net == stick_format.RAILS[row]:

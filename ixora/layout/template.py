@@ -94,8 +94,9 @@ def check_height(height, pitch, where):
     count = height / pitch
     if abs(round(count) * pitch - height) > 1e-9:
         low = math.floor(count)
-        raise TemplateError(f"{where}: height {height:g} um is not a whole number of {pitch:g} um tracks ({count:.2f}); "
-                            f"{low} tracks are {low * pitch:.2f} um and {low + 1} tracks {(low + 1) * pitch:.2f} um")
+        raise TemplateError(f"{where}: height {height:g} um is not a whole number of {pitch:g} um tracks "
+                            f"({count:.2f}); {low} tracks are {low * pitch:.2f} um and {low + 1} tracks "
+                            f"{(low + 1) * pitch:.2f} um")
 
 
 def pin_half(tpl, rules):
