@@ -13,7 +13,7 @@ module ixora_dp10__a21oi_1 (Y, A1, A2, B1);
 
   specify
     (A1 => Y) = (0.259, 0.116);
-    (A2 => Y) = (0.278, 0.116);
+    (A2 => Y) = (0.279, 0.116);
     (B1 => Y) = (0.253, 0.079);
   endspecify
 endmodule

@@ -12,7 +12,7 @@ module ixora_dp10__nor2_1 (Y, A, B);
 
   specify
     (A => Y) = (0.245, 0.083);
-    (B => Y) = (0.230, 0.078);
+    (B => Y) = (0.230, 0.079);
   endspecify
 endmodule
 
