@@ -13,9 +13,10 @@ from ixora.layout import draw, rules, template, tile
 from ixora.layout.tile import Macro, Placed, TileError
 
 ROOT = Path(__file__).resolve().parent.parent
-DP10 = template.load(ROOT / "templates" / "dp10.toml")
 TABLE = rules.load(ROOT / "rules" / "sky130.tsv")
+DP10 = template.load(ROOT / "templates" / "dp10.toml", TABLE)
 CASES = ROOT / "tests" / "cases" / "tile"
+TEMPLATES = ROOT / "tests" / "cases" / "templates"
 ROW_CELLS = ("ixora__inv_1", "ixora__nand2_1", "ixora__nor2_1", "ixora__a21oi_1", "ixora__gdif1_1")
 SLICE_CELLS = tuple(name.replace("ixora__", "ixora_dp10__") for name in ROW_CELLS)
 
@@ -76,36 +77,144 @@ WIDTHS = {"ixora_dp10__inv_1": 1.02, "ixora_dp10__nand2_1": 1.36, "ixora_dp10__n
           "ixora_dp10__a21oi_1": 2.04, "ixora_dp10__gdif1_1": 3.06}
 
 
-def test_test_array_puts_every_oriented_pair_side_by_side():
-    bits = tile.test_array_plan(SLICE_CELLS, WIDTHS, 21, DP10.quantum)
-    side_by_side = {(left, right) for row in bits for left, right in zip(row, row[1:])}
-    wanted = set(itertools.product(itertools.product(SLICE_CELLS, tile.FLIPS), repeat=2))
-    print(f"tile: {len(bits)} bits, {len(side_by_side & wanted)} of {len(wanted)} side-by-side pairs", flush=True)
+NODES = tuple(itertools.product(SLICE_CELLS, tile.FLIPS))
+
+
+@pytest.fixture(scope="module")
+def plan():
+    bits = tile.test_array_plan(SLICE_CELLS, WIDTHS, DP10.quantum)
+    print(f"tile: test array plan of {sum(map(len, bits))} cells in {len(bits)} bits", flush=True)
+    return bits
+
+
+def test_test_array_puts_every_oriented_pair_side_by_side(plan):
+    side_by_side = tile.side_pairs(plan)
+    wanted = set(itertools.product(NODES, repeat=2))
+    print(f"tile: {len(side_by_side & wanted)} of {len(wanted)} side-by-side pairs", flush=True)
     assert wanted <= side_by_side
 
 
-def test_test_array_puts_every_pair_across_both_rails():
-    bits = tile.test_array_plan(SLICE_CELLS, WIDTHS, 21, DP10.quantum)
-    stacked = tile.stacked_pairs(bits, WIDTHS)
-    wanted = set(itertools.product(SLICE_CELLS, SLICE_CELLS, tile.SUPPLIES))
-    print(f"tile: {len(stacked & wanted)} of {len(wanted)} pairs across a rail", flush=True)
+def test_test_array_puts_every_pair_in_every_flip_across_both_rails(plan):
+    stacked = tile.stacked_pairs(plan, WIDTHS)
+    wanted = set(itertools.product(NODES, NODES, tile.SUPPLIES))
+    for rail in tile.SUPPLIES:
+        print(f"tile: {len({pair for pair in stacked if pair[2] == rail})} of {len(wanted) // 2} pairs across "
+              f"{rail}", flush=True)
     assert wanted <= stacked
+    assert (("ixora_dp10__gdif1_1", "MY"), ("ixora_dp10__gdif1_1", "MY"), "VPWR") in stacked
+
+
+def test_rails_alternate_from_vpwr_over_the_first_bit():
+    bits = [[("ixora_dp10__inv_1", "R0")], [("ixora_dp10__nand2_1", "MY")], [("ixora_dp10__nor2_1", "R0")]]
+    stacked = tile.stacked_pairs(bits, WIDTHS)
+    print(f"tile: {sorted(stacked)}", flush=True)
+    assert stacked == {(("ixora_dp10__inv_1", "R0"), ("ixora_dp10__nand2_1", "MY"), "VPWR"),
+                       (("ixora_dp10__nand2_1", "MY"), ("ixora_dp10__nor2_1", "R0"), "VGND")}
+
+
+def test_plan_with_every_pair_across_the_rails_in_r0_alone_is_refused():
+    _, bits = tile.read_plan(CASES / "r0_across_rails.toml")
+    with pytest.raises(TileError, match="leaves 79 of 200 pairs across a rail open, such as ixora_dp10__a21oi_1:MY under "):
+        tile.check_test_array(bits, SLICE_CELLS, WIDTHS)
+    print("tile: the plan without flips across the rails refused", flush=True)
+
+
+def test_plan_without_its_top_bit_is_refused(plan):
+    with pytest.raises(TileError, match=r"leaves \d+ of (100 side-by-side|200) pairs"):
+        tile.check_test_array(plan[:-1], SLICE_CELLS, WIDTHS)
+    print("tile: the plan without its top bit refused", flush=True)
+
+
+def test_plan_with_one_flip_changed_is_refused(plan):
+    # Take the first cell whose other flip keeps every pair beside it but loses one across a rail.
+    wanted = set(itertools.product(NODES, repeat=2))
+    for bit, row in enumerate(plan):
+        for column, (cell, flip) in enumerate(row):
+            changed = [list(other) for other in plan]
+            changed[bit][column] = (cell, "MY" if flip == "R0" else "R0")
+            if wanted <= tile.side_pairs(changed) and len(tile.stacked_pairs(changed, WIDTHS)) < 200:
+                with pytest.raises(TileError, match=r"leaves \d+ of 200 pairs across a rail open"):
+                    tile.check_test_array(changed, SLICE_CELLS, WIDTHS)
+                print(f"tile: {cell} of bit {bit}, column {column} in {changed[bit][column][1]} refused", flush=True)
+                return
+    pytest.fail("no single flip change loses a pair across a rail alone")
+
+
+def test_plan_missing_a_pair_side_by_side_is_refused():
+    with pytest.raises(TileError, match="leaves 91 of 100 side-by-side pairs open, such as "
+                                        "ixora_dp10__a21oi_1:MY left of ixora_dp10__a21oi_1:MY"):
+        tile.check_test_array([list(NODES)], SLICE_CELLS, WIDTHS)
+    print("tile: a plan short of side-by-side pairs refused", flush=True)
 
 
 def test_a_plan_that_misses_a_pair_across_a_rail_is_refused(monkeypatch):
     monkeypatch.setattr(tile, "stacked_pairs", lambda bits, widths: set())
-    with pytest.raises(TileError, match="leaves 50 pairs across a rail"):
-        tile.test_array_plan(SLICE_CELLS, WIDTHS, 21, DP10.quantum)
-    print("tile: a plan short of pairs refused", flush=True)
+    with pytest.raises(TileError, match="leaves 200 of 200 pairs across a rail open"):
+        tile.test_array_plan(SLICE_CELLS, WIDTHS, DP10.quantum)
+    print("tile: a plan short of pairs across a rail refused", flush=True)
 
 
-@pytest.mark.parametrize("first, second", [(["a"], ["b", "b", "b"]), (["b", "b", "b"], ["a"])], ids=["short_first", "long_first"])
-def test_padding_evens_out_two_rows(first, second):
-    quanta = {"a": 3, "b": 4, "c": 9}
-    tile.pad_to(first, second, quanta)
-    widths = [sum(quanta[cell] for cell in row) for row in (first, second)]
-    print(f"tile: padded to {first} and {second}, {widths} quanta", flush=True)
-    assert widths[0] == widths[1] == 12
+@pytest.mark.parametrize("sizes", [(5, 4, 6), (6, 4, 5), (4, 5, 6), (6, 5, 4)],
+                         ids=["least_between_rising", "least_between_falling", "least_first", "least_last"])
+def test_fewest_cells_win_over_the_bit_widths(monkeypatch, sizes):
+    counts = iter(sizes + (9,) * 100)
+    monkeypatch.setattr(tile, "fill_plan", lambda cells, quanta, width: [[("c", "R0")] * next(counts)])
+    monkeypatch.setattr(tile, "check_test_array", lambda bits, cells, widths: None)
+    bits = tile.test_array_plan(SLICE_CELLS, WIDTHS, DP10.quantum)
+    print(f"tile: {sizes} -> {len(bits[0])} cells", flush=True)
+    assert len(bits[0]) == 4
+
+
+@pytest.mark.parametrize("first, second", [(2, 3), (3, 2)], ids=["fewer_bits_first", "fewer_bits_second"])
+def test_fewest_bits_break_a_tie(monkeypatch, first, second):
+    plans = iter([[[("c", "R0")] * (6 // first)] * first, [[("c", "R0")] * (6 // second)] * second] +
+                 [[[("c", "R0")] * 9]] * 100)
+    monkeypatch.setattr(tile, "fill_plan", lambda cells, quanta, width: next(plans))
+    monkeypatch.setattr(tile, "check_test_array", lambda bits, cells, widths: None)
+    bits = tile.test_array_plan(SLICE_CELLS, WIDTHS, DP10.quantum)
+    print(f"tile: {first} and {second} bits of 6 cells -> {len(bits)} bits", flush=True)
+    assert len(bits) == 2
+
+
+def test_bit_width_that_stalls_is_refused():
+    quanta = {cell: round(WIDTHS[cell] / DP10.quantum) for cell in SLICE_CELLS}
+    with pytest.raises(TileError, match="bits 9 quanta wide stops adding pairs"):
+        tile.fill_plan(SLICE_CELLS, quanta, 9)
+    print("tile: a bit width that stalls refused", flush=True)
+
+
+def test_no_bit_width_that_ends_is_refused(monkeypatch):
+    def stall(cells, quanta, width):
+        raise TileError(f"a test array of bits {width} quanta wide stops adding pairs at bit 3")
+    monkeypatch.setattr(tile, "fill_plan", stall)
+    with pytest.raises(TileError, match="no bit width gives a test array: .* 61 quanta wide"):
+        tile.test_array_plan(SLICE_CELLS, WIDTHS, DP10.quantum)
+    print("tile: no bit width refused", flush=True)
+
+
+def test_width_off_the_quantum_is_refused():
+    widths = dict(WIDTHS, ixora_dp10__inv_1=1.1)
+    with pytest.raises(TileError, match="ixora_dp10__inv_1 is 1.1 um wide, not a whole number of 0.34 um quanta"):
+        tile.test_array_plan(SLICE_CELLS, widths, DP10.quantum)
+
+
+# names and folders
+@pytest.mark.parametrize("path, name, cells, out", [
+    (ROOT / "templates" / "dp10.toml", "ixora_dp10__test_array", "build/dp10", "build/dp10/array"),
+    (TEMPLATES / "dp11_name_only.toml", "ixora_dp11__test_array", "build/dp11", "build/dp11/array"),
+], ids=["dp10", "dp11"])
+def test_array_name_and_folders_follow_the_template(path, name, cells, out):
+    tpl = template.load(path, TABLE)
+    chosen = tile.array_defaults(tpl)
+    print(f"tile: {tpl.name} -> {chosen}", flush=True)
+    assert chosen == (name, Path(cells), Path(out))
+
+
+def test_given_name_and_folders_override_the_template():
+    tpl = template.load(TEMPLATES / "dp11_name_only.toml", TABLE)
+    chosen = tile.array_defaults(tpl, "case_array", "cells_here", "out_here")
+    print(f"tile: dp11 with overrides -> {chosen}", flush=True)
+    assert chosen == ("case_array", Path("cells_here"), Path("out_here"))
 
 
 @pytest.mark.parametrize("function, low, high", [
@@ -218,3 +327,17 @@ def test_cell_with_no_function_is_refused():
     with pytest.raises(TileError, match="gives no function for ixora_dp10__xor2_1"):
         tile.verilog_text("case", [Placed(macro, 0, 0.0, "R0", "b0_c0")], {}, "test")
     print("tile: a cell with no function refused", flush=True)
+
+
+def test_tiler_writes_under_the_template_name_by_default(built, tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    code = tile.main([str(tmp_path / "plan.toml"), "--test-array", *SLICE_CELLS,
+                      "--template", str(ROOT / "templates" / "dp10.toml"), "--rules", str(ROOT / "rules" / "sky130.tsv"),
+                      "--cells", str(built), "--functions", str(ROOT / "cells" / "library.toml")])
+    assert code == 0
+    out = tmp_path / "build" / "dp10" / "array"
+    written = sorted(str(path.relative_to(out)) for path in out.rglob("*") if path.is_file())
+    print(f"tile: wrote {written}", flush=True)
+    assert written == ["bench/ixora_dp10__test_array.sp", "gds/ixora_dp10__test_array.gds",
+                       "lef/ixora_dp10__test_array.lef", "spice/ixora_dp10__test_array.spice",
+                       "verilog/ixora_dp10__test_array.v"]

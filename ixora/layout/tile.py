@@ -1,6 +1,7 @@
 """Tiler"""
 
 import argparse
+import itertools
 import math
 import re
 import sys
@@ -327,88 +328,132 @@ def li1_rects(placed, cells, tpl):
 
 
 # test array
-def neighbour_walk(cells):
-    """A walk through every ordered pair of (cell, flip), loops included: an Euler circuit of the full graph."""
-    nodes = [(cell, flip) for cell in cells for flip in FLIPS]
-    unused = {node: list(nodes) for node in nodes}
-    stack, walk = [nodes[0]], []
-    while stack:
-        node = stack[-1]
-        if unused[node]:
-            stack.append(unused[node].pop(0))
-        else:
-            walk.append(stack.pop())
-    return walk[::-1]
+def rail_over(bit):
+    """The rail between a bit and the bit above it: VPWR over the upright bits, VGND over the mirrored ones."""
+    return "VPWR" if bit % 2 == 0 else "VGND"
+
+
+def side_pairs(bits):
+    """(left, right) for every two cells that abut in a bit, each as (cell, flip)."""
+    return {(left, right) for row in bits for left, right in zip(row, row[1:])}
 
 
 def stacked_pairs(bits, widths):
-    """(cell below, cell above, rail) for every two cells that overlap across a shared rail."""
+    """(below, above, rail) for every two cells that overlap across a shared rail, each as (cell, flip)."""
     pairs = set()
     spans = []
     for row in bits:
         x, span = 0.0, []
-        for cell, _ in row:
-            span.append((cell, x, x + widths[cell]))
+        for cell, flip in row:
+            span.append(((cell, flip), x, x + widths[cell]))
             x += widths[cell]
         spans.append(span)
     for bit in range(len(bits) - 1):
-        rail = "VPWR" if bit % 2 == 0 else "VGND"
         for below, b0, b1 in spans[bit]:
             for above, a0, a1 in spans[bit + 1]:
                 if min(b1, a1) - max(b0, a0) > 1e-9:
-                    pairs.add((below, above, rail))
+                    pairs.add((below, above, rail_over(bit)))
     return pairs
 
 
-def test_array_plan(cells, widths, per_bit, quantum):
-    """Bits that put every cell beside every cell in both flips and across both rails from every cell."""
-    walk = neighbour_walk(cells)
-    bits = []
-    start = 0
-    while start < len(walk) - 1:
-        # each bit starts with the last cell of the bit below, so that no pair of the walk is lost
-        bits.append(walk[start:start + per_bit])
-        start += per_bit - 1
-
-    # Three bits more: runs of one cell, then every cell over each run, then the runs again, so that
-    # each cell lies under and over each other cell across one rail of each kind. Runs and groups are
-    # padded with the two narrowest cells to equal widths, which whole quanta allow.
-    quanta = {cell: round(widths[cell] / quantum) for cell in cells}
-    group = sum(quanta.values())
-    runs, groups = [], []
-    for cell in cells:
-        run = [cell] * -(-group // quanta[cell])
-        together = list(cells)
-        pad_to(run, together, quanta)
-        runs += run
-        groups += together
-    bits += [[(cell, "R0") for cell in row] for row in (runs, groups, runs)]
-
-    missing = {(below, above, rail) for below in cells for above in cells for rail in SUPPLIES} - \
-        stacked_pairs(bits, widths)
+def check_test_array(bits, cells, widths):
+    """Refuse a plan that leaves any two cells, in any two flips, apart beside each other or across a rail."""
+    nodes = [(cell, flip) for cell in cells for flip in FLIPS]
+    name = lambda node: f"{node[0]}:{node[1]}"
+    wanted = set(itertools.product(nodes, repeat=2))
+    missing = sorted(wanted - side_pairs(bits))
     if missing:
-        raise TileError(f"the test array leaves {len(missing)} pairs across a rail, such as {sorted(missing)[0]}")
+        left, right = missing[0]
+        raise TileError(f"the test array leaves {len(missing)} of {len(wanted)} side-by-side pairs open, such as "
+                        f"{name(left)} left of {name(right)}")
+    wanted = {(below, above, rail) for below in nodes for above in nodes for rail in SUPPLIES}
+    missing = sorted(wanted - stacked_pairs(bits, widths))
+    if missing:
+        below, above, rail = missing[0]
+        raise TileError(f"the test array leaves {len(missing)} of {len(wanted)} pairs across a rail open, such as "
+                        f"{name(below)} under {name(above)} across {rail}")
+
+
+def fill_plan(cells, quanta, width):
+    """Bits of at least the given width in quanta, each cell chosen for the pairs it adds.
+
+    Each cell is scored by the pairs it adds beside the cell to its left and across the rail from the
+    cells under it, then by half the best score of the cell after it, and last by the pairs it leaves
+    open across the rail above. A tie goes to the narrower cell, then to the first in the cell list.
+    """
+    nodes = [(cell, flip) for cell in cells for flip in FLIPS]
+    beside = set(itertools.product(nodes, repeat=2))
+    across = {rail: set(itertools.product(nodes, repeat=2)) for rail in SUPPLIES}
+    bits, below, idle = [], [], 0
+
+    def under(x0, x1):
+        return [node for node, b0, b1 in below if min(b1, x1) - max(b0, x0) > 0]
+
+    def gain(node, left, x, rail):
+        added = int(left is not None and (left, node) in beside)
+        if rail:
+            added += sum((other, node) in across[rail] for other in set(under(x, x + quanta[node[0]])))
+        return added
+
+    while beside or any(across.values()):
+        rail = rail_over(len(bits) - 1) if bits else None
+        row, x, added = [], 0, 0
+        while x < width:
+            left = row[-1][0] if row else None
+            best = None
+            for node in nodes:
+                step = quanta[node[0]]
+                score = 20 * gain(node, left, x, rail)
+                if x + step < width:
+                    score += 10 * max(gain(after, node, x + step, rail) for after in nodes)
+                score += sum((node, other) in across[rail_over(len(bits))] for other in nodes)
+                if best is None or (score, -step) > best[0]:
+                    best = ((score, -step), node)
+            node = best[1]
+            added += gain(node, left, x, rail)
+
+            # take the pairs that the chosen cell adds
+            beside.discard((left, node))
+            if rail:
+                for other in under(x, x + quanta[node[0]]):
+                    across[rail].discard((other, node))
+            row.append((node, x, x + quanta[node[0]]))
+            x += quanta[node[0]]
+        # A bit may add nothing and still set up the rail above it, but two such bits in a row never end.
+        idle = idle + 1 if not added else 0
+        if idle == 2:
+            raise TileError(f"a test array of bits {width} quanta wide stops adding pairs at bit {len(bits)}")
+        bits.append([node for node, _, _ in row])
+        below = row
     return bits
 
 
-def pad_to(first, second, quanta):
-    """Pad two lists of cells with the two narrowest cells until their widths are equal."""
-    fill = sorted(quanta, key=lambda cell: quanta[cell])[:2]
-    small, large = quanta[fill[0]], quanta[fill[1]]
-    width = lambda row: sum(quanta[cell] for cell in row)
-    target = max(width(first), width(second))
-    while True:
-        fits = []
-        for row in (first, second):
-            gap = target - width(row)
-            way = next(((a, b) for a in range(gap // small + 1) for b in range(gap // large + 1)
-                        if a * small + b * large == gap), None)
-            fits.append(way)
-        if all(way is not None for way in fits):
-            break
-        target += 1
-    for row, (a, b) in zip((first, second), fits):
-        row += [fill[0]] * a + [fill[1]] * b
+def test_array_plan(cells, widths, quantum):
+    """The plan with the fewest cells, then the fewest bits, that the fill finds over a range of bit widths.
+
+    Bits run from two of the widest cells to every cell in both flips, plus one more of the widest.
+    """
+    quanta = {}
+    for cell in cells:
+        quanta[cell] = round(widths[cell] / quantum)
+        if abs(quanta[cell] * quantum - widths[cell]) > 1e-6:
+            raise TileError(f"{cell} is {widths[cell]} um wide, not a whole number of {quantum} um quanta")
+    widest = max(quanta.values())
+    best, stalled = None, []
+    for width in range(2 * widest, 2 * sum(quanta.values()) + widest + 1):
+        try:
+            bits = fill_plan(cells, quanta, width)
+        except TileError as error:
+            stalled.append(str(error))
+            continue
+        size = (sum(len(row) for row in bits), len(bits))
+        if best is None or size < best[0]:
+            best = (size, bits)
+    if best is None:
+        raise TileError(f"no bit width gives a test array: {stalled[-1]}")
+    bits = best[1]
+    check_test_array(bits, cells, widths)
+    return bits
 
 
 def plan_text(name, bits, generator):
@@ -419,9 +464,15 @@ def plan_text(name, bits, generator):
     return "\n".join(lines)
 
 
-def tile(plan_path, template_path, rules_path, folder, out, functions_path):
-    tpl = template_format.load(template_path)
-    rules = rule_table.load(rules_path)
+def array_defaults(tpl, name=None, cells=None, out=None):
+    """The test array's name, the slice cells' folder and the output folder, from the template's name unless given."""
+    name = name or f"ixora_{tpl.name}__test_array"
+    cells = Path(cells) if cells else Path("build") / tpl.name
+    out = Path(out) if out else Path("build") / tpl.name / "array"
+    return name, cells, out
+
+
+def tile(plan_path, tpl, rules, folder, out, functions_path):
     name, plan = read_plan(plan_path)
     folder, out = Path(folder), Path(out)
     names = sorted({cell for row in plan for cell, _ in row})
@@ -460,25 +511,25 @@ def main(argv=None):
     parser.add_argument("plan", help="a tile plan; with --test-array, the plan to write")
     parser.add_argument("--template", default="templates/dp10.toml")
     parser.add_argument("--rules", default="rules/sky130.tsv")
-    parser.add_argument("--cells", default="build/dp10", help="folder with the slice cells' gds, lef and spice")
-    parser.add_argument("--out", default="build/dp10/array")
+    parser.add_argument("--cells", help="folder with the slice cells' gds, lef and spice (default build/NAME "
+                                         "for the template's name)")
+    parser.add_argument("--out", help="output folder (default build/NAME/array)")
     parser.add_argument("--functions", default="cells/library.toml", help="the cell list with each cell's function")
     parser.add_argument("--test-array", nargs="+", metavar="CELL",
                         help="write a plan that puts these cells beside and across the rails from each other")
-    parser.add_argument("--name", default="ixora_dp10__test_array", help="the test array's cell name")
-    parser.add_argument("--per-bit", type=int, default=21, help="cells in each bit of the test array")
+    parser.add_argument("--name", help="the test array's cell name (default ixora_NAME__test_array)")
     options = parser.parse_args(argv)
     try:
+        rules = rule_table.load(options.rules)
+        tpl = template_format.load(options.template, rules)
+        array_name, folder, out = array_defaults(tpl, options.name, options.cells, options.out)
         if options.test_array:
-            folder = Path(options.cells)
             widths = {cell: read_macro(folder / "lef" / f"{cell}.lef", folder / "spice" / f"{cell}.spice", cell).width
                       for cell in options.test_array}
-            tpl = template_format.load(options.template)
-            bits = test_array_plan(options.test_array, widths, options.per_bit, tpl.quantum)
+            bits = test_array_plan(options.test_array, widths, tpl.quantum)
             Path(options.plan).parent.mkdir(parents=True, exist_ok=True)
-            Path(options.plan).write_text(plan_text(options.name, bits, "ixora.layout.tile --test-array"))
-        name, placed = tile(options.plan, options.template, options.rules, options.cells, options.out,
-                            options.functions)
+            Path(options.plan).write_text(plan_text(array_name, bits, "ixora.layout.tile --test-array"))
+        name, placed = tile(options.plan, tpl, rules, folder, out, options.functions)
     except (TileError, rule_table.RuleError, template_format.TemplateError) as error:
         print(f"tile: {error}", file=sys.stderr)
         return 1
