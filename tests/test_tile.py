@@ -1,6 +1,7 @@
 # Tiler and test array tests
 
 import itertools
+import math
 import re
 import subprocess
 import sys
@@ -312,6 +313,29 @@ def test_array_gds_holds_every_cell_once_and_labels_every_pin(built):
         on_rails = [box for box in mcons if abs((box[0][1] + box[1][1]) / 2) < 1e-6
                     or abs((box[0][1] + box[1][1]) / 2 - DP10.height) < 1e-6]
         assert on_rails == [], name
+
+
+def test_array_gds_draws_every_cell_in_its_bit_and_flip(built):
+    _, bits = tile.read_plan(built / "array" / "plan.toml")
+    wanted = []
+    for bit, row in enumerate(bits):
+        x = 0.0
+        for cell, flip in row:
+            wanted.append((bit, round(x, 3), cell, flip))
+            x += WIDTHS[cell]
+    library = gdstk.read_gds(str(built / "array" / "gds" / "ixora_dp10__test_array.gds"))
+    top = next(cell for cell in library.top_level() if cell.name == "ixora_dp10__test_array")
+    drawn = []
+    for reference in top.references:
+        flip = "MY" if abs(abs(reference.rotation) - math.pi) < 1e-9 else "R0"
+        assert flip == "MY" or abs(reference.rotation) < 1e-9
+        mirrored = reference.x_reflection != (flip == "MY")
+        bit = round(reference.origin[1] / DP10.height) - int(mirrored)
+        assert mirrored == (bit % 2 == 1)
+        x = reference.origin[0] - (WIDTHS[reference.cell.name] if flip == "MY" else 0.0)
+        drawn.append((bit, round(x, 3), reference.cell.name, flip))
+    print(f"tile: {len(drawn)} references, {sum(flip == 'MY' for *_, flip in drawn)} in MY", flush=True)
+    assert sorted(drawn) == sorted(wanted)
 
 
 def test_garbled_cell_list_is_refused(tmp_path):

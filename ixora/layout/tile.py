@@ -431,7 +431,8 @@ def fill_plan(cells, quanta, width):
 def test_array_plan(cells, widths, quantum):
     """The plan with the fewest cells, then the fewest bits, that the fill finds over a range of bit widths.
 
-    Bits run from two of the widest cells to every cell in both flips, plus one more of the widest.
+    The widths tried run from two of the widest cell to the width of every cell in both flips and one more
+    of the widest.
     """
     quanta = {}
     for cell in cells:
