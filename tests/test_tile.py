@@ -184,6 +184,18 @@ def test_bit_width_that_stalls_is_refused():
     print("tile: a bit width that stalls refused", flush=True)
 
 
+def test_one_bit_that_adds_nothing_is_allowed():
+    quanta = {cell: round(WIDTHS[cell] / DP10.quantum) for cell in SLICE_CELLS}
+    bits = tile.fill_plan(SLICE_CELLS, quanta, 21)
+    idle = [k for k in range(1, len(bits))
+            if tile.side_pairs(bits[:k + 1]) == tile.side_pairs(bits[:k])
+            and tile.stacked_pairs(bits[:k + 1], WIDTHS) == tile.stacked_pairs(bits[:k], WIDTHS)]
+    print(f"tile: bits 21 quanta wide, {len(bits)} bits, bits {idle} add nothing", flush=True)
+    assert idle
+    assert all(later - earlier > 1 for earlier, later in zip(idle, idle[1:]))
+    tile.check_test_array(bits, SLICE_CELLS, WIDTHS)
+
+
 def test_no_bit_width_that_ends_is_refused(monkeypatch):
     def stall(cells, quanta, width):
         raise TileError(f"a test array of bits {width} quanta wide stops adding pairs at bit 3")
@@ -193,10 +205,20 @@ def test_no_bit_width_that_ends_is_refused(monkeypatch):
     print("tile: no bit width refused", flush=True)
 
 
-def test_width_off_the_quantum_is_refused():
-    widths = dict(WIDTHS, ixora_dp10__inv_1=1.1)
-    with pytest.raises(TileError, match="ixora_dp10__inv_1 is 1.1 um wide, not a whole number of 0.34 um quanta"):
+@pytest.mark.parametrize("width", [1.1, 1.020002, 1.019998])
+def test_width_off_the_quantum_is_refused(width):
+    widths = dict(WIDTHS, ixora_dp10__inv_1=width)
+    with pytest.raises(TileError, match=f"ixora_dp10__inv_1 is {width} um wide, not a whole number of 0.34 um quanta"):
         tile.test_array_plan(SLICE_CELLS, widths, DP10.quantum)
+    print(f"tile: an inv {width} um wide refused", flush=True)
+
+
+def test_width_a_picometre_off_the_quantum_is_taken(monkeypatch):
+    monkeypatch.setattr(tile, "fill_plan", lambda cells, quanta, width: [[("c", "R0")] * quanta["ixora_dp10__inv_1"]])
+    monkeypatch.setattr(tile, "check_test_array", lambda bits, cells, widths: None)
+    bits = tile.test_array_plan(SLICE_CELLS, dict(WIDTHS, ixora_dp10__inv_1=1.0200009), DP10.quantum)
+    print(f"tile: an inv 1.0200009 um wide taken as {len(bits[0])} quanta", flush=True)
+    assert len(bits[0]) == 3
 
 
 # names and folders
