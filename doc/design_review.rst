@@ -6,7 +6,7 @@ pitch-matched datapath slice, as the plan (ixora-shift architecture) describes. 
 against that plan from Design review of the architecture (DR1 to DR10), from a second reading of the plan
 (R2-1 to R2-3), from the review of the swing assist (DR11 to DR13) and from the review of the characteriser
 the routed block and the comparison report (R3-1 to R3-11), from the review of the retargeter (R4-1 to R4-5)
-from building the retargeter and the slice cells (R4-6 to R4-10) and from drawing the flip-flop (R6-1 to R6-4), each with its fix, the test or run that covers it and its status in this repository. When the
+from building the retargeter and the slice cells (R4-6 to R4-10), from a trial of the slice templates at other pitches (R4-11 to R4-19) and from drawing the flip-flop (R6-1 to R6-4), each with its fix, the test or run that covers it and its status in this repository. When the
 covering test belongs to a later step of the plan (ixora-shift architecture, section Order of work), you will
 find the item in signoff/pending until that step is built.
 
@@ -170,7 +170,8 @@ find the item in signoff/pending until that step is built.
        rail from, every other cell.
      - The signoff drc on that array.
      - Fixed. ``make slice`` tiles ixora_dp10__test_array from a plan that puts every slice cell beside
-       every other in both flips and under and over every other across both rails (207 cells in 8 bits);
+       every other in both flips and under and over every other across both rails in every flip (168 cells in
+       18 bits, R4-19);
        its schematic comes from the same plan, and signoff's drc and lvs pass on it. tests/test_tile.py
        counts the pairs of the plan.
    * - DR11
@@ -410,12 +411,12 @@ find the item in signoff/pending until that step is built.
        in ``signoff run signoff/ixora_dp10.toml --only drc,lvs,lef`` on 2026-12-20.
      - high
      - Where the band above the lvtn's keep-out is at least hvtp.1 high, it stays whole across the cell, so
-       the hvtp of two mirrored bits meets with no gap. On dp10 the p band starts at 1.81 um, which leaves
-       exactly 0.38 um; the hd row keeps its cut through and gdif1's SYMMETRY Y.
+       the hvtp of two mirrored bits meets with no gap. On dp10 the p band now starts at 1.785 um (R4-11),
+       which leaves 0.405 um; the hd row keeps its cut through and gdif1's SYMMETRY Y.
      - signoff's drc on the dp10 test array, which puts gdif1 across VPWR from every cell.
      - Fixed.
    * - R4-10
-     - signoff's logic check builds its model of a cell from every input, and on the test array's 415 inputs
+     - signoff's logic check builds its model of a cell from every input, and on the test array's 415 inputs (326 since R4-19)
        it held over 4 GB after 5 minutes with no result, even with two configured vectors
        (``signoff run signoff/ixora_dp10.toml --only logic`` on 2026-12-20, stopped by a 300 s time-out).
      - medium
@@ -426,6 +427,83 @@ find the item in signoff/pending until that step is built.
      - The spec row array_outputs of signoff/ixora_dp10.toml; tests/test_tile.py checks each cell's level
        at both input levels.
      - Stands in for the logic check of the array only.
+   * - R4-11
+     - The slice template typed every well, implant and hvtp edge, so trial dp11 and dp12 templates needed
+       five numbers changed and six edges worked out from the Draw stage's code.
+     - high
+     - The template loader computes every slice edge from the height, the pad track and the rule table, and
+       templates/dp10.toml keeps only the stated numbers. Where the rules leave a choice, the p band starts
+       at the lowest li1 of the p row and the gate contact lies as high as the rules allow, so every dp10
+       shape from the p band down lies 25 nm lower than with the typed edges (nwell and hvtp bottom 1.605,
+       psdm bottom 1.645, nsdm top 1.30 um, nwell overhang 0.18 um); widths and pin tracks are unchanged.
+     - tests/test_retarget.py (the dp10 edges against a derivation from the rules, dp11 and dp12 templates
+       made by changing name, height and pin tracks retargeting all five cells); signoff's checks on the
+       dp10 cells.
+     - Fixed. The dp10 views were made again from the moved cells.
+   * - R4-12
+     - dp10 with the nwell and hvtp bottoms at 1.50 um drew inv, which then failed diff/tap.9 four times,
+       because no code read difftap.9.
+     - high
+     - A slice template no longer types edges (one that does is refused), and the n band keeps difftap.9
+       from the nwell in the loader and in the Draw stage.
+     - The wells_typed template case and the dp10 derivation test in tests/test_retarget.py.
+     - Fixed.
+   * - R4-13
+     - At 9 tracks with edges tuned by hand, gdif1's hvtp band above its lvt cut was 0.245 um, under
+       hvtp.1, and was cut through with no message; two gdif1 mirrored across VPWR then failed hvtp.2.
+     - high
+     - A slice cell whose hvtp band above the lvtn keep-out would be under hvtp.1 is refused. With computed
+       edges a 9-track pitch refuses gdif1 earlier, on band fit (a 0.92 um p band for its 1.0 um pMOS).
+     - tests/test_retarget.py (the 9-track case, and an lvt width drawn at 0.675 um and refused at 0.68 um
+       on dp10).
+     - Fixed, by refusal.
+   * - R4-14
+     - A height of 3.60 um, not a whole number of 0.34 um tracks, was accepted, and every bit above bit 0
+       had its tracks 0.06 um off the lattice.
+     - medium
+     - The loader refuses it and names the nearest whole heights (3.40 and 3.74 um).
+     - The height_off_tracks template case, and 3.405 um refused.
+     - Fixed.
+   * - R4-15
+     - A pin track under a rail was accepted by the loader, and ``--pins Y=10`` then failed with "no li1
+       column reaches track 10".
+     - medium
+     - The loader refuses a pin or pad track outside the bit or within m1.2 of a rail, naming the allowed
+       range (tracks 1 to 8 on dp10), and a pad track that leaves a band under difftap.2.
+     - The pin_under_rail, pin_outside_bit, pad_under_rail, pad_outside_bit, pad_too_low and pad_too_high
+       template cases.
+     - Fixed.
+   * - R4-16
+     - An 8-track pitch was refused with the row cell's GDS path and no band width.
+     - medium
+     - The refusal names the slice cell, each device that does not fit (model, gate, slot), its W and the
+       band's height and edges.
+     - tests/test_retarget.py (dp8 refuses the inverter by name; 1.26 um drawn and 1.265 um refused on
+       dp10).
+     - Fixed.
+   * - R4-17
+     - With the p band 15 nm lower than dp10's, a21oi was refused with "no licon fits in slot d2, row p,
+       contact top", which names the slot and not the cause.
+     - low
+     - The message gives each end of the contact's window with the rule or edge that sets it.
+     - tests/test_retarget.py (the lower p band names li.3 from the p_mid wire and licon.5c).
+     - Fixed.
+   * - R4-18
+     - The tiler's array was named ixora_dp10__test_array, and the retargeter's and the tiler's ``--out``
+       defaulted to build/dp10, whatever the template.
+     - low
+     - Both follow the template's name: ixora_NAME__test_array, build/NAME and build/NAME/array.
+     - tests/test_retarget.py and tests/test_tile.py on a dp11 template.
+     - Fixed.
+   * - R4-19
+     - Across each shared rail the test array placed every pair of cells in R0 only, so two gdif1 mirrored
+       across VPWR, which failed hvtp.2 in a trial at 9 tracks, were never placed.
+     - high
+     - The plan places every ordered pair of cells across VGND and across VPWR with the cell below and the
+       cell above each in R0 and in MY, as well as side by side in both flips: 168 cells in 18 bits.
+     - tests/test_tile.py (all 200 pairs across the rails and 100 side by side; the old all-R0 plan and a
+       plan with one flip changed are refused); signoff's drc and lvs on ixora_dp10__test_array.
+     - Fixed.
    * - R6-1
      - A met1 strap is 0.23 um across its track (the L1M1 via pad) and m1.2 asks 0.14 um, so straps on
        adjacent tracks cannot overlap in x. The flip-flop's first description, with straps on tracks 1 to 4,
