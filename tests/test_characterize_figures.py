@@ -1,18 +1,16 @@
 # Cross-checks of the characterised figures
 
 import concurrent.futures
-import contextlib
 import dataclasses
 import math
 import re
-import shutil
-import subprocess
 import time
 from pathlib import Path
 
 import pytest
 
 from ixora.models import characterize, liberty, liberty_writer
+from spice_cases import signoff_extract, tt_setup
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/ixora.toml"
@@ -369,22 +367,9 @@ def edge_verdict(rise, fall, load_energy):
 
 @pytest.fixture(scope="module")
 def kit():
-    for tool in ("ngspice", "signoff"):
-        if shutil.which(tool) is None:
-            pytest.fail(f"{tool} is not on PATH")
-    try:
-        lib, spinit, kit_folder = characterize.kit_paths()
-        with contextlib.chdir(ROOT):
-            corner = {corner.name: corner for corner in characterize.read_corners(CONFIG)}["tt"]
-            options = characterize.read_spice_options(CONFIG)
-        specs = characterize.read_cells(ROOT / "cells" / "library.toml", str(ROOT / "cells" / "{cell}.spice"))
-        kit_liberty = kit_folder / f"sky130_fd_sc_hd__{corner.label}.lib"
-        header = liberty.read_kit_header(kit_liberty)
-    except (characterize.CharacterizeError, liberty.LibertyError) as error:
-        pytest.fail(str(error))
-    print(f"figures: tt is {corner}, options '{options}'", flush=True)
-    return dict(lib=lib, spinit=spinit, corner=corner, options=options, kit_liberty=kit_liberty, header=header,
-                specs={spec.name: spec for spec in specs})
+    setup = tt_setup(CONFIG)
+    print(f"figures: tt is {setup['corner']}, options '{setup['options']}'", flush=True)
+    return setup
 
 
 @pytest.fixture(scope="module")
@@ -396,18 +381,9 @@ def models(kit):
     return models
 
 
-def signoff_extract(config, cells, folder):
-    command = ["signoff", "extract", config, *cells, "--to", str(folder / "extracted"), "--out", str(folder / "extract")]
-    print(f"figures: {' '.join(command)}", flush=True)
-    completed = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    if completed.returncode != 0:
-        pytest.fail(f"signoff extract failed:\n{completed.stdout[-2000:]}{completed.stderr[-2000:]}")
-    return folder / "extracted"
-
-
 @pytest.fixture(scope="module")
 def extracted(kit, tmp_path_factory):
-    return signoff_extract(CONFIG, [INVERTER, GDIF], tmp_path_factory.mktemp("extract"))
+    return signoff_extract(CONFIG, [INVERTER, GDIF], tmp_path_factory.mktemp("extract"), "figures")
 
 
 def run_cell(kit, extracted, folder, name, label, **options):
@@ -483,7 +459,7 @@ def test_slice_inverter_liberty_capacitance(kit, models, tmp_path):
     schematic = ROOT / "build" / "dp10" / "spice" / f"{SLICE_INVERTER}.spice"
     if not schematic.is_file():
         pytest.fail(f"{schematic} not found: run make slice")
-    netlist = signoff_extract(SLICE_CONFIG, [SLICE_INVERTER], tmp_path) / f"{SLICE_INVERTER}.spice"
+    netlist = signoff_extract(SLICE_CONFIG, [SLICE_INVERTER], tmp_path, "figures") / f"{SLICE_INVERTER}.spice"
     devices, capacitors = read_extracted(netlist, SLICE_INVERTER, schematic)
     parts = input_estimate(devices, capacitors, models, "A", "Y")
     estimate = sum(parts.values())

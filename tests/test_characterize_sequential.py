@@ -1,7 +1,6 @@
 # Flip-flop characteriser tests
 
 import concurrent.futures
-import contextlib
 import dataclasses
 import os
 import re
@@ -15,6 +14,7 @@ import pytest
 
 from ixora.models import characterize, liberty, liberty_writer, sequential, verilog
 from ixora.models.ngspice import write_spiceinit
+from spice_cases import signoff_extract, tt_setup
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "characterize"
@@ -44,40 +44,22 @@ STORAGE_CASES = ["inside", "past"]
 
 @pytest.fixture(scope="module")
 def kit():
-    for tool in ("ngspice", "signoff", "patch"):
-        if shutil.which(tool) is None:
-            pytest.fail(f"{tool} is not on PATH")
+    setup = tt_setup(CONFIG, ("ngspice", "signoff", "patch"))
     try:
-        lib, spinit, kit_folder = characterize.kit_paths()
-        with contextlib.chdir(ROOT):
-            corner = {corner.name: corner for corner in characterize.read_corners(CONFIG)}["tt"]
-            options = characterize.read_spice_options(CONFIG)
-        specs = {spec.name: spec for spec in characterize.read_cells(ROOT / "cells" / "library.toml",
-                                                                      str(ROOT / "cells" / "{cell}.spice"))}
-        kit_liberty = kit_folder / f"sky130_fd_sc_hd__{corner.label}.lib"
-        header = liberty.read_kit_header(kit_liberty)
-        spec = specs[FLIP_FLOP]
-        indices = characterize.flip_flop_indices(kit_liberty, spec)
-        kit_timing = sequential.KitTiming(liberty.read_kit_delay(kit_liberty, spec.kit),
-                                          tuple(liberty.read_kit_transitions(kit_liberty, spec.kit)))
+        spec = setup["specs"][FLIP_FLOP]
+        indices = characterize.flip_flop_indices(setup["kit_liberty"], spec)
+        kit_timing = sequential.KitTiming(liberty.read_kit_delay(setup["kit_liberty"], spec.kit),
+                                          tuple(liberty.read_kit_transitions(setup["kit_liberty"], spec.kit)))
     except (characterize.CharacterizeError, liberty.LibertyError) as error:
         pytest.fail(str(error))
-    print(f"sequential: tt is {corner}, clock slews {indices.clock_slews} ns, data slews {indices.data_slews} ns",
-          flush=True)
-    return dict(lib=lib, spinit=spinit, corner=corner, options=options, kit_liberty=kit_liberty, header=header,
-                spec=spec, indices=indices, kit_timing=kit_timing)
+    print(f"sequential: tt is {setup['corner']}, clock slews {indices.clock_slews} ns, data slews "
+          f"{indices.data_slews} ns", flush=True)
+    return dict(setup, spec=spec, indices=indices, kit_timing=kit_timing)
 
 
 @pytest.fixture(scope="module")
 def extracted(kit, tmp_path_factory):
-    folder = tmp_path_factory.mktemp("extract")
-    command = ["signoff", "extract", str(CONFIG), FLIP_FLOP, "--to", str(folder / "extracted"),
-               "--out", str(folder / "extract")]
-    print(f"sequential: {' '.join(command)}", flush=True)
-    completed = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    if completed.returncode != 0:
-        pytest.fail(f"signoff extract failed:\n{completed.stdout[-2000:]}{completed.stderr[-2000:]}")
-    netlist = folder / "extracted" / f"{FLIP_FLOP}.spice"
+    netlist = signoff_extract(CONFIG, [FLIP_FLOP], tmp_path_factory.mktemp("extract"), "sequential") / f"{FLIP_FLOP}.spice"
     ports = characterize.check_netlist(netlist, FLIP_FLOP,
                                        characterize.subckt_ports(ROOT / "cells" / f"{FLIP_FLOP}.spice", FLIP_FLOP))
     return netlist, ports

@@ -402,13 +402,8 @@ def clock_power_lines(plan, spec, header, indices, selection):
             ramp = liberty_ramp(slew, header, "rise")
             first, second, stop = edge_times(plan, ramp)
             clock = lead_in(plan) + [(first, 0), (first + ramp, vdd), (second, vdd), (second + ramp, 0), (END, 0)]
-            lines += [f"alter @vclk[pwl] = {pwl(clock)}",
-                      f"let tstop = {stop:.10g}"]
-            lines += run_window("tstop")
-            lines += storage_check(plan, spec.storage, f"{plan.check:.10g}", f"clock power {bit} {i}")
-            lines += output_check(plan, level(bit, vdd), f"{plan.check:.10g}", f"clock power {bit} {i}")
-            lines += edge_integrals(first, second, stop, "vclk")
-            lines += [f'echo "K {bit} {i} $&qsupply1 $&qpin1 $&qsupply2 $&qpin2 $&vq"', "destroy all"]
+            lines += toggle_lines(plan, spec, "vclk", clock, (first, second, stop), level(bit, vdd),
+                                  f"clock power {bit} {i}", f"K {bit} {i}")
     return lines
 
 
@@ -428,13 +423,21 @@ def data_power_lines(plan, spec, header, indices, selection):
             first, second, stop = edge_times(plan, ramp)
             data = [(0, level(q, vdd)), (first, level(q, vdd)), (first + ramp, level(1 - q, vdd)),
                     (second, level(1 - q, vdd)), (second + ramp, level(q, vdd)), (END, level(q, vdd))]
-            lines += [f"alter @vd[pwl] = {pwl(data)}",
-                      f"let tstop = {stop:.10g}"]
-            lines += run_window("tstop")
-            lines += storage_check(plan, spec.storage, f"{plan.check:.10g}", f"data power {c} {q} {i}")
-            lines += output_check(plan, level(q, vdd), f"{plan.check:.10g}", f"data power {c} {q} {i}")
-            lines += edge_integrals(first, second, stop, "vd")
-            lines += [f'echo "E {c} {q} {i} $&qsupply1 $&qpin1 $&qsupply2 $&qpin2 $&vq"', "destroy all"]
+            lines += toggle_lines(plan, spec, "vd", data, (first, second, stop), level(q, vdd),
+                                  f"data power {c} {q} {i}", f"E {c} {q} {i}")
+    return lines
+
+
+def toggle_lines(plan, spec, source, wave, times, held, tag, key):
+    """One input edge and its return with Q held: the run, its checks and the charges of both edges."""
+    first, second, stop = times
+    lines = [f"alter @{source}[pwl] = {pwl(wave)}",
+             f"let tstop = {stop:.10g}"]
+    lines += run_window("tstop")
+    lines += storage_check(plan, spec.storage, f"{plan.check:.10g}", tag)
+    lines += output_check(plan, held, f"{plan.check:.10g}", tag)
+    lines += edge_integrals(first, second, stop, source)
+    lines += [f'echo "{key} $&qsupply1 $&qpin1 $&qsupply2 $&qpin2 $&vq"', "destroy all"]
     return lines
 
 
