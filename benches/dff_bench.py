@@ -17,7 +17,7 @@ import tempfile
 import time
 
 from ixora.models.characterize import full_ramp
-from ixora.models.liberty import LibertyError, cell_text, parse, read_kit_header
+from ixora.models.liberty import LibertyError, read_kit_constraint_indices, read_kit_header
 from ixora.models.ngspice import write_spiceinit
 
 BENCH_DIR = pathlib.Path(__file__).resolve().parent
@@ -100,36 +100,6 @@ def liberty_name(corner):
     return f"sky130_fd_sc_hd__{process}_{temp}C_{vdd}.lib", process != corner.model
 
 
-def clock_slews(path, cell=KIT_CELL):
-    """Clock slews (ns) of a kit flip-flop's setup and hold tables, which all of them must share."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise LibertyError(f"{path}: no such Liberty file")
-    text = "library (kit) {\n" + cell_text(path.read_text(), cell, path) + "\n}\n"
-    group = parse(text, str(path)).groups[0]
-
-    # index_1 of every constraint table of a setup or hold arc
-    indices = []
-    for pin in group.find("pin"):
-        for timing in pin.find("timing"):
-            if timing.attributes.get("timing_type") not in ("setup_rising", "hold_rising"):
-                continue
-            for table in timing.groups:
-                if table.kind not in ("rise_constraint", "fall_constraint"):
-                    continue
-                try:
-                    index = [float(value) for value in table.complex["index_1"][0][0].split(",")]
-                except (KeyError, IndexError, ValueError) as error:
-                    raise LibertyError(f"{path}: {cell} pin {pin.name} has a garbled {table.kind} index: "
-                                       f"{error}") from None
-                indices.append(index)
-    if not indices:
-        raise LibertyError(f"{path}: {cell} has no setup or hold table")
-    if any(sorted(index) != sorted(indices[0]) for index in indices):
-        raise LibertyError(f"{path}: the setup and hold tables of {cell} differ in their clock index")
-    return indices[0]
-
-
 def slew_pair(index):
     """The least and the greatest clock slew of an index, the fast and the capture slew."""
     return min(index), max(index)
@@ -143,7 +113,7 @@ def plan_corner(corner, liberty_dir):
     """Clock slews and ramps of one corner from the kit's Liberty for it."""
     name, stand_in = liberty_name(corner)
     path = pathlib.Path(liberty_dir) / name
-    index = clock_slews(path)
+    index = read_kit_constraint_indices(path, KIT_CELL)[0]
     header = read_kit_header(path)
     slew_fast, slew_capture = slew_pair(index)
     return Plan(corner, path, stand_in, slew_fast, slew_capture,

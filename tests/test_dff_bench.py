@@ -11,7 +11,7 @@ from pathlib import Path
 
 import pytest
 
-from ixora.models.liberty import LibertyError
+from ixora.models.liberty import LibertyError, read_kit_constraint_indices
 from spice_cases import kit_paths, run_case
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -300,27 +300,27 @@ def test_missing_or_garbled_figure_fails():
 # the kit's clock index
 @pytest.mark.parametrize("case", ["ascending.lib", "descending.lib"])
 def test_clock_slews_are_picked_in_both_orders(case):
-    index = bench.clock_slews(LIBERTY_CASES / case)
+    index = read_kit_constraint_indices(LIBERTY_CASES / case, bench.KIT_CELL)[0]
     assert bench.slew_pair(index) == (0.01, 1.5)
     print(f"dff_bench: {case}: fast 0.01 ns, capture 1.5 ns")
 
 
 @pytest.mark.parametrize("case, message", [
-    ("tables_differ.lib", "differ in their clock index"),
-    ("garbled_index.lib", "garbled fall_constraint index"),
-    ("no_constraint.lib", "has no setup or hold table"),
+    ("tables_differ.lib", "its index differs from the setup table's"),
+    ("garbled_index.lib", "hold_rising rise_constraint: rise_constraint has no readable index_1"),
+    ("no_constraint.lib", "has 0 setup_rising groups, not one"),
     ("not_closed.lib", "is not closed"),
     ("missing.lib", "no such Liberty file"),
 ])
 def test_unreadable_clock_index_fails(case, message):
     with pytest.raises(LibertyError, match=message) as caught:
-        bench.clock_slews(LIBERTY_CASES / case)
+        read_kit_constraint_indices(LIBERTY_CASES / case, bench.KIT_CELL)
     print(f"dff_bench: {caught.value}")
 
 
 def test_cell_that_the_liberty_lacks_fails():
     with pytest.raises(LibertyError, match="no cell sky130_fd_sc_hd__dfxtp_2"):
-        bench.clock_slews(LIBERTY_CASES / "ascending.lib", "sky130_fd_sc_hd__dfxtp_2")
+        read_kit_constraint_indices(LIBERTY_CASES / "ascending.lib", "sky130_fd_sc_hd__dfxtp_2")
 
 
 def test_liberty_of_every_corner():

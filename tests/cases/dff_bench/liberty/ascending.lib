@@ -5,6 +5,18 @@ library ("case") {
         pin ("CLK") {
             clock : "true";
             direction : "input";
+            timing () {
+                fall_constraint ("constraint_3_0_1") {
+                    index_1("0.0100000000, 0.5000000000, 1.5000000000");
+                    values("0.1, 0.2, 0.3");
+                }
+                related_pin : "CLK";
+                rise_constraint ("constraint_3_0_1") {
+                    index_1("0.0100000000, 0.5000000000, 1.5000000000");
+                    values("0.1, 0.2, 0.3");
+                }
+                timing_type : "min_pulse_width";
+            }
         }
         pin ("D") {
             direction : "input";
