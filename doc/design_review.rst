@@ -500,7 +500,8 @@ find the item in signoff/pending until that step is built.
        across VPWR, which failed hvtp.2 in a trial at 9 tracks, were never placed.
      - high
      - The plan places every ordered pair of cells across VGND and across VPWR with the cell below and the
-       cell above each in R0 and in MY, as well as side by side in both flips: 168 cells in 18 bits.
+       cell above each in R0 and in MY, as well as side by side in both flips: 168 cells in 18 bits
+       (``make slice`` on 2026-12-21 at commit 8ece701).
      - tests/test_tile.py (all 200 pairs across the rails and 100 side by side; the old all-R0 plan and a
        plan with one flip changed are refused); signoff's drc and lvs on ixora_dp10__test_array.
      - Fixed.
@@ -542,4 +543,5 @@ find the item in signoff/pending until that step is built.
        widths so that both share one island. The flip-flop bench was run again on the resized schematic at all
        six corners.
      - Bench ``dff`` of signoff/ixora.toml on the extracted cell at six corners; ``make dff-bench``.
-     - Fixed. Race-through stays under 1.6 mV at every corner.
+     - Fixed. Race-through stays under 1.6 mV at every corner (``make dff-bench`` on 2026-12-21 at commit
+       0688b6d).

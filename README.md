@@ -115,7 +115,7 @@ The pin-track test checks the built slice cells against the template and the rul
 
 It prints a line for each cell and fails (exit 1), naming the cell, the pin and its offset in um, when a signal pin is not centred on a pin track, when its met1 is not as high across its track or is shorter along it than the pad that ct.1, m1.4, m1.5 and m1.6 give (the rule table is read with `--rules`), or when two pins of a cell share a track. It also fails when the met1 under a pin's label in the GDS differs from the pin in the LEF, and on any LEF or GDS that it cannot read. The fault in tests/faults/pin_off_track.patch draws pin A of ixora_dp10__nand2_1 half a track above its track, and the test then fails on that pin.
 
-`make slice` also tiles the dp10 test array, ixora_dp10__test_array, with the tiler (`ixora/layout/tile.py`). Its plan puts every slice cell beside every other in both flips, and under and over every other across both rails with the cell below and the cell above each in R0 and in MY, 168 cells in 18 bits, and the array's schematic, Verilog model and bench deck are written from the same plan, never from the layout. For a template named NAME the tiler names the array ixora_NAME__test_array and writes it to build/NAME/array, unless `--name` and `--out` are given. A slice cell draws its li1 and met1 rails but no mcon between them, because the 0.34 um width quantum is under the least mcon pitch and no set of rail mcons drawn by the cells would suit every placement across a shared rail. The tiler draws the rail mcons on every other vertical track of the whole slice, and signoff takes a lone cell's two rail pieces as one port that the level above joins.
+`make slice` also tiles the dp10 test array, ixora_dp10__test_array, with the tiler (`ixora/layout/tile.py`). Its plan puts every slice cell beside every other in both flips, and under and over every other across both rails with the cell below and the cell above each in R0 and in MY, 168 cells in 18 bits (`make slice` on 2026-12-21 at commit 8ece701), and the array's schematic, Verilog model and bench deck are written from the same plan, never from the layout. For a template named NAME the tiler names the array ixora_NAME__test_array and writes it to build/NAME/array, unless `--name` and `--out` are given. A slice cell draws its li1 and met1 rails but no mcon between them, because the 0.34 um width quantum is under the least mcon pitch and no set of rail mcons drawn by the cells would suit every placement across a shared rail. The tiler draws the rail mcons on every other vertical track of the whole slice, and signoff takes a lone cell's two rail pieces as one port that the level above joins.
 
 `signoff run signoff/ixora_dp10.toml` passes drc, lvs, pex, lef, original, logic, liberty, arcs, spec and rebuilt for the five cells, and drc and lvs for the test array, whose bench (every input low and then high, every output against its cell's level) stands in for the logic check that signoff cannot make on its 326 inputs. The fault that removes poly.2 from the rule table fails drc on ixora_dp10__a21oi_1, and the pin fault fails the pin-track test, as they must. The run ends `SIGNOFF OPEN`: signoff measures a block by the bounding box of all its layers, which takes in the half rails, taps and nwell that the cell shares with its neighbours, so the area goals stand as tool rows in signoff/pending, and a test of the LEF size against the same goals stands in. gdif1 is 3.06 um wide against its goal of 2.72 um, and that miss stands in signoff/pending too.
 
