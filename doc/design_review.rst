@@ -295,14 +295,11 @@ find the item in signoff/pending until that step is built.
        and against a hand RC estimate; the transistor count against signoff's lvs device count.
      - Fixed. The static cells come out within 1 % to 2 % of the kit's cells of the same sizes at tt and ss.
    * - R3-10
-     - gdif1's B drives the pass device's source, so the ramp-driven B arc of the Liberty understates the delay
-       behind a real driver, which also charges the unrestored node.
-     - medium
-     - The report gives the delay with B driven by ixora__inv_1 beside the Liberty arc at the driven edge's
-       slew.
-     - tests/test_report.py compares the driven delay with the Liberty arc within a factor of 1.41.
-     - Measured, not fixed. At tt B rising takes 167.1 ps behind the inverter against 138.7 ps for the
-       Liberty arc at the same slew (``make report``).
+     - gdif1's B charges N, so tables with an ideal source on B ran up to 37 % fast behind ixora__inv_1.
+     - high
+     - B is held and switched through ixora__inv_1, ramped to the index slew.
+     - Bench row gdif1_a_fall_driven; tests/test_report.py.
+     - Fixed.
    * - R3-11
      - Every own input reached one met1 track, and ixora__a21oi_1 fell short of the kit's a21oi_1 (A1 1
        against 3, B1 1 against 2), so a router had less room to reach the row cells than the kit's.

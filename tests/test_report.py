@@ -234,12 +234,14 @@ def test_b_driven_delay_against_the_liberty_arc(kit, extracted, tmp_path):
 
     cell = liberty.read(ROOT / "lib" / f"ixora__{corner.label}.lib").find("cell", "ixora__gdif1_1")[0]
     timing = next(group for group in cell.find("pin", "Y")[0].find("timing") if group.attributes["related_pin"] == "B")
+    # the tables are taken with B behind the same inverter, so they agree within the specification's 5 % or 2 ps
     for out_edge, slew in (("fall", driven["b_rise_slew"]), ("rise", driven["b_fall_slew"])):
-        table = liberty.table_of(timing.find(f"cell_{out_edge}")[0]).lookup(slew * 1e9, load)
-        ratio = driven[out_edge] / (table * 1e-9)
+        table = liberty.table_of(timing.find(f"cell_{out_edge}")[0]).lookup(slew * 1e9, load) * 1e-9
+        allowed = max(0.05 * table, 2e-12)
         print(f"report: gdif1 Y {out_edge} with B driven by {INVERTER}: {driven[out_edge] * 1e12:.1f} ps at a B slew "
-              f"of {slew * 1e12:.1f} ps; the Liberty arc gives {table * 1e3:.1f} ps, ratio {ratio:.3f}", flush=True)
-        assert BAND[0] < ratio < BAND[1], f"ratio {ratio:.3f}"
+              f"of {slew * 1e12:.1f} ps; the Liberty arc gives {table * 1e12:.1f} ps, "
+              f"allowed {allowed * 1e12:.1f} ps either way", flush=True)
+        assert abs(driven[out_edge] - table) <= allowed, f"{driven[out_edge] * 1e12:.1f} ps"
 
 
 # the slice table

@@ -11,8 +11,8 @@ module ixora__gdif1_1 (Y, A, B);
   assign Y = A | !B;
 
   specify
-    (A => Y) = (0.158, 0.149);
-    (B => Y) = (0.153, 0.153);
+    (A => Y) = (0.159, 0.188);
+    (B => Y) = (0.148, 0.178);
   endspecify
 endmodule
 

@@ -11,8 +11,8 @@ module ixora_dp10__gdif1_1 (Y, A, B);
   assign Y = A | !B;
 
   specify
-    (A => Y) = (0.156, 0.149);
-    (B => Y) = (0.152, 0.152);
+    (A => Y) = (0.157, 0.187);
+    (B => Y) = (0.146, 0.177);
   endspecify
 endmodule
 

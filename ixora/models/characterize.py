@@ -46,6 +46,13 @@ STEPS_PER_WINDOW = 500
 # settled output: within this share of the supply of its rail
 SETTLED = 0.02
 
+# driven input: the driver's input ramp is doubled and bisected until the pin's slew is within this share
+# of the index, from the fastest ramp (s), in at most this many runs, each with this many steps per index slew
+DRIVEN_TOLERANCE = 0.005
+DRIVEN_FASTEST = 1e-12
+DRIVEN_RUNS = 40
+DRIVEN_RESOLUTION = 40
+
 FUNCTION_TOKENS = re.compile(r"\s*(?:([A-Za-z_]\w*)|([!&|()]))")
 
 
@@ -81,6 +88,9 @@ class CellSpec:
     clock: str = None           # a flip-flop's clocked_on pin
     next_state: str = None      # and its data pin
     storage: tuple = ()         # and its storage nodes, by their schematic names
+    driver: str = None          # the cell that drives the driven inputs, an inverter of the library
+    driven: tuple = ()          # inputs held and switched through the driver, not by a source
+    driver_schematic: Path = None
 
     @property
     def sequential(self):
@@ -196,8 +206,36 @@ def read_cells(path, schematic_pattern="cells/{cell}.spice", names=None, prefix=
                         Path(lef_pattern.format(cell=name)))
         if "clocked_on" in entry or "next_state" in entry:
             spec = flip_flop_spec(spec, entry, path)
+        if "driver" in entry or "driven" in entry:
+            spec = driven_spec(spec, entry, path, rows, schematic_pattern, prefix)
         specs.append(spec)
     return specs
+
+
+def driven_spec(spec, entry, path, rows, schematic_pattern, prefix):
+    """A cell entry with driven inputs: each is held and switched through the library's own inverter."""
+    where = f"{spec.name}: {path}"
+    driver, driven = entry.get("driver"), entry.get("driven")
+    if not driven or not isinstance(driven, list) or not driver:
+        raise CharacterizeError(f"{where}: a cell with driven inputs names its driver and lists the inputs")
+    strays = [pin for pin in driven if pin not in spec.inputs]
+    if strays:
+        raise CharacterizeError(f"{where}: driven {', '.join(map(str, strays))} is not an input of "
+                                f"{', '.join(spec.inputs)}")
+    if spec.sequential:
+        raise CharacterizeError(f"{where}: a flip-flop's inputs are not driven through a cell")
+    row = rows.get(driver)
+    if row is None or not driver.startswith(ROW_PREFIX):
+        raise CharacterizeError(f"{where}: driver {driver} is not a row cell of {path}")
+    if row.get("function", "").replace(" ", "") != "!A" or row.get("output", "Y") != "Y":
+        raise CharacterizeError(f"{where}: driver {driver} is not an inverter (Y = !A)")
+
+    # the driver of a slice cell is the slice library's own inverter
+    name = prefix + driver[len(ROW_PREFIX):]
+    schematic = Path(schematic_pattern.format(cell=name))
+    if not schematic.is_file():
+        raise CharacterizeError(f"{where}: schematic {schematic} of the driver {name} not found")
+    return dataclasses.replace(spec, driver=name, driven=tuple(driven), driver_schematic=schematic)
 
 
 def flip_flop_spec(spec, entry, path):
@@ -335,16 +373,63 @@ def source_line(pin, level, vdd):
     return f"v{pin.lower()} {pin.lower()} 0 pulse({value:g} {value:g} 0 1e-12 1e-12 1 2)"
 
 
+@dataclasses.dataclass(frozen=True)
+class Driver:
+    cell: str
+    ports: list
+    netlist: Path
+
+
+def driven_lines(pin, level, vdd, driver):
+    """A pin behind the driver: its source on the driver's input, at the opposite level, and a current sense."""
+    name = pin.lower()
+    nodes = {"A": f"{name}_drive", "Y": f"{name}_driven", "VPWR": "vdrive", "VPB": "vdrive", "VGND": "0", "VNB": "0"}
+    if any(port not in nodes for port in driver.ports):
+        raise CharacterizeError(f"driver {driver.cell} has ports {' '.join(driver.ports)}, not A, Y and supplies")
+    instance = " ".join(nodes[port] for port in driver.ports)
+    value = 0.0 if level else vdd
+    return [f"v{name} {name}_drive 0 pulse({value:g} {value:g} 0 1e-12 1e-12 1 2)",
+            f"x{name}_driver {instance} {driver.cell}",
+            f"v{name}_pin {name} {name}_driven 0"]
+
+
+def input_lines(spec, vdd, driver):
+    """Every input at 0: a source, or a source behind the driver for a driven input."""
+    lines = []
+    if spec.driven:
+        if driver is None:
+            raise CharacterizeError(f"{spec.name}: driven {', '.join(spec.driven)} but no driver netlist")
+        lines += [f".include {driver.netlist}", f"vdrive vdrive 0 {vdd:g}"]
+    for pin in spec.inputs:
+        lines += driven_lines(pin, 0, vdd, driver) if pin in spec.driven else [source_line(pin, 0, vdd)]
+    return lines
+
+
+def source_level(spec, pin, level, vdd):
+    """The voltage of an input's source that puts the input at level."""
+    if pin in spec.driven:
+        level = not level
+    return vdd if level else 0.0
+
+
+def pin_current(spec, pin):
+    """The current out of an input pin: its source's, or its sense's behind a driver."""
+    return f"i(v{pin.lower()}_pin)" if pin in spec.driven else f"i(v{pin.lower()})"
+
+
 def pulse(start, end, delay, ramp, width=1.0, period=2.0):
     return f"[ {start:.6g} {end:.6g} {delay:.6g} {ramp:.6g} {ramp:.6g} {width:.6g} {period:.6g} ]"
 
 
 def write_deck(spec, corner, ports, netlist, lib, arcs, index_1, index_2, header, lead_in=None, points=None,
-               options=""):
-    """ngspice deck with one control loop over arcs, side states and table points."""
+               options="", driver=None, ramps=None):
+    """ngspice deck with one control loop over arcs, side states and table points.
+
+    ramps gives a driven input's driver ramp (s) for each (pin, edge) and slew index.
+    """
     vdd = corner.vdd
     lines = deck_head(spec.name, corner, netlist, lib, options)
-    lines += [source_line(pin, 0, vdd) for pin in spec.inputs]
+    lines += input_lines(spec, vdd, driver)
     lines.append(f"xdut {' '.join(node(port) for port in ports)} {spec.name}")
     lines.append(f"cload {spec.output.lower()} 0 1e-15")
     lines += [".control", "set noaskquit"]
@@ -354,14 +439,18 @@ def write_deck(spec, corner, ports, netlist, lib, arcs, index_1, index_2, header
         pin = arc.pin.lower()
         for s, state in enumerate(arc.states):
             lines.append(f"* arc {a}: {arc.pin} {arc.edge}, side state {s}")
-            for name, level in state.items():
-                value = vdd if level else 0.0
-                lines.append(f"alter @v{name.lower()}[pulse] = {pulse(value, value, 0, 1e-12)}")
+            lines += side_commands(spec, state, vdd)
             for j in range(len(index_2)):
                 lines.append(f"set est{j} = {FIRST_GUESS:g}")
             for i, slew in enumerate(index_1):
-                ramp = full_ramp(slew, header, arc.edge)
-                start, end = (0.0, vdd) if arc.edge == "rise" else (vdd, 0.0)
+                start, end = (source_level(spec, arc.pin, level, vdd) for level in
+                              ((0, 1) if arc.edge == "rise" else (1, 0)))
+                if arc.pin in spec.driven:
+                    if ramps is None or len(ramps.get((arc.pin, arc.edge), [])) != len(index_1):
+                        raise CharacterizeError(f"{spec.name}: no driver ramps for {arc.pin} {arc.edge}")
+                    ramp = ramps[(arc.pin, arc.edge)][i]
+                else:
+                    ramp = full_ramp(slew, header, arc.edge)
                 if lead_in is None:
                     wave = pulse(start, end, START_DELAY, ramp)
                 else:
@@ -372,10 +461,127 @@ def write_deck(spec, corner, ports, netlist, lib, arcs, index_1, index_2, header
                     if points is not None and (i, j) not in points:
                         continue
                     lines += point_commands(a, s, i, j, arc, pin, out, load, index_2, vdd, header, ramp,
-                                            edge_start(ramp, lead_in))
+                                            edge_start(ramp, lead_in), pin_current(spec, arc.pin))
     lines += leakage_commands(spec, vdd)
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def side_commands(spec, state, vdd):
+    lines = []
+    for name, level in state.items():
+        value = source_level(spec, name, level, vdd)
+        lines.append(f"alter @v{name.lower()}[pulse] = {pulse(value, value, 0, 1e-12)}")
+    return lines
+
+
+def write_driver_deck(spec, corner, ports, netlist, lib, arcs, index_1, index_2, header, driver, options=""):
+    """ngspice deck that finds, for each driven edge and index slew, the driver ramp that gives the pin that slew.
+
+    The pin's slew is set at the arc's first side state and the first load. Where even the fastest ramp
+    gives a slower edge than the index, the run keeps the fastest ramp.
+    """
+    vdd = corner.vdd
+    lines = deck_head(spec.name, corner, netlist, lib, options)
+    lines += input_lines(spec, vdd, driver)
+    lines.append(f"xdut {' '.join(node(port) for port in ports)} {spec.name}")
+    lines.append(f"cload {spec.output.lower()} 0 {index_2[0] * 1e-12:.6g}")
+    lines += [".control", "set noaskquit"]
+    for arc in arcs:
+        if arc.pin not in spec.driven:
+            continue
+        pin = arc.pin.lower()
+        start, end = (source_level(spec, arc.pin, level, vdd) for level in ((0, 1) if arc.edge == "rise" else (1, 0)))
+        low, high = vdd * header.slew_low(arc.edge), vdd * header.slew_high(arc.edge)
+        first, second = (low, high) if arc.edge == "rise" else (high, low)
+        for i, slew in enumerate(index_1):
+            target = slew * 1e-9
+            wave = f"[ {start:.6g} {end:.6g} {START_DELAY:.6g} $&ramp $&ramp 1 2 ]"
+            lines += [f"* {arc.pin} {arc.edge} at slew {slew:g} ns", *side_commands(spec, arc.states[0], vdd),
+                      f"let target = {target:.6g}",
+                      f"let ramp = {DRIVEN_FASTEST:.6g}",
+                      "let fastest = 1",
+                      "let slower = 0",
+                      "let faster = 0",
+                      "let runs = 0",
+                      "let done = 0",
+                      "while done = 0",
+                      f"  alter @v{pin}[pulse] = {wave}",
+                      f"  let tstop = {START_DELAY:.6g} + ramp + 4 * target + 1e-9",
+                      f"  let tmax = target / {DRIVEN_RESOLUTION}",
+                      "  tran $&tmax $&tstop 0 $&tmax",
+                      "  let measured = 1e30",
+                      f"  meas tran measured trig v({pin}) val={first:.6g} {arc.edge}=1 "
+                      f"targ v({pin}) val={second:.6g} {arc.edge}=1",
+                      f"  let measured = measured / {header.derate:.6g}",
+                      '  set slew = "$&measured"',
+                      "  let runs = runs + 1",
+                      f"  if abs(measured - target) <= {DRIVEN_TOLERANCE:g} * target",
+                      "    let done = 1",
+                      "  else",
+                      "    if measured > target",
+                      "      if fastest = 1",
+                      "        let done = 2",
+                      "      else",
+                      "        let slower = ramp",
+                      "        let ramp = (faster + slower) / 2",
+                      "      end",
+                      "    else",
+                      "      let faster = ramp",
+                      "      if fastest = 1",
+                      f"        let ramp = {full_ramp(slew, header, arc.edge):.6g}",
+                      "      else",
+                      "        if slower = 0",
+                      "          let ramp = 2 * ramp",
+                      "        else",
+                      "          let ramp = (faster + slower) / 2",
+                      "        end",
+                      "      end",
+                      "    end",
+                      "  end",
+                      "  let fastest = 0",
+                      f"  if done = 0 & runs >= {DRIVEN_RUNS}",
+                      "    let done = 3",
+                      "  end",
+                      "  destroy all",
+                      "end",
+                      f'echo "K {arc.pin} {arc.edge} {i} $&done $&ramp $slew $&runs"']
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def parse_driver_output(text, spec, corner, arcs, index_1):
+    """Driver ramps and pin slews (s) for each driven (pin, edge), from the standard output of one run."""
+    found = {}
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0] == "K" and len(words) == 8:
+            found[(words[1], words[2], words[3])] = words[4:]
+    ramps, slews, reached = {}, {}, {}
+    for arc in arcs:
+        if arc.pin not in spec.driven:
+            continue
+        key = (arc.pin, arc.edge)
+        ramps[key], slews[key], reached[key] = [], [], []
+        for i, slew in enumerate(index_1):
+            where = f"{spec.name} at {corner.name}: {arc.pin} {arc.edge} behind {spec.driver} at slew {slew:g} ns"
+            words = found.get((arc.pin, arc.edge, str(i)))
+            if words is None:
+                raise CharacterizeError(f"{where}: ngspice gave no driver ramp")
+            try:
+                done, ramp, measured, runs = (float(word) for word in words)
+            except ValueError as error:
+                raise CharacterizeError(f"{where}: unparsed driver ramp '{' '.join(words)}'") from error
+            if done not in (1, 2) or measured >= 1e29:
+                raise CharacterizeError(f"{where}: no driver ramp gave the pin that slew in {int(runs)} runs")
+            target = slew * 1e-9
+            if (done == 1 and abs(measured - target) > DRIVEN_TOLERANCE * target) or (done == 2 and measured <= target):
+                raise CharacterizeError(f"{where}: ngspice reports the pin's slew {measured * 1e9:.6g} ns "
+                                        f"{'as' if done == 1 else 'as slower than'} the index")
+            ramps[key].append(ramp)
+            slews[key].append(measured)
+            reached[key].append(done == 1)
+    return ramps, slews, reached
 
 
 def edge_start(ramp, lead_in):
@@ -383,7 +589,7 @@ def edge_start(ramp, lead_in):
     return START_DELAY if lead_in is None else START_DELAY + ramp + lead_in
 
 
-def point_commands(a, s, i, j, arc, pin, out, load, index_2, vdd, header, ramp, begin):
+def point_commands(a, s, i, j, arc, pin, out, load, index_2, vdd, header, ramp, begin, current):
     # size the window from the point one slew lower, or in the first row from the point one load lower
     if i == 0 and j > 0:
         scale, previous = load / index_2[j - 1], f"$est{j - 1}"
@@ -409,11 +615,11 @@ def point_commands(a, s, i, j, arc, pin, out, load, index_2, vdd, header, ramp, 
         f"  meas tran tdel trig v({pin}) val={in_level:.6g} {trig}=1 targ v({out}) val={out_level:.6g} {targ}=1",
         f"  meas tran tslew trig v({out}) val={first:.6g} {targ}=1 targ v({out}) val={second:.6g} {targ}=1",
         f"  meas tran qsupply integ i(vpwr) from={begin:.6g}",
-        f"  meas tran qinput integ i(v{pin}) from={begin:.6g}",
+        f"  meas tran qinput integ {current} from={begin:.6g}",
         f"  meas tran vstart find v({out}) at={begin:.6g}",
         f"  let vend = v({out})[length(v({out})) - 1]",
         f"  meas tran istart find i(vpwr) at={begin:.6g}",
-        f"  meas tran jstart find i(v{pin}) at={begin:.6g}",
+        f"  meas tran jstart find {current} at={begin:.6g}",
         f"  if tdel < 1e29 & tslew < 1e29 & abs(vend - {rail:.6g}) < {SETTLED * vdd:.6g}",
         "    let ok = 1",
         "  else",
@@ -439,14 +645,12 @@ def leakage_commands(spec, vdd):
     lines = []
     for bits in itertools.product([0, 1], repeat=len(spec.inputs)):
         label = "".join(str(bit) for bit in bits)
-        for pin, bit in zip(spec.inputs, bits):
-            value = vdd if bit else 0.0
-            lines.append(f"alter @v{pin.lower()}[pulse] = {pulse(value, value, 0, 1e-12)}")
+        lines += side_commands(spec, dict(zip(spec.inputs, bits)), vdd)
         lines.append("op")
         lines.append("let isupply = i(vpwr)")
         names = []
         for pin in spec.inputs:
-            lines.append(f"let i{pin.lower()} = i(v{pin.lower()})")
+            lines.append(f"let i{pin.lower()} = {pin_current(spec, pin)}")
             names.append(f"$&i{pin.lower()}")
         lines.append(f'echo "L {label} $&isupply {" ".join(names)}"')
         lines.append("destroy all")
@@ -455,7 +659,7 @@ def leakage_commands(spec, vdd):
 
 # results
 
-def parse_output(text, spec, corner, arcs, index_1, index_2, header, points=None, lead_in=None):
+def parse_output(text, spec, corner, arcs, index_1, index_2, header, points=None, lead_in=None, ramps=None):
     """Per-state point tables and leakage from the standard output of one run."""
     vdd = corner.vdd
     found = {}
@@ -491,7 +695,11 @@ def parse_output(text, spec, corner, arcs, index_1, index_2, header, points=None
                     words = found.get((a, s, i, j))
                     if words is None:
                         raise CharacterizeError(f"{where}: ngspice gave no result")
-                    table[i][j] = point_of(words, where, arc, slew, load, vdd, header, lead_in, static)
+                    if arc.pin in spec.driven:
+                        ramp = ramps[(arc.pin, arc.edge)][i]
+                    else:
+                        ramp = full_ramp(slew, header, arc.edge)
+                    table[i][j] = point_of(words, where, arc, ramp, vdd, lead_in, static, load)
             per_state.append(table)
         tables.append(per_state)
 
@@ -502,7 +710,7 @@ def parse_output(text, spec, corner, arcs, index_1, index_2, header, points=None
     return tables, leakage
 
 
-def point_of(words, where, arc, slew, load, vdd, header, lead_in, static):
+def point_of(words, where, arc, ramp, vdd, lead_in, static, load):
     try:
         ok, delay, slew_out, q_supply, q_input, i_start, j_start, v_start, v_end, window, tries = (
             float(word) for word in words)
@@ -520,7 +728,6 @@ def point_of(words, where, arc, slew, load, vdd, header, lead_in, static):
 
     # take leakage out: the start current up to the input's midpoint, the final state's after it
     # (the current at the window's last time point is not used: it carries the solver's step noise)
-    ramp = full_ramp(slew, header, arc.edge)
     begin = edge_start(ramp, lead_in)
     middle = begin + ramp / 2
     static_supply = i_start * (middle - begin) + static[0] * (window - middle)
@@ -549,6 +756,8 @@ class CellResult:
     index_1: list
     index_2: list
     seconds: float
+    driven_slews: dict = dataclasses.field(default_factory=dict)   # (pin, edge): pin slews (s) by slew index
+    driven_reached: dict = dataclasses.field(default_factory=dict)  # (pin, edge): index slew met, by slew index
 
 
 def run_ngspice(folder, deck_text, spinit):
@@ -570,15 +779,29 @@ def characterize_cell(spec, corner, netlist, ports, lib, spinit, kit_liberty, he
     arcs = find_arcs(spec)
     if arc_filter is not None:
         arcs = [arc for arc in arcs if arc_filter(arc)]
+
+    # find the driver ramp of each driven edge first, in a run of its own
+    driver, ramps, slews, reached = None, None, {}, {}
+    if spec.driven:
+        driver = driver_of(spec, netlist)
+        deck = write_driver_deck(spec, corner, ports, Path(netlist).resolve(), lib, arcs, index_1, index_2,
+                                 header, driver, options=options)
+        completed = run_ngspice(Path(folder) / "driver", deck, spinit)
+        try:
+            ramps, slews, reached = parse_driver_output(completed.stdout, spec, corner, arcs, index_1)
+        except CharacterizeError as error:
+            tail = "\n".join(completed.stdout.splitlines()[-20:])
+            raise CharacterizeError(f"{error} (ngspice exited with {completed.returncode})\n{tail}") from error
+
     deck = write_deck(spec, corner, ports, Path(netlist).resolve(), lib, arcs, index_1, index_2, header,
-                      lead_in=lead_in, points=points, options=options)
+                      lead_in=lead_in, points=points, options=options, driver=driver, ramps=ramps)
     completed = run_ngspice(folder, deck, spinit)
 
     # a failed point ends the run, and parsing names it
     tail = "\n".join(completed.stdout.splitlines()[-20:])
     try:
         tables, leakage = parse_output(completed.stdout, spec, corner, arcs, index_1, index_2, header,
-                                       points=points, lead_in=lead_in)
+                                       points=points, lead_in=lead_in, ramps=ramps)
     except CharacterizeError as error:
         if completed.returncode != 0 and "\nR " not in completed.stdout:
             raise CharacterizeError(f"{spec.name} at {corner.name}: ngspice exited with {completed.returncode}"
@@ -586,7 +809,15 @@ def characterize_cell(spec, corner, netlist, ports, lib, spinit, kit_liberty, he
         raise
     if completed.returncode != 0:
         raise CharacterizeError(f"{spec.name} at {corner.name}: ngspice exited with {completed.returncode}\n{tail}")
-    return CellResult(spec, corner, arcs, tables, leakage, index_1, index_2, time.monotonic() - started)
+    return CellResult(spec, corner, arcs, tables, leakage, index_1, index_2, time.monotonic() - started,
+                      slews, reached)
+
+
+def driver_of(spec, netlist):
+    """The driver of a cell's driven inputs, extracted beside the cell's own netlist."""
+    path = Path(netlist).parent / f"{spec.driver}.spice"
+    ports = check_netlist(path, spec.driver, subckt_ports(spec.driver_schematic, spec.driver))
+    return Driver(spec.driver, ports, path.resolve())
 
 
 # flip-flops
@@ -717,6 +948,8 @@ def characterize(specs, corners, netlists, out, jobs, options="", prefix=ROW_PRE
     for spec in specs:
         expected = subckt_ports(spec.schematic, spec.name)
         ports[spec.name] = check_netlist(Path(netlists) / f"{spec.name}.spice", spec.name, expected)
+        if spec.driven:
+            driver_of(spec, Path(netlists) / f"{spec.name}.spice")
 
     headers = {}
     for corner in corners:
@@ -808,8 +1041,10 @@ def main(argv=None):
         out.mkdir(parents=True, exist_ok=True)
         netlists = args.netlists
         if netlists is None:
-            print(f"characterize: extracting {len(specs)} cells", flush=True)
-            netlists = extract(args.config, [spec.name for spec in specs], out, args.signoff)
+            cells = [spec.name for spec in specs]
+            cells += sorted({spec.driver for spec in specs if spec.driver and spec.driver not in cells})
+            print(f"characterize: extracting {len(cells)} cells", flush=True)
+            netlists = extract(args.config, cells, out, args.signoff)
         characterize(specs, corners, netlists, out, args.jobs, options=read_spice_options(args.config),
                      prefix=args.prefix, target=args.target)
     except (CharacterizeError, liberty.LibertyError) as error:

@@ -81,6 +81,8 @@ The package has two parts with one direction of import: `ixora/layout` (rule tab
 
 ixora__gdif1_1 passes B through an lvt pMOS (pfet_01v8_lvt, L 0.35 um) while A is low and pulls the unrestored node N to ground while A is high. A restoring inverter drives Y = !N. A low B reaches N only as a weak 0, which at sf, -40 C, 1.60 V stays above the restorer's trip point, so the cell also carries a swing assist: a pfet_01v8_hvt from VPWR to Y with its gate on B. It is on whenever B is low, which covers every state in which N can hold only a weak 0, and in every such state Y must be 1, the level that the restorer would reach. It never touches N, and its gate is a cell input, so it cannot latch.
 
+gdif1's Liberty holds for B driven by ixora__inv_1 or a stronger cell, because its tables are taken with B behind that inverter (Liberty and Verilog views of the row and slice cells, section How the cells are characterised).
+
 With the assist, gdif1 passes signoff's logic check at all six corners with the default logic step, and the GDI bench (bench `gdi` in signoff/ixora.toml) holds the swing on N and both restore times at every corner. The bench's figures, the candidates without the assist and the current tail after a weak-0 edge are in the GDI datasheet of ixora__gdif1_1 in doc/.
 
 The same bench runs on the extracted slice cell ixora_dp10__gdif1_1 as bench `gdi` of signoff/ixora_dp10.toml, with the row cell's rows, limits and stretch rows. `make slice-bench` writes its deck from benches/gdi_bench.sp with the slice cell's name and ports, so the bench has one source. In `signoff run signoff/ixora_dp10.toml` on 2026-12-20 at commit ff2801d every binding row held at all six corners, and the worst figure of each binding row lay within 1 % of the row cell's (the B-falling restore time, for example, is 0.536 ns at sf_cold against 0.534 ns for the row cell in signoff's spec check at commit 754fd69). The stretch rows miss at sf_cold as they do for the row cell.

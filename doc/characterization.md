@@ -23,7 +23,7 @@ The arcs and side states come from the cell's function in cells/library.toml. An
 |---|---|
 | table size and indices | 7 x 7, with the index values of the kit cell that each cell is compared with, at the same corner (input slew in ns, load in pF) |
 | thresholds | read from the kit Liberty's header: delay at 50 %, slew from 20 % to 80 %, slew derate 1.0 |
-| input edge | a straight ramp whose 20 % to 80 % time is the table's slew |
+| input edge | a straight ramp whose 20 % to 80 % time is the table's slew (gdif1's B is driven through an inverter, as below) |
 | start | the DC operating point of the arc's initial input state, with no lead-in |
 | simulation window | sized from the previous point (one slew lower, or one load lower in the first row), and grown threefold up to three times when the output has not crossed its thresholds or settled within 2 % of its rail |
 | internal energy | energy from VPWR over the window, less the static current of the start state up to the input's midpoint and of the final state after it, and less the charge that VPWR put on the load on a rising output |
@@ -34,7 +34,15 @@ The arcs and side states come from the cell's function in cells/library.toml. An
 
 A point whose output never crosses its thresholds within the last window stops the run. The characteriser then names the cell, corner, arc, side state, slew and load, and writes no Liberty at all. It also deletes any older Liberty of the same names before it reads the cells, so a failed run never leaves a stale or partial file in the out folder.
 
-gdif1's B is a diffusion input. It drives the source of the pass pMOS, so its capacitance is the charge into that source over its swing, which includes the unrestored node and the restorer's gates while A is 0. Its arcs use the same ramp as every gate input. Because every arc starts from the DC point, B rising finds N at its lowest level and gives the slower delay (design-review finding DR12).
+gdif1's B is a diffusion input. It drives the source of the pass pMOS, so whatever drives B also supplies the charge of the unrestored node, when B switches and when A falls with B held at 1. gdif1's tables are therefore taken with B behind the library's weakest output stage, ixora__inv_1 (ixora_dp10__inv_1 for the slice cell), on a supply of its own, and that driver is a condition of the tables. A stronger driver on B gives a shorter delay than the tables, and an ideal source the shortest.
+
+| gdif1's B | How it is driven |
+|---|---|
+| held, for the A arcs | the inverter's input is held at the opposite level |
+| switched, for the B arcs | a first ngspice run finds, for each edge and table slew, the straight ramp at the inverter's input that gives B the table's slew within 0.5 %, at the first load, by bisection over at most 40 runs. The table run then uses that ramp |
+| faster than the inverter can switch it | where even a 1 ps ramp gives B a slower edge than the table's slew, the row holds that fastest edge. These are the first three rows of B rising and the first row of B falling, at tt and ss. B's fastest rising edge is 62 ps at tt and 88 ps at ss, and its fastest falling edge 20 ps and 22 ps, in the row library (`make lib`, in the commit that made the driver a condition of the tables) |
+
+B's capacitance is the charge through B over its swing, which includes the unrestored node and the restorer's gates while A is 0. Because every arc starts from the DC point, B rising finds N at its lowest level and gives the slower delay (design-review finding DR12).
 
 ## Slice cells
 
@@ -191,7 +199,7 @@ tests/test_characterize_sequential.py runs the flip-flop's points at tt on the e
 
 ## Verilog models
 
-`python3 -m ixora.models.verilog` writes one model per cell from the tt Liberty of its library. The model's function is the Liberty function, and each specify path gives the rise and fall delays of the tables at 0.1 ns input slew into the capacitance of four inv_1 inputs of the same library. That load is 10.10 fF at tt for the row cells (ixora__inv_1) and 9.87 fF for the slice cells (ixora_dp10__inv_1, through `--load-cell`). The lookup refuses a slew or load outside the table's indices.
+`python3 -m ixora.models.verilog` writes one model per cell from the tt Liberty of its library. The model's function is the Liberty function, and each specify path gives the rise and fall delays of the tables at 0.1 ns input slew into the capacitance of four inv_1 inputs of the same library. That load is 10.10 fF at tt for the row cells (ixora__inv_1) and 9.89 fF for the slice cells (ixora_dp10__inv_1, through `--load-cell`). The lookup refuses a slew or load outside the table's indices.
 
 The flip-flop's model stores D in Q at CLK's rising edge. Its specify block gives (CLK => Q) at the same point, and a $setup and a $hold of D, each the greater of D rising and D falling at 0.1 ns on both the clock and D. A hold that is negative there is written as 0, because $hold takes no negative limit. At tt the greater hold there is -36.0 ps, so the model's is 0, and its setup is 148 ps.
 
@@ -199,7 +207,7 @@ The flip-flop's model stores D in Q at CLK's rising edge. Its specify block give
 
 The tables give the figures of the committed Liberty files, read at 0.1 ns input slew into four inv_1 inputs of the same library. Delays are rise and fall of the output.
 
-The row cells' figures are from `make lib` on 2026-12-20 (commit 222f717), into four ixora__inv_1 inputs (10.10 fF at tt and 9.38 fF at ss).
+The row cells' figures are from `make lib` on 2026-12-21 (commit COMMIT), into four ixora__inv_1 inputs (10.10 fF at tt and 9.38 fF at ss). Only gdif1's changed from the run before it.
 
 | Cell | Pin capacitance, tt (fF) | Arc delays, tt (ps) | Arc delays, ss (ps) | Leakage, mean of states, tt (pW) |
 |---|---|---|---|---|
@@ -208,17 +216,17 @@ The row cells' figures are from `make lib` on 2026-12-20 (commit 222f717), into 
 | ixora__nand2_1 | A 2.52, B 2.43 | A 140.6 / 105.0, B 149.8 / 105.3 | A 228.9 / 128.2, B 245.2 / 131.8 | 1.45 |
 | ixora__nor2_1 | A 2.45, B 2.51 | A 247.6 / 83.8, B 232.4 / 79.1 | A 456.1 / 99.5, B 429.7 / 95.9 | 1.49 |
 | ixora__a21oi_1 | A1 2.59, A2 2.37, B1 2.52 | A1 259.9 / 116.4, A2 278.5 / 116.2, B1 253.8 / 79.5 | A1 476.8 / 138.9, A2 513.1 / 141.9, B1 472.7 / 96.0 | 1.51 |
-| ixora__gdif1_1 | A 2.96, B 6.54 | A 157.6 / 149.4, B 153.1 / 152.5 | A 255.6 / 197.3, B 249.3 / 185.8 | 1123 |
+| ixora__gdif1_1 | A 2.96, B 6.57 | A 158.7 / 187.7, B 147.6 / 178.3 | A 256.6 / 265.3, B 245.5 / 239.8 | 1123 |
 
-The slice cells' figures are from `make views` on 2026-12-20 at commit ff2801d, which ran `make slice-lib`, into four ixora_dp10__inv_1 inputs (9.87 fF at tt and 9.15 fF at ss).
+The slice cells' figures are from `make slice-lib` on 2026-12-21 (commit COMMIT), into four ixora_dp10__inv_1 inputs (9.89 fF at tt and 9.17 fF at ss).
 
 | Cell | Pin capacitance, tt (fF) | Arc delays, tt (ps) | Arc delays, ss (ps) | Leakage, mean of states, tt (pW) |
 |---|---|---|---|---|
-| ixora_dp10__inv_1 | A 2.47 | A 135.9 / 77.2 | A 219.8 / 92.7 | 1.46 |
-| ixora_dp10__nand2_1 | A 2.62, B 2.43 | A 139.6 / 104.3, B 148.2 / 104.1 | A 226.9 / 127.3, B 242.3 / 130.3 | 1.45 |
-| ixora_dp10__nor2_1 | A 2.52, B 2.53 | A 245.1 / 83.2, B 229.7 / 78.4 | A 451.0 / 98.9, B 424.1 / 95.1 | 1.49 |
-| ixora_dp10__a21oi_1 | A1 2.70, A2 2.42, B1 2.50 | A1 259.0 / 115.9, A2 278.3 / 116.1, B1 252.5 / 79.0 | A1 475.0 / 138.4, A2 512.7 / 141.8, B1 470.3 / 95.4 | 1.51 |
-| ixora_dp10__gdif1_1 | A 3.01, B 6.57 | A 156.1 / 148.7, B 151.7 / 151.6 | A 252.9 / 196.3, B 246.4 / 184.5 | 1123 |
+| ixora_dp10__inv_1 | A 2.47 | A 136.1 / 77.3 | A 220.2 / 92.8 | 1.46 |
+| ixora_dp10__nand2_1 | A 2.62, B 2.43 | A 139.8 / 104.5, B 148.4 / 104.3 | A 227.3 / 127.5, B 242.7 / 130.5 | 1.45 |
+| ixora_dp10__nor2_1 | A 2.52, B 2.53 | A 245.5 / 83.3, B 230.1 / 78.5 | A 451.9 / 99.0, B 425.0 / 95.3 | 1.49 |
+| ixora_dp10__a21oi_1 | A1 2.70, A2 2.42, B1 2.50 | A1 259.3 / 116.1, A2 278.7 / 116.2, B1 252.9 / 79.1 | A1 475.7 / 138.6, A2 513.4 / 141.9, B1 471.1 / 95.5 | 1.51 |
+| ixora_dp10__gdif1_1 | A 3.02, B 6.61 | A 157.4 / 187.1, B 146.4 / 177.5 | A 254.3 / 264.2, B 242.8 / 239.0 | 1123 |
 
 Every slice cell has the transistors of its row cell, and its pin capacitances lie within 5 % and its delays within 2 % of its row cell's. Part of the difference in delay is the smaller specify load.
 
