@@ -2,6 +2,7 @@
 # gdif1 A arc behind real drivers
 
 import argparse
+import importlib.util
 import os
 import re
 import subprocess
@@ -19,38 +20,27 @@ from ixora.models.ngspice import write_spiceinit  # noqa: E402
 DRIVER_SLEW_NS = 0.1
 LOADS = 4
 
-# the Liberty's arc may be faster than the cell by this share or this time, whichever is larger
+# the specification's agreement between Liberty and simulation: this share or this time, whichever is larger
 SHARE = 0.05
 TIME_PS = 2.0
-
-SIGNOFF_VARIABLES = ["SIGNOFF_CORNER", "SIGNOFF_PROCESS", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_HEADER",
-                     "SIGNOFF_NETLIST", "SIGNOFF_DIR"]
 
 FIGURES = ["a_fall_ps", "a_slew_ps", "b_least_v"]
 
 
+def load_bench(name):
+    """Another bench's runner, as the flip-flop bench loads the GDI bench's."""
+    spec = importlib.util.spec_from_file_location(name, Path(__file__).resolve().parent / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+# the flip-flop bench reads what signoff hands a command bench
+dff_bench = load_bench("dff_bench")
+
+
 class BenchError(Exception):
     pass
-
-
-def signoff_environment(environment):
-    """The corner, header, netlist and run folder that signoff hands a command bench."""
-    missing = [name for name in SIGNOFF_VARIABLES if not environment.get(name)]
-    if missing:
-        raise BenchError(f"{', '.join(missing)} not set, as signoff sets them for a command bench")
-    try:
-        corner = Corner(environment["SIGNOFF_CORNER"], environment["SIGNOFF_PROCESS"],
-                        float(environment["SIGNOFF_TEMP"]), float(environment["SIGNOFF_VDD"]))
-    except ValueError as error:
-        raise BenchError(f"SIGNOFF_TEMP or SIGNOFF_VDD is not a number: {error}") from None
-    header, netlist, folder = (Path(environment[name]) for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST",
-                                                                      "SIGNOFF_DIR"))
-    for path in (header, netlist):
-        if not path.is_file():
-            raise BenchError(f"{path} not found")
-    if not folder.is_dir():
-        raise BenchError(f"{folder} is not a folder")
-    return corner, header, netlist, folder
 
 
 def instance(name, cell, ports, nodes):
@@ -136,7 +126,11 @@ def allowance_ps(table_ps):
 
 
 def run(arguments, environment):
-    corner, header, netlist, folder = signoff_environment(environment)
+    try:
+        given, header, netlist, folder = dff_bench.signoff_corner(environment)
+    except dff_bench.SignoffError as error:
+        raise BenchError(str(error)) from None
+    corner = Corner(given.name, given.model, given.temp, given.vdd)
     library = Path(arguments.liberty.format(label=corner.label))
     if corner.name not in LIBERTY_CORNERS:
         raise BenchError(f"corner {corner.name}: the library has Liberty at {' and '.join(LIBERTY_CORNERS)} only")

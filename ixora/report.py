@@ -1069,9 +1069,9 @@ def document(pairs, figures, loads, driven, corners, command, commit, slice_part
         lines.append(f"| {corner.name} | {values['fall'] * 1e12:.1f} | {values['b_rise_slew'] * 1e12:.1f} "
                      f"| {values['table_fall'] * 1e12:.1f} | {values['rise'] * 1e12:.1f} "
                      f"| {values['b_fall_slew'] * 1e12:.1f} | {values['table_rise'] * 1e12:.1f} |")
-    lines += ["", "The Liberty columns read the ramp-driven B arc of the freshly built Liberty at the driven edge's "
-              "slew. A driven B rising is slower than that, because the inverter also charges the unrestored node "
-              "through the pass device."]
+    lines += ["", "The Liberty columns read the B arc of the freshly built Liberty at the driven edge's slew. Its "
+              f"tables are taken with B behind {LOAD_CELL} too, because the inverter also charges the unrestored "
+              "node through the pass device."]
     lines += ["", "## Pin access", ""]
     lines += access_rows(pairs, figures)
     lines += ["", "## Kit cells with no own cell yet", ""]

@@ -421,6 +421,15 @@ def pulse(start, end, delay, ramp, width=1.0, period=2.0):
     return f"[ {start:.6g} {end:.6g} {delay:.6g} {ramp:.6g} {ramp:.6g} {width:.6g} {period:.6g} ]"
 
 
+def circuit_lines(spec, corner, ports, netlist, lib, options, driver, load):
+    """Deck head, inputs, the cell and its load (F), up to the opening of the control block."""
+    lines = deck_head(spec.name, corner, netlist, lib, options)
+    lines += input_lines(spec, corner.vdd, driver)
+    lines.append(f"xdut {' '.join(node(port) for port in ports)} {spec.name}")
+    lines.append(f"cload {spec.output.lower()} 0 {load:.6g}")
+    return lines + [".control", "set noaskquit"]
+
+
 def write_deck(spec, corner, ports, netlist, lib, arcs, index_1, index_2, header, lead_in=None, points=None,
                options="", driver=None, ramps=None):
     """ngspice deck with one control loop over arcs, side states and table points.
@@ -428,11 +437,7 @@ def write_deck(spec, corner, ports, netlist, lib, arcs, index_1, index_2, header
     ramps gives a driven input's driver ramp (s) for each (pin, edge) and slew index.
     """
     vdd = corner.vdd
-    lines = deck_head(spec.name, corner, netlist, lib, options)
-    lines += input_lines(spec, vdd, driver)
-    lines.append(f"xdut {' '.join(node(port) for port in ports)} {spec.name}")
-    lines.append(f"cload {spec.output.lower()} 0 1e-15")
-    lines += [".control", "set noaskquit"]
+    lines = circuit_lines(spec, corner, ports, netlist, lib, options, driver, 1e-15)
 
     out = spec.output.lower()
     for a, arc in enumerate(arcs):
@@ -482,11 +487,7 @@ def write_driver_deck(spec, corner, ports, netlist, lib, arcs, index_1, index_2,
     gives a slower edge than the index, the run keeps the fastest ramp.
     """
     vdd = corner.vdd
-    lines = deck_head(spec.name, corner, netlist, lib, options)
-    lines += input_lines(spec, vdd, driver)
-    lines.append(f"xdut {' '.join(node(port) for port in ports)} {spec.name}")
-    lines.append(f"cload {spec.output.lower()} 0 {index_2[0] * 1e-12:.6g}")
-    lines += [".control", "set noaskquit"]
+    lines = circuit_lines(spec, corner, ports, netlist, lib, options, driver, index_2[0] * 1e-12)
     for arc in arcs:
         if arc.pin not in spec.driven:
             continue

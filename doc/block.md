@@ -26,7 +26,7 @@ The flow's buffer removal would take out the structural ixora__buf_1, so block/k
 
 ## Results
 
-The figures are from `make block` on 2026-12-21 at commit b55f9ba, on 8 cores (the flow's NUM_CORES), from build/block/sta.txt, the final netlist and the flow's reports.
+The figures are from `make block` on 2026-12-21 at commit 7c24ba4, on 8 cores (the flow's NUM_CORES), from build/block/sta.txt, the final netlist and the flow's reports.
 
 | Cell | Instances |
 |---|---|
@@ -50,7 +50,7 @@ The counts are those of the final netlist (6_final.v), which holds no tap, fill 
 | utilisation of the core, taps included | 38 % |
 | worst setup slack at tt | 2.875 ns |
 | worst hold slack at tt | 0.637 ns |
-| shortest period that OpenSTA reports | 1.64 ns |
+| shortest period that OpenSTA reports | 1.68 ns |
 
 The cell area without taps is the sum over the 104 instances of 6_final.v of the SIZE of each cell's LEF, from build/hd/lef for the row cells and from the platform's sky130_fd_sc_hd_merged.lef for the kit cells. The row cells take 705.7 um2 of it, of which the 16 flip-flops take 400.4 um2. Each tap cell is 0.46 x 2.72 um (1.2512 um2), so the 30 taps add 37.5 um2. The sum with them is the design area that the flow's final report gives (926 um2).
 
@@ -60,12 +60,12 @@ The shortest period comes from the parity tree, not from the adder. The worst re
 
 | Register-to-register endpoint | Setup slack at 5.0 ns |
 |---|---|
-| parity | 3.355 ns |
-| sum[3] | 3.471 ns |
-| cout | 3.540 ns |
+| parity | 3.318 ns |
+| sum[3] | 3.430 ns |
+| cout | 3.499 ns |
 | sum[2] | 3.580 ns |
-| sum[1] | 3.775 ns |
-| mix | 3.902 ns |
+| sum[1] | 3.757 ns |
+| mix | 3.901 ns |
 
 ## What it does not cover
 

@@ -40,7 +40,7 @@ gdif1's B is a diffusion input. It drives the source of the pass pMOS, so whatev
 |---|---|
 | held, for the A arcs | the inverter's input is held at the opposite level |
 | switched, for the B arcs | a first ngspice run finds, for each edge and table slew, the straight ramp at the inverter's input that gives B the table's slew within 0.5 %, at the first load, by bisection over at most 40 runs. The table run then uses that ramp |
-| faster than the inverter can switch it | where even a 1 ps ramp gives B a slower edge than the table's slew, the row holds that fastest edge. These are the first three rows of B rising and the first row of B falling, at tt and ss. B's fastest rising edge is 62 ps at tt and 88 ps at ss, and its fastest falling edge 20 ps and 22 ps, in the row library (`make lib`, in the commit that made the driver a condition of the tables) |
+| faster than the inverter can switch it | where even a 1 ps ramp gives B a slower edge than the table's slew, the row holds that fastest edge. These are the first three rows of B rising and the first row of B falling, at tt and ss. B's fastest rising edge is 62 ps at tt and 88 ps at ss, and its fastest falling edge 20 ps and 22 ps, in the row library (`make lib`, commit 7c24ba4) |
 
 B's capacitance is the charge through B over its swing, which includes the unrestored node and the restorer's gates while A is 0. Because every arc starts from the DC point, B rising finds N at its lowest level and gives the slower delay (design-review finding DR12).
 
@@ -207,7 +207,7 @@ The flip-flop's model stores D in Q at CLK's rising edge. Its specify block give
 
 The tables give the figures of the committed Liberty files, read at 0.1 ns input slew into four inv_1 inputs of the same library. Delays are rise and fall of the output.
 
-The row cells' figures are from `make lib` on 2026-12-21 (commit COMMIT), into four ixora__inv_1 inputs (10.10 fF at tt and 9.38 fF at ss). Only gdif1's changed from the run before it.
+The row cells' figures are from `make lib` on 2026-12-21 (commit 7c24ba4), into four ixora__inv_1 inputs (10.10 fF at tt and 9.38 fF at ss). Only gdif1's changed from the run before it.
 
 | Cell | Pin capacitance, tt (fF) | Arc delays, tt (ps) | Arc delays, ss (ps) | Leakage, mean of states, tt (pW) |
 |---|---|---|---|---|
@@ -218,7 +218,7 @@ The row cells' figures are from `make lib` on 2026-12-21 (commit COMMIT), into f
 | ixora__a21oi_1 | A1 2.59, A2 2.37, B1 2.52 | A1 259.9 / 116.4, A2 278.5 / 116.2, B1 253.8 / 79.5 | A1 476.8 / 138.9, A2 513.1 / 141.9, B1 472.7 / 96.0 | 1.51 |
 | ixora__gdif1_1 | A 2.96, B 6.57 | A 158.7 / 187.7, B 147.6 / 178.3 | A 256.6 / 265.3, B 245.5 / 239.8 | 1123 |
 
-The slice cells' figures are from `make slice-lib` on 2026-12-21 (commit COMMIT), into four ixora_dp10__inv_1 inputs (9.89 fF at tt and 9.17 fF at ss).
+The slice cells' figures are from `make slice-lib` on 2026-12-21 (commit 7c24ba4), into four ixora_dp10__inv_1 inputs (9.89 fF at tt and 9.17 fF at ss).
 
 | Cell | Pin capacitance, tt (fF) | Arc delays, tt (ps) | Arc delays, ss (ps) | Leakage, mean of states, tt (pW) |
 |---|---|---|---|---|
@@ -234,4 +234,4 @@ gdif1's leakage is dominated by one state. With A = 1 and B = 1 the lvt pass pMO
 
 ## What the views do not hold
 
-The Liberty has no internal power on input pins for input edges that do not move the output, no conditional (`when`) timing arcs, and no output max_transition beyond the table's last slew. Only tt and ss are characterised. The comparison with the kit cells in area, delay, energy and pin access is a separate report, for the row cells only. The flip-flop's constraints are taken at the kit's least load alone, its constraint arcs have no `when`, it has no recovery or removal because it has no set or reset, and its D pin has no energy table for edges that move Q.
+gdif1's B capacitance is its charge over the whole swing, which includes the unrestored node behind the pass device. An inverter that drives B sees less of it during its own edge, so STA gives that inverter a longer delay and B a slower edge than a simulation of the two cells does, and a path through B times long. The Liberty has no internal power on input pins for input edges that do not move the output, no conditional (`when`) timing arcs, and no output max_transition beyond the table's last slew. Only tt and ss are characterised. The comparison with the kit cells in area, delay, energy and pin access is a separate report, for the row cells only. The flip-flop's constraints are taken at the kit's least load alone, its constraint arcs have no `when`, it has no recovery or removal because it has no set or reset, and its D pin has no energy table for edges that move Q.

@@ -10,9 +10,9 @@
 | ixora__nand2_1 | sky130_fd_sc_hd__nand2_1 | 3.75 / 3.75 (1.00) | 4 / 4 | 149.7 / 150.5 (0.99) | 9.75 / 10.15 (0.96) | 1.45 / 1.45 (1.00) | A 2 / 1, B 2 / 1 |
 | ixora__nor2_1 | sky130_fd_sc_hd__nor2_1 | 3.75 / 3.75 (1.00) | 4 / 4 | 247.8 / 248.1 (1.00) | 10.55 / 10.69 (0.99) | 1.49 / 1.49 (1.00) | A 2 / 1, B 2 / 1 |
 | ixora__a21oi_1 | sky130_fd_sc_hd__a21oi_1 | 5.00 / 5.00 (1.00) | 6 / 6 | 279.0 / 279.9 (1.00) | 15.15 / 15.32 (0.99) | 1.51 / 1.51 (1.00) | A1 3 / 3, A2 2 / 1, B1 2 / 2 |
-| ixora__gdif1_1 | sky130_fd_sc_hd__nand2b_1 | 7.51 / 6.26 (1.20) | 5 / 6 | 158.5 / 219.0 (0.72) | 11.69 / 20.34 (0.57) | 1122.67 / 3.51 (319.78) | A 2 / 1, B 3 / 1 |
+| ixora__gdif1_1 | sky130_fd_sc_hd__nand2b_1 | 7.51 / 6.26 (1.20) | 5 / 6 | 188.2 / 219.0 (0.86) | 11.87 / 20.34 (0.58) | 1122.29 / 3.51 (319.67) | A 2 / 1, B 3 / 1 |
 
-Each row cell is compared with the kit cell it replaces, simulated the same way on both sides: the netlist that `signoff extract` writes, one ngspice run per cell and corner with the characteriser's deck, at an input slew of 0.1 ns into the A inputs of 4 ixora__inv_1 (10.10 fF at tt, 9.38 fF at ss). Figures are own / kit, with the ratio own / kit in parentheses. The tables were made by `make report` on 2026-12-21 at commit 2d27ab8.
+Each row cell is compared with the kit cell it replaces, simulated the same way on both sides: the netlist that `signoff extract` writes, one ngspice run per cell and corner with the characteriser's deck, at an input slew of 0.1 ns into the A inputs of 4 ixora__inv_1 (10.10 fF at tt, 9.38 fF at ss). Figures are own / kit, with the ratio own / kit in parentheses. The tables were made by `make report` on 2026-12-21 at commit 7c24ba4.
 
 ## Summary at ss (ss, -40 C, 1.60 V)
 
@@ -23,7 +23,7 @@ Each row cell is compared with the kit cell it replaces, simulated the same way 
 | ixora__nand2_1 | sky130_fd_sc_hd__nand2_1 | 3.75 / 3.75 (1.00) | 4 / 4 | 245.3 / 246.8 (0.99) | 7.60 / 7.91 (0.96) | 0.20 / 0.20 (1.00) | A 2 / 1, B 2 / 1 |
 | ixora__nor2_1 | sky130_fd_sc_hd__nor2_1 | 3.75 / 3.75 (1.00) | 4 / 4 | 456.4 / 457.4 (1.00) | 7.78 / 7.90 (0.98) | 0.20 / 0.20 (1.00) | A 2 / 1, B 2 / 1 |
 | ixora__a21oi_1 | sky130_fd_sc_hd__a21oi_1 | 5.00 / 5.00 (1.00) | 6 / 6 | 513.3 / 514.9 (1.00) | 10.74 / 10.86 (0.99) | 0.20 / 0.20 (1.00) | A1 3 / 3, A2 2 / 1, B1 2 / 2 |
-| ixora__gdif1_1 | sky130_fd_sc_hd__nand2b_1 | 7.51 / 6.26 (1.20) | 5 / 6 | 257.1 / 336.5 (0.76) | 8.37 / 15.91 (0.53) | 0.27 / 0.68 (0.39) | A 2 / 1, B 3 / 1 |
+| ixora__gdif1_1 | sky130_fd_sc_hd__nand2b_1 | 7.51 / 6.26 (1.20) | 5 / 6 | 265.9 / 336.5 (0.79) | 8.76 / 15.91 (0.55) | 0.27 / 0.68 (0.39) | A 2 / 1, B 3 / 1 |
 
 Area is the LEF's SIZE. Transistors are counted in each schematic, with parallel fingers of one transistor counted once. Worst delay is the slowest arc, each at its slowest side state. Energy is the greatest over input pins of the rise plus fall internal energy (supply energy less leakage and the load's C V^2). Leakage is the mean over input states of the power from every source. Pin access is the number of met1 tracks y = 0.17 + 0.34 k um (k = 1 to 6) on which an mcon fits inside the pin's li1, given for each input as own / kit.
 
@@ -40,8 +40,8 @@ Area is the LEF's SIZE. Transistors are counted in each schematic, with parallel
 | ixora__a21oi_1 | A1 (A1) | 260.3 / 261.3 | 1.00 | 116.4 / 116.7 | 1.00 |
 | ixora__a21oi_1 | A2 (A2) | 279.0 / 279.9 | 1.00 | 116.5 / 116.7 | 1.00 |
 | ixora__a21oi_1 | B1 (B1) | 253.8 / 254.2 | 1.00 | 81.1 / 81.3 | 1.00 |
-| ixora__gdif1_1 | A (A_N) | 158.5 / 165.5 | 0.96 | 150.0 / 219.0 | 0.68 |
-| ixora__gdif1_1 | B (B) | 152.5 / 149.8 | 1.02 | 152.8 / 108.7 | 1.41 |
+| ixora__gdif1_1 | A (A_N) | 159.6 / 165.5 | 0.96 | 188.2 / 219.0 | 0.86 |
+| ixora__gdif1_1 | B (B) | 147.1 / 149.8 | 0.98 | 177.2 / 108.7 | 1.63 |
 
 ## Arc delays at ss
 
@@ -56,8 +56,8 @@ Area is the LEF's SIZE. Transistors are counted in each schematic, with parallel
 | ixora__a21oi_1 | A1 (A1) | 476.9 / 478.5 | 1.00 | 139.0 / 139.3 | 1.00 |
 | ixora__a21oi_1 | A2 (A2) | 513.3 / 514.9 | 1.00 | 142.1 / 142.4 | 1.00 |
 | ixora__a21oi_1 | B1 (B1) | 472.6 / 473.8 | 1.00 | 96.9 / 97.2 | 1.00 |
-| ixora__gdif1_1 | A (A_N) | 257.1 / 271.3 | 0.95 | 197.8 / 336.5 | 0.59 |
-| ixora__gdif1_1 | B (B) | 247.2 / 246.2 | 1.00 | 186.3 / 138.5 | 1.35 |
+| ixora__gdif1_1 | A (A_N) | 258.1 / 271.3 | 0.95 | 265.9 / 336.5 | 0.79 |
+| ixora__gdif1_1 | B (B) | 244.0 / 246.2 | 0.99 | 234.3 / 138.5 | 1.69 |
 
 ## gdif1's B driven by an inverter
 
@@ -65,10 +65,10 @@ B of ixora__gdif1_1 drives the pass device's source, so its delay also depends o
 
 | Corner | B rising, Y falling (ps) | B rise slew (ps) | Liberty arc at that slew (ps) | B falling, Y rising (ps) | B fall slew (ps) | Liberty arc at that slew (ps) |
 |---|---|---|---|---|---|---|
-| tt | 169.9 | 70.7 | 140.8 | 137.8 | 36.6 | 135.4 |
-| ss | 234.0 | 88.0 | 180.0 | 236.3 | 32.7 | 229.6 |
+| tt | 169.9 | 70.7 | 172.7 | 137.8 | 36.6 | 138.9 |
+| ss | 234.0 | 88.0 | 235.9 | 236.3 | 32.7 | 237.4 |
 
-The Liberty columns read the ramp-driven B arc of the freshly built Liberty at the driven edge's slew. A driven B rising is slower than that, because the inverter also charges the unrestored node through the pass device.
+The Liberty columns read the B arc of the freshly built Liberty at the driven edge's slew. Its tables are taken with B behind ixora__inv_1 too, because the inverter also charges the unrestored node through the pass device.
 
 ## Pin access
 
@@ -114,7 +114,7 @@ Width and area are the LEF's SIZE, read for the own cell from build/hd/lef, whic
 | ixora__dfxtp_1 | sky130_fd_sc_hd__dfxtp_1 | tt | 452.5 / 380.6 (1.19) | 436.7 / 363.4 (1.20) | 74.2 / 71.8 | 134.6 / 123.2 | -37.6 / -40.4 | -51.9 / -48.1 |
 | ixora__dfxtp_1 | sky130_fd_sc_hd__dfxtp_1 | ss | 841.3 / 665.4 (1.26) | 748.4 / 651.4 (1.15) | 136.7 / 135.3 | 324.7 / 260.2 | -58.6 / -68.4 | -80.6 / -64.0 |
 
-Both cells are extracted by `signoff extract` and simulated by the flip-flop characteriser, one ngspice run per cell and corner. CLK to Q runs from CLK's rising 50 % point to Q's, at a clock slew of 0.1 ns into the A inputs of 4 ixora__inv_1 (10.10 fF at tt, 9.38 fF at ss), the load of the summaries. Setup and hold of D, for a rising and a falling D, are the shortest offsets of D's 50 % point from CLK's at which Q's delay is at most 10 % longer than with D long settled (the kit's violation_delay_degrade_pct), bisected at a clock and data slew of 0.1 ns. Their load is the one at which the characteriser runs every setup and hold, the first load of the kit's index (0.50 fF at tt, 0.50 fF at ss). The kit cell's storage nodes, which the characteriser holds at a rail before each measurement, are named as in its extracted netlist (sky130_fd_sc_hd__dfxtp_1: a_466_413, a_634_159, a_891_413, a_1059_315). The characteriser's netlist check refuses the model sky130_fd_pr__special_nfet_01v8, so the kit cell's extracted netlist is held to the ports of the kit's netlist only. The tables were made by `make report` on 2026-12-21 at commit 2d27ab8.
+Both cells are extracted by `signoff extract` and simulated by the flip-flop characteriser, one ngspice run per cell and corner. CLK to Q runs from CLK's rising 50 % point to Q's, at a clock slew of 0.1 ns into the A inputs of 4 ixora__inv_1 (10.10 fF at tt, 9.38 fF at ss), the load of the summaries. Setup and hold of D, for a rising and a falling D, are the shortest offsets of D's 50 % point from CLK's at which Q's delay is at most 10 % longer than with D long settled (the kit's violation_delay_degrade_pct), bisected at a clock and data slew of 0.1 ns. Their load is the one at which the characteriser runs every setup and hold, the first load of the kit's index (0.50 fF at tt, 0.50 fF at ss). The kit cell's storage nodes, which the characteriser holds at a rail before each measurement, are named as in its extracted netlist (sky130_fd_sc_hd__dfxtp_1: a_466_413, a_634_159, a_891_413, a_1059_315). The characteriser's netlist check refuses the model sky130_fd_pr__special_nfet_01v8, so the kit cell's extracted netlist is held to the ports of the kit's netlist only. The tables were made by `make report` on 2026-12-21 at commit 7c24ba4.
 
 ## Setup and hold of the kit's dfxtp_1 by this method
 
@@ -161,16 +161,14 @@ The characteriser that gives the flip-flop's setup and hold was also run on sky1
 
 23 of 36 points lie within 20 ps of the kit's table, and the largest difference is +73.2 ps (setup of D fall at a clock slew of 1.5 ns and a data slew of 1.5 ns).
 
-The 36 points ran in 3 ngspice processes at once, each with a share of them, and took 14 s of wall time. They were run by `make report` on 2026-12-21 at commit 2d27ab8.
+The 36 points ran in 3 ngspice processes at once, each with a share of them, and took 21 s of wall time. They were run by `make report` on 2026-12-21 at commit 7c24ba4.
 
 ## Where the row cells fall short
 
 - ixora__buf_1: area 5.0048 um2 against 3.7536 um2 of sky130_fd_sc_hd__buf_1
 - ixora__gdif1_1: area 7.5072 um2 against 6.2560 um2 of sky130_fd_sc_hd__nand2b_1
-- ixora__gdif1_1: B to output fall, delay 152.8 ps against 108.7 ps of sky130_fd_sc_hd__nand2b_1 at tt
-- ixora__gdif1_1: B to output rise, delay 152.5 ps against 149.8 ps of sky130_fd_sc_hd__nand2b_1 at tt
-- ixora__gdif1_1: B to output fall, delay 186.3 ps against 138.5 ps of sky130_fd_sc_hd__nand2b_1 at ss
-- ixora__gdif1_1: B to output rise, delay 247.2 ps against 246.2 ps of sky130_fd_sc_hd__nand2b_1 at ss
+- ixora__gdif1_1: B to output fall, delay 177.2 ps against 108.7 ps of sky130_fd_sc_hd__nand2b_1 at tt
+- ixora__gdif1_1: B to output fall, delay 234.3 ps against 138.5 ps of sky130_fd_sc_hd__nand2b_1 at ss
 - ixora__dfxtp_1: area 25.0240 um2 against 20.0192 um2 of sky130_fd_sc_hd__dfxtp_1
 - ixora__dfxtp_1: CLK to Q rise, 452.5 ps against 380.6 ps of sky130_fd_sc_hd__dfxtp_1 at tt
 - ixora__dfxtp_1: CLK to Q fall, 436.7 ps against 363.4 ps of sky130_fd_sc_hd__dfxtp_1 at tt
@@ -191,11 +189,11 @@ Each slice cell is compared with the row cell that it was retargeted from (ixora
 
 | Cell | Width (um) | Area (um2) | Goal area (um2) | Compaction bound (um) | Retarget time (s) | Worst delay at tt (ps) | Rise + fall energy at tt (fJ) | Worst delay at ss (ps) | Rise + fall energy at ss (fJ) |
 |---|---|---|---|---|---|---|---|---|---|
-| ixora_dp10__inv_1 | 1.020 / 1.380 | 3.468 / 3.754 (0.92) | 4.624 (1.36 um wide) | 0.940 | 0.05 | 136.0 / 137.2 (0.99) | 6.01 / 5.86 (1.03) | 220.1 / 222.4 (0.99) | 4.92 / 4.80 (1.03) |
-| ixora_dp10__nand2_1 | 1.360 / 1.380 | 4.624 / 3.754 (1.23) | 4.624 (1.36 um wide) | 1.360 | 0.10 | 148.4 / 149.7 (0.99) | 9.89 / 9.75 (1.01) | 242.7 / 245.3 (0.99) | 7.71 / 7.60 (1.01) |
-| ixora_dp10__nor2_1 | 1.360 / 1.380 | 4.624 / 3.754 (1.23) | 4.624 (1.36 um wide) | 1.360 | 0.10 | 245.6 / 247.8 (0.99) | 10.76 / 10.55 (1.02) | 452.1 / 456.4 (0.99) | 7.94 / 7.78 (1.02) |
-| ixora_dp10__a21oi_1 | 2.040 / 1.840 | 6.936 / 5.005 (1.39) | 6.936 (2.04 um wide) | 2.000 | 0.25 | 279.1 / 279.0 (1.00) | 15.46 / 15.15 (1.02) | 513.6 / 513.3 (1.00) | 11.19 / 10.74 (1.04) |
-| ixora_dp10__gdif1_1 | 3.060 / 2.760 | 10.404 / 7.507 (1.39) | 9.248 (2.72 um wide) | 2.735 | 0.19 | 157.3 / 158.5 (0.99) | 11.84 / 11.69 (1.01) | 254.8 / 257.1 (0.99) | 8.49 / 8.37 (1.01) |
+| ixora_dp10__inv_1 | 1.020 / 1.380 | 3.468 / 3.754 (0.92) | 4.624 (1.36 um wide) | 0.940 | 0.07 | 136.0 / 137.2 (0.99) | 6.01 / 5.86 (1.03) | 220.1 / 222.4 (0.99) | 4.92 / 4.80 (1.03) |
+| ixora_dp10__nand2_1 | 1.360 / 1.380 | 4.624 / 3.754 (1.23) | 4.624 (1.36 um wide) | 1.360 | 0.16 | 148.4 / 149.7 (0.99) | 9.89 / 9.75 (1.01) | 242.7 / 245.3 (0.99) | 7.71 / 7.60 (1.01) |
+| ixora_dp10__nor2_1 | 1.360 / 1.380 | 4.624 / 3.754 (1.23) | 4.624 (1.36 um wide) | 1.360 | 0.15 | 245.6 / 247.8 (0.99) | 10.76 / 10.55 (1.02) | 452.1 / 456.4 (0.99) | 7.94 / 7.78 (1.02) |
+| ixora_dp10__a21oi_1 | 2.040 / 1.840 | 6.936 / 5.005 (1.39) | 6.936 (2.04 um wide) | 2.000 | 0.46 | 279.1 / 279.0 (1.00) | 15.46 / 15.15 (1.02) | 513.6 / 513.3 (1.00) | 11.19 / 10.74 (1.04) |
+| ixora_dp10__gdif1_1 | 3.060 / 2.760 | 10.404 / 7.507 (1.39) | 9.248 (2.72 um wide) | 2.735 | 0.53 | 187.5 / 188.2 (1.00) | 12.01 / 11.87 (1.01) | 264.9 / 265.9 (1.00) | 8.87 / 8.76 (1.01) |
 
 Width and area are the LEF's SIZE. The area that signoff itself gives a block is its layout's bounding box, which takes in the shared halves of the rails, taps and nwell, so it is not the figure here. The width, compaction bound (the right edge of the cell's shapes before rounding to the 0.34 um quantum) and retarget time are the retargeter's own lines from the `make slice` run within this `make report` (kept in build/report/slice.log). That run drew the layout, LEF and slice Liberty used here, and the report refuses a LEF whose width differs from the retargeter's line.
 
