@@ -1,0 +1,89 @@
+# Flip-flop constraint convergence tests
+
+import concurrent.futures
+import contextlib
+import time
+from pathlib import Path
+
+import pytest
+
+from ixora.models import characterize, liberty, sequential
+from spice_cases import signoff_extract
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = ROOT / "signoff" / "ixora.toml"
+FLIP_FLOP = "ixora__dfxtp_1"
+
+# points bisected at the product's trial step and at a step this many times finer: corner, kind, D's edge,
+# clock slew and data slew (ns)
+POINTS = [("ss", "hold", "rise", 5.0, 2.5), ("tt", "setup", "rise", 1.5, 0.01)]
+FINER = 10
+
+# the specification's agreement between Liberty and simulation: 5 % or 2 ps, whichever is larger
+SHARE = 0.05
+TIME = 2e-12
+
+
+def corner_setup(name):
+    lib, spinit, kit_folder = characterize.kit_paths()
+    with contextlib.chdir(ROOT):
+        corner = {corner.name: corner for corner in characterize.read_corners(CONFIG)}[name]
+        options = characterize.read_spice_options(CONFIG)
+    spec = {spec.name: spec for spec in characterize.read_cells(ROOT / "cells" / "library.toml")}[FLIP_FLOP]
+    kit_liberty = kit_folder / f"sky130_fd_sc_hd__{corner.label}.lib"
+    indices = characterize.flip_flop_indices(kit_liberty, spec)
+    return dict(corner=corner, options=options, spec=spec, lib=lib, spinit=spinit, kit_liberty=kit_liberty,
+                header=liberty.read_kit_header(kit_liberty), indices=indices)
+
+
+def index_of(values, wanted, name):
+    found = [k for k, value in enumerate(values) if value == pytest.approx(wanted, rel=1e-3)]
+    assert len(found) == 1, f"the kit's {name} index {values} has no single {wanted:g} ns"
+    return found[0]
+
+
+def run_point(setup, netlist, ports, key, folder):
+    started = time.monotonic()
+    result = characterize.characterize_flip_flop(setup["spec"], setup["corner"], netlist, ports, setup["lib"],
+                                                 setup["spinit"], setup["kit_liberty"], setup["header"], folder,
+                                                 options=setup["options"],
+                                                 selection=sequential.Selection.only(constraints={key}))
+    return result.figures.constraints[key], result.figures.trials, time.monotonic() - started
+
+
+def run_all(setups, netlist, ports, keys, folder):
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(keys)) as pool:
+        futures = [pool.submit(run_point, setups[corner], netlist, ports, key, folder / f"{corner}_{'_'.join(map(str, key))}")
+                   for corner, key in keys]
+        return [future.result() for future in futures]
+
+
+@pytest.fixture(scope="module")
+def bisected(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("convergence")
+    netlist = signoff_extract(CONFIG, [FLIP_FLOP], folder, "convergence") / f"{FLIP_FLOP}.spice"
+    ports = characterize.check_netlist(netlist, FLIP_FLOP,
+                                       characterize.subckt_ports(ROOT / "cells" / f"{FLIP_FLOP}.spice", FLIP_FLOP))
+    setups = {name: corner_setup(name) for name in {point[0] for point in POINTS}}
+    keys = []
+    for corner, kind, edge, clock, data in POINTS:
+        indices = setups[corner]["indices"]
+        keys.append((corner, (kind, edge, index_of(indices.clock_slews, clock, "clock slew"),
+                              index_of(indices.data_slews, data, "data slew"))))
+
+    # the product's step, then a finer one in the same module, one run after the other
+    product = run_all(setups, netlist, ports, keys, folder / "product")
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(sequential, "TRIAL_STEPS", sequential.TRIAL_STEPS * FINER)
+        finer = run_all(setups, netlist, ports, keys, folder / "finer")
+    return dict(zip(POINTS, zip(product, finer)))
+
+
+@pytest.mark.parametrize("point", POINTS, ids=[f"{p[0]}_{p[1]}_{p[2]}_{p[3]:g}_{p[4]:g}" for p in POINTS])
+def test_constraint_is_converged_at_the_trial_step(point, bisected):
+    (value, trials, seconds), (converged, finer_trials, finer_seconds) = bisected[point]
+    allowed = max(SHARE * abs(converged), TIME)
+    print(f"convergence: {point}: {value * 1e12:.2f} ps at the trial step ({trials} trials, {seconds:.0f} s), "
+          f"{converged * 1e12:.2f} ps at a step {FINER} times finer ({finer_trials} trials, {finer_seconds:.0f} s), "
+          f"allowed {allowed * 1e12:.2f} ps", flush=True)
+    assert abs(value - converged) <= allowed
