@@ -1,7 +1,9 @@
 # Flip-flop constraint convergence tests
 
+import argparse
 import concurrent.futures
 import contextlib
+import sys
 import time
 from pathlib import Path
 
@@ -75,6 +77,7 @@ def bisected(tmp_path_factory):
     product = run_all(setups, netlist, ports, keys, folder / "product")
     with pytest.MonkeyPatch.context() as patch:
         patch.setattr(sequential, "TRIAL_STEPS", sequential.TRIAL_STEPS * FINER)
+        patch.setattr(sequential, "TRIAL_FINEST", sequential.TRIAL_FINEST / FINER)
         finer = run_all(setups, netlist, ports, keys, folder / "finer")
     return dict(zip(POINTS, zip(product, finer)))
 
@@ -87,3 +90,71 @@ def test_constraint_is_converged_at_the_trial_step(point, bisected):
           f"{converged * 1e12:.2f} ps at a step {FINER} times finer ({finer_trials} trials, {finer_seconds:.0f} s), "
           f"allowed {allowed * 1e12:.2f} ps", flush=True)
     assert abs(value - converged) <= allowed
+
+
+# every constraint at each corner's slowest clock slew, when run as a script
+
+def slowest_keys(setups):
+    """Setup, hold and pulse width points at each corner's slowest clock slew, as (corner, part, key)."""
+    keys = []
+    for corner, setup in setups.items():
+        indices = setup["indices"]
+        i = len(indices.clock_slews) - 1
+        keys += [(corner, "constraints", (kind, edge, i, j)) for kind in sequential.KINDS for edge in sequential.EDGES
+                 for j in range(len(indices.data_slews))]
+        keys += [(corner, "pulses", (phase, q_old, i)) for phase in sequential.PHASES for q_old in (0, 1)]
+    return keys
+
+
+def run_selected(setup, netlist, ports, part, key, folder):
+    result = characterize.characterize_flip_flop(setup["spec"], setup["corner"], netlist, ports, setup["lib"],
+                                                 setup["spinit"], setup["kit_liberty"], setup["header"], folder,
+                                                 options=setup["options"],
+                                                 selection=sequential.Selection.only(**{part: {key}}))
+    return getattr(result.figures, part)[key]
+
+
+def sweep(folder, jobs):
+    netlist = signoff_extract(CONFIG, [FLIP_FLOP], folder, "convergence") / f"{FLIP_FLOP}.spice"
+    ports = characterize.check_netlist(netlist, FLIP_FLOP,
+                                       characterize.subckt_ports(ROOT / "cells" / f"{FLIP_FLOP}.spice", FLIP_FLOP))
+    setups = {name: corner_setup(name) for name in characterize.LIBERTY_CORNERS}
+    keys = slowest_keys(setups)
+
+    def run_set(label):
+        with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+            futures = {pool.submit(run_selected, setups[corner], netlist, ports, part, key,
+                                   folder / label / f"{corner}_{'_'.join(map(str, key))}"): (corner, key)
+                       for corner, part, key in keys}
+            for done, future in enumerate(concurrent.futures.as_completed(futures), 1):
+                corner, key = futures[future]
+                print(f"convergence: {label} {done}/{len(keys)}: {corner} {' '.join(map(str, key))} "
+                      f"{future.result() * 1e12:.2f} ps", flush=True)
+            return [future.result() for future in futures]
+
+    started = time.monotonic()
+    product = run_set("product")
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(sequential, "TRIAL_STEPS", sequential.TRIAL_STEPS * FINER)
+        patch.setattr(sequential, "TRIAL_FINEST", sequential.TRIAL_FINEST / FINER)
+        finer = run_set("finer")
+    print(f"| Corner | Point | Trial step (ps) | {FINER} times finer (ps) | Difference (ps) | Allowed (ps) |")
+    print("|---|---|---|---|---|---|")
+    misses = 0
+    for (corner, part, key), value, converged in zip(keys, product, finer):
+        allowed = max(SHARE * abs(converged), TIME)
+        misses += abs(value - converged) > allowed
+        point = " ".join(map(str, key))
+        print(f"| {corner} | {point} | {value * 1e12:.2f} | {converged * 1e12:.2f} | "
+              f"{(value - converged) * 1e12:.2f} | {allowed * 1e12:.2f} |", flush=True)
+    print(f"convergence: {len(keys)} points, {misses} outside the allowance, {time.monotonic() - started:.0f} s")
+    return misses
+
+
+if __name__ == "__main__":
+    parser = argparse.ArgumentParser(description="Bisect every setup, hold and pulse width of the flip-flop at "
+                                                 "each corner's slowest clock slew at the trial step and finer.")
+    parser.add_argument("--out", type=Path, required=True, help="run folder")
+    parser.add_argument("--jobs", type=int, default=2)
+    arguments = parser.parse_args()
+    sys.exit(1 if sweep(arguments.out, arguments.jobs) else 0)

@@ -45,9 +45,11 @@ STEPS_PER_WINDOW = 500
 # ss after a 5 ns clock slew into 0.5 fF came out 17 % long against 3000 steps.
 EDGE_STEP_SHARE = 0.2
 
-# Constraint and pulse trials cap their step at 1/250 of the window rather than 1/500: at tt with 10 ps slews
-# the bisected setup moved by under 0.5 ps against 500 and 2000 steps, and a trial took 30 % less time.
+# Constraint and pulse trials cap their step at 1/250 of the window and at TRIAL_FINEST (s). The window holds
+# the lead-in, so at slow clock slews 1/250 of it alone is too coarse against the steep push-out: at ss with a
+# 5 ns clock it is about 120 ps, and the hold of D rising came out 10.9 ps short.
 TRIAL_STEPS = 250
+TRIAL_FINEST = 10e-12
 
 # Leakage: each state is held this long and its currents are averaged over the second half, because a node
 # between two off devices settles over milliseconds (at tt, CLK = D = Q = 1 drew 15.3 pW 100 us after its
@@ -509,7 +511,7 @@ def pulse_lines(plan, spec, header, indices, selection):
                 body.append(f"let tstop = tback + {4 * plan.settle + WINDOW_MARGIN:.10g}")
             else:
                 body.append(f"let tstop = tback + 4 * $tref + {WINDOW_MARGIN:.10g}")
-            body += run_window("tstop", TRIAL_STEPS)
+            body += run_window("tstop", TRIAL_STEPS, f"{TRIAL_FINEST:g}")
             body += storage_check(plan, spec.storage, f"{plan.check:.10g}", f"pulse {tag}")
             body += output_check(plan, level(q_old, vdd), f"{plan.check:.10g}", f"pulse {tag}")
             body += judge_q(plan, q_edge, limit)
@@ -591,7 +593,7 @@ def constraint_point(plan, spec, header, indices, kind, edge, i, j):
                          "if late > tstop",
                          "  let tstop = late",
                          "end"]
-        body += run_window("tstop", TRIAL_STEPS)
+        body += run_window("tstop", TRIAL_STEPS, f"{TRIAL_FINEST:g}")
         body += storage_check(plan, spec.storage, f"{plan.check:.10g}", tag)
         body += output_check(plan, level(q_old, vdd), f"{plan.check:.10g}", tag)
         body += judge_q(plan, q_edge, limit)

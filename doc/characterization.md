@@ -101,7 +101,7 @@ A constraint is the kit's definition, a 10 % push-out of Q's delay. At every tab
 
 The offset that is bisected runs from D's 50 % point to CLK's for setup and from CLK's to D's for hold, so that a longer offset is always the safer one. For setup, D takes the new value and Q follows it. For hold, the lead-in stores one value, D moves to the other well before the edge, and the trial moves D back after (or before) the edge, so Q must take the value that D held across the edge. rise_constraint is D rising and fall_constraint is D falling in both groups.
 
-The bracket reaches half the clock ramp plus half the D ramp plus one settling time either side of the edge. Its long end must pass and its short end must fail, else the run stops with an error that names the kind, D's edge, the clock slew and the data slew. The bisection then halves the bracket until it is 0.5 ps wide, and the table takes its passing end. Each trial caps its step at 1/250 of its window.
+The bracket reaches half the clock ramp plus half the D ramp plus one settling time either side of the edge. Its long end must pass and its short end must fail, else the run stops with an error that names the kind, D's edge, the clock slew and the data slew. The bisection then halves the bracket until it is 0.5 ps wide, and the table takes its passing end. Each trial caps its step at 1/250 of its window and at 10 ps, so that a point converges at slow clock slews too, where the window with its lead-in is long.
 
 The tables are 3 x 3 on the kit cell's own constraint index for the corner, read from its setup and hold tables, which must all agree with each other and with its minimum pulse width table. An index given in place of the kit's is refused if any of its values lies outside the kit's.
 
