@@ -26,7 +26,7 @@ The flow's buffer removal would take out the structural ixora__buf_1, so block/k
 
 ## Results
 
-The figures are from `make block` on 2026-12-21 at commit 7c24ba4, on 8 cores (the flow's NUM_CORES), from build/block/sta.txt, the final netlist and the flow's reports.
+The figures are from `make block` on 2026-12-21 at commit d97a43b, on 8 cores (the flow's NUM_CORES), from build/block/sta.txt, the final netlist and the flow's reports.
 
 | Cell | Instances |
 |---|---|
@@ -49,12 +49,12 @@ The counts are those of the final netlist (6_final.v), which holds no tap, fill 
 | cell area with the 30 tap cells | 925.9 um2 |
 | utilisation of the core, taps included | 38 % |
 | worst setup slack at tt | 2.875 ns |
-| worst hold slack at tt | 0.637 ns |
+| worst hold slack at tt | 0.636 ns |
 | shortest period that OpenSTA reports | 1.68 ns |
 
 The cell area without taps is the sum over the 104 instances of 6_final.v of the SIZE of each cell's LEF, from build/hd/lef for the row cells and from the platform's sky130_fd_sc_hd_merged.lef for the kit cells. The row cells take 705.7 um2 of it, of which the 16 flip-flops take 400.4 um2. Each tap cell is 0.46 x 2.72 um (1.2512 um2), so the 30 taps add 37.5 um2. The sum with them is the design area that the flow's final report gives (926 um2).
 
-The slack comes from OpenSTA (block/sta.tcl) with the kit's and the project's tt Liberty, the final netlist, the flow's SPEF and its final SDC, with clocks propagated. The worst setup path runs from the mix register through its port buffer to an output, so the 1 ns output delay of the constraints sets it, not the row cells. The worst hold path runs from a_q[3] through an inverter and an a21oi into cout, against the flip-flop's hold of -38 ps from its Liberty.
+The slack comes from OpenSTA (block/sta.tcl) with the kit's and the project's tt Liberty, the final netlist, the flow's SPEF and its final SDC, with clocks propagated. The worst setup path runs from the mix register through its port buffer to an output, so the 1 ns output delay of the constraints sets it, not the row cells. The worst hold path runs from a_q[3] through an inverter and an a21oi into cout, against the flip-flop's hold of -37 ps from its Liberty.
 
 The shortest period comes from the parity tree, not from the adder. The worst register-to-register path runs from b_q[1] to the parity register through eight row cells (three gdif1, three nand2 and two nor2), after a clock-to-Q of 552 ps. The reported period is 5.0 ns less that path's slack in the table below.
 

@@ -128,7 +128,7 @@ Energies are taken from VPWR over each edge's window, less the leakage of the st
 
 ### Figures
 
-The figures come from `taskset -c 0,1 make lib` on 2026-12-21 at commit cee5f14, which wrote the committed Liberty (the two runs of the flip-flop took 75.1 s at tt and 70.6 s at ss, in 772 and 837 trials).
+The figures come from `taskset -c 0,1 make lib` on 2026-12-21 at commit d97a43b, which wrote the committed Liberty (the two runs of the flip-flop took 184.3 s at tt and 491.9 s at ss, in 772 and 837 trials).
 
 | Figure | tt | ss |
 |---|---|---|
@@ -140,45 +140,45 @@ The figures come from `taskset -c 0,1 make lib` on 2026-12-21 at commit cee5f14,
 | CLK energy, rise / fall, at the first slew (fJ) | 19.80 / 27.06 | 15.52 / 21.14 |
 | D energy, rise / fall, at the first slew (fJ) | 12.06 / 17.38 | 9.49 / 13.42 |
 | Q energy, rise / fall, at the first slew and load (fJ) | 20.05 / 20.80 | 15.77 / 16.17 |
-| Minimum pulse width high, at the three clock slews (ps) | 179.1, 339.3, 487.8 | 399.7, 1597.4, 2514.1 |
-| Minimum pulse width low, at the three clock slews (ps) | 327.6, 632.6, 1176.2 | 682.9, 3122.7, 5306.1 |
+| Minimum pulse width high, at the three clock slews (ps) | 179.5, 340.9, 492.6 | 402.0, 1597.0, 2500.4 |
+| Minimum pulse width low, at the three clock slews (ps) | 327.2, 633.0, 1176.2 | 681.5, 3124.5, 5308.6 |
 | Leakage, mean and range of the eight states (pW) | 17.40 (12.93 to 23.37) | 3.76 (2.88 to 5.20) |
 
 Setup and hold at tt:
 
 | Clock slew (ns) | D slew (ns) | Setup, D rising (ps) | Setup, D falling (ps) | Hold, D rising (ps) | Hold, D falling (ps) |
 |---|---|---|---|---|---|
-| 0.01 | 0.01 | 76.1 | 129.2 | -29.8 | -41.1 |
-| 0.01 | 0.5 | 187.8 | 350.3 | -125.2 | -247.7 |
-| 0.01 | 1.5 | 255.7 | 675.6 | -163.7 | -522.0 |
-| 0.5 | 0.01 | -6.9 | 10.8 | 31.3 | 65.6 |
-| 0.5 | 0.5 | 92.1 | 228.8 | -60.5 | -147.8 |
-| 0.5 | 1.5 | 149.2 | 553.3 | -100.6 | -434.3 |
-| 1.5 | 0.01 | -17.4 | -68.1 | 33.8 | 133.7 |
-| 1.5 | 0.5 | 79.1 | 150.7 | -57.1 | -76.7 |
-| 1.5 | 1.5 | 125.2 | 473.6 | -96.1 | -374.7 |
+| 0.01 | 0.01 | 76.1 | 129.2 | -30.6 | -40.7 |
+| 0.01 | 0.5 | 186.0 | 351.2 | -124.9 | -249.2 |
+| 0.01 | 1.5 | 256.5 | 677.2 | -161.9 | -520.3 |
+| 0.5 | 0.01 | -5.4 | 10.5 | 30.4 | 68.9 |
+| 0.5 | 0.5 | 92.9 | 229.6 | -58.9 | -143.8 |
+| 0.5 | 1.5 | 148.3 | 554.6 | -97.0 | -433.1 |
+| 1.5 | 0.01 | -14.6 | -68.3 | 32.0 | 137.2 |
+| 1.5 | 0.5 | 77.9 | 150.7 | -55.0 | -75.2 |
+| 1.5 | 1.5 | 126.0 | 473.2 | -93.7 | -369.0 |
 
 Setup and hold at ss:
 
 | Clock slew (ns) | D slew (ns) | Setup, D rising (ps) | Setup, D falling (ps) | Hold, D rising (ps) | Hold, D falling (ps) |
 |---|---|---|---|---|---|
-| 0.01 | 0.01 | 165.3 | 324.3 | -48.8 | -71.4 |
-| 0.01 | 2.5 | 843.7 | 1758.9 | -660.2 | -1376.5 |
-| 0.01 | 5.0 | 1293.1 | 2976.7 | -1001.5 | -2388.1 |
-| 2.5 | 0.01 | -360.3 | -420.7 | 409.2 | 561.5 |
-| 2.5 | 2.5 | 303.2 | 992.1 | -205.4 | -798.7 |
-| 2.5 | 5.0 | 726.7 | 2196.5 | -604.4 | -1965.8 |
-| 5.0 | 0.01 | -627.5 | -869.5 | 670.7 | 965.9 |
-| 5.0 | 2.5 | 22.7 | 537.3 | 43.9 | -408.5 |
-| 5.0 | 5.0 | 445.8 | 1735.6 | -330.7 | -1587.0 |
+| 0.01 | 0.01 | 155.8 | 322.0 | -47.9 | -70.0 |
+| 0.01 | 2.5 | 865.3 | 1751.7 | -660.7 | -1327.7 |
+| 0.01 | 5.0 | 1318.4 | 2967.9 | -1010.7 | -2304.5 |
+| 2.5 | 0.01 | -353.6 | -423.1 | 403.9 | 560.1 |
+| 2.5 | 2.5 | 302.1 | 984.7 | -205.8 | -810.1 |
+| 2.5 | 5.0 | 724.3 | 2191.0 | -585.6 | -1943.9 |
+| 5.0 | 0.01 | -615.7 | -872.8 | 661.6 | 986.1 |
+| 5.0 | 2.5 | 27.1 | 526.9 | 54.8 | -398.6 |
+| 5.0 | 5.0 | 444.3 | 1725.7 | -329.5 | -1555.7 |
 
 For every pair of a D rising edge's setup and hold (and likewise falling), the setup plus the hold is not negative, so no table point claims that D may move on both sides of the same instant.
 
-`signoff run signoff/ixora.toml --only liberty,arcs,logic,rebuilt` passed on this Liberty on 2026-12-21 at commit cee5f14. Its arcs check simulates the flip-flop's setup, hold and both pulse widths at the kit's first clock slew (and its second D slew), and at both corners the cell worked 5 % beyond each table value and was disturbed 30 % short of it.
+`signoff run signoff/ixora.toml --only liberty,arcs,logic,rebuilt` on this Liberty on 2026-12-21 at commit d97a43b passed every item of the flip-flop (the arcs check stays open on gdif1's timing items, which signoff/pending holds). Its arcs check simulates the flip-flop's setup, hold and both pulse widths at the kit's first clock slew (and its second D slew), and at both corners the cell worked 5 % beyond each table value and was disturbed 30 % short of it.
 
 ### Run time
 
-`taskset -c 0,1 make lib` took 141.8 s in that run (14 ngspice starts, 138.0 s of characterisation), against 88.2 s without the flip-flop (CI time budget, the line of `make lib`). The characteriser starts the flip-flop's two runs first, because they are the longest, and the combinational cells fill the two cores after them.
+`taskset -c 0,1 make lib` took 496.7 s in that run (14 ngspice starts, 491.9 s of characterisation). The flip-flop's run at ss sets it, because its setup, hold and pulse trials at slow clock slews have long windows and each trial's step is at most 10 ps. The characteriser starts the flip-flop's two runs first, and the combinational cells fill the two cores after them.
 
 ### Tests
 
@@ -201,7 +201,7 @@ tests/test_characterize_sequential.py runs the flip-flop's points at tt on the e
 
 `python3 -m ixora.models.verilog` writes one model per cell from the tt Liberty of its library. The model's function is the Liberty function, and each specify path gives the rise and fall delays of the tables at 0.1 ns input slew into the capacitance of four inv_1 inputs of the same library. That load is 10.10 fF at tt for the row cells (ixora__inv_1) and 9.89 fF for the slice cells (ixora_dp10__inv_1, through `--load-cell`). The lookup refuses a slew or load outside the table's indices.
 
-The flip-flop's model stores D in Q at CLK's rising edge. Its specify block gives (CLK => Q) at the same point, and a $setup and a $hold of D, each the greater of D rising and D falling at 0.1 ns on both the clock and D. A hold that is negative there is written as 0, because $hold takes no negative limit. At tt the greater hold there is -36.0 ps, so the model's is 0, and its setup is 148 ps.
+The flip-flop's model stores D in Q at CLK's rising edge. Its specify block gives (CLK => Q) at the same point, and a $setup and a $hold of D, each the greater of D rising and D falling at 0.1 ns on both the clock and D. A hold that is negative there is written as 0, because $hold takes no negative limit. At tt the greater hold there is -36.5 ps, so the model's is 0, and its setup is 148 ps.
 
 ## Figures at the specify point
 

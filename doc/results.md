@@ -12,7 +12,7 @@
 | ixora__a21oi_1 | sky130_fd_sc_hd__a21oi_1 | 5.00 / 5.00 (1.00) | 6 / 6 | 279.0 / 279.9 (1.00) | 15.15 / 15.32 (0.99) | 1.51 / 1.51 (1.00) | A1 3 / 3, A2 2 / 1, B1 2 / 2 |
 | ixora__gdif1_1 | sky130_fd_sc_hd__nand2b_1 | 7.51 / 6.26 (1.20) | 5 / 6 | 188.2 / 219.0 (0.86) | 11.87 / 20.34 (0.58) | 1122.29 / 3.51 (319.67) | A 2 / 1, B 3 / 1 |
 
-Each row cell is compared with the kit cell it replaces, simulated the same way on both sides: the netlist that `signoff extract` writes, one ngspice run per cell and corner with the characteriser's deck, at an input slew of 0.1 ns into the A inputs of 4 ixora__inv_1 (10.10 fF at tt, 9.38 fF at ss). Figures are own / kit, with the ratio own / kit in parentheses. The tables were made by `make report` on 2026-12-21 at commit 7c24ba4.
+Each row cell is compared with the kit cell it replaces, simulated the same way on both sides: the netlist that `signoff extract` writes, one ngspice run per cell and corner with the characteriser's deck, at an input slew of 0.1 ns into the A inputs of 4 ixora__inv_1 (10.10 fF at tt, 9.38 fF at ss). Figures are own / kit, with the ratio own / kit in parentheses. The tables were made by `make report` on 2026-12-21 at commit d97a43b.
 
 ## Summary at ss (ss, -40 C, 1.60 V)
 
@@ -111,10 +111,10 @@ Width and area are the LEF's SIZE, read for the own cell from build/hd/lef, whic
 
 | Cell | Kit cell | Corner | CLK to Q, Q rise (ps) | CLK to Q, Q fall (ps) | Setup, D rise (ps) | Setup, D fall (ps) | Hold, D rise (ps) | Hold, D fall (ps) |
 |---|---|---|---|---|---|---|---|---|
-| ixora__dfxtp_1 | sky130_fd_sc_hd__dfxtp_1 | tt | 452.5 / 380.6 (1.19) | 436.7 / 363.4 (1.20) | 74.2 / 71.8 | 134.6 / 123.2 | -37.6 / -40.4 | -51.9 / -48.1 |
-| ixora__dfxtp_1 | sky130_fd_sc_hd__dfxtp_1 | ss | 841.3 / 665.4 (1.26) | 748.4 / 651.4 (1.15) | 136.7 / 135.3 | 324.7 / 260.2 | -58.6 / -68.4 | -80.6 / -64.0 |
+| ixora__dfxtp_1 | sky130_fd_sc_hd__dfxtp_1 | tt | 452.5 / 380.6 (1.19) | 436.7 / 363.4 (1.20) | 73.3 / 71.8 | 135.6 / 123.2 | -36.6 / -38.5 | -51.9 / -45.2 |
+| ixora__dfxtp_1 | sky130_fd_sc_hd__dfxtp_1 | ss | 841.3 / 665.4 (1.26) | 748.4 / 651.4 (1.15) | 145.5 / 153.8 | 327.1 / 264.6 | -53.2 / -67.4 | -82.0 / -57.6 |
 
-Both cells are extracted by `signoff extract` and simulated by the flip-flop characteriser, one ngspice run per cell and corner. CLK to Q runs from CLK's rising 50 % point to Q's, at a clock slew of 0.1 ns into the A inputs of 4 ixora__inv_1 (10.10 fF at tt, 9.38 fF at ss), the load of the summaries. Setup and hold of D, for a rising and a falling D, are the shortest offsets of D's 50 % point from CLK's at which Q's delay is at most 10 % longer than with D long settled (the kit's violation_delay_degrade_pct), bisected at a clock and data slew of 0.1 ns. Their load is the one at which the characteriser runs every setup and hold, the first load of the kit's index (0.50 fF at tt, 0.50 fF at ss). The kit cell's storage nodes, which the characteriser holds at a rail before each measurement, are named as in its extracted netlist (sky130_fd_sc_hd__dfxtp_1: a_466_413, a_634_159, a_891_413, a_1059_315). The characteriser's netlist check refuses the model sky130_fd_pr__special_nfet_01v8, so the kit cell's extracted netlist is held to the ports of the kit's netlist only. The tables were made by `make report` on 2026-12-21 at commit 7c24ba4.
+Both cells are extracted by `signoff extract` and simulated by the flip-flop characteriser, one ngspice run per cell and corner. CLK to Q runs from CLK's rising 50 % point to Q's, at a clock slew of 0.1 ns into the A inputs of 4 ixora__inv_1 (10.10 fF at tt, 9.38 fF at ss), the load of the summaries. Setup and hold of D, for a rising and a falling D, are the shortest offsets of D's 50 % point from CLK's at which Q's delay is at most 10 % longer than with D long settled (the kit's violation_delay_degrade_pct), bisected at a clock and data slew of 0.1 ns. Their load is the one at which the characteriser runs every setup and hold, the first load of the kit's index (0.50 fF at tt, 0.50 fF at ss). The kit cell's storage nodes, which the characteriser holds at a rail before each measurement, are named as in its extracted netlist (sky130_fd_sc_hd__dfxtp_1: a_466_413, a_634_159, a_891_413, a_1059_315). The characteriser's netlist check refuses the model sky130_fd_pr__special_nfet_01v8, so the kit cell's extracted netlist is held to the ports of the kit's netlist only. The tables were made by `make report` on 2026-12-21 at commit d97a43b.
 
 ## Setup and hold of the kit's dfxtp_1 by this method
 
@@ -122,46 +122,46 @@ The characteriser that gives the flip-flop's setup and hold was also run on sky1
 
 | Constraint | D edge | Clock slew (ns) | Data slew (ns) | This method (ps) | Kit table (ps) | Difference (ps) |
 |---|---|---|---|---|---|---|
-| setup | rise | 0.01 | 0.01 | 70.0 | 50.8 | +19.2 |
-| setup | rise | 0.01 | 0.5 | 183.3 | 165.0 | +18.3 |
-| setup | rise | 0.01 | 1.5 | 252.2 | 243.5 | +8.7 |
-| setup | rise | 0.5 | 0.01 | -1.5 | -18.1 | +16.6 |
-| setup | rise | 0.5 | 0.5 | 97.4 | 83.8 | +13.6 |
-| setup | rise | 0.5 | 1.5 | 154.6 | 147.7 | +7.0 |
-| setup | rise | 1.5 | 0.01 | -8.1 | -45.4 | +37.3 |
+| setup | rise | 0.01 | 0.01 | 73.3 | 50.8 | +22.4 |
+| setup | rise | 0.01 | 0.5 | 183.6 | 165.0 | +18.6 |
+| setup | rise | 0.01 | 1.5 | 255.0 | 243.5 | +11.5 |
+| setup | rise | 0.5 | 0.01 | 0.0 | -18.1 | +18.1 |
+| setup | rise | 0.5 | 0.5 | 98.6 | 83.8 | +14.8 |
+| setup | rise | 0.5 | 1.5 | 154.0 | 147.7 | +6.4 |
+| setup | rise | 1.5 | 0.01 | -6.6 | -45.4 | +38.8 |
 | setup | rise | 1.5 | 0.5 | 86.4 | 50.4 | +36.0 |
-| setup | rise | 1.5 | 1.5 | 134.1 | 110.6 | +23.4 |
-| setup | fall | 0.01 | 0.01 | 112.7 | 103.3 | +9.4 |
-| setup | fall | 0.01 | 0.5 | 335.2 | 318.8 | +16.5 |
-| setup | fall | 0.01 | 1.5 | 666.6 | 620.7 | +45.9 |
-| setup | fall | 0.5 | 0.01 | 8.1 | -10.8 | +18.9 |
-| setup | fall | 0.5 | 0.5 | 226.8 | 199.8 | +27.0 |
-| setup | fall | 0.5 | 1.5 | 552.7 | 498.0 | +54.7 |
-| setup | fall | 1.5 | 0.01 | -64.3 | -96.7 | +32.4 |
+| setup | rise | 1.5 | 1.5 | 135.7 | 110.6 | +25.0 |
+| setup | fall | 0.01 | 0.01 | 113.5 | 103.3 | +10.2 |
+| setup | fall | 0.01 | 0.5 | 336.5 | 318.8 | +17.7 |
+| setup | fall | 0.01 | 1.5 | 667.3 | 620.7 | +46.6 |
+| setup | fall | 0.5 | 0.01 | 6.6 | -10.8 | +17.4 |
+| setup | fall | 0.5 | 0.5 | 224.8 | 199.8 | +25.0 |
+| setup | fall | 0.5 | 1.5 | 551.8 | 498.0 | +53.8 |
+| setup | fall | 1.5 | 0.01 | -63.6 | -96.7 | +33.1 |
 | setup | fall | 1.5 | 0.5 | 152.8 | 109.0 | +43.8 |
-| setup | fall | 1.5 | 1.5 | 476.8 | 403.6 | +73.2 |
-| hold | rise | 0.01 | 0.01 | -30.6 | -28.5 | -2.1 |
-| hold | rise | 0.01 | 0.5 | -126.7 | -131.7 | +5.0 |
-| hold | rise | 0.01 | 1.5 | -164.7 | -185.8 | +21.1 |
-| hold | rise | 0.5 | 0.01 | 25.9 | 35.6 | -9.7 |
-| hold | rise | 0.5 | 0.5 | -65.3 | -60.3 | -5.0 |
-| hold | rise | 0.5 | 1.5 | -103.6 | -114.4 | +10.8 |
-| hold | rise | 1.5 | 0.01 | 27.5 | 57.9 | -30.5 |
-| hold | rise | 1.5 | 0.5 | -63.1 | -35.4 | -27.7 |
-| hold | rise | 1.5 | 1.5 | -100.5 | -89.6 | -11.0 |
-| hold | fall | 0.01 | 0.01 | -35.0 | -46.8 | +11.8 |
-| hold | fall | 0.01 | 0.5 | -235.6 | -251.3 | +15.6 |
-| hold | fall | 0.01 | 1.5 | -503.1 | -517.8 | +14.7 |
-| hold | fall | 0.5 | 0.01 | 64.4 | 63.6 | +0.8 |
-| hold | fall | 0.5 | 0.5 | -145.4 | -140.8 | -4.6 |
-| hold | fall | 0.5 | 1.5 | -427.7 | -414.7 | -13.0 |
-| hold | fall | 1.5 | 0.01 | 126.1 | 140.9 | -14.8 |
-| hold | fall | 1.5 | 0.5 | -78.8 | -59.8 | -19.0 |
-| hold | fall | 1.5 | 1.5 | -370.7 | -334.9 | -35.7 |
+| setup | fall | 1.5 | 1.5 | 475.2 | 403.6 | +71.6 |
+| hold | rise | 0.01 | 0.01 | -31.4 | -28.5 | -2.9 |
+| hold | rise | 0.01 | 0.5 | -126.4 | -131.7 | +5.3 |
+| hold | rise | 0.01 | 1.5 | -164.9 | -185.8 | +20.8 |
+| hold | rise | 0.5 | 0.01 | 25.0 | 35.6 | -10.6 |
+| hold | rise | 0.5 | 0.5 | -64.5 | -60.3 | -4.2 |
+| hold | rise | 0.5 | 1.5 | -101.8 | -114.4 | +12.6 |
+| hold | rise | 1.5 | 0.01 | 25.7 | 57.9 | -32.2 |
+| hold | rise | 1.5 | 0.5 | -61.3 | -35.4 | -25.9 |
+| hold | rise | 1.5 | 1.5 | -98.9 | -89.6 | -9.4 |
+| hold | fall | 0.01 | 0.01 | -32.6 | -46.8 | +14.2 |
+| hold | fall | 0.01 | 0.5 | -237.1 | -251.3 | +14.1 |
+| hold | fall | 0.01 | 1.5 | -497.6 | -517.8 | +20.2 |
+| hold | fall | 0.5 | 0.01 | 68.3 | 63.6 | +4.7 |
+| hold | fall | 0.5 | 0.5 | -141.0 | -140.8 | -0.2 |
+| hold | fall | 0.5 | 1.5 | -425.0 | -414.7 | -10.3 |
+| hold | fall | 1.5 | 0.01 | 130.6 | 140.9 | -10.3 |
+| hold | fall | 1.5 | 0.5 | -77.0 | -59.8 | -17.2 |
+| hold | fall | 1.5 | 1.5 | -364.2 | -334.9 | -29.3 |
 
-23 of 36 points lie within 20 ps of the kit's table, and the largest difference is +73.2 ps (setup of D fall at a clock slew of 1.5 ns and a data slew of 1.5 ns).
+21 of 36 points lie within 20 ps of the kit's table, and the largest difference is +71.6 ps (setup of D fall at a clock slew of 1.5 ns and a data slew of 1.5 ns).
 
-The 36 points ran in 3 ngspice processes at once, each with a share of them, and took 21 s of wall time. They were run by `make report` on 2026-12-21 at commit 7c24ba4.
+The 36 points ran in 3 ngspice processes at once, each with a share of them, and took 53 s of wall time. They were run by `make report` on 2026-12-21 at commit d97a43b.
 
 ## Where the row cells fall short
 
@@ -172,14 +172,13 @@ The 36 points ran in 3 ngspice processes at once, each with a share of them, and
 - ixora__dfxtp_1: area 25.0240 um2 against 20.0192 um2 of sky130_fd_sc_hd__dfxtp_1
 - ixora__dfxtp_1: CLK to Q rise, 452.5 ps against 380.6 ps of sky130_fd_sc_hd__dfxtp_1 at tt
 - ixora__dfxtp_1: CLK to Q fall, 436.7 ps against 363.4 ps of sky130_fd_sc_hd__dfxtp_1 at tt
-- ixora__dfxtp_1: setup of D rise, 74.2 ps against 71.8 ps of sky130_fd_sc_hd__dfxtp_1 at tt
-- ixora__dfxtp_1: setup of D fall, 134.6 ps against 123.2 ps of sky130_fd_sc_hd__dfxtp_1 at tt
-- ixora__dfxtp_1: hold of D rise, -37.6 ps against -40.4 ps of sky130_fd_sc_hd__dfxtp_1 at tt
+- ixora__dfxtp_1: setup of D rise, 73.3 ps against 71.8 ps of sky130_fd_sc_hd__dfxtp_1 at tt
+- ixora__dfxtp_1: setup of D fall, 135.6 ps against 123.2 ps of sky130_fd_sc_hd__dfxtp_1 at tt
+- ixora__dfxtp_1: hold of D rise, -36.6 ps against -38.5 ps of sky130_fd_sc_hd__dfxtp_1 at tt
 - ixora__dfxtp_1: CLK to Q rise, 841.3 ps against 665.4 ps of sky130_fd_sc_hd__dfxtp_1 at ss
 - ixora__dfxtp_1: CLK to Q fall, 748.4 ps against 651.4 ps of sky130_fd_sc_hd__dfxtp_1 at ss
-- ixora__dfxtp_1: setup of D rise, 136.7 ps against 135.3 ps of sky130_fd_sc_hd__dfxtp_1 at ss
-- ixora__dfxtp_1: setup of D fall, 324.7 ps against 260.2 ps of sky130_fd_sc_hd__dfxtp_1 at ss
-- ixora__dfxtp_1: hold of D rise, -58.6 ps against -68.4 ps of sky130_fd_sc_hd__dfxtp_1 at ss
+- ixora__dfxtp_1: setup of D fall, 327.1 ps against 264.6 ps of sky130_fd_sc_hd__dfxtp_1 at ss
+- ixora__dfxtp_1: hold of D rise, -53.2 ps against -67.4 ps of sky130_fd_sc_hd__dfxtp_1 at ss
 
 Each shortfall of area or of a cell's timing stands in signoff/pending as a goal not met.
 
@@ -189,11 +188,11 @@ Each slice cell is compared with the row cell that it was retargeted from (ixora
 
 | Cell | Width (um) | Area (um2) | Goal area (um2) | Compaction bound (um) | Retarget time (s) | Worst delay at tt (ps) | Rise + fall energy at tt (fJ) | Worst delay at ss (ps) | Rise + fall energy at ss (fJ) |
 |---|---|---|---|---|---|---|---|---|---|
-| ixora_dp10__inv_1 | 1.020 / 1.380 | 3.468 / 3.754 (0.92) | 4.624 (1.36 um wide) | 0.940 | 0.07 | 136.0 / 137.2 (0.99) | 6.01 / 5.86 (1.03) | 220.1 / 222.4 (0.99) | 4.92 / 4.80 (1.03) |
-| ixora_dp10__nand2_1 | 1.360 / 1.380 | 4.624 / 3.754 (1.23) | 4.624 (1.36 um wide) | 1.360 | 0.16 | 148.4 / 149.7 (0.99) | 9.89 / 9.75 (1.01) | 242.7 / 245.3 (0.99) | 7.71 / 7.60 (1.01) |
-| ixora_dp10__nor2_1 | 1.360 / 1.380 | 4.624 / 3.754 (1.23) | 4.624 (1.36 um wide) | 1.360 | 0.15 | 245.6 / 247.8 (0.99) | 10.76 / 10.55 (1.02) | 452.1 / 456.4 (0.99) | 7.94 / 7.78 (1.02) |
-| ixora_dp10__a21oi_1 | 2.040 / 1.840 | 6.936 / 5.005 (1.39) | 6.936 (2.04 um wide) | 2.000 | 0.46 | 279.1 / 279.0 (1.00) | 15.46 / 15.15 (1.02) | 513.6 / 513.3 (1.00) | 11.19 / 10.74 (1.04) |
-| ixora_dp10__gdif1_1 | 3.060 / 2.760 | 10.404 / 7.507 (1.39) | 9.248 (2.72 um wide) | 2.735 | 0.53 | 187.5 / 188.2 (1.00) | 12.01 / 11.87 (1.01) | 264.9 / 265.9 (1.00) | 8.87 / 8.76 (1.01) |
+| ixora_dp10__inv_1 | 1.020 / 1.380 | 3.468 / 3.754 (0.92) | 4.624 (1.36 um wide) | 0.940 | 0.12 | 136.0 / 137.2 (0.99) | 6.01 / 5.86 (1.03) | 220.1 / 222.4 (0.99) | 4.92 / 4.80 (1.03) |
+| ixora_dp10__nand2_1 | 1.360 / 1.380 | 4.624 / 3.754 (1.23) | 4.624 (1.36 um wide) | 1.360 | 0.17 | 148.4 / 149.7 (0.99) | 9.89 / 9.75 (1.01) | 242.7 / 245.3 (0.99) | 7.71 / 7.60 (1.01) |
+| ixora_dp10__nor2_1 | 1.360 / 1.380 | 4.624 / 3.754 (1.23) | 4.624 (1.36 um wide) | 1.360 | 0.11 | 245.6 / 247.8 (0.99) | 10.76 / 10.55 (1.02) | 452.1 / 456.4 (0.99) | 7.94 / 7.78 (1.02) |
+| ixora_dp10__a21oi_1 | 2.040 / 1.840 | 6.936 / 5.005 (1.39) | 6.936 (2.04 um wide) | 2.000 | 0.47 | 279.1 / 279.0 (1.00) | 15.46 / 15.15 (1.02) | 513.6 / 513.3 (1.00) | 11.19 / 10.74 (1.04) |
+| ixora_dp10__gdif1_1 | 3.060 / 2.760 | 10.404 / 7.507 (1.39) | 9.248 (2.72 um wide) | 2.735 | 0.35 | 187.5 / 188.2 (1.00) | 12.01 / 11.87 (1.01) | 264.9 / 265.9 (1.00) | 8.87 / 8.76 (1.01) |
 
 Width and area are the LEF's SIZE. The area that signoff itself gives a block is its layout's bounding box, which takes in the shared halves of the rails, taps and nwell, so it is not the figure here. The width, compaction bound (the right edge of the cell's shapes before rounding to the 0.34 um quantum) and retarget time are the retargeter's own lines from the `make slice` run within this `make report` (kept in build/report/slice.log). That run drew the layout, LEF and slice Liberty used here, and the report refuses a LEF whose width differs from the retargeter's line.
 
