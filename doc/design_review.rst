@@ -6,7 +6,7 @@ pitch-matched datapath slice, as the plan (ixora-shift architecture) describes. 
 against that plan from Design review of the architecture (DR1 to DR10), from a second reading of the plan
 (R2-1 to R2-3), from the review of the swing assist (DR11 to DR13) and from the review of the characteriser
 the routed block and the comparison report (R3-1 to R3-11), from the review of the retargeter (R4-1 to R4-5)
-from building the retargeter and the slice cells (R4-6 to R4-10), from a trial of the slice templates at other pitches (R4-11 to R4-19) and from drawing the flip-flop (R6-1 to R6-4), each with its fix, the test or run that covers it and its status in this repository. When the
+from building the retargeter and the slice cells (R4-6 to R4-10), from a trial of the slice templates at other pitches (R4-11 to R4-19) and from drawing and characterising the flip-flop (R6-1 to R6-5), each with its fix, the test or run that covers it and its status in this repository. When the
 covering test belongs to a later step of the plan (ixora-shift architecture, section Order of work), you will
 find the item in signoff/pending until that step is built.
 
@@ -542,3 +542,10 @@ find the item in signoff/pending until that step is built.
      - Bench ``dff`` of signoff/ixora.toml on the extracted cell at six corners; ``make dff-bench``.
      - Fixed. Race-through stays under 1.6 mV at every corner (``make dff-bench`` on 2026-12-21 at commit
        0688b6d).
+   * - R6-5
+     - Constraint trials stepped at 1/250 of a window holding the lead-in, so slow-clock setup and hold missed
+       the converged value by up to 10.9 ps.
+     - high
+     - Trials also cap their step at 10 ps.
+     - tests/test_characterize_convergence.py
+     - Fixed.

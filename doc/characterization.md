@@ -197,6 +197,14 @@ tests/test_characterize_sequential.py runs the flip-flop's points at tt on the e
 | pulse width | the low pulse at the slowest clock slew, simulated again in a deck of its own 5 % above and below the table value, works above it and fails below it |
 | leakage | the state CLK = 0, D = 1, Q = 1 agrees within 5 % with an operating point started with `.nodeset` from the levels of a separate lead-in (15.30 against 15.27 pW) |
 
+tests/test_characterize_convergence.py bisects two points with the characteriser's own deck, at the trial step and at a step ten times finer (2500 steps a window and 1 ps), and holds each pair within the specification's 5 % or 2 ps. The ss hold of D rising at a 5.0 ns clock and a 2.5 ns D slew gave 54.76 ps both ways, and the tt setup of D rising at 1.5 ns and 0.01 ns gave -14.63 against -13.87 ps (135 s on 2026-12-21 at commit d97a43b).
+
+Run as a script, the same module bisects every setup, hold and pulse width at each corner's slowest clock slew both ways:
+
+    build/venv/bin/python tests/test_characterize_convergence.py --out build/convergence
+
+All 32 points lay within the allowance in a run with `taskset -c 0,1` on 2026-12-21 at commit 0157cb8 (1513 s). The largest difference was 2.57 ps (ss hold of D falling at 5.0 ns and 0.01 ns, against 49.2 ps allowed), and the largest share of the allowance 0.45 (tt setup of D falling at 1.5 ns and 0.01 ns, 1.51 of 3.34 ps).
+
 ## Verilog models
 
 `python3 -m ixora.models.verilog` writes one model per cell from the tt Liberty of its library. The model's function is the Liberty function, and each specify path gives the rise and fall delays of the tables at 0.1 ns input slew into the capacitance of four inv_1 inputs of the same library. That load is 10.10 fF at tt for the row cells (ixora__inv_1) and 9.89 fF for the slice cells (ixora_dp10__inv_1, through `--load-cell`). The lookup refuses a slew or load outside the table's indices.
