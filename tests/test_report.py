@@ -830,9 +830,10 @@ def test_report_point_indices(kit):
 
 
 def test_pending_rows_by_key_and_a_missing_list(tmp_path):
-    rows = report.pending_rows(ROOT / "signoff" / "pending", "goal:report:ixora__gdif1_1/")
-    print(f"report: {len(rows)} goal:report rows of ixora__gdif1_1 in signoff/pending", flush=True)
-    assert len(rows) == 2
+    rows = report.pending_rows(ROOT / "tests" / "cases" / "report" / "pending", "goal:report:ixora__gdif1_1/")
+    print(f"report: {len(rows)} goal:report rows of ixora__gdif1_1 in the case list: {rows}", flush=True)
+    assert [row.split()[0] for row in rows] == ["goal:report:ixora__gdif1_1/B-Y/fall",
+                                                "goal:report:ixora__gdif1_1/B-Y/rise"]
     with pytest.raises(report.ReportError) as error:
         report.pending_rows(tmp_path / "pending", "goal:report:")
     print(f"report: a missing pending list is refused: {error.value}", flush=True)
