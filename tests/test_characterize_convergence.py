@@ -31,7 +31,7 @@ def corner_setup(name):
     with contextlib.chdir(ROOT):
         corner = {corner.name: corner for corner in characterize.read_corners(CONFIG)}[name]
         options = characterize.read_spice_options(CONFIG)
-    spec = {spec.name: spec for spec in characterize.read_cells(ROOT / "cells" / "library.toml")}[FLIP_FLOP]
+        spec = {spec.name: spec for spec in characterize.read_cells(ROOT / "cells" / "library.toml")}[FLIP_FLOP]
     kit_liberty = kit_folder / f"sky130_fd_sc_hd__{corner.label}.lib"
     indices = characterize.flip_flop_indices(kit_liberty, spec)
     return dict(corner=corner, options=options, spec=spec, lib=lib, spinit=spinit, kit_liberty=kit_liberty,
@@ -44,48 +44,67 @@ def index_of(values, wanted, name):
     return found[0]
 
 
-def run_point(setup, netlist, ports, key, folder):
+def allowance(converged):
+    return max(SHARE * abs(converged), TIME)
+
+
+def extract_flip_flop(folder):
+    netlist = signoff_extract(CONFIG, [FLIP_FLOP], folder, "convergence") / f"{FLIP_FLOP}.spice"
+    ports = characterize.check_netlist(netlist, FLIP_FLOP,
+                                       characterize.subckt_ports(ROOT / "cells" / f"{FLIP_FLOP}.spice", FLIP_FLOP))
+    return netlist, ports
+
+
+def run_selected(setup, netlist, ports, part, key, folder):
+    """One setup, hold or pulse-width point alone: its value, its trials and its time."""
     started = time.monotonic()
     result = characterize.characterize_flip_flop(setup["spec"], setup["corner"], netlist, ports, setup["lib"],
                                                  setup["spinit"], setup["kit_liberty"], setup["header"], folder,
                                                  options=setup["options"],
-                                                 selection=sequential.Selection.only(constraints={key}))
-    return result.figures.constraints[key], result.figures.trials, time.monotonic() - started
+                                                 selection=sequential.Selection.only(**{part: {key}}))
+    return getattr(result.figures, part)[key], result.figures.trials, time.monotonic() - started
 
 
-def run_all(setups, netlist, ports, keys, folder):
-    with concurrent.futures.ThreadPoolExecutor(max_workers=len(keys)) as pool:
-        futures = [pool.submit(run_point, setups[corner], netlist, ports, key, folder / f"{corner}_{'_'.join(map(str, key))}")
-                   for corner, key in keys]
+def run_set(setups, netlist, ports, keys, folder, jobs):
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = {pool.submit(run_selected, setups[corner], netlist, ports, part, key,
+                               folder / f"{corner}_{'_'.join(map(str, key))}"): (corner, key)
+                   for corner, part, key in keys}
+        for done, future in enumerate(concurrent.futures.as_completed(futures), 1):
+            corner, key = futures[future]
+            print(f"convergence: {folder.name} {done}/{len(keys)}: {corner} {' '.join(map(str, key))} "
+                  f"{future.result()[0] * 1e12:.2f} ps", flush=True)
         return [future.result() for future in futures]
+
+
+def both_steps(setups, netlist, ports, keys, folder, jobs):
+    """Every point at the product's trial step, then at a step FINER times finer, one set after the other."""
+    product = run_set(setups, netlist, ports, keys, folder / "product", jobs)
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(sequential, "TRIAL_STEPS", sequential.TRIAL_STEPS * FINER)
+        patch.setattr(sequential, "TRIAL_FINEST", sequential.TRIAL_FINEST / FINER)
+        finer = run_set(setups, netlist, ports, keys, folder / "finer", jobs)
+    return product, finer
 
 
 @pytest.fixture(scope="module")
 def bisected(tmp_path_factory):
     folder = tmp_path_factory.mktemp("convergence")
-    netlist = signoff_extract(CONFIG, [FLIP_FLOP], folder, "convergence") / f"{FLIP_FLOP}.spice"
-    ports = characterize.check_netlist(netlist, FLIP_FLOP,
-                                       characterize.subckt_ports(ROOT / "cells" / f"{FLIP_FLOP}.spice", FLIP_FLOP))
+    netlist, ports = extract_flip_flop(folder)
     setups = {name: corner_setup(name) for name in {point[0] for point in POINTS}}
     keys = []
     for corner, kind, edge, clock, data in POINTS:
         indices = setups[corner]["indices"]
-        keys.append((corner, (kind, edge, index_of(indices.clock_slews, clock, "clock slew"),
-                              index_of(indices.data_slews, data, "data slew"))))
-
-    # the product's step, then a finer one in the same module, one run after the other
-    product = run_all(setups, netlist, ports, keys, folder / "product")
-    with pytest.MonkeyPatch.context() as patch:
-        patch.setattr(sequential, "TRIAL_STEPS", sequential.TRIAL_STEPS * FINER)
-        patch.setattr(sequential, "TRIAL_FINEST", sequential.TRIAL_FINEST / FINER)
-        finer = run_all(setups, netlist, ports, keys, folder / "finer")
+        keys.append((corner, "constraints", (kind, edge, index_of(indices.clock_slews, clock, "clock slew"),
+                                             index_of(indices.data_slews, data, "data slew"))))
+    product, finer = both_steps(setups, netlist, ports, keys, folder, len(keys))
     return dict(zip(POINTS, zip(product, finer)))
 
 
 @pytest.mark.parametrize("point", POINTS, ids=[f"{p[0]}_{p[1]}_{p[2]}_{p[3]:g}_{p[4]:g}" for p in POINTS])
 def test_constraint_is_converged_at_the_trial_step(point, bisected):
     (value, trials, seconds), (converged, finer_trials, finer_seconds) = bisected[point]
-    allowed = max(SHARE * abs(converged), TIME)
+    allowed = allowance(converged)
     print(f"convergence: {point}: {value * 1e12:.2f} ps at the trial step ({trials} trials, {seconds:.0f} s), "
           f"{converged * 1e12:.2f} ps at a step {FINER} times finer ({finer_trials} trials, {finer_seconds:.0f} s), "
           f"allowed {allowed * 1e12:.2f} ps", flush=True)
@@ -106,46 +125,19 @@ def slowest_keys(setups):
     return keys
 
 
-def run_selected(setup, netlist, ports, part, key, folder):
-    result = characterize.characterize_flip_flop(setup["spec"], setup["corner"], netlist, ports, setup["lib"],
-                                                 setup["spinit"], setup["kit_liberty"], setup["header"], folder,
-                                                 options=setup["options"],
-                                                 selection=sequential.Selection.only(**{part: {key}}))
-    return getattr(result.figures, part)[key]
-
-
 def sweep(folder, jobs):
-    netlist = signoff_extract(CONFIG, [FLIP_FLOP], folder, "convergence") / f"{FLIP_FLOP}.spice"
-    ports = characterize.check_netlist(netlist, FLIP_FLOP,
-                                       characterize.subckt_ports(ROOT / "cells" / f"{FLIP_FLOP}.spice", FLIP_FLOP))
+    started = time.monotonic()
+    netlist, ports = extract_flip_flop(folder)
     setups = {name: corner_setup(name) for name in characterize.LIBERTY_CORNERS}
     keys = slowest_keys(setups)
-
-    def run_set(label):
-        with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
-            futures = {pool.submit(run_selected, setups[corner], netlist, ports, part, key,
-                                   folder / label / f"{corner}_{'_'.join(map(str, key))}"): (corner, key)
-                       for corner, part, key in keys}
-            for done, future in enumerate(concurrent.futures.as_completed(futures), 1):
-                corner, key = futures[future]
-                print(f"convergence: {label} {done}/{len(keys)}: {corner} {' '.join(map(str, key))} "
-                      f"{future.result() * 1e12:.2f} ps", flush=True)
-            return [future.result() for future in futures]
-
-    started = time.monotonic()
-    product = run_set("product")
-    with pytest.MonkeyPatch.context() as patch:
-        patch.setattr(sequential, "TRIAL_STEPS", sequential.TRIAL_STEPS * FINER)
-        patch.setattr(sequential, "TRIAL_FINEST", sequential.TRIAL_FINEST / FINER)
-        finer = run_set("finer")
+    product, finer = both_steps(setups, netlist, ports, keys, folder, jobs)
     print(f"| Corner | Point | Trial step (ps) | {FINER} times finer (ps) | Difference (ps) | Allowed (ps) |")
     print("|---|---|---|---|---|---|")
     misses = 0
-    for (corner, part, key), value, converged in zip(keys, product, finer):
-        allowed = max(SHARE * abs(converged), TIME)
+    for (corner, _, key), (value, _, _), (converged, _, _) in zip(keys, product, finer):
+        allowed = allowance(converged)
         misses += abs(value - converged) > allowed
-        point = " ".join(map(str, key))
-        print(f"| {corner} | {point} | {value * 1e12:.2f} | {converged * 1e12:.2f} | "
+        print(f"| {corner} | {' '.join(map(str, key))} | {value * 1e12:.2f} | {converged * 1e12:.2f} | "
               f"{(value - converged) * 1e12:.2f} | {allowed * 1e12:.2f} |", flush=True)
     print(f"convergence: {len(keys)} points, {misses} outside the allowance, {time.monotonic() - started:.0f} s")
     return misses

@@ -78,14 +78,16 @@ def test_driver_without_a_schematic_is_refused(tmp_path):
     print(f"characterize: {caught.value}", flush=True)
 
 
-def deck_lines(spec, **keywords):
+def deck_lines(spec, index_1=(0.1,), ramps=None, **keywords):
+    """The deck of every arc, each driven edge with a 0.2 ns driver ramp unless ramps are given."""
     corner = characterize.Corner("tt", "tt", 25.0, 1.8)
     header = liberty.read_kit_header(CASES / "kit_header.lib")
     arcs = characterize.find_arcs(spec)
     ports = characterize.subckt_ports(ROOT / "cells" / f"{CELL}.spice", CELL)
-    ramps = {(arc.pin, arc.edge): [2e-10] for arc in arcs if arc.pin in spec.driven}
-    deck = characterize.write_deck(spec, corner, ports, Path("netlist.spice"), Path("models.lib"), arcs, [0.1],
-                                   [0.01], header, ramps=ramps, **keywords)
+    if ramps is None:
+        ramps = {(arc.pin, arc.edge): [2e-10] * len(index_1) for arc in arcs if arc.pin in spec.driven}
+    deck = characterize.write_deck(spec, corner, ports, Path("netlist.spice"), Path("models.lib"), arcs,
+                                   list(index_1), [0.01], header, ramps=ramps, **keywords)
     return arcs, deck.splitlines()
 
 
@@ -134,14 +136,8 @@ def test_driven_cell_without_a_driver_fails():
 
 
 def test_driven_arc_without_its_ramps_fails():
-    spec = gdif1()
-    corner = characterize.Corner("tt", "tt", 25.0, 1.8)
-    header = liberty.read_kit_header(CASES / "kit_header.lib")
-    arcs = characterize.find_arcs(spec)
-    ports = characterize.subckt_ports(ROOT / "cells" / f"{CELL}.spice", CELL)
     with pytest.raises(characterize.CharacterizeError, match="no driver ramps for B rise") as caught:
-        characterize.write_deck(spec, corner, ports, Path("netlist.spice"), Path("models.lib"), arcs, [0.1, 0.2],
-                                [0.01], header, driver=driver(), ramps={("B", "rise"): [1e-10]})
+        deck_lines(gdif1(), index_1=(0.1, 0.2), ramps={("B", "rise"): [1e-10]}, driver=driver())
     print(f"characterize: {caught.value}", flush=True)
 
 
