@@ -1,4 +1,4 @@
-# Flip-flop constraint convergence tests
+# Time-step convergence tests of the characteriser
 
 import argparse
 import concurrent.futures
@@ -26,14 +26,20 @@ SHARE = 0.05
 TIME = 2e-12
 
 
-def corner_setup(name):
+def corner_setup(name, config=CONFIG, row_cell=FLIP_FLOP):
+    """Corner, options, kit files and the spec of a row cell, or of its copy in the configuration's library."""
     lib, spinit, kit_folder = characterize.kit_paths()
     with contextlib.chdir(ROOT):
-        corner = {corner.name: corner for corner in characterize.read_corners(CONFIG)}[name]
-        options = characterize.read_spice_options(CONFIG)
-        spec = {spec.name: spec for spec in characterize.read_cells(ROOT / "cells" / "library.toml")}[FLIP_FLOP]
+        corner = {corner.name: corner for corner in characterize.read_corners(config)}[name]
+        options = characterize.read_spice_options(config)
+        names, schematic, lef = characterize.read_library(config)
+    suffix = row_cell[len(characterize.ROW_PREFIX):]
+    found = [cell for cell in names if cell.endswith("__" + suffix)]
+    assert len(found) == 1, f"{config} lists {found} for {row_cell}"
+    (spec,) = characterize.read_cells(ROOT / "cells" / "library.toml", str(ROOT / schematic), found,
+                                      found[0][:-len(suffix)], str(ROOT / lef))
     kit_liberty = kit_folder / f"sky130_fd_sc_hd__{corner.label}.lib"
-    indices = characterize.flip_flop_indices(kit_liberty, spec)
+    indices = characterize.flip_flop_indices(kit_liberty, spec) if spec.sequential else None
     return dict(corner=corner, options=options, spec=spec, lib=lib, spinit=spinit, kit_liberty=kit_liberty,
                 header=liberty.read_kit_header(kit_liberty), indices=indices)
 
@@ -48,10 +54,11 @@ def allowance(converged):
     return max(SHARE * abs(converged), TIME)
 
 
-def extract_flip_flop(folder):
-    netlist = signoff_extract(CONFIG, [FLIP_FLOP], folder, "convergence") / f"{FLIP_FLOP}.spice"
-    ports = characterize.check_netlist(netlist, FLIP_FLOP,
-                                       characterize.subckt_ports(ROOT / "cells" / f"{FLIP_FLOP}.spice", FLIP_FLOP))
+def extract_cell(config, spec, folder):
+    """The cell's extracted netlist and its ports, with its driver's netlist beside it."""
+    cells = [spec.name] + ([spec.driver] if spec.driver else [])
+    netlist = signoff_extract(config, cells, folder, "convergence") / f"{spec.name}.spice"
+    ports = characterize.check_netlist(netlist, spec.name, characterize.subckt_ports(spec.schematic, spec.name))
     return netlist, ports
 
 
@@ -90,8 +97,8 @@ def both_steps(setups, netlist, ports, keys, folder, jobs):
 @pytest.fixture(scope="module")
 def bisected(tmp_path_factory):
     folder = tmp_path_factory.mktemp("convergence")
-    netlist, ports = extract_flip_flop(folder)
     setups = {name: corner_setup(name) for name in {point[0] for point in POINTS}}
+    netlist, ports = extract_cell(CONFIG, next(iter(setups.values()))["spec"], folder)
     keys = []
     for corner, kind, edge, clock, data in POINTS:
         indices = setups[corner]["indices"]
@@ -127,8 +134,8 @@ def slowest_keys(setups):
 
 def sweep(folder, jobs):
     started = time.monotonic()
-    netlist, ports = extract_flip_flop(folder)
     setups = {name: corner_setup(name) for name in characterize.LIBERTY_CORNERS}
+    netlist, ports = extract_cell(CONFIG, setups["tt"]["spec"], folder)
     keys = slowest_keys(setups)
     product, finer = both_steps(setups, netlist, ports, keys, folder, jobs)
     print(f"| Corner | Point | Trial step (ps) | {FINER} times finer (ps) | Difference (ps) | Allowed (ps) |")
@@ -143,10 +150,114 @@ def sweep(folder, jobs):
     return misses
 
 
+# gdif1's points with B behind its driver
+
+DRIVEN_CELL = "ixora__gdif1_1"
+
+# points run at the product's step and at a step FINER times finer: corner, B's edge, slew index, load index
+DRIVEN_POINTS = [("ss", "fall", 6, 0)]
+FIGURES = ("delay", "transition")
+
+
+def run_driven(setup, netlist, ports, edge, points, folder):
+    """Delay and output slew (s) of each side state and point of the driven arc with this edge, and the time."""
+    started = time.monotonic()
+    spec = setup["spec"]
+
+    def wanted(arc):
+        return arc.pin in spec.driven and arc.edge == edge
+
+    result = characterize.characterize_cell(spec, setup["corner"], netlist, ports, setup["lib"], setup["spinit"],
+                                            setup["kit_liberty"], setup["header"], folder, points=set(points),
+                                            arc_filter=wanted, options=setup["options"])
+    assert len(result.arcs) == 1, f"{spec.name}: driven arcs {result.arcs} with edge {edge}"
+    values = {}
+    for s, table in enumerate(result.tables[0]):
+        for i, j in points:
+            values[(s, i, j)] = (table[i][j].delay, table[i][j].slew)
+    return values, time.monotonic() - started
+
+
+def driven_steps(setup, netlist, ports, runs, folder, jobs):
+    """Each (edge, points) run at the product's step, then at a step FINER times finer, one set after the other."""
+    def run_all(label):
+        with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+            futures = [pool.submit(run_driven, setup, netlist, ports, edge, points, folder / label / edge)
+                       for edge, points in runs]
+            for future, (edge, points) in zip(futures, runs):
+                print(f"convergence: {setup['spec'].name} {setup['corner'].name} {label} B {edge}, "
+                      f"{len(points)} points, {future.result()[1]:.0f} s", flush=True)
+            return [future.result()[0] for future in futures]
+
+    product = run_all("product")
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(characterize, "STEPS_PER_WINDOW", characterize.STEPS_PER_WINDOW * FINER)
+        finer = run_all("finer")
+    return product, finer
+
+
+@pytest.fixture(scope="module")
+def driven(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("driven")
+    setups = {name: corner_setup(name, row_cell=DRIVEN_CELL) for name in {point[0] for point in DRIVEN_POINTS}}
+    netlist, ports = extract_cell(CONFIG, next(iter(setups.values()))["spec"], folder)
+    found = {}
+    for corner, edge, i, j in DRIVEN_POINTS:
+        product, finer = driven_steps(setups[corner], netlist, ports, [(edge, [(i, j)])],
+                                      folder / f"{corner}_{edge}_{i}_{j}", 1)
+        found[(corner, edge, i, j)] = (product[0][(0, i, j)], finer[0][(0, i, j)])
+    return found
+
+
+@pytest.mark.parametrize("figure", FIGURES)
+@pytest.mark.parametrize("point", DRIVEN_POINTS, ids=[f"{p[0]}_B_{p[1]}_{p[2]}_{p[3]}" for p in DRIVEN_POINTS])
+def test_driven_point_is_converged_at_the_step(point, figure, driven):
+    product, finer = driven[point]
+    k = FIGURES.index(figure)
+    value, converged = product[k], finer[k]
+    allowed = allowance(converged)
+    print(f"convergence: {DRIVEN_CELL} {point} {figure}: {value * 1e12:.2f} ps at the product's step, "
+          f"{converged * 1e12:.2f} ps at a step {FINER} times finer, allowed {allowed * 1e12:.2f} ps", flush=True)
+    assert abs(value - converged) <= allowed
+
+
+def driven_sweep(config, folder, jobs):
+    """Every point of gdif1's driven arcs at tt and ss, at the product's step and finer; the count of misses."""
+    started = time.monotonic()
+    setups = {name: corner_setup(name, config, DRIVEN_CELL) for name in characterize.LIBERTY_CORNERS}
+    spec = setups["tt"]["spec"]
+    netlist, ports = extract_cell(config, spec, folder)
+    print(f"| Cell | Corner | B | State | Point | Figure | Product (ps) | {FINER} times finer (ps) | "
+          f"Difference (ps) | Allowed (ps) |")
+    print("|---|---|---|---|---|---|---|---|---|---|")
+    misses = count = 0
+    for corner, setup in setups.items():
+        slews, loads = liberty.read_kit_indices(setup["kit_liberty"], spec.kit)
+        runs = [(edge, [(i, j) for i in range(len(slews)) for j in range(len(loads))]) for edge in ("rise", "fall")]
+        product, finer = driven_steps(setup, netlist, ports, runs, folder / corner, jobs)
+        for (edge, _), values, converged in zip(runs, product, finer):
+            for key in sorted(values):
+                for k, figure in enumerate(FIGURES):
+                    value, reference = values[key][k], converged[key][k]
+                    allowed = allowance(reference)
+                    count += 1
+                    misses += abs(value - reference) > allowed
+                    print(f"| {spec.name} | {corner} | {edge} | {key[0]} | {key[1]} {key[2]} | {figure} | "
+                          f"{value * 1e12:.2f} | {reference * 1e12:.2f} | {(value - reference) * 1e12:.2f} | "
+                          f"{allowed * 1e12:.2f} |", flush=True)
+    print(f"convergence: {count} figures, {misses} outside the allowance, {time.monotonic() - started:.0f} s")
+    return misses
+
+
 if __name__ == "__main__":
-    parser = argparse.ArgumentParser(description="Bisect every setup, hold and pulse width of the flip-flop at "
-                                                 "each corner's slowest clock slew at the trial step and finer.")
+    parser = argparse.ArgumentParser(description="Run every setup, hold and pulse width of the flip-flop at each "
+                                                 "corner's slowest clock slew, or every driven point of gdif1, at "
+                                                 "the product's step and finer.")
     parser.add_argument("--out", type=Path, required=True, help="run folder")
     parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--driven", type=Path, metavar="CONFIG",
+                        help="sweep gdif1's driven points in this sign-off configuration, not the flip-flop")
     arguments = parser.parse_args()
+    if arguments.driven:
+        sys.exit(1 if driven_sweep(arguments.driven, arguments.out, arguments.jobs) else 0)
     sys.exit(1 if sweep(arguments.out, arguments.jobs) else 0)
