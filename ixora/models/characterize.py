@@ -450,12 +450,14 @@ def write_deck(spec, corner, ports, netlist, lib, arcs, index_1, index_2, header
             for i, slew in enumerate(index_1):
                 start, end = (source_level(spec, arc.pin, level, vdd) for level in
                               ((0, 1) if arc.edge == "rise" else (1, 0)))
+                ramp = source_ramp = full_ramp(slew, header, arc.edge)
                 if arc.pin in spec.driven:
                     if ramps is None or len(ramps.get((arc.pin, arc.edge), [])) != len(index_1):
                         raise CharacterizeError(f"{spec.name}: no driver ramps for {arc.pin} {arc.edge}")
                     ramp = ramps[(arc.pin, arc.edge)][i]
-                else:
-                    ramp = full_ramp(slew, header, arc.edge)
+                # Step a driven point as finely as the same point from a source. The driver's input ramp
+                # can be twenty times the pin's edge, and a step taken from the whole window misses the output's.
+                spare = max(0.0, edge_start(ramp, lead_in) + ramp - edge_start(source_ramp, lead_in) - source_ramp)
                 if lead_in is None:
                     wave = pulse(start, end, START_DELAY, ramp)
                 else:
@@ -466,7 +468,7 @@ def write_deck(spec, corner, ports, netlist, lib, arcs, index_1, index_2, header
                     if points is not None and (i, j) not in points:
                         continue
                     lines += point_commands(a, s, i, j, arc, pin, out, load, index_2, vdd, header, ramp,
-                                            edge_start(ramp, lead_in), pin_current(spec, arc.pin))
+                                            edge_start(ramp, lead_in), pin_current(spec, arc.pin), spare)
     lines += leakage_commands(spec, vdd)
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
@@ -590,7 +592,8 @@ def edge_start(ramp, lead_in):
     return START_DELAY if lead_in is None else START_DELAY + ramp + lead_in
 
 
-def point_commands(a, s, i, j, arc, pin, out, load, index_2, vdd, header, ramp, begin, current):
+def point_commands(a, s, i, j, arc, pin, out, load, index_2, vdd, header, ramp, begin, current, spare=0.0):
+    """Control lines of one table point; spare (s) is the time of the window left out of its step."""
     # size the window from the point one slew lower, or in the first row from the point one load lower
     if i == 0 and j > 0:
         scale, previous = load / index_2[j - 1], f"$est{j - 1}"
@@ -609,7 +612,7 @@ def point_commands(a, s, i, j, arc, pin, out, load, index_2, vdd, header, ramp, 
         "let tries = 0",
         "let ok = 0",
         "while ok = 0",
-        f"  let tmax = tstop / {STEPS_PER_WINDOW}",
+        f"  let tmax = (tstop - {spare:.6g}) / {STEPS_PER_WINDOW}",
         "  tran $&tmax $&tstop 0 $&tmax",
         "  let tdel = 1e30",
         "  let tslew = 1e30",
