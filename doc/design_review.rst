@@ -5,7 +5,7 @@ ixora-shift draws every cell once on the sky130_fd_sc_hd row, signs it off there
 pitch-matched datapath slice, as the plan (ixora-shift architecture) describes. The table lists the findings
 against that plan from Design review of the architecture (DR1 to DR10), from a second reading of the plan
 (R2-1 to R2-3), from the review of the swing assist (DR11 to DR13) and from the review of the characteriser
-the routed block and the comparison report (R3-1 to R3-11), from the review of the retargeter (R4-1 to R4-5)
+the routed block and the comparison report (R3-1 to R3-12), from the review of the retargeter (R4-1 to R4-5)
 from building the retargeter and the slice cells (R4-6 to R4-10), from a trial of the slice templates at other pitches (R4-11 to R4-19) and from drawing and characterising the flip-flop (R6-1 to R6-5), each with its fix, the test or run that covers it and its status in this repository. When the
 covering test belongs to a later step of the plan (ixora-shift architecture, section Order of work), you will
 find the item in signoff/pending until that step is built.
@@ -312,6 +312,13 @@ find the item in signoff/pending until that step is built.
      - tests/test_draw.py, which holds every own input to at least its kit pin's count, and the pin-access
        table of ``make report``.
      - Fixed. The routed block and every signoff check pass on the redrawn cells.
+   * - R3-12
+     - gdif1's driven B points stepped at 1/500 of a window holding the driver's ramp, so B falling's
+       slowest-slew transition ran up to 6 % slow.
+     - low
+     - The step leaves out the driver's ramp beyond a source ramp.
+     - tests/test_characterize_convergence.py
+     - Fixed.
    * - R4-1
      - The locked slice goals (every central cell no wider than its kit cell in whole 0.34 um columns) lie below
        any layout. a21oi has four contacted columns and three gates, 1.78 um, so 2.04 um on the quantum

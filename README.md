@@ -163,7 +163,7 @@ The loader refuses a template that cannot be drawn, and names the key and the va
 
 `make test` runs the project's own tests with pytest: the rule-table reader, the Compact stage (a two-gate stack that keeps poly.2, and one grid step when the rule is missing), Read (the round trip of the six row cells and its refusals), the retargeter (template and pin-plan cases, the slice schematic, the band check, the pin's column choice, and the slice cells' LEF size against the locked goals), the pin-track test (its cases of misplaced, misshapen and garbled pins, a GDS that disagrees with its LEF, and the freshly built slice cells), the tiler (its plan cases, the pairs that the test array's plan covers, the mirrored placement, the rail mcons of the slice and the array's schematic from its plan), the rule that every pMOS with a terminal on VPWR is pfet_01v8_hvt, the Draw stage on good and broken stick descriptions (with one listed miss, a same-net li1 notch under li.3 that the Draw stage does not see, held as a strict xfail), the Draw stage's features for the flip-flop (each drawn, each misuse refused, Read's refusal of each, and the trial master latch), the GDI bench's reader, its deck for the slice cell and its cross-checks (the restorer's trip point and VIL against a second simulation, and the B-falling restore time at tt against a hand estimate from the assist's current), the GDI study's transistor count, lead-in spread and leakage reader, the comparison report (its tables and picks from made-up figures, the slice table with the retarget log it reads, the flip-flop's tables and the kit reference's count, and cross-checks of its delays against signoff's arcs figure, a hand RC estimate, the slice Liberty and, for the flip-flop's clock-to-Q, the row Liberty), and the characteriser: its refusal of a missing or garbled netlist and of a point that never crosses (with no Liberty left behind), the slice cells' row cells, supplies and Liberty supply pins and the refusal of a slice cell with no schematic or LEF, the side-state picker, the table range, the Liberty reader and the Verilog writer, and cross-checks of the inverter's pin capacitance against its gate area (on the row cell's run and on the committed slice Liberty) and of its energy against C V^2, with gdif1's lead-in spread, and gdif1's input B behind the driver (the refusals of a driver entry, the deck with B behind the inverter, the driver runs' results and B's slews against the index at tt). The gdi_driven bench's reader, allowance and Liberty lookup have tests of their own. Checks that `signoff` makes (DRC, LVS, abutment, LEF, extraction, logic, Liberty and arcs) are not repeated there.
 
-It also tests the flip-flop's characteriser (tests/test_characterize_sequential.py): a setup point at tt against a swept push-out curve of the same deck, Q at a rail after the lead-in with CLK = 0 and D = 1, a planted bracket that passes at its short end, a constraint index just past the kit's, the storage-node limit on two stand-in netlists, the worst of two sides in the Verilog model and the pulse table, missing and garbled result lines, and cross-checks of the minimum pulse width against a second simulation just above and below it and of one leakage state against an operating point with `.nodeset`. tests/test_characterize_convergence.py bisects two of its setup and hold points at the trial step and at a step ten times finer and holds them within 5 % or 2 ps.
+It also tests the flip-flop's characteriser (tests/test_characterize_sequential.py): a setup point at tt against a swept push-out curve of the same deck, Q at a rail after the lead-in with CLK = 0 and D = 1, a planted bracket that passes at its short end, a constraint index just past the kit's, the storage-node limit on two stand-in netlists, the worst of two sides in the Verilog model and the pulse table, missing and garbled result lines, and cross-checks of the minimum pulse width against a second simulation just above and below it and of one leakage state against an operating point with `.nodeset`. tests/test_characterize_convergence.py bisects two of its setup and hold points at the trial step and at a step ten times finer and holds them within 5 % or 2 ps. It does the same for gdif1's delay and rise transition with B falling behind ixora__inv_1 at ss, at the slowest slew and the least load.
 
 `make test` also runs the flip-flop's bench at tt on the schematic of ixora__dfxtp_1 (tests/test_dff_bench.py) with its limits, three planted faults, a failing measure and cross-checks of each kind of figure, with one listed miss (the slow rise and fall delays at tt are 2.3 % apart, where the waveform check needs 3 % to catch a swap of their names, held as a strict xfail). It also tests the bench's sign-off mode: its refusals of a missing SIGNOFF_* variable, a missing netlist and a corner with no kit Liberty, the deck it writes, and two of its figures at tt against the runner's. The same bench runs on the extracted cell at all six corners as bench `dff` of signoff/ixora.toml, whose spec rows hold capture of both values at the corner's slowest kit clock slew, Q's movement at a 1.5 ns falling clock edge and every storage node within 10 % of VDD of a rail after the clocked lead-in. The flip-flop's datasheet, with its layout, is in doc/.
 

@@ -26,7 +26,7 @@ The flow's buffer removal would take out the structural ixora__buf_1, so block/k
 
 ## Results
 
-The figures are from `make block` on 2026-12-21 at commit d97a43b, on 8 cores (the flow's NUM_CORES), from build/block/sta.txt, the final netlist and the flow's reports.
+The figures are from `make block` on 2026-12-21 at commit 065bbaf, on 8 cores (the flow's NUM_CORES), from build/block/sta.txt, the final netlist and the flow's reports.
 
 | Cell | Instances |
 |---|---|
@@ -64,7 +64,7 @@ The shortest period comes from the parity tree, not from the adder. The worst re
 | sum[3] | 3.430 ns |
 | cout | 3.499 ns |
 | sum[2] | 3.580 ns |
-| sum[1] | 3.757 ns |
+| sum[1] | 3.758 ns |
 | mix | 3.901 ns |
 
 ## What it does not cover

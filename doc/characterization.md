@@ -26,6 +26,7 @@ The arcs and side states come from the cell's function in cells/library.toml. An
 | input edge | a straight ramp whose 20 % to 80 % time is the table's slew (gdif1's B is driven through an inverter, as below) |
 | start | the DC operating point of the arc's initial input state, with no lead-in |
 | simulation window | sized from the previous point (one slew lower, or one load lower in the first row), and grown threefold up to three times when the output has not crossed its thresholds or settled within 2 % of its rail |
+| time step | at most 1/500 of the window. For a driven input it is 1/500 of the window less the part of the driver's input ramp that exceeds a straight ramp of the table's slew, so the point steps as finely as it would behind a source |
 | internal energy | energy from VPWR over the window, less the static current of the start state up to the input's midpoint and of the final state after it, and less the charge that VPWR put on the load on a rising output |
 | pin capacitance | charge into the input over its swing, at the fourth slew and the fourth load of the table, the greatest over side states, for the rising and the falling input |
 | leakage | power from every source (VPWR and the inputs held high) at the operating point of each input state, and the mean of the states as the cell's figure |
@@ -128,7 +129,7 @@ Energies are taken from VPWR over each edge's window, less the leakage of the st
 
 ### Figures
 
-The figures come from `taskset -c 0,1 make lib` on 2026-12-21 at commit d97a43b, which wrote the committed Liberty (the two runs of the flip-flop took 184.3 s at tt and 491.9 s at ss, in 772 and 837 trials).
+The figures come from `taskset -c 0,1 make lib` on 2026-12-21 at commit d97a43b (the two runs of the flip-flop took 184.3 s at tt and 491.9 s at ss, in 772 and 837 trials). `make lib` at commit 065bbaf, which wrote the committed Liberty, gave the flip-flop the same tables.
 
 | Figure | tt | ss |
 |---|---|---|
@@ -205,6 +206,13 @@ Run as a script, the same module bisects every setup, hold and pulse width at ea
 
 All 32 points lay within the allowance in a run with `taskset -c 0,1` on 2026-12-21 at commit 0157cb8 (1513 s). The largest difference was 2.57 ps (ss hold of D falling at 5.0 ns and 0.01 ns, against 49.2 ps allowed), and the largest share of the allowance 0.45 (tt setup of D falling at 1.5 ns and 0.01 ns, 1.51 of 3.34 ps).
 
+The same module runs one of gdif1's driven points with the characteriser's own deck, at its step and at a step ten times finer: B falling at ss, at the slowest slew (5.0 ns) and the least load (0.0005 pF), with B behind ixora__inv_1. The delay gave 1409.72 against 1409.83 ps and the rise transition 489.15 against 489.06 ps, each within 5 % or 2 ps (44 s on 2026-12-21 at commit 065bbaf). With `--driven` and a configuration, the script runs every point of gdif1's two B arcs at tt and ss both ways:
+
+    build/venv/bin/python tests/test_characterize_convergence.py --driven signoff/ixora.toml --out build/sweep/row
+    build/venv/bin/python tests/test_characterize_convergence.py --driven signoff/ixora_dp10.toml --out build/sweep/dp10
+
+In the runs on 2026-12-21 at commit 065bbaf, all 392 delays and transitions of each library lay within the allowance (223 s for the row cell, 213 s for the slice cell). The largest difference was 2.92 ps for the row cell and 3.35 ps for the slice cell, both delays of B falling at ss at the largest load, against about 180 ps allowed. The largest share of the allowance was 0.03.
+
 ## Verilog models
 
 `python3 -m ixora.models.verilog` writes one model per cell from the tt Liberty of its library. The model's function is the Liberty function, and each specify path gives the rise and fall delays of the tables at 0.1 ns input slew into the capacitance of four inv_1 inputs of the same library. That load is 10.10 fF at tt for the row cells (ixora__inv_1) and 9.89 fF for the slice cells (ixora_dp10__inv_1, through `--load-cell`). The lookup refuses a slew or load outside the table's indices.
@@ -215,7 +223,7 @@ The flip-flop's model stores D in Q at CLK's rising edge. Its specify block give
 
 The tables give the figures of the committed Liberty files, read at 0.1 ns input slew into four inv_1 inputs of the same library. Delays are rise and fall of the output.
 
-The row cells' figures are from `make lib` on 2026-12-21 (commit 7c24ba4), into four ixora__inv_1 inputs (10.10 fF at tt and 9.38 fF at ss). Only gdif1's changed from the run before it.
+The row cells' figures are from `make lib` on 2026-12-21 (commit 065bbaf), into four ixora__inv_1 inputs (10.10 fF at tt and 9.38 fF at ss).
 
 | Cell | Pin capacitance, tt (fF) | Arc delays, tt (ps) | Arc delays, ss (ps) | Leakage, mean of states, tt (pW) |
 |---|---|---|---|---|
@@ -226,7 +234,7 @@ The row cells' figures are from `make lib` on 2026-12-21 (commit 7c24ba4), into 
 | ixora__a21oi_1 | A1 2.59, A2 2.37, B1 2.52 | A1 259.9 / 116.4, A2 278.5 / 116.2, B1 253.8 / 79.5 | A1 476.8 / 138.9, A2 513.1 / 141.9, B1 472.7 / 96.0 | 1.51 |
 | ixora__gdif1_1 | A 2.96, B 6.57 | A 158.7 / 187.7, B 147.6 / 178.3 | A 256.6 / 265.3, B 245.5 / 239.8 | 1123 |
 
-The slice cells' figures are from `make slice-lib` on 2026-12-21 (commit 7c24ba4), into four ixora_dp10__inv_1 inputs (9.89 fF at tt and 9.17 fF at ss).
+The slice cells' figures are from `make slice-lib` on 2026-12-21 (commit 065bbaf), into four ixora_dp10__inv_1 inputs (9.89 fF at tt and 9.17 fF at ss).
 
 | Cell | Pin capacitance, tt (fF) | Arc delays, tt (ps) | Arc delays, ss (ps) | Leakage, mean of states, tt (pW) |
 |---|---|---|---|---|

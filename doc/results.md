@@ -12,7 +12,7 @@
 | ixora__a21oi_1 | sky130_fd_sc_hd__a21oi_1 | 5.00 / 5.00 (1.00) | 6 / 6 | 279.0 / 279.9 (1.00) | 15.15 / 15.32 (0.99) | 1.51 / 1.51 (1.00) | A1 3 / 3, A2 2 / 1, B1 2 / 2 |
 | ixora__gdif1_1 | sky130_fd_sc_hd__nand2b_1 | 7.51 / 6.26 (1.20) | 5 / 6 | 188.2 / 219.0 (0.86) | 11.87 / 20.34 (0.58) | 1122.29 / 3.51 (319.67) | A 2 / 1, B 3 / 1 |
 
-Each row cell is compared with the kit cell it replaces, simulated the same way on both sides: the netlist that `signoff extract` writes, one ngspice run per cell and corner with the characteriser's deck, at an input slew of 0.1 ns into the A inputs of 4 ixora__inv_1 (10.10 fF at tt, 9.38 fF at ss). Figures are own / kit, with the ratio own / kit in parentheses. The tables were made by `make report` on 2026-12-21 at commit d97a43b.
+Each row cell is compared with the kit cell it replaces, simulated the same way on both sides: the netlist that `signoff extract` writes, one ngspice run per cell and corner with the characteriser's deck, at an input slew of 0.1 ns into the A inputs of 4 ixora__inv_1 (10.10 fF at tt, 9.38 fF at ss). Figures are own / kit, with the ratio own / kit in parentheses. The tables were made by `make report` on 2026-12-21 at commit 065bbaf.
 
 ## Summary at ss (ss, -40 C, 1.60 V)
 
@@ -114,7 +114,7 @@ Width and area are the LEF's SIZE, read for the own cell from build/hd/lef, whic
 | ixora__dfxtp_1 | sky130_fd_sc_hd__dfxtp_1 | tt | 452.5 / 380.6 (1.19) | 436.7 / 363.4 (1.20) | 73.3 / 71.8 | 135.6 / 123.2 | -36.6 / -38.5 | -51.9 / -45.2 |
 | ixora__dfxtp_1 | sky130_fd_sc_hd__dfxtp_1 | ss | 841.3 / 665.4 (1.26) | 748.4 / 651.4 (1.15) | 145.5 / 153.8 | 327.1 / 264.6 | -53.2 / -67.4 | -82.0 / -57.6 |
 
-Both cells are extracted by `signoff extract` and simulated by the flip-flop characteriser, one ngspice run per cell and corner. CLK to Q runs from CLK's rising 50 % point to Q's, at a clock slew of 0.1 ns into the A inputs of 4 ixora__inv_1 (10.10 fF at tt, 9.38 fF at ss), the load of the summaries. Setup and hold of D, for a rising and a falling D, are the shortest offsets of D's 50 % point from CLK's at which Q's delay is at most 10 % longer than with D long settled (the kit's violation_delay_degrade_pct), bisected at a clock and data slew of 0.1 ns. Their load is the one at which the characteriser runs every setup and hold, the first load of the kit's index (0.50 fF at tt, 0.50 fF at ss). The kit cell's storage nodes, which the characteriser holds at a rail before each measurement, are named as in its extracted netlist (sky130_fd_sc_hd__dfxtp_1: a_466_413, a_634_159, a_891_413, a_1059_315). The characteriser's netlist check refuses the model sky130_fd_pr__special_nfet_01v8, so the kit cell's extracted netlist is held to the ports of the kit's netlist only. The tables were made by `make report` on 2026-12-21 at commit d97a43b.
+Both cells are extracted by `signoff extract` and simulated by the flip-flop characteriser, one ngspice run per cell and corner. CLK to Q runs from CLK's rising 50 % point to Q's, at a clock slew of 0.1 ns into the A inputs of 4 ixora__inv_1 (10.10 fF at tt, 9.38 fF at ss), the load of the summaries. Setup and hold of D, for a rising and a falling D, are the shortest offsets of D's 50 % point from CLK's at which Q's delay is at most 10 % longer than with D long settled (the kit's violation_delay_degrade_pct), bisected at a clock and data slew of 0.1 ns. Their load is the one at which the characteriser runs every setup and hold, the first load of the kit's index (0.50 fF at tt, 0.50 fF at ss). The kit cell's storage nodes, which the characteriser holds at a rail before each measurement, are named as in its extracted netlist (sky130_fd_sc_hd__dfxtp_1: a_466_413, a_634_159, a_891_413, a_1059_315). The characteriser's netlist check refuses the model sky130_fd_pr__special_nfet_01v8, so the kit cell's extracted netlist is held to the ports of the kit's netlist only. The tables were made by `make report` on 2026-12-21 at commit 065bbaf.
 
 ## Setup and hold of the kit's dfxtp_1 by this method
 
@@ -161,7 +161,7 @@ The characteriser that gives the flip-flop's setup and hold was also run on sky1
 
 21 of 36 points lie within 20 ps of the kit's table, and the largest difference is +71.6 ps (setup of D fall at a clock slew of 1.5 ns and a data slew of 1.5 ns).
 
-The 36 points ran in 3 ngspice processes at once, each with a share of them, and took 53 s of wall time. They were run by `make report` on 2026-12-21 at commit d97a43b.
+The 36 points ran in 3 ngspice processes at once, each with a share of them, and took 46 s of wall time. They were run by `make report` on 2026-12-21 at commit 065bbaf.
 
 ## Where the row cells fall short
 
@@ -188,11 +188,11 @@ Each slice cell is compared with the row cell that it was retargeted from (ixora
 
 | Cell | Width (um) | Area (um2) | Goal area (um2) | Compaction bound (um) | Retarget time (s) | Worst delay at tt (ps) | Rise + fall energy at tt (fJ) | Worst delay at ss (ps) | Rise + fall energy at ss (fJ) |
 |---|---|---|---|---|---|---|---|---|---|
-| ixora_dp10__inv_1 | 1.020 / 1.380 | 3.468 / 3.754 (0.92) | 4.624 (1.36 um wide) | 0.940 | 0.12 | 136.0 / 137.2 (0.99) | 6.01 / 5.86 (1.03) | 220.1 / 222.4 (0.99) | 4.92 / 4.80 (1.03) |
-| ixora_dp10__nand2_1 | 1.360 / 1.380 | 4.624 / 3.754 (1.23) | 4.624 (1.36 um wide) | 1.360 | 0.17 | 148.4 / 149.7 (0.99) | 9.89 / 9.75 (1.01) | 242.7 / 245.3 (0.99) | 7.71 / 7.60 (1.01) |
-| ixora_dp10__nor2_1 | 1.360 / 1.380 | 4.624 / 3.754 (1.23) | 4.624 (1.36 um wide) | 1.360 | 0.11 | 245.6 / 247.8 (0.99) | 10.76 / 10.55 (1.02) | 452.1 / 456.4 (0.99) | 7.94 / 7.78 (1.02) |
-| ixora_dp10__a21oi_1 | 2.040 / 1.840 | 6.936 / 5.005 (1.39) | 6.936 (2.04 um wide) | 2.000 | 0.47 | 279.1 / 279.0 (1.00) | 15.46 / 15.15 (1.02) | 513.6 / 513.3 (1.00) | 11.19 / 10.74 (1.04) |
-| ixora_dp10__gdif1_1 | 3.060 / 2.760 | 10.404 / 7.507 (1.39) | 9.248 (2.72 um wide) | 2.735 | 0.35 | 187.5 / 188.2 (1.00) | 12.01 / 11.87 (1.01) | 264.9 / 265.9 (1.00) | 8.87 / 8.76 (1.01) |
+| ixora_dp10__inv_1 | 1.020 / 1.380 | 3.468 / 3.754 (0.92) | 4.624 (1.36 um wide) | 0.940 | 0.09 | 136.0 / 137.2 (0.99) | 6.01 / 5.86 (1.03) | 220.1 / 222.4 (0.99) | 4.92 / 4.80 (1.03) |
+| ixora_dp10__nand2_1 | 1.360 / 1.380 | 4.624 / 3.754 (1.23) | 4.624 (1.36 um wide) | 1.360 | 0.16 | 148.4 / 149.7 (0.99) | 9.89 / 9.75 (1.01) | 242.7 / 245.3 (0.99) | 7.71 / 7.60 (1.01) |
+| ixora_dp10__nor2_1 | 1.360 / 1.380 | 4.624 / 3.754 (1.23) | 4.624 (1.36 um wide) | 1.360 | 0.17 | 245.6 / 247.8 (0.99) | 10.76 / 10.55 (1.02) | 452.1 / 456.4 (0.99) | 7.94 / 7.78 (1.02) |
+| ixora_dp10__a21oi_1 | 2.040 / 1.840 | 6.936 / 5.005 (1.39) | 6.936 (2.04 um wide) | 2.000 | 0.54 | 279.1 / 279.0 (1.00) | 15.46 / 15.15 (1.02) | 513.6 / 513.3 (1.00) | 11.19 / 10.74 (1.04) |
+| ixora_dp10__gdif1_1 | 3.060 / 2.760 | 10.404 / 7.507 (1.39) | 9.248 (2.72 um wide) | 2.735 | 0.61 | 187.5 / 188.2 (1.00) | 12.01 / 11.87 (1.01) | 264.9 / 265.9 (1.00) | 8.87 / 8.76 (1.01) |
 
 Width and area are the LEF's SIZE. The area that signoff itself gives a block is its layout's bounding box, which takes in the shared halves of the rails, taps and nwell, so it is not the figure here. The width, compaction bound (the right edge of the cell's shapes before rounding to the 0.34 um quantum) and retarget time are the retargeter's own lines from the `make slice` run within this `make report` (kept in build/report/slice.log). That run drew the layout, LEF and slice Liberty used here, and the report refuses a LEF whose width differs from the retargeter's line.
 
