@@ -192,9 +192,10 @@ find the item in signoff/pending until that step is built.
      - Every arc of the characteriser starts from the DC operating point of its initial input state. A test
        measures the spread against a short lead-in, and the datasheet states it.
      - The study runner's B-arc bench at tt and ss (lead-in of 2 ns against the DC point), and later a
-       characteriser test with two lead-ins and signoff's arcs check on gdif1 at tt and ss.
-     - Fixed. Every arc of ``make lib`` starts from the DC point, and signoff's arcs check passes on gdif1 at
-       tt and ss. The characteriser's test (tests/test_characterize_figures.py) runs the B-rising arc at tt at
+       characteriser test with two lead-ins.
+     - Fixed. Every arc of ``make lib`` starts from the DC point. Since gdif1's tables are taken behind
+       ixora__inv_1, signoff's arcs check fails on gdif1's timing items (tool rows in signoff/pending). The
+       characteriser's test (tests/test_characterize_figures.py) runs the B-rising arc at tt at
        the third slew and load of the table and prints 106.2 ps from the DC point against 90.1 ps after a
        2 ns lead-in (15.2 %). The study (ixora__gdif1_1 GDI datasheet, section B-arc delay and the level of N)
        gives 12.6 % at tt and 15.6 % at ss on its own bench (the GDI study on 2026-12-20 at commit 754fd69).
@@ -219,7 +220,8 @@ find the item in signoff/pending until that step is built.
        its runs and signoff's checks simulate alike.
      - signoff's arcs check, which compares three leakage states of every cell at tt and ss at the configured
        gmin.
-     - Fixed. The arcs check passes, and so does the spec check with the same option.
+     - Fixed. The arcs check's leakage items pass for every cell, and so does the spec check with the same
+       option.
    * - R3-2
      - Internal energy that subtracts the supply current of the window's last time point as leakage picks up
        the solver's step noise there (up to 2.3 uA on a 116 fF load at ss), so one a21oi table value read

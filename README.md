@@ -81,7 +81,7 @@ The package has two parts with one direction of import: `ixora/layout` (rule tab
 
 ixora__gdif1_1 passes B through an lvt pMOS (pfet_01v8_lvt, L 0.35 um) while A is low and pulls the unrestored node N to ground while A is high. A restoring inverter drives Y = !N. A low B reaches N only as a weak 0, which at sf, -40 C, 1.60 V stays above the restorer's trip point, so the cell also carries a swing assist: a pfet_01v8_hvt from VPWR to Y with its gate on B. It is on whenever B is low, which covers every state in which N can hold only a weak 0, and in every such state Y must be 1, the level that the restorer would reach. It never touches N, and its gate is a cell input, so it cannot latch.
 
-gdif1's Liberty holds for B driven by ixora__inv_1 or a stronger cell, because its tables are taken with B behind that inverter (Liberty and Verilog views of the row and slice cells, section How the cells are characterised).
+gdif1's Liberty holds for B driven by ixora__inv_1, the inverter that its tables are taken behind, and bounds the delay from above only for a stronger cell on B (Liberty and Verilog views of the row and slice cells, section How the cells are characterised).
 
 With the assist, gdif1 passes signoff's logic check at all six corners with the default logic step, and the GDI bench (bench `gdi` in signoff/ixora.toml) holds the swing on N and both restore times at every corner. The bench's figures, the candidates without the assist and the current tail after a weak-0 edge are in the GDI datasheet of ixora__gdif1_1 in doc/.
 
@@ -119,7 +119,7 @@ It prints a line for each cell and fails (exit 1), naming the cell, the pin and 
 
 `make slice` also tiles the dp10 test array, ixora_dp10__test_array, with the tiler (`ixora/layout/tile.py`). Its plan puts every slice cell beside every other in both flips, and under and over every other across both rails with the cell below and the cell above each in R0 and in MY, 168 cells in 18 bits (`make slice` on 2026-12-21 at commit 8ece701), and the array's schematic, Verilog model and bench deck are written from the same plan, never from the layout. For a template named NAME the tiler names the array ixora_NAME__test_array and writes it to build/NAME/array, unless `--name` and `--out` are given. A slice cell draws its li1 and met1 rails but no mcon between them, because the 0.34 um width quantum is under the least mcon pitch and no set of rail mcons drawn by the cells would suit every placement across a shared rail. The tiler draws the rail mcons on every other vertical track of the whole slice, and signoff takes a lone cell's two rail pieces as one port that the level above joins.
 
-`signoff run signoff/ixora_dp10.toml` passes drc, lvs, pex, lef, original, logic, liberty, arcs, spec and rebuilt for the five cells, and drc and lvs for the test array, whose bench (every input low and then high, every output against its cell's level) stands in for the logic check that signoff cannot make on its 326 inputs. The fault that removes poly.2 from the rule table fails drc on ixora_dp10__a21oi_1, and the pin fault fails the pin-track test, as they must. The run ends `SIGNOFF OPEN`: signoff measures a block by the bounding box of all its layers, which takes in the half rails, taps and nwell that the cell shares with its neighbours, so the area goals stand as tool rows in signoff/pending, and a test of the LEF size against the same goals stands in. gdif1 is 3.06 um wide against its goal of 2.72 um, and that miss stands in signoff/pending too.
+`signoff run signoff/ixora_dp10.toml` passes drc, lvs, pex, lef, original, logic, liberty, spec and rebuilt for the five cells, and arcs for every cell but gdif1, whose timing items fail against signoff's ideal sources and stand as tool rows in signoff/pending. It passes drc and lvs for the test array, whose bench (every input low and then high, every output against its cell's level) stands in for the logic check that signoff cannot make on its 326 inputs. The fault that removes poly.2 from the rule table fails drc on ixora_dp10__a21oi_1, and the pin fault fails the pin-track test, as they must. The run ends `SIGNOFF OPEN`: signoff measures a block by the bounding box of all its layers, which takes in the half rails, taps and nwell that the cell shares with its neighbours, so the area goals stand as tool rows in signoff/pending, and a test of the LEF size against the same goals stands in. gdif1 is 3.06 um wide against its goal of 2.72 um, and that miss stands in signoff/pending too.
 
 ## A new bit pitch
 
