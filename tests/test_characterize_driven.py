@@ -149,6 +149,35 @@ def test_driver_with_an_unknown_port_fails():
     print(f"characterize: {caught.value}", flush=True)
 
 
+# time step of a point
+
+def step_lines(lines, title):
+    """The step lines of the arc block with this title."""
+    start = lines.index(title)
+    end = next((k for k in range(start + 1, len(lines)) if lines[k].startswith("* arc ")), len(lines))
+    return [line.strip() for line in lines[start:end] if line.strip().startswith("let tmax")]
+
+
+def test_source_point_steps_over_its_whole_window():
+    _, lines = deck_lines(gdif1(), driver=driver())
+    steps = step_lines(lines, "* arc 0: A rise, side state 0")
+    print(f"characterize: {steps}", flush=True)
+    assert steps == [f"let tmax = (tstop - 0) / {characterize.STEPS_PER_WINDOW}"]
+
+
+@pytest.mark.parametrize("ramp, lead_in, edges", [(2e-10, None, 1), (1e-12, None, 1), (2e-10, 1e-9, 2)],
+                         ids=["longer_ramp", "shorter_ramp", "longer_ramp_after_lead_in"])
+def test_driven_point_leaves_the_driver_s_extra_ramp_out_of_its_step(ramp, lead_in, edges):
+    spec = gdif1()
+    header = liberty.read_kit_header(CASES / "kit_header.lib")
+    ramps = {("B", "rise"): [ramp], ("B", "fall"): [ramp]}
+    _, lines = deck_lines(spec, ramps=ramps, driver=driver(), lead_in=lead_in)
+    steps = step_lines(lines, "* arc 2: B rise, side state 0")
+    spare = max(0.0, edges * (ramp - characterize.full_ramp(0.1, header, "rise")))
+    print(f"characterize: driver ramp {ramp:g} s, lead-in {lead_in}: {steps}", flush=True)
+    assert steps == [f"let tmax = (tstop - {spare:.6g}) / {characterize.STEPS_PER_WINDOW}"]
+
+
 # driver runs
 
 def driver_output(lines):
