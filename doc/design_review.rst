@@ -195,10 +195,11 @@ find the item in signoff/pending until that step is built.
        characteriser test with two lead-ins.
      - Fixed. Every arc of ``make lib`` starts from the DC point. Since gdif1's tables are taken behind
        ixora__inv_1, signoff's arcs check fails on gdif1's timing items (tool rows in signoff/pending). The
-       characteriser's test (tests/test_characterize_figures.py) runs the B-rising arc at tt at
-       the third slew and load of the table, with B behind ixora__inv_1, and printed 136.1 ps from the DC point
-       against 109.2 ps after a 2 ns lead-in (19.8 %, on 2026-12-21 at commit baf009a). The study (ixora__gdif1_1 GDI datasheet, section B-arc delay and the level of N)
-       gives 12.6 % at tt and 15.6 % at ss on its own bench (the GDI study on 2026-12-20 at commit 754fd69).
+       characteriser's test (tests/test_characterize_figures.py) runs the B-rising arc at tt at the third
+       slew and load of the table, with B behind ixora__inv_1, and printed 136.1 ps from the DC point against
+       109.2 ps after a 2 ns lead-in (19.8 %, on 2026-12-21 at commit baf009a). The study (ixora__gdif1_1 GDI
+       datasheet, section B-arc delay and the level of N) gives 12.6 % at tt and 15.6 % at ss on its own
+       bench (the GDI study on 2026-12-20 at commit 754fd69).
    * - DR13
      - After a weak-0 edge the weak 0 on N holds the restorer nMOS partly on against the assist, so the cell
        draws far more than its DC leakage for a microsecond or more, which a Liberty leakage value hides.
