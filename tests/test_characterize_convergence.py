@@ -84,14 +84,20 @@ def run_set(setups, netlist, ports, keys, folder, jobs):
         return [future.result() for future in futures]
 
 
-def both_steps(setups, netlist, ports, keys, folder, jobs):
-    """Every point at the product's trial step, then at a step FINER times finer, one set after the other."""
-    product = run_set(setups, netlist, ports, keys, folder / "product", jobs)
+def at_both_steps(run, scales):
+    """run(label) at the product's step, then with each (module, constant, factor) scaled, one after the other."""
+    product = run("product")
     with pytest.MonkeyPatch.context() as patch:
-        patch.setattr(sequential, "TRIAL_STEPS", sequential.TRIAL_STEPS * FINER)
-        patch.setattr(sequential, "TRIAL_FINEST", sequential.TRIAL_FINEST / FINER)
-        finer = run_set(setups, netlist, ports, keys, folder / "finer", jobs)
+        for module, name, factor in scales:
+            patch.setattr(module, name, getattr(module, name) * factor)
+        finer = run("finer")
     return product, finer
+
+
+def both_steps(setups, netlist, ports, keys, folder, jobs):
+    """Every point at the product's trial step, then at a step FINER times finer."""
+    return at_both_steps(lambda label: run_set(setups, netlist, ports, keys, folder / label, jobs),
+                         [(sequential, "TRIAL_STEPS", FINER), (sequential, "TRIAL_FINEST", 1 / FINER)])
 
 
 @pytest.fixture(scope="module")
@@ -179,7 +185,7 @@ def run_driven(setup, netlist, ports, edge, points, folder):
 
 
 def driven_steps(setup, netlist, ports, runs, folder, jobs):
-    """Each (edge, points) run at the product's step, then at a step FINER times finer, one set after the other."""
+    """Each (edge, points) run at the product's step, then at a step FINER times finer."""
     def run_all(label):
         with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
             futures = [pool.submit(run_driven, setup, netlist, ports, edge, points, folder / label / edge)
@@ -189,11 +195,7 @@ def driven_steps(setup, netlist, ports, runs, folder, jobs):
                       f"{len(points)} points, {future.result()[1]:.0f} s", flush=True)
             return [future.result()[0] for future in futures]
 
-    product = run_all("product")
-    with pytest.MonkeyPatch.context() as patch:
-        patch.setattr(characterize, "STEPS_PER_WINDOW", characterize.STEPS_PER_WINDOW * FINER)
-        finer = run_all("finer")
-    return product, finer
+    return at_both_steps(run_all, [(characterize, "STEPS_PER_WINDOW", FINER)])
 
 
 @pytest.fixture(scope="module")

@@ -592,7 +592,7 @@ def edge_start(ramp, lead_in):
     return START_DELAY if lead_in is None else START_DELAY + ramp + lead_in
 
 
-def point_commands(a, s, i, j, arc, pin, out, load, index_2, vdd, header, ramp, begin, current, spare=0.0):
+def point_commands(a, s, i, j, arc, pin, out, load, index_2, vdd, header, ramp, begin, current, spare):
     """Control lines of one table point; spare (s) is the time of the window left out of its step."""
     # size the window from the point one slew lower, or in the first row from the point one load lower
     if i == 0 and j > 0:
