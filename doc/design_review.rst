@@ -6,7 +6,8 @@ pitch-matched datapath slice, as the plan (ixora-shift architecture) describes. 
 against that plan from Design review of the architecture (DR1 to DR10), from a second reading of the plan
 (R2-1 to R2-3), from the review of the swing assist (DR11 to DR13) and from the review of the characteriser
 the routed block and the comparison report (R3-1 to R3-12), from the review of the retargeter (R4-1 to R4-5)
-from building the retargeter and the slice cells (R4-6 to R4-10), from a trial of the slice templates at other pitches (R4-11 to R4-19) and from drawing and characterising the flip-flop (R6-1 to R6-5), each with its fix, the test or run that covers it and its status in this repository. When the
+from building the retargeter and the slice cells (R4-6 to R4-10), from a trial of the slice templates at other pitches (R4-11 to R4-19), from a check of the slice cells'
+implants against nsd.5b and psd.5b (R4-20) and from drawing and characterising the flip-flop (R6-1 to R6-5), each with its fix, the test or run that covers it and its status in this repository. When the
 covering test belongs to a later step of the plan (ixora-shift architecture, section Order of work), you will
 find the item in signoff/pending until that step is built.
 
@@ -388,8 +389,8 @@ find the item in signoff/pending until that step is built.
      - high
      - A slice cell draws its li1 and met1 rails but no mcon between them, and labels both, so signoff takes
        them as pieces of one port that the level above joins (``joined``). The tiler draws the rail mcons on
-       every other vertical track of the whole slice. The tap licons sit on every vertical track, which
-       licon.2 allows, so the tap strips of any two cells agree.
+       every other vertical track of the whole slice. The tap licons sit on the vertical tracks, so the
+       licons of any two cells side by side keep licon.2.
      - signoff's drc and lvs on the dp10 test array; tests/test_tile.py holds the tiler's rail mcons to ct.2
        and each slice cell to no rail mcon of its own.
      - Fixed. A slice cell alone no longer joins its rails: only a tiled slice does.
@@ -511,6 +512,18 @@ find the item in signoff/pending until that step is built.
        (``make slice`` on 2026-12-21 at commit 8ece701).
      - tests/test_tile.py (all 200 pairs across the rails and 100 side by side; the old all-R0 plan and a
        plan with one flip changed are refused); signoff's drc and lvs on ixora_dp10__test_array.
+     - Fixed.
+   * - R4-20
+     - Each slice cell's tap strips ran from one side edge to the other, where their nsdm or psdm also
+       ends, so a cell alone, and every bit end of the test array, had an enclosure of 0 um where nsd.5b
+       and psd.5b ask 0.125 um. signoff's drc passed them; the kit's KLayout deck has no nsd.5 or psd.5 rule.
+     - high
+     - Each strip ends 0.135 um inside both side edges: nsd.5b and psd.5b, and half of difftap.3, so that
+       the strips of two cells side by side stand 0.27 um apart. The implant still runs to the side edges.
+       The licons are where they were, and the LEF, Liberty and Verilog views built again came out the same.
+     - The implant check (``python -m ixora.layout.implants``) in tests/test_implants.py on every row cell,
+       slice cell and the test array; the fault tests/faults/tap_to_side_edge.patch in
+       signoff/ixora_dp10.toml; signoff's drc and lvs on the slice cells and the test array.
      - Fixed.
    * - R6-1
      - A met1 strap is 0.23 um across its track (the L1M1 via pad) and m1.2 asks 0.14 um, so straps on

@@ -159,6 +159,15 @@ def plan_taps(rules, tpl):
     return {"VGND": (ptap, ptap_implant, "psdm"), "VPWR": (ntap, ntap_implant, "nsdm")}
 
 
+def tap_inset(rules, tpl):
+    """How far each tap strip ends inside the side edges, where its implant ends.
+
+    The implant encloses the strip by nsd.5b or psd.5b at the side edge, and the strips of two cells side
+    by side keep difftap.3 between them.
+    """
+    return tpl.snap_up(max(rules.enclosure("nsdm", "tap"), rules.enclosure("psdm", "tap"), rules.space("tap") / 2))
+
+
 def contact_limits(rules, tpl, plan, row, net, option, bottom, top):
     """Lowest and highest licon edge of a diffusion contact, each with the rule or edge that sets it."""
     end, end_rule = max((rules.value("licon.5c"), "licon.5c"), (rules.value("licon.5a"), "licon.5a"))
@@ -732,12 +741,18 @@ class Layout:
         """Tap strips under both rails, each contacted to its rail's li1 along the vertical tracks."""
         rules, width = self.rules, self.width
         licon = rules.value("licon.1") / 2
+        inset = tap_inset(rules, self.tpl)
         for net, (strip, implant, implant_layer) in self.plan.taps.items():
-            drawn.add("tap", net, 0.0, strip[0], width, strip[1])
+            drawn.add("tap", net, inset, strip[0], round(width - inset, 6), strip[1])
             drawn.add(implant_layer, "", 0.0, implant[0], width, implant[1])
-            # licons on every vertical track, so that the strips of any two neighbours agree
-            for x in self.rail_contacts(licon, rules.enclosure("tap", "licon1"), self.tpl.vertical_offset,
-                                        self.tpl.vertical_pitch):
+            # licons on the vertical tracks, licon.7 inside the strip's ends, so that the licons of two
+            # neighbours keep licon.2
+            centres = self.rail_contacts(licon, inset + rules.enclosure("tap", "licon1"), self.tpl.vertical_offset,
+                                         self.tpl.vertical_pitch)
+            if not centres:
+                raise DrawError(f"{self.stick.cell} ({self.stick.path}): the {net} tap strip, {width - 2 * inset:.3f} um "
+                                f"long, holds no licon on a vertical track with licon.7 at its ends")
+            for x in centres:
                 drawn.add("licon1", net, round(x - licon, 6), strip[0], round(x + licon, 6), strip[1])
 
     def draw_threshold_implants(self, drawn):

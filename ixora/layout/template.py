@@ -233,6 +233,7 @@ def slice_edges(tpl, rules, where):
                                 f"{value:.3f} um, under {rule} ({least:g} um)")
     return {
         "nwell": (nwell_bottom, nwell_top),
+        # difftap.10 past the side edges, more than the tap strips and p diffusions inside them need
         "nwell_overhang": nwell_tap,
         "nsdm": (edges["nsdm bottom"], nsdm_top),
         "psdm": (psdm_bottom, edges["psdm top"]),

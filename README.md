@@ -107,7 +107,7 @@ Read (`ixora/layout/read.py`) turns the GDS back into the stick description that
 The widths and bounds are from `make slice` on 2026-12-20 at commit ff2801d, where each cell took under 0.4 s. gdif1 misses its goal: its lvt pass pMOS stands at the left end of the row cell's slot order, and its lvtn keeps lvtn.9 (0.38 um) from that edge, where a neighbour's hvtp can reach.
 
 A slice cell differs from its row cell in three ways:
-- The rails are met1, 0.48 um wide, centred on the bit boundaries, because bits alternate MX and share their rails. Under VGND lies a ptap strip and under VPWR an ntap strip, each one licon high with a licon on every vertical track. The cells therefore have no VNB or VPB port.
+- The rails are met1, 0.48 um wide, centred on the bit boundaries, because bits alternate MX and share their rails. Under VGND lies a ptap strip and under VPWR an ntap strip, each one licon high, ending 0.135 um inside both side edges, with a licon on every vertical track that lies licon.7 inside the strip's ends. The strip's implant runs to the side edges, so it encloses the strip by 0.135 um there (nsd.5b and psd.5b ask 0.125 um), and the strips of two cells side by side stand 0.27 um apart (difftap.3). The cells therefore have no VNB or VPB port.
 - Every signal pin is a met1 pad, 0.23 um across its track and 0.37 um along it, with an mcon on the li1 column of its net. Pins are on tracks 2 to 7. Tracks 1 and 8 stay free for routes through the bit. The pin plan in templates/dp10.toml gives the track of each pin by its position in the port list, one plan for each number of pins, and `--pins A=4,B=6,Y=5` overrides it for one cell. An input's gate contact runs from the pad track (4) to its pin track, and the output's pin goes on whichever column of its net gives the narrowest cell.
 - The heights come from the same code as on hd: the tap strips set the lowest n diffusion (0.355 um) and the highest p diffusion (3.045 um), and the pad level, bands and wire levels follow from the implant and well edges, which the template loader computes from the template's stated numbers and the rule table (see A new bit pitch below). Above the keep-out around an lvt device, a band of hvtp at least hvtp.1 high stays whole across the cell, so that the hvtp of two mirrored bits meets with no gap across VPWR.
 
@@ -117,9 +117,15 @@ The pin-track test checks the built slice cells against the template and the rul
 
 It prints a line for each cell and fails (exit 1), naming the cell, the pin and its offset in um, when a signal pin is not centred on a pin track, when its met1 is not as high across its track or is shorter along it than the pad that ct.1, m1.4, m1.5 and m1.6 give (the rule table is read with `--rules`), or when two pins of a cell share a track. It also fails when the met1 under a pin's label in the GDS differs from the pin in the LEF, and on any LEF or GDS that it cannot read. The fault in tests/faults/pin_off_track.patch draws pin A of ixora_dp10__nand2_1 half a track above its track, and the test then fails on that pin.
 
+signoff's drc passed slice cells whose tap strips ran to the side edges, where their nsdm or psdm ends, so it does not hold nsdm and psdm to their enclosure of diffusion and tap (the kit's KLayout deck has no nsd.5 or psd.5 rule). The implant check stands in for nsd.5a, nsd.5b, psd.5a and psd.5b, with their values from the rule table:
+
+    build/venv/bin/python -m ixora.layout.implants build/hd/gds/*.gds build/dp10/gds/*.gds build/dp10/array/gds/*.gds
+
+It grows every diffusion and tap shape of each GDS's top cell by its rule, with round corners, and fails (exit 1) where the grown shape leaves the implant that the shape lies under, naming the cell, the rule, the least enclosure in um and each place on the shape. It also fails on a shape under neither implant, a cell with no diffusion or tap, a table without one of the four rules, and a GDS that it cannot read or that has more than one top cell. A shape under both implants is held to the larger rule against their union. In `make test` it runs on every row cell, slice cell and the test array, built afresh, and all pass. The fault in tests/faults/tap_to_side_edge.patch draws the tap strips to the side edges again, and the check then fails on nsd.5b and psd.5b with an enclosure of 0.000 um at both edges of each slice cell.
+
 `make slice` also tiles the dp10 test array, ixora_dp10__test_array, with the tiler (`ixora/layout/tile.py`). Its plan puts every slice cell beside every other in both flips, and under and over every other across both rails with the cell below and the cell above each in R0 and in MY, 168 cells in 18 bits (`make slice` on 2026-12-21 at commit 8ece701), and the array's schematic, Verilog model and bench deck are written from the same plan, never from the layout. For a template named NAME the tiler names the array ixora_NAME__test_array and writes it to build/NAME/array, unless `--name` and `--out` are given. A slice cell draws its li1 and met1 rails but no mcon between them, because the 0.34 um width quantum is under the least mcon pitch and no set of rail mcons drawn by the cells would suit every placement across a shared rail. The tiler draws the rail mcons on every other vertical track of the whole slice, and signoff takes a lone cell's two rail pieces as one port that the level above joins.
 
-`signoff run signoff/ixora_dp10.toml` passes drc, lvs, pex, lef, original, logic, liberty, spec and rebuilt for the five cells, and arcs for every cell but gdif1, whose timing items fail against signoff's ideal sources and stand as tool rows in signoff/pending. It passes drc and lvs for the test array, whose bench (every input low and then high, every output against its cell's level) stands in for the logic check that signoff cannot make on its 326 inputs. The fault that removes poly.2 from the rule table fails drc on ixora_dp10__a21oi_1, and the pin fault fails the pin-track test, as they must. The run ends `SIGNOFF OPEN`: signoff measures a block by the bounding box of all its layers, which takes in the half rails, taps and nwell that the cell shares with its neighbours, so the area goals stand as tool rows in signoff/pending, and a test of the LEF size against the same goals stands in. gdif1 is 3.06 um wide against its goal of 2.72 um, and that miss stands in signoff/pending too.
+`signoff run signoff/ixora_dp10.toml` passes drc, lvs, pex, lef, original, logic, liberty, spec and rebuilt for the five cells, and arcs for every cell but gdif1, whose timing items fail against signoff's ideal sources and stand as tool rows in signoff/pending. It passes drc and lvs for the test array, whose bench (every input low and then high, every output against its cell's level) stands in for the logic check that signoff cannot make on its 326 inputs. The fault that removes poly.2 from the rule table fails drc on ixora_dp10__a21oi_1, the pin fault fails the pin-track test and the tap fault fails the implant check, as they must. The run ends `SIGNOFF OPEN`: signoff measures a block by the bounding box of all its layers, which takes in the half rails, taps and nwell that the cell shares with its neighbours, so the area goals stand as tool rows in signoff/pending, and a test of the LEF size against the same goals stands in. gdif1 is 3.06 um wide against its goal of 2.72 um, and that miss stands in signoff/pending too.
 
 ## A new bit pitch
 
@@ -143,6 +149,7 @@ The template states no well, implant, hvtp or tap edge. The template loader comp
 | Edge | Computed from | dp10 (um) |
 |---|---|---|
 | tap strips | one licon high, centred on each rail | -0.085 to 0.085, 3.315 to 3.485 |
+| tap strip ends | inside each side edge by nsd.5b and psd.5b, and by half of difftap.3 to a neighbour's strip | 0.135 |
 | lowest n and highest p diffusion | difftap.3 from the tap strips | 0.355, 3.045 |
 | nsdm bottom (top of the ptap's psdm) | midway between psd.5b around the ptap and nsd.5a under the n band | 0.22 |
 | psdm top (bottom of the ntap's nsdm) | midway between psd.5a over the p band and nsd.5b around the ntap | 3.18 |
@@ -152,7 +159,7 @@ The template states no well, implant, hvtp or tap edge. The template loader comp
 | nwell and hvtp bottom | difftap.8 (with hvtp.3 and lvtn.4b) under the p band | 1.605 |
 | n band top | licon.14 under the gate contact, poly.4 from its poly and difftap.9 from the nwell | 1.175 |
 | nsdm top | nsd.5a above the n band | 1.30 |
-| nwell top, and nwell past the side edges | difftap.10 around the ntap strip | 3.665, 0.18 |
+| nwell top, and nwell past the side edges | difftap.10 around the ntap strip, and difftap.10 past the side edges, which is more than the strips and p diffusions, 0.135 um or more inside, need | 3.665, 0.18 |
 | hvtp top | the rail, where it meets the hvtp of the mirrored bit | 3.40 |
 
 Where the rules leave a choice, two rules decide. The p band starts at the lowest li1 of the p row, because a p contact cannot reach diffusion below it, and the gate contact then lies as high as the rules allow, which leaves the n band the most room. The edge between a tap implant and a device implant lies midway in the range that its two enclosures leave. With the pad track on 4, a taller pitch adds all its height to the p band (1.785 to 3.385 um at 11 tracks, 1.785 to 3.725 um at 12).
@@ -161,7 +168,7 @@ The loader refuses a template that cannot be drawn, and names the key and the va
 
 ## Tests
 
-`make test` runs the project's own tests with pytest: the rule-table reader, the Compact stage (a two-gate stack that keeps poly.2, and one grid step when the rule is missing), Read (the round trip of the six row cells and its refusals), the retargeter (template and pin-plan cases, the slice schematic, the band check, the pin's column choice, and the slice cells' LEF size against the locked goals), the pin-track test (its cases of misplaced, misshapen and garbled pins, a GDS that disagrees with its LEF, and the freshly built slice cells), the tiler (its plan cases, the pairs that the test array's plan covers, the mirrored placement, the rail mcons of the slice and the array's schematic from its plan), the rule that every pMOS with a terminal on VPWR is pfet_01v8_hvt, the Draw stage on good and broken stick descriptions (with one listed miss, a same-net li1 notch under li.3 that the Draw stage does not see, held as a strict xfail), the Draw stage's features for the flip-flop (each drawn, each misuse refused, Read's refusal of each, and the trial master latch), the GDI bench's reader, its deck for the slice cell and its cross-checks (the restorer's trip point and VIL against a second simulation, and the B-falling restore time at tt against a hand estimate from the assist's current), the GDI study's transistor count, lead-in spread and leakage reader, the comparison report (its tables and picks from made-up figures, the slice table with the retarget log it reads, the flip-flop's tables and the kit reference's count, and cross-checks of its delays against signoff's arcs figure, a hand RC estimate, the slice Liberty and, for the flip-flop's clock-to-Q, the row Liberty), and the characteriser: its refusal of a missing or garbled netlist and of a point that never crosses (with no Liberty left behind), the slice cells' row cells, supplies and Liberty supply pins and the refusal of a slice cell with no schematic or LEF, the side-state picker, the table range, the Liberty reader and the Verilog writer, and cross-checks of the inverter's pin capacitance against its gate area (on the row cell's run and on the committed slice Liberty) and of its energy against C V^2, with gdif1's lead-in spread, and gdif1's input B behind the driver (the refusals of a driver entry, the deck with B behind the inverter, the driver runs' results and B's slews against the index at tt). The gdi_driven bench's reader, allowance and Liberty lookup have tests of their own. Checks that `signoff` makes (DRC, LVS, abutment, LEF, extraction, logic, Liberty and arcs) are not repeated there.
+`make test` runs the project's own tests with pytest: the rule-table reader, the Compact stage (a two-gate stack that keeps poly.2, and one grid step when the rule is missing), Read (the round trip of the six row cells and its refusals), the retargeter (template and pin-plan cases, the slice schematic, the band check, the pin's column choice, and the slice cells' LEF size against the locked goals), the pin-track test (its cases of misplaced, misshapen and garbled pins, a GDS that disagrees with its LEF, and the freshly built slice cells), the implant check (each of its four rules met and a grid step short, a tap strip to the side edges, a shape outside or under neither implant, a butted shape, the worst finding first in both drawing orders, a rule value from the table, a missing rule, missing, garbled and unsuitable GDS, and every freshly built cell with the slice cells' tap strip ends), the tiler (its plan cases, the pairs that the test array's plan covers, the mirrored placement, the rail mcons of the slice and the array's schematic from its plan), the rule that every pMOS with a terminal on VPWR is pfet_01v8_hvt, the Draw stage on good and broken stick descriptions (with one listed miss, a same-net li1 notch under li.3 that the Draw stage does not see, held as a strict xfail), the Draw stage's features for the flip-flop (each drawn, each misuse refused, Read's refusal of each, and the trial master latch), the GDI bench's reader, its deck for the slice cell and its cross-checks (the restorer's trip point and VIL against a second simulation, and the B-falling restore time at tt against a hand estimate from the assist's current), the GDI study's transistor count, lead-in spread and leakage reader, the comparison report (its tables and picks from made-up figures, the slice table with the retarget log it reads, the flip-flop's tables and the kit reference's count, and cross-checks of its delays against signoff's arcs figure, a hand RC estimate, the slice Liberty and, for the flip-flop's clock-to-Q, the row Liberty), and the characteriser: its refusal of a missing or garbled netlist and of a point that never crosses (with no Liberty left behind), the slice cells' row cells, supplies and Liberty supply pins and the refusal of a slice cell with no schematic or LEF, the side-state picker, the table range, the Liberty reader and the Verilog writer, and cross-checks of the inverter's pin capacitance against its gate area (on the row cell's run and on the committed slice Liberty) and of its energy against C V^2, with gdif1's lead-in spread, and gdif1's input B behind the driver (the refusals of a driver entry, the deck with B behind the inverter, the driver runs' results and B's slews against the index at tt). The gdi_driven bench's reader, allowance and Liberty lookup have tests of their own. Checks that `signoff` makes (DRC, LVS, abutment, LEF, extraction, logic, Liberty and arcs) are not repeated there.
 
 It also tests the flip-flop's characteriser (tests/test_characterize_sequential.py): a setup point at tt against a swept push-out curve of the same deck, Q at a rail after the lead-in with CLK = 0 and D = 1, a planted bracket that passes at its short end, a constraint index just past the kit's, the storage-node limit on two stand-in netlists, the worst of two sides in the Verilog model and the pulse table, missing and garbled result lines, and cross-checks of the minimum pulse width against a second simulation just above and below it and of one leakage state against an operating point with `.nodeset`. tests/test_characterize_convergence.py bisects two of its setup and hold points at the trial step and at a step ten times finer and holds them within 5 % or 2 ps. It does the same for gdif1's delay and rise transition with B falling behind ixora__inv_1 at ss, at the slowest slew and the least load.
 
