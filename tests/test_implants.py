@@ -164,9 +164,9 @@ def test_missing_garbled_and_unsuitable_gds_fail(tmp_path):
     assert lines[-1] == "implants: FAIL, 2 cells with 4 shapes checked, 2 failed, 3 files unread"
 
 
-def test_no_gds_fails():
+def test_no_gds_is_a_usage_error():
     code, _ = run()
-    assert code == 1
+    assert code == 2
 
 
 # every cell that the project draws, built afresh

@@ -145,17 +145,11 @@ def check_shapes(shapes, rules_by_pair):
     return [text for _, text in findings], count
 
 
-# command line
-class _Parser(argparse.ArgumentParser):
-    def error(self, message):
-        self.print_usage(sys.stderr)
-        print(f"implants: error: {message}", file=sys.stderr)
-        sys.exit(1)
-
-
+# command line; a usage error exits with argparse's 2
 def main(argv=None):
-    parser = _Parser(prog="python3 -m ixora.layout.implants",
-                     description="Check that nsdm or psdm encloses every diffusion and tap shape by its rule.")
+    parser = argparse.ArgumentParser(prog="python3 -m ixora.layout.implants",
+                                     description="Check that nsdm or psdm encloses every diffusion and tap shape "
+                                                 "by its rule.")
     parser.add_argument("gds", nargs="+", help="GDS files, one top cell each")
     parser.add_argument("--rules", default="rules/sky130.tsv")
     options = parser.parse_args(argv)
