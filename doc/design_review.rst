@@ -514,13 +514,14 @@ find the item in signoff/pending until that step is built.
        plan with one flip changed are refused); signoff's drc and lvs on ixora_dp10__test_array.
      - Fixed.
    * - R4-20
-     - Each slice cell's tap strips ran from one side edge to the other, where their nsdm or psdm also
-       ends, so a cell alone, and every bit end of the test array, had an enclosure of 0 um where nsd.5b
-       and psd.5b ask 0.125 um. signoff's drc passed them; the kit's KLayout deck has no nsd.5 or psd.5 rule.
+     - A slice cell's tap strip that runs from one side edge to the other, where its nsdm or psdm also
+       ends, has an enclosure of 0 um at a cell alone and at every bit end of a slice, where nsd.5b and
+       psd.5b ask 0.125 um. signoff's drc passes it; the kit's KLayout decks have no nsd.5 or psd.5 rule.
      - high
      - Each strip ends 0.135 um inside both side edges: nsd.5b and psd.5b, and half of difftap.3, so that
        the strips of two cells side by side stand 0.27 um apart. The implant still runs to the side edges.
-       The licons are where they were, and the LEF, Liberty and Verilog views built again came out the same.
+       The licons keep their vertical tracks, and ``make slice`` and ``make slice-lib`` on 2026-12-24 at
+       commit 0988446 gave LEF, Liberty and Verilog views equal to the committed ones.
      - The implant check (``python -m ixora.layout.implants``) in tests/test_implants.py on every row cell,
        slice cell and the test array; the fault tests/faults/tap_to_side_edge.patch in
        signoff/ixora_dp10.toml; signoff's drc and lvs on the slice cells and the test array.

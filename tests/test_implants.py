@@ -7,7 +7,7 @@ from pathlib import Path
 import gdstk
 import pytest
 
-from ixora.layout import draw, implants
+from ixora.layout import draw
 
 ROOT = Path(__file__).resolve().parent.parent
 RULES = ROOT / "rules" / "sky130.tsv"
@@ -59,7 +59,7 @@ def test_enclosure_at_the_rules_passes(tmp_path):
     code, lines = run(write_gds(tmp_path / "good.gds", GOOD))
     assert code == 0
     assert lines[-2:] == ["implants: case_cell 4 diffusion and tap shapes, each enclosed by its implant's rule",
-                          "implants: PASS, 1 cells with 4 shapes checked"]
+                          "implants: PASS, 1 cell with 4 shapes checked"]
 
 
 # one side of each implant a grid step in from its rule: 0.120 um against 0.125 um
@@ -72,14 +72,13 @@ def test_enclosure_at_the_rules_passes(tmp_path):
 def test_enclosure_just_under_each_rule_fails(tmp_path, layer, index, side, rule, shape, centre, place):
     code, lines = run(write_gds(tmp_path / "case.gds", shrink(GOOD, layer, index, side, 0.005)))
     assert code == 1
-    implant = layer
     assert f"implants: case_cell FAIL: 1 of 4 shapes: {rule}: {shape} at {centre} enclosed by 0.120 um of " \
-           f"{implant}, under 0.125 um, at {place}" in lines
-    assert lines[-1] == "implants: FAIL, 1 cells with 4 shapes checked, 1 failed, 0 files unread"
+           f"{layer}, under 0.125 um, at {place}" in lines
+    assert lines[-1] == "implants: FAIL, 1 cell with 4 shapes checked, 1 failed, 0 files unread"
 
 
 def test_tap_strip_to_the_side_edges_fails_at_both(tmp_path):
-    # the slice cells' ntap strip as drawn before its ends were set in: tap and nsdm both end at the edges
+    # an ntap strip whose tap and nsdm both end at the cell's side edges, as tests/faults/tap_to_side_edge.patch draws it
     shapes = {"tap": [(0.0, 3.315, 1.02, 3.485)], "nsdm": [(0.0, 3.18, 1.02, 3.62)], "diff": [], "psdm": []}
     code, lines = run(write_gds(tmp_path / "edge.gds", shapes, cell="case_edge"))
     assert code == 1

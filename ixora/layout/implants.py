@@ -1,11 +1,12 @@
 """Implant enclosure check
 
 Every diffusion and tap shape of a GDS must lie under nsdm or psdm, enclosed by it by the rule table's
-nsd.5a, nsd.5b, psd.5a or psd.5b. signoff's drc passed slice cells whose tap strips ran to the side edges
-with their implant, which these rules refuse, and the kit's KLayout deck has none of the four, so this
-check stands in for them on the project's own cells. It measures enclosure as a Euclidean distance: a shape grown by the rule's value, with round
-corners, must lie wholly inside its implant. A shape under both implants (a butted junction) is held to
-the larger of the two rules against their union; no cell of the project has one.
+nsd.5a, nsd.5b, psd.5a or psd.5b. signoff's drc passes a cell whose tap strip runs to its side edges
+with its implant, which these rules refuse, and the kit's KLayout decks have none of the four, so this
+check stands in for them on the project's own cells. It measures enclosure as a Euclidean distance: a
+shape grown by the rule's value, with round corners, must lie wholly inside its implant. A shape under
+both implants (a butted junction) is held to the larger of the two rules against their union; no cell of
+the project has one.
 """
 
 import argparse
@@ -81,8 +82,8 @@ def uncovered(shape, implant, distance):
 def least_enclosure(shape, implant, limit):
     """The enclosure of a shape by an implant where it is under the limit, or None where it is not.
 
-    A shape that reaches outside the implant gives a negative figure: how far it reaches out, found the
-    same way on the implant grown.
+    A shape that reaches outside the implant gives a negative figure: how far it reaches out, up to the
+    limit, found the same way on the implant grown.
     """
     if _area(uncovered(shape, implant, limit)) <= AREA:
         return None
@@ -145,6 +146,10 @@ def check_shapes(shapes, rules_by_pair):
     return [text for _, text in findings], count
 
 
+def _count(number, noun):
+    return f"{number} {noun}" if number == 1 else f"{number} {noun}s"
+
+
 # command line; a usage error exits with argparse's 2
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m ixora.layout.implants",
@@ -188,9 +193,9 @@ def main(argv=None):
         else:
             print(f"implants: {cell} {count} diffusion and tap shapes, each enclosed by its implant's rule")
 
-    checked = f"{cells} cells with {shapes_checked} shapes checked"
+    checked = f"{_count(cells, 'cell')} with {_count(shapes_checked, 'shape')} checked"
     if failed or unread or not cells:
-        print(f"implants: FAIL, {checked}, {failed} failed, {unread} files unread")
+        print(f"implants: FAIL, {checked}, {failed} failed, {_count(unread, 'file')} unread")
         return 1
     print(f"implants: PASS, {checked}")
     return 0

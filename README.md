@@ -117,7 +117,7 @@ The pin-track test checks the built slice cells against the template and the rul
 
 It prints a line for each cell and fails (exit 1), naming the cell, the pin and its offset in um, when a signal pin is not centred on a pin track, when its met1 is not as high across its track or is shorter along it than the pad that ct.1, m1.4, m1.5 and m1.6 give (the rule table is read with `--rules`), or when two pins of a cell share a track. It also fails when the met1 under a pin's label in the GDS differs from the pin in the LEF, and on any LEF or GDS that it cannot read. The fault in tests/faults/pin_off_track.patch draws pin A of ixora_dp10__nand2_1 half a track above its track, and the test then fails on that pin.
 
-signoff's drc passed slice cells whose tap strips ran to the side edges, where their nsdm or psdm ends, so it does not hold nsdm and psdm to their enclosure of diffusion and tap (the kit's KLayout deck has no nsd.5 or psd.5 rule). The implant check stands in for nsd.5a, nsd.5b, psd.5a and psd.5b, with their values from the rule table:
+signoff's drc does not hold nsdm and psdm to their enclosure of diffusion and tap: it passes a slice cell whose tap strip runs to the side edges, where its nsdm or psdm ends, and the kit's KLayout decks have no nsd.5 or psd.5 rule. The implant check stands in for nsd.5a, nsd.5b, psd.5a and psd.5b, with their values from the rule table:
 
     build/venv/bin/python -m ixora.layout.implants build/hd/gds/*.gds build/dp10/gds/*.gds build/dp10/array/gds/*.gds
 
