@@ -521,7 +521,7 @@ find the item in signoff/pending until that step is built.
      - Each strip ends 0.135 um inside both side edges: nsd.5b and psd.5b, and half of difftap.3, so that
        the strips of two cells side by side stand 0.27 um apart. The implant still runs to the side edges.
        The licons keep their vertical tracks, and ``make slice`` and ``make slice-lib`` on 2026-12-24 at
-       commit 0988446 gave LEF, Liberty and Verilog views equal to the committed ones.
+       commit c85216d gave LEF, Liberty and Verilog views equal to the committed ones.
      - The implant check (``python -m ixora.layout.implants``) in tests/test_implants.py on every row cell,
        slice cell and the test array; the fault tests/faults/tap_to_side_edge.patch in
        signoff/ixora_dp10.toml; signoff's drc and lvs on the slice cells and the test array.
