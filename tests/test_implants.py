@@ -15,7 +15,7 @@ ROW_STICKS = sorted((ROOT / "cells").glob("*.stick.toml"))
 SLICE_ROWS = ("ixora__inv_1", "ixora__nand2_1", "ixora__nor2_1", "ixora__a21oi_1", "ixora__gdif1_1")
 SLICE_CELLS = tuple(name.replace("ixora__", "ixora_dp10__") for name in SLICE_ROWS)
 
-LAYER = {"diff": (65, 20), "tap": (65, 44), "nsdm": (93, 44), "psdm": (94, 20)}
+LAYER = draw.LAYER
 
 # A made-up cell: an n and a p diffusion, an ntap and a ptap, each under its own implant box, which
 # encloses it by exactly 0.125 um on every side. Boxes are (x0, y0, x1, y1) in um.

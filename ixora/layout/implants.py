@@ -15,8 +15,8 @@ import sys
 import gdstk
 
 from . import rules as rule_table
+from .draw import LAYER
 
-LAYERS = {"diff": (65, 20), "tap": (65, 44), "nsdm": (93, 44), "psdm": (94, 20)}
 IMPLANTS = ("nsdm", "psdm")
 SHAPES = ("diff", "tap")
 
@@ -62,7 +62,8 @@ def read_cell(path):
         raise ImplantError(f"{path}: {len(tops)} top cells, where the check takes one")
     top = tops[0]
     shapes = {}
-    for name, (layer, datatype) in LAYERS.items():
+    for name in (*IMPLANTS, *SHAPES):
+        layer, datatype = LAYER[name]
         polygons = top.get_polygons(layer=layer, datatype=datatype)
         shapes[name] = gdstk.boolean(polygons, [], "or", precision=PRECISION) if polygons else []
     return top.name, shapes
@@ -79,28 +80,27 @@ def uncovered(shape, implant, distance):
     return gdstk.boolean(grown, implant, "not", precision=PRECISION)
 
 
+def _enclosed_by(shape, implant, distance):
+    """True where the implant encloses the shape by the distance; a negative distance lets the shape
+    reach that far out of the implant."""
+    if distance >= 0:
+        return _area(uncovered(shape, implant, distance)) <= AREA
+    grown = gdstk.offset(implant, -distance, join="round", tolerance=TOLERANCE, precision=PRECISION)
+    return _area(gdstk.boolean(shape, grown, "not", precision=PRECISION)) <= AREA
+
+
 def least_enclosure(shape, implant, limit):
     """The enclosure of a shape by an implant where it is under the limit, or None where it is not.
 
-    A shape that reaches outside the implant gives a negative figure: how far it reaches out, up to the
-    limit, found the same way on the implant grown.
+    A shape that reaches outside the implant gives a negative figure, how far it reaches out, down to
+    minus the limit.
     """
-    if _area(uncovered(shape, implant, limit)) <= AREA:
+    if _enclosed_by(shape, implant, limit):
         return None
-    if _area(uncovered(shape, implant, 0.0)) > AREA:
-        low, high = 0.0, limit
-        while high - low > RESOLUTION:
-            middle = (low + high) / 2
-            grown = gdstk.offset(implant, middle, join="round", tolerance=TOLERANCE, precision=PRECISION)
-            if _area(gdstk.boolean(shape, grown, "not", precision=PRECISION)) <= AREA:
-                high = middle
-            else:
-                low = middle
-        return -high
-    low, high = 0.0, limit
+    low, high = -limit, limit
     while high - low > RESOLUTION:
         middle = (low + high) / 2
-        if _area(uncovered(shape, implant, middle)) <= AREA:
+        if _enclosed_by(shape, implant, middle):
             low = middle
         else:
             high = middle
